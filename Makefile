@@ -1,0 +1,44 @@
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+ODEWEAR := $(VENV)/bin/odewear
+JOBS ?= 2
+
+CELLS := pair
+
+.PHONY: all setup packages netlists layouts build signoff test clean
+
+all: build signoff
+
+# debian packages
+packages:
+	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv patch rsync >/dev/null; \
+	fi
+
+$(VENV)/done: pyproject.toml
+	@$(PYTHON) -m venv --help >/dev/null 2>&1 || $(MAKE) packages
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+setup: packages $(VENV)/done
+
+# netlists and layouts are always remade, so that a build is from source
+netlists: $(VENV)/done
+	for cell in $(CELLS); do $(ODEWEAR) netlist sizing/$$cell.toml -o cells/$$cell.spice || exit 1; done
+
+layouts: $(VENV)/done
+	for cell in $(CELLS); do $(ODEWEAR) layout sizing/$$cell.toml -o build/gds/$$cell.gds || exit 1; done
+
+build: netlists layouts
+
+signoff: build
+	signoff run signoff/por.toml
+
+test: $(VENV)/done
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build
