@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+One round of review was held on the first plan, before any design work, by three reviewers who each hunted one kind of fault. Every finding changed the plan, and no requirement or limit was eased. The table gives each finding with the test or run that covers it. Where that test or run belongs to a later part of the plan, the row names the part, and its row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - ngspice drops the body temperature coefficient of ``res_xhigh_po``, so a unit reads the same at -40 C and 125 C. A reference fed through the resistor moves by about 264 mV at tt_125 once the coefficient is restored.
+     - blocker
+     - The trip depends on resistor ratios only. The hand equations carry the kit's coefficients, and the trip bench is run again at -40 C and 125 C with each unit's length scaled by the restored coefficient.
+     - The restored unit against a hand calculation at 125 C and -40 C in ``tests/test_kit.py``. The restored trip run, pending as ``odewear:study:tc_restored``.
+   * - B2
+     - Tables taken at W = 1 um are 21 mV to 50 mV off at the widths a sizing picks, since the models bin by width.
+     - major
+     - Every transistor is a repeated unit device of one width per type, and the tables sweep exactly those units.
+     - Table points against separate operating points in ``tests/test_tables.py``. The five-sizing proof, pending as ``odewear:proof:five_sizings``.
+   * - B3
+     - The kit's ``ss`` and ``ff`` sections keep nominal resistors, while the specification's ss and ff corners take high and low ones.
+     - major
+     - The tool reads its corners from ``signoff/por.limits.toml`` and composes them as signoff does.
+     - One unit reads 1.15 and 0.85 times its tt_27 value at ss_27 and ff_27, in ``tests/test_kit.py``.
+   * - B4
+     - ``reset`` puts the temperature back to 27 C, so a hot corner would be optimised at room temperature.
+     - major
+     - The temperature is written in the deck text as ``.temp``.
+     - An operating point at 125 C read before and after ``alterparam`` and ``reset``, in ``tests/test_spice.py``.
+   * - B5
+     - The thesis's ageing constants, fitted to a thin-oxide 130 nm process, give a hot-carrier prefactor 1e4 to 1e6 times too large at 3.3 V and a two-day oxide life for a 5 V device.
+     - major
+     - The equations are kept, and the process constants are recomputed from the kit's oxide and calibrated to the devices' rated voltage. The drift is reported as a band.
+     - The ageing models, pending as ``odewear:aging:hci`` and ``odewear:aging:tddb``.
+   * - L1
+     - A glitch window that runs to rst_n = vdd / 2 holds the release edge, and one that ends earlier misses a 0.8 V pulse. A release time counted from vdd above 3.0 V is negative for a release at 2.85 V.
+     - major
+     - The specification's wording was made exact with the limits unchanged.
+     - The ramp and brownout benches, pending as ``por:spec:ramp_10us_low`` and the rows beside it.
+   * - L2
+     - Release 1 could not be cut without a whole layout, since every binding row is held on the extracted netlist.
+     - major
+     - The first whole layout comes within release 1.
+     - Signoff's spec items on the extracted block, pending as ``odewear:layout:top`` and ``por:spec:area``.
+   * - L3
+     - The halved input device planted on the sizing changes nothing that signoff reads.
+     - major
+     - The fault is a patch on the template and the generator, and its build remakes the netlist and the layout. Every fault patch is tried with ``patch --dry-run``.
+     - The fault entry, pending as ``odewear:fault:halved_input``.
+   * - L4
+     - The hot-carrier exponent diverges in triode and at Vds = Vdsat, and the oxide time is infinite at zero gate voltage.
+     - major
+     - Stress counts only inside each model's domain, computed in logarithms with a cap.
+     - The ageing models, pending as ``odewear:aging:hci`` and ``odewear:aging:tddb``.
+   * - L5
+     - ``reset`` discards ``alter`` and draws a new mismatch sample, so a drift would mix two samples.
+     - major
+     - Every ``alter`` follows the last ``reset``, and the seed is written in the deck text.
+     - An altered ``delvto`` read back, and one mismatch draw kept across a reset, in ``tests/test_spice.py``.
+   * - O1
+     - A reference fed from vdd through xhigh_po tracks vdd (dVref/dvdd of 0.57), so the trip moves 3.5 times any reference error.
+     - blocker
+     - The reference is fed by a current that does not come from vdd through a resistor, with dVref/dvdd of 0.1 or less at the trip.
+     - The threshold study in ``doc/topology.rst``, and the supply sensitivity of the hand equations, pending as ``odewear:sizer:equations``.
+   * - O2
+     - A reference whose current an xhigh_po resistor sets trips at 2.597 V and 2.835 V with the resistor 15 % high and low, which the kit's own sections would miss.
+     - blocker
+     - As B3.
+     - As B3.
+   * - O3
+     - Single-width tables miss the width dependence and the body effect of stacked units, 43 mV off for a 4 um device.
+     - major
+     - The tables hold the drawn unit devices with a source-to-bulk axis, and the search picks whole unit counts.
+     - The stacked point in ``tests/test_tables.py``. The five-sizing proof, pending as ``odewear:proof:five_sizings``.

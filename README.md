@@ -1,0 +1,42 @@
+# odewear
+
+odewear sizes, draws and signs off always-on supervisors for SKY130. Its first block, `por`, is a 3.3 V power-on reset with brown-out detection built only from `sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and `sky130_fd_pr__res_xhigh_po`. The specification is `signoff/por.limits.toml`, and what is not met or not built yet is listed in `signoff/pending`.
+
+## Use
+
+On a fresh Debian machine with the tools below, as root:
+
+```
+make setup all
+make test
+```
+
+The first command installs what the project needs (Debian's `python3-venv`, `patch` and `rsync`, and the Python packages of `pyproject.toml` from PyPI into `.venv`), writes every netlist in `cells/` and every layout in `build/gds/` from source, and runs `signoff run signoff/por.toml`. The second runs the test suite with pytest.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Tools the project needs
+
+These are not installed by the project and must be on the machine.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| ngspice 45 | every simulation |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| KLayout | DRC, called by `signoff` |
+| the SKY130 kit `sky130A` under `$PDK_ROOT` | device models and rules |
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| odewear/ | the Python package and its command line `odewear` |
+| odewear/templates/ | Jinja2 templates of netlists |
+| sizing/ | committed sizings, one file each |
+| cells/ | schematics written from the sizings |
+| benches/ | ngspice decks |
+| signoff/ | `por.toml`, the locked `por.limits.toml`, `pending` |
+| tests/ | pytest suite, with `cases/`, `fixtures/` and `faults/` |
+| doc/ | design notes |
+| build/ | everything a run makes, never committed |
