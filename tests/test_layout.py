@@ -1,0 +1,314 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from odewear import cli
+from odewear.layout.cells import common_centroid, pair, write_layout
+from odewear.layout.draw import new_layout
+from odewear.layout.mos import mos
+from odewear.layout.resistor import resistor
+from odewear.layout.rules import rule
+from odewear.layout.technology import KitError, layer
+from odewear.netlist import read_sizing, render
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SIZING = ROOT / "sizing" / "pair.toml"
+KIT = "sky130A"
+
+
+def region(cell, name):
+    layout = cell.layout()
+    index = layout.find_layer(*layer(KIT, name))
+    found = db.Region()
+    if index is not None:
+        found.insert(cell.begin_shapes_rec(index))
+    return found.merged()
+
+
+def um2(value):
+    return value * 1e-6
+
+
+@pytest.fixture(scope="module")
+def drawn_pair(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "pair.gds"
+    area = write_layout(SIZING, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return area, layout
+
+
+# refusals
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_just_below_kit_minimum_is_refused(kind):
+    mos(kind, 0.42, 1, 1)
+    with pytest.raises(ValueError, match="width"):
+        mos(kind, 0.415, 1, 1)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_length_just_above_model_bins_is_refused(kind):
+    mos(kind, 2, 20, 1)
+    with pytest.raises(ValueError, match="length"):
+        mos(kind, 2, 20.005, 1)
+
+
+def test_fingers_below_one_are_refused():
+    mos("nmos", 2, 10, 1)
+    with pytest.raises(ValueError, match="fingers"):
+        mos("nmos", 2, 10, 0)
+    with pytest.raises(ValueError, match="fingers"):
+        mos("nmos", 2, 10, 1.5)
+
+
+def test_size_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="grid"):
+        mos("nmos", 2.001, 10, 1)
+
+
+def test_odd_unit_count_is_refused():
+    assert common_centroid(2) == list("ABBA")
+    assert common_centroid(4) == list("ABBAABBA")
+    for units in (0, 1, 3):
+        with pytest.raises(ValueError, match="units"):
+            common_centroid(units)
+
+
+# kit
+
+def test_missing_pdk_root_fails_clearly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        mos("nmos", 2, 10, 1)
+
+
+def test_unknown_kit_fails_clearly(tmp_path):
+    with pytest.raises(KitError, match="no kit nokit"):
+        mos("nmos", 2, 10, 1, kit="nokit")
+    with pytest.raises(KitError, match="no kit nokit"):
+        write_layout(CASES / "pair_nokit.toml", tmp_path / "pair.gds")
+
+
+def test_sizing_without_units_or_with_another_model_is_refused(tmp_path):
+    text = (CASES / "pair_nokit.toml").read_text().replace('kit = "nokit"', 'kit = "sky130A"')
+    missing = tmp_path / "missing.toml"
+    missing.write_text(text.replace("units = 2\n", ""))
+    with pytest.raises(ValueError, match="units"):
+        write_layout(missing, tmp_path / "pair.gds")
+    other = tmp_path / "other.toml"
+    other.write_text(text.replace("nfet_g5v0d10v5", "pfet_g5v0d10v5"))
+    with pytest.raises(ValueError, match="pfet_g5v0d10v5"):
+        write_layout(other, tmp_path / "pair.gds")
+
+
+def test_cli_reports_unknown_kit(tmp_path, capsys):
+    assert cli.main(["layout", str(CASES / "pair_nokit.toml"), "-o", str(tmp_path / "pair.gds")]) == 1
+    assert "no kit nokit" in capsys.readouterr().err
+    assert not (tmp_path / "pair.gds").exists()
+
+
+# one unit device against a hand calculation
+
+def test_nmos_unit_diffusion_and_poly_by_hand():
+    width, length = 2.0, 10.0
+    part = mos("nmos", width, length, 1)
+    cell = part.cell
+
+    source_drain = rule("licon.11") + rule("licon.1") + rule("licon.5c")
+    diffusion_x = source_drain + length + source_drain
+    poly_y = rule("poly.8") + width + rule("licon.14") + rule("licon.1") + rule("licon.8a")
+
+    diff = region(cell, "diff.drawing").bbox().to_dtype(0.001)
+    poly = region(cell, "poly.drawing").bbox().to_dtype(0.001)
+    assert (diff.width(), diff.height()) == pytest.approx((10.57, 2.0))
+    assert (diff.width(), diff.height()) == pytest.approx((diffusion_x, width))
+    assert (poly.width(), poly.height()) == pytest.approx((10.0, 2.57))
+    assert (poly.width(), poly.height()) == pytest.approx((length, poly_y))
+    gates = region(cell, "poly.drawing") & region(cell, "diff.drawing")
+    assert um2(gates.area()) == pytest.approx(width * length)
+
+
+def test_pmos_fingers_diffusion_and_poly_by_hand():
+    width, length, fingers = 0.5, 1.0, 3
+    part = mos("pmos", width, length, fingers)
+    cell = part.cell
+
+    end = rule("licon.11") + rule("licon.1") + rule("licon.5c")
+    between = rule("licon.11") + rule("licon.1") + rule("licon.11")
+    diffusion_x = 2 * end + fingers * length + (fingers - 1) * between
+    head = max(rule("licon.14"), rule("n/psd.5a") + rule("licon.9"))
+    poly_y = rule("poly.8") + width + head + rule("licon.1") + rule("licon.8a")
+
+    diff = region(cell, "diff.drawing").bbox().to_dtype(0.001)
+    assert (diff.width(), diff.height()) == pytest.approx((4.13, 0.5))
+    assert (diff.width(), diff.height()) == pytest.approx((diffusion_x, width))
+    polys = list(region(cell, "poly.drawing").each())
+    assert len(polys) == fingers
+    for poly in polys:
+        box = poly.bbox().to_dtype(0.001)
+        assert (box.width(), box.height()) == pytest.approx((1.0, 1.115))
+        assert (box.width(), box.height()) == pytest.approx((length, poly_y))
+    gates = region(cell, "poly.drawing") & region(cell, "diff.drawing")
+    assert um2(gates.area()) == pytest.approx(fingers * width * length)
+
+
+def test_same_parameters_give_one_cell():
+    layout = new_layout()
+    first = mos("nmos", 2, 10, 2, layout=layout)
+    second = mos("nmos", 2, 10, 2, layout=layout)
+    assert first.cell.cell_index() == second.cell.cell_index()
+    assert first.cell.name == "nmos_w2_l10_f2"
+    assert [pin.net for pin in first.pins] == ["g", "s", "d", "s"]
+    assert {pin.layer for pin in first.pins} == {"met1"}
+
+
+# the pair
+
+def test_pair_area_is_its_bounding_box(drawn_pair):
+    area, layout = drawn_pair
+    top = layout.cell("pair")
+    assert top is not None and layout.top_cells() == [top]
+    assert area == pytest.approx(top.dbbox().area(), rel=1e-9)
+    assert area > 0
+
+
+def gate_nets(layout):
+    """{net: [gate polygons]} of the top cell, traced from poly through contacts and metals to the labels."""
+    top = layout.cell("pair")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def make(name):
+        return l2n.make_layer(layout.find_layer(*layer(KIT, name)), name)
+
+    poly, diff = make("poly.drawing"), make("diff.drawing")
+    stack = [poly, make("licon1.drawing"), make("li1.drawing"), make("mcon.drawing"), make("met1.drawing"),
+             make("via.drawing"), make("met2.drawing")]
+    gates = poly & diff
+    tap = make("tap.drawing")
+    for one in stack + [gates, tap]:
+        l2n.connect(one)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(gates, poly)
+    l2n.connect(tap, stack[1])
+    l2n.connect(stack[4], l2n.make_text_layer(layout.find_layer(*layer(KIT, "met1.label")), "met1_label"))
+    l2n.connect(stack[6], l2n.make_text_layer(layout.find_layer(*layer(KIT, "met2.label")), "met2_label"))
+    l2n.extract_netlist()
+
+    found = {}
+    for polygon in gates.each():
+        centre = polygon.bbox().center().to_dtype(layout.dbu)
+        net = l2n.probe_net(gates, centre)
+        found.setdefault(net.expanded_name() if net else None, []).append(polygon)
+    return found
+
+
+def test_pair_halves_have_equal_gate_area_and_one_centroid(drawn_pair):
+    _, layout = drawn_pair
+    sizing = read_sizing(SIZING)["nfet"]
+    found = gate_nets(layout)
+    assert set(found) == {"ga", "gb", "vss"}
+    assert len(found["vss"]) == 2
+
+    areas, centroids = {}, {}
+    for net in ("ga", "gb"):
+        polygons = found[net]
+        assert len(polygons) == sizing["units"]
+        areas[net] = sum(polygon.area() for polygon in polygons)
+        centroids[net] = (sum(polygon.bbox().center().x * polygon.area() for polygon in polygons) / areas[net],
+                          sum(polygon.bbox().center().y * polygon.area() for polygon in polygons) / areas[net])
+    assert areas["ga"] == areas["gb"]
+    assert um2(areas["ga"]) == pytest.approx(sizing["units"] * sizing["width"] * sizing["length"])
+    assert centroids["ga"] == pytest.approx(centroids["gb"], abs=1)
+
+
+def test_pair_sits_in_one_closed_ring(drawn_pair):
+    _, layout = drawn_pair
+    top = layout.cell("pair")
+    taps = list(region(top, "tap.drawing").each())
+    assert len(taps) == 1 and taps[0].holes() == 1
+    hole = db.Region(db.Polygon(list(taps[0].each_point_hole(0))))
+    assert (region(top, "diff.drawing") - hole).is_empty()
+
+
+def test_pair_ports_are_labelled_on_metal(drawn_pair):
+    _, layout = drawn_pair
+    top = layout.cell("pair")
+    labels = {}
+    for name in ("met1", "met2"):
+        index = layout.find_layer(*layer(KIT, f"{name}.label"))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            metal = region(top, f"{name}.drawing")
+            assert metal.interacting(db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))).count() == 1
+            labels[shape.text_string] = name
+    assert labels == {"da": "met2", "db": "met2", "ga": "met2", "gb": "met2", "s": "met2", "vss": "met1"}
+
+
+def test_pair_wider_unit_count_keeps_one_centroid():
+    layout = new_layout()
+    part = pair(2, 4, 4, name="pair", layout=layout)
+    found = gate_nets(layout)
+    assert len(found["ga"]) == len(found["gb"]) == 4
+    assert part.cell.name == "pair"
+    centre = {net: sum(polygon.bbox().center().y for polygon in found[net]) / 4 for net in ("ga", "gb")}
+    assert centre["ga"] == centre["gb"]
+
+
+def test_short_gate_is_refused_for_the_pair():
+    with pytest.raises(ValueError, match="too short"):
+        pair(2, 0.5, 2)
+
+
+# the schematic
+
+def test_committed_schematic_is_rendered_from_the_sizing():
+    sizing = read_sizing(SIZING)
+    text = (ROOT / "cells" / "pair.spice").read_text()
+    assert text == render(sizing, "sizing/pair.toml")
+    instances = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == 2 * sizing["nfet"]["units"]
+    assert all("m=" not in line.split() and "sky130_fd_pr__nfet_g5v0d10v5" in line for line in instances)
+    assert ".subckt pair da db ga gb s vss" in text
+
+
+# the resistor unit
+
+def test_resistor_refuses_other_widths_and_short_bodies():
+    resistor(0.51)
+    with pytest.raises(ValueError, match="length"):
+        resistor(0.505)
+    with pytest.raises(ValueError, match="width"):
+        resistor(20, 0.69)
+
+
+def test_resistor_body_heads_and_markers_by_hand():
+    length = 20.0
+    part = resistor(length)
+    cell = part.cell
+
+    width = 0.35
+    head = rule("licon.1c") + rule("licon.8a")
+    poly_y = head + length + head
+    marker_x = max(rule("urpm.1a"), width + 2 * rule("urpm.3"))
+
+    poly = region(cell, "poly.drawing").bbox().to_dtype(0.001)
+    body = region(cell, "poly.res").bbox().to_dtype(0.001)
+    marker = region(cell, "urpm").bbox().to_dtype(0.001)
+    assert (poly.width(), poly.height()) == pytest.approx((0.35, 24.16))
+    assert (poly.width(), poly.height()) == pytest.approx((width, poly_y))
+    assert (body.width(), body.height()) == pytest.approx((width, length))
+    assert (marker.width(), marker.height()) == pytest.approx((marker_x, poly_y + 2 * rule("urpm.3")))
+    for name, enclosure in (("psdm.drawing", rule("rpm.4")), ("npc.drawing", rule("rpm.5"))):
+        box = region(cell, name).bbox().to_dtype(0.001)
+        assert (box.width(), box.height()) == pytest.approx((width + 2 * enclosure, poly_y + 2 * enclosure))
+
+    slots = list(region(cell, "licon1.drawing").each())
+    assert len(slots) == 2
+    for slot in slots:
+        box = slot.bbox().to_dtype(0.001)
+        assert (box.width(), box.height()) == pytest.approx((rule("licon.1b"), rule("licon.1c")))
+    assert (region(cell, "licon1.drawing") & region(cell, "poly.res")).is_empty()
+    assert [pin.net for pin in part.pins] == ["r0", "r1"]
