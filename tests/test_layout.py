@@ -5,9 +5,11 @@ import pytest
 
 from odewear import cli
 from odewear.layout.cells import common_centroid, pair, write_layout
-from odewear.layout.draw import new_layout
+from odewear.layout.check import check_layout, report_rings
+from odewear.layout.draw import DBU, new_layout
 from odewear.layout.mos import mos
 from odewear.layout.resistor import resistor
+from odewear.layout.ring import ring
 from odewear.layout.rules import rule
 from odewear.layout.technology import KitError, layer
 from odewear.netlist import read_sizing, render
@@ -312,3 +314,275 @@ def test_resistor_body_heads_and_markers_by_hand():
         assert (box.width(), box.height()) == pytest.approx((rule("licon.1b"), rule("licon.1c")))
     assert (region(cell, "licon1.drawing") & region(cell, "poly.res")).is_empty()
     assert [pin.net for pin in part.pins] == ["r0", "r1"]
+
+
+# the guard ring check
+
+def built_pair(tmp_path):
+    path = tmp_path / "built.gds"
+    write_layout(SIZING, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.cell("pair")
+
+
+def ring_of(layout):
+    found = [cell for cell in layout.each_cell() if cell.name.startswith("ptap_ring")]
+    assert len(found) == 1
+    return found[0]
+
+
+def hole(cell):
+    """The bounding box of the hole in the cell's tap, in the cell's coordinates."""
+    taps = list(region(cell, "tap.drawing").each())
+    assert len(taps) == 1 and taps[0].holes() == 1
+    return db.Polygon(list(taps[0].each_point_hole(0))).bbox()
+
+
+def cut(cell, names, box):
+    for name in names:
+        shapes = cell.shapes(cell.layout().find_layer(*layer(KIT, name)))
+        kept = db.Region(shapes) - db.Region(box)
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def ring_faults(layout, tmp_path, cell="pair"):
+    path = tmp_path / "changed.gds"
+    layout.write(str(path))
+    found = check_layout(path)
+    assert cell in found
+    return found[cell][1]
+
+
+def units(top):
+    """The unit instances of the pair, bottom row first."""
+    found = [inst for inst in top.each_inst() if inst.cell.name.startswith("nmos_")]
+    return sorted(found, key=lambda inst: inst.trans.disp.y)
+
+
+RING_LAYERS = ["tap.drawing", "psdm.drawing", "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing"]
+
+
+def test_built_pair_sits_in_a_closed_ring(tmp_path, capsys):
+    layout, _ = built_pair(tmp_path)
+    assert ring_faults(layout, tmp_path) == []
+    assert check_layout(tmp_path / "built.gds") == {"pair": (6, [])}
+    assert cli.main(["check-rings", str(tmp_path / "built.gds")]) == 0
+    assert "pass" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("names, says", [
+    (RING_LAYERS, "guard ring open: its tap closes no loop"),
+    (["tap.drawing"], "guard ring open: its tap closes no loop"),
+    (["li1.drawing"], "guard ring open on li1"),
+    (["met1.drawing"], "guard ring open on met1"),
+])
+def test_ring_with_a_gap_of_one_grid_step_fails(tmp_path, names, says):
+    layout, _ = built_pair(tmp_path)
+    ring = ring_of(layout)
+    inner = hole(ring)
+    middle = inner.center().y
+    cut(ring, names, db.Box(inner.right - 100, middle, inner.right + 1000, middle + 5))
+    faults = ring_faults(layout, tmp_path)
+    assert any(says in fault for fault in faults), faults
+
+
+def test_gap_in_the_bottom_side_fails_too(tmp_path):
+    layout, _ = built_pair(tmp_path)
+    ring = ring_of(layout)
+    inner = hole(ring)
+    cut(ring, RING_LAYERS, db.Box(inner.center().x, inner.bottom - 1000, inner.center().x + 5, inner.bottom + 100))
+    assert ring_faults(layout, tmp_path) == ["guard ring open: its tap closes no loop"]
+
+
+def test_deleted_ring_fails(tmp_path, capsys):
+    layout, top = built_pair(tmp_path)
+    for inst in list(top.each_inst()):
+        if inst.cell.name.startswith("ptap_ring"):
+            inst.delete()
+    assert ring_faults(layout, tmp_path) == ["no guard ring: the cell holds no tap"]
+    assert cli.main(["check-rings", str(tmp_path / "changed.gds")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", [0, 2, -1])
+def test_device_moved_outside_the_ring_fails(tmp_path, row):
+    layout, top = built_pair(tmp_path)
+    inner = hole(top)
+    unit = units(top)[row]
+    unit.transform(db.Trans(0, inner.height() + 2000))
+    faults = ring_faults(layout, tmp_path)
+    assert len(faults) == 1 and "diffusion at" in faults[0] and "outside the guard ring" in faults[0]
+
+
+def test_device_crossing_the_inner_edge_by_one_grid_step_fails(tmp_path):
+    layout, top = built_pair(tmp_path)
+    inner = hole(top)
+    unit = units(top)[3]
+    diff = region(top, "diff.drawing").bbox()
+    to_edge = diff.left - inner.left
+
+    unit.transform(db.Trans(-to_edge, 0))
+    assert ring_faults(layout, tmp_path) == []
+    unit.transform(db.Trans(-5, 0))
+    faults = ring_faults(layout, tmp_path)
+    assert len(faults) == 1 and "outside the guard ring" in faults[0]
+
+
+@pytest.mark.parametrize("below", [True, False])
+def test_device_in_a_second_ring_of_its_own_fails(tmp_path, below):
+    layout, top = built_pair(tmp_path)
+    inner = hole(top)
+    unit = units(top)[0 if below else -1]
+    unit.transform(db.Trans(0, (-1 if below else 1) * (inner.height() + 4000)))
+    extra = ring("substrate", 12, 4, layout=layout)
+    diff = unit.cell.dbbox_per_layer(layout.find_layer(*layer(KIT, "diff.drawing"))).transformed(unit.dcplx_trans)
+    corner = db.Trans(round(diff.left / DBU) - 700, round(diff.bottom / DBU) - 1000)
+    top.insert(db.CellInstArray(extra.cell.cell_index(), corner))
+    assert len(list(region(top, "tap.drawing").each())) == 2
+    faults = ring_faults(layout, tmp_path)
+    assert len(faults) == 1 and "outside the guard ring" in faults[0], faults
+
+
+def test_ring_without_its_implant_fails(tmp_path):
+    layout, _ = built_pair(tmp_path)
+    ring = ring_of(layout)
+    cut(ring, ["psdm.drawing"], ring.bbox().enlarged(10, 10))
+    faults = ring_faults(layout, tmp_path)
+    assert faults == ["guard ring without its implant: its tap is not all under psdm, nor all under nsdm and nwell"]
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_without_contacts_on_one_side_fails(tmp_path, side):
+    layout, _ = built_pair(tmp_path)
+    ring = ring_of(layout)
+    inner, outer = hole(ring), ring.bbox()
+    band = {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top)}[side]
+    cut(ring, ["licon1.drawing", "mcon.drawing"], band)
+    assert ring_faults(layout, tmp_path) == [f"guard ring not contacted: no licon on its {side} side",
+                                             f"guard ring not contacted: no mcon on its {side} side"]
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_one_ringless_pair_among_two_is_named(tmp_path, bad_first, capsys):
+    layout = new_layout()
+    names = ["pair_b", "pair_a"] if bad_first else ["pair_a", "pair_b"]
+    for name in names:
+        pair(2, 10, 2, name=name, layout=layout)
+    bad = layout.cell("pair_b")
+    for inst in list(bad.each_inst()):
+        if inst.cell.name.startswith("ptap_ring"):
+            inst.delete()
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert check_layout(path) == {"pair_a": (6, []),
+                                  "pair_b": (6, ["no guard ring: the cell holds no tap"])}
+    assert cli.main(["check-rings", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL" in out and "cell pair_b: no guard ring" in out and "pass" in out and "cell pair_a:" in out
+
+
+def test_pair_inside_a_top_cell_is_found_and_checked(tmp_path):
+    layout, top = built_pair(tmp_path)
+    block = layout.create_cell("por")
+    block.insert(db.CellInstArray(top.cell_index(), db.Trans(1000, 2000)))
+    assert ring_faults(layout, tmp_path) == []
+    for inst in list(top.each_inst()):
+        if inst.cell.name.startswith("ptap_ring"):
+            inst.delete()
+    assert ring_faults(layout, tmp_path) == ["no guard ring: the cell holds no tap"]
+
+
+def resistor_row(layout, count=3):
+    """A ladder-like cell drawn here, count resistor units in a ring, for the check's resistor path."""
+    unit = resistor(20, layout=layout)
+    cell = layout.create_cell("ladder")
+    for n in range(count):
+        cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(n * 2000, 0)))
+    guard = ring("substrate", (count - 1) * 2 + 3, 28, layout=layout)
+    cell.insert(db.CellInstArray(guard.cell.cell_index(), db.Trans(-1300, -4000)))
+    return cell
+
+
+def test_resistor_units_in_a_ring_pass_and_one_moved_out_fails(tmp_path):
+    layout = new_layout()
+    cell = resistor_row(layout)
+    assert ring_faults(layout, tmp_path, "ladder") == []
+    assert check_layout(tmp_path / "changed.gds")["ladder"][0] == 3
+
+    bodies = [inst for inst in cell.each_inst() if inst.cell.name.startswith("res_")]
+    max(bodies, key=lambda inst: inst.trans.disp.x).transform(db.Trans(0, 40000))
+    faults = ring_faults(layout, tmp_path, "ladder")
+    assert len(faults) == 1 and faults[0].startswith("resistor at") and "outside the guard ring" in faults[0]
+
+
+def test_pair_and_ladder_in_one_block_are_each_checked(tmp_path):
+    layout, top = built_pair(tmp_path)
+    ladder = resistor_row(layout)
+    block = layout.create_cell("por")
+    block.insert(db.CellInstArray(top.cell_index(), db.Trans(0, 0)))
+    block.insert(db.CellInstArray(ladder.cell_index(), db.Trans(30000, 0)))
+    path = tmp_path / "por.gds"
+    layout.write(str(path))
+    assert check_layout(path) == {"ladder": (3, []), "pair": (6, [])}
+
+
+def test_pmos_unit_in_a_well_ring_passes_and_fails_without_its_well(tmp_path):
+    layout = new_layout()
+    unit = mos("pmos", 2, 10, 1, layout=layout)
+    cell = layout.create_cell("pair")
+    cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(0, 0)))
+    guard = ring("well", 12, 4, layout=layout)
+    cell.insert(db.CellInstArray(guard.cell.cell_index(), db.Trans(-700, -1000)))
+    assert ring_faults(layout, tmp_path) == []
+
+    cut(guard.cell, ["nwell.drawing"], guard.cell.bbox().enlarged(10, 10))
+    assert ring_faults(layout, tmp_path) == [
+        "guard ring without its implant: its tap is not all under psdm, nor all under nsdm and nwell"]
+
+
+def test_missing_garbled_and_cut_short_layouts_fail(tmp_path):
+    built_pair(tmp_path)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    short = tmp_path / "short.gds"
+    short.write_bytes((tmp_path / "built.gds").read_bytes()[:3000])
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    lines = []
+    for path, says in ((tmp_path / "missing.gds", "no such layout"), (garbled, "cannot be read as GDS"),
+                       (short, "cannot be read as GDS"), (empty, "cannot be read as GDS")):
+        lines.clear()
+        assert report_rings([path], say=lines.append) is False
+        assert len(lines) == 1 and lines[0].startswith(f"FAIL {path}: {says}"), lines
+
+
+def test_layout_without_a_pair_or_ladder_fails_alone_and_is_skipped_in_a_folder(tmp_path):
+    layout = new_layout()
+    mos("nmos", 2, 10, 1, layout=layout)
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / "unit.gds"))
+    lines = []
+    assert report_rings([folder / "unit.gds"], say=lines.append) is False
+    assert lines == [f"FAIL {folder / 'unit.gds'}: holds no pair or ladder"]
+
+    lines.clear()
+    assert report_rings([folder], say=lines.append) is False
+    assert lines[-1] == f"FAIL {folder}: no layout in the folder holds a pair or a ladder"
+
+    write_layout(SIZING, folder / "pair.gds")
+    lines.clear()
+    assert report_rings([folder], say=lines.append) is True
+    assert any("holds no pair or ladder, not checked" in line for line in lines)
+
+
+def test_empty_or_missing_folder_fails(tmp_path):
+    lines = []
+    assert report_rings([tmp_path], say=lines.append) is False
+    assert lines == [f"FAIL {tmp_path}: no layout in the folder holds a pair or a ladder"]
+    assert cli.main(["check-rings", str(tmp_path / "nothing")]) == 1
