@@ -42,3 +42,24 @@ test: $(VENV)/done
 
 clean:
 	rm -rf build
+
+# the project's own guard ring check, on the layouts already built
+.PHONY: check-rings
+check-rings: $(VENV)/done
+	$(ODEWEAR) check-rings build/gds
+
+# device tables, remade when the kit's models, the corner list or the unit devices change
+PDK ?= sky130A
+KIT_MODELS := $(wildcard $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/combined/,sky130.lib.spice continuous/*.spice corners/*.spice corners/*/*.spice rescap/*.spice))
+
+.PHONY: tables bench
+
+tables: build/lut/stamp
+
+build/lut/stamp: signoff/por.limits.toml sizing/units.toml $(KIT_MODELS) odewear/kit.py odewear/spice.py odewear/tables.py | $(VENV)/done
+	$(ODEWEAR) tables -o build/lut --workers $(JOBS)
+	touch $@
+
+# batch session against one ngspice process per candidate
+bench: $(VENV)/done
+	$(PY) -m odewear.benchmark

@@ -14,6 +14,21 @@ def main(argv=None):
     layout.add_argument("sizing")
     layout.add_argument("-o", "--output", required=True)
 
+    corners = commands.add_parser("corners", help="print the corners and their model sections as signoff composes them")
+    corners.add_argument("--limits", default="signoff/por.limits.toml")
+
+    tables = commands.add_parser("tables", help="sweep the unit devices at every corner into device tables")
+    tables.add_argument("-o", "--output", default="build/lut")
+    tables.add_argument("--limits", default="signoff/por.limits.toml")
+    tables.add_argument("--units", default="sizing/units.toml")
+    tables.add_argument("--workers", type=int, default=2)
+    tables.add_argument("--corner", action="append", help="only this corner (repeatable)")
+
+    rings = commands.add_parser("check-rings", help="confirm that every pair and ladder sits in a closed guard ring")
+    rings.add_argument("layouts", nargs="+",
+                       help="GDS files, or folders in which every GDS file that holds a pair or a ladder is checked")
+    rings.add_argument("--kit", default="sky130A")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -23,10 +38,49 @@ def main(argv=None):
             from .layout.cells import write_layout
             area = write_layout(arguments.sizing, arguments.output)
             print(f"{arguments.output}: area {area:.2f} um2")
+        elif arguments.command == "corners":
+            print_corners(arguments.limits)
+        elif arguments.command == "tables":
+            build_tables(arguments)
+        elif arguments.command == "check-rings":
+            from .layout.check import report_rings
+            if not report_rings(arguments.layouts, arguments.kit):
+                return 1
     except (FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"odewear: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def print_corners(limits):
+    from .kit import Kit, read_corners
+
+    kit = Kit()
+    rows = [("corner", "process", "temp", "vdd", "res", "cap", "models")]
+    for corner in read_corners(limits):
+        passives = [path.stem for path in kit.model_files(corner) if "res_" in path.stem or "cap_" in path.stem]
+        rows.append((corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:g}", corner.res, corner.cap,
+                     f"{corner.section()}: {' '.join(passives)}"))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]) - 1)]
+    for row in rows:
+        print("  ".join(value.ljust(width) for value, width in zip(row, widths)) + "  " + row[-1])
+
+
+def build_tables(arguments):
+    import time
+
+    from tqdm import tqdm
+
+    from .kit import read_corners
+    from .tables import build, fet_requests, read_units, resistor_requests, LENGTHS
+
+    count = len(arguments.corner) if arguments.corner else len(read_corners(arguments.limits))
+    total = count * (len(fet_requests(read_units(arguments.units), LENGTHS)) + len(resistor_requests()))
+    start = time.monotonic()
+    with tqdm(total=total, unit="sweep", desc="tables") as bar:
+        written = build(arguments.output, arguments.limits, arguments.units, corners=arguments.corner,
+                        workers=arguments.workers, progress=lambda: bar.update())
+    print(f"{len(written)} tables in {arguments.output}, {time.monotonic() - start:.0f} s on {arguments.workers} workers")
 
 
 if __name__ == "__main__":

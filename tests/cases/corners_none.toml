@@ -1,0 +1,2 @@
+# limits without a corner list
+kind = "analog"

@@ -15,6 +15,17 @@ The first command installs what the project needs (Debian's `python3-venv`, `pat
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+## Batch simulation
+
+The sizer keeps one ngspice session a corner and changes sizes with `alterparam` and `reset`. `make bench` runs the same 50 candidates at tt_27 both ways, an operating point of five transistor units and one resistor unit.
+
+| run of `make bench` | one `ngspice -b` a candidate | batch session | ratio | ratio with the session's model load |
+|---|---|---|---|---|
+| first | 9.99 s | 1.09 s | 9.2 | 5.7 |
+| second | 9.92 s | 1.18 s | 8.4 | 5.4 |
+
+The session's one model load took 0.67 s in both runs. Both runs were made while other ngspice jobs ran on the same 8-core machine. The ratio is below the 50 that the plan expected, because the corner's model text, composed with whole paths as signoff composes it, loads in about 0.15 s, and `reset` re-reads the kit's model cards in about 20 ms a candidate. It stays open in `signoff/pending`.
+
 ## Tools the project needs
 
 These are not installed by the project and must be on the machine.
