@@ -112,15 +112,21 @@ def read_sections(path):
     return sections
 
 
+def kit_root(name=None, root=None):
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it names the folder that holds the kit")
+    name = name or os.environ.get("PDK") or "sky130A"
+    folder = Path(root) / name
+    if not folder.is_dir():
+        raise KitError(f"no kit {name} under $PDK_ROOT ({root})")
+    return folder
+
+
 class Kit:
     def __init__(self, name=None, root=None):
-        root = root or os.environ.get("PDK_ROOT")
-        if not root:
-            raise KitError("PDK_ROOT is not set: it names the folder that holds the kit")
-        self.name = name or os.environ.get("PDK") or "sky130A"
-        self.folder = Path(root) / self.name
-        if not self.folder.is_dir():
-            raise KitError(f"no kit {self.name} under $PDK_ROOT ({root})")
+        self.folder = kit_root(name, root)
+        self.name = self.folder.name
         self.library = self.folder / LIBRARY
         if not self.library.is_file():
             raise KitError(f"kit {self.name} has no model library {LIBRARY}")

@@ -1,23 +1,9 @@
 import functools
-import os
 import re
-from pathlib import Path
+
+from ..kit import KitError, kit_root
 
 DEFAULT_KIT = "sky130A"
-
-
-class KitError(RuntimeError):
-    pass
-
-
-def kit_root(kit=DEFAULT_KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set; it names the folder that holds the kit, for example sky130A")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise KitError(f"no kit {kit} under PDK_ROOT ({root})")
-    return path
 
 
 @functools.cache
