@@ -63,3 +63,8 @@ build/lut/stamp: signoff/por.limits.toml sizing/units.toml $(KIT_MODELS) odewear
 # batch session against one ngspice process per candidate
 bench: $(VENV)/done
 	$(PY) -m odewear.benchmark
+
+# hand-equation figures of the committed sizing at every corner, from the device tables
+.PHONY: predict
+predict: build/lut/stamp
+	$(ODEWEAR) predict sizing/por.toml --workers $(JOBS)

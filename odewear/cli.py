@@ -24,6 +24,24 @@ def main(argv=None):
     tables.add_argument("--workers", type=int, default=2)
     tables.add_argument("--corner", action="append", help="only this corner (repeatable)")
 
+    predict = commands.add_parser("predict", help="print a sizing's figures at every corner from the hand equations")
+    predict.add_argument("sizing")
+    predict.add_argument("--tables", default="build/lut")
+    predict.add_argument("--limits", default="signoff/por.limits.toml")
+    predict.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    predict.add_argument("--workers", type=int, default=2)
+    predict.add_argument("--simulate", action="store_true",
+                         help="also sweep the block in ngspice at each corner and print both")
+    predict.add_argument("--folder", default="build/predict", help="where the ngspice runs of --simulate go")
+
+    size = commands.add_parser("size", help="pick the ladder's unit counts from the hand equations and print the sizing")
+    size.add_argument("sizing")
+    size.add_argument("--tables", default="build/lut")
+    size.add_argument("--limits", default="signoff/por.limits.toml")
+    size.add_argument("--target", type=float, default=2.70, help="falling trip at tt_27, V")
+    size.add_argument("--most", type=int, default=100, help="most ladder units")
+    size.add_argument("--workers", type=int, default=2)
+
     rings = commands.add_parser("check-rings", help="confirm that every pair and ladder sits in a closed guard ring")
     rings.add_argument("layouts", nargs="+",
                        help="GDS files, or folders in which every GDS file that holds a pair or a ladder is checked")
@@ -42,6 +60,10 @@ def main(argv=None):
             print_corners(arguments.limits)
         elif arguments.command == "tables":
             build_tables(arguments)
+        elif arguments.command == "predict":
+            return predict_figures(arguments)
+        elif arguments.command == "size":
+            return size_ladder(arguments)
         elif arguments.command == "check-rings":
             from .layout.check import report_rings
             if not report_rings(arguments.layouts, arguments.kit):
@@ -64,6 +86,37 @@ def print_corners(limits):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]) - 1)]
     for row in rows:
         print("  ".join(value.ljust(width) for value, width in zip(row, widths)) + "  " + row[-1])
+
+
+def predict_figures(arguments):
+    from .design.equations import predict, report
+
+    predictions = predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner, workers=arguments.workers)
+    print(report(predictions), flush=True)
+    if not arguments.simulate:
+        return 0
+    from .design.reference import comparison, simulate
+
+    text, _, failed = comparison(predictions, simulate(arguments.sizing, predictions, arguments.folder, arguments.limits,
+                                                       arguments.workers))
+    print(text)
+    return 1 if failed else 0
+
+
+def size_ladder(arguments):
+    from .design.size import size, summary, written
+
+    def say(text):
+        print(text, file=sys.stderr, flush=True)
+
+    chosen, choices = size(arguments.sizing, arguments.tables, arguments.limits, arguments.target, arguments.most,
+                           arguments.workers, say)
+    if chosen is None:
+        say(f"no ladder of the {len(choices)} candidates passes every corner")
+        return 1
+    say(summary(chosen))
+    print(written(arguments.sizing, chosen.counts), end="")
+    return 0
 
 
 def build_tables(arguments):

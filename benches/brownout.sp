@@ -1,0 +1,31 @@
+* brownout: vdd from 3.3 V to 2.0 V with 1 us edges, 100 us low, then 3.3 V for 300 us
+
+.param vdd=3.3 low=2.0 edge=1u dip=100u start=50u after=300u
+vsup vdd 0 pwl(0 {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd} {start+2*edge+dip+after} {vdd})
+
+* largest load on rst_n, to vss on one copy and to vdd on the other
+xlow vdd 0 rst_low por
+cl rst_low 0 2p
+xhigh vdd 0 rst_high por
+ch rst_high vdd 2p
+
+* rst_n less half of vdd
+blow half_low 0 v=v(rst_low)-v(vdd)/2
+bhigh half_high 0 v=v(rst_high)-v(vdd)/2
+
+.tran 100n {start+2*edge+dip+after}
+.control
+run
+meas tran falling when v(vdd)=2.85 fall=1
+meas tran rising when v(vdd)=2.55 rise=1
+meas tran detect_low when v(half_low)=0 fall=1
+meas tran detect_high when v(half_high)=0 fall=1
+meas tran release_low when v(half_low)=0 rise=1
+meas tran release_high when v(half_high)=0 rise=1
+
+* the worse copy is the slower one
+let detect_us = 1e6 * (max(detect_low, detect_high) - falling)
+let release_us = 1e6 * (max(release_low, release_high) - rising)
+print detect_us release_us
+.endc
+.end

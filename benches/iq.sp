@@ -1,0 +1,31 @@
+* iq: vdd from 0 V to 3.3 V in 100 us, then held at 3.3 V for 2 ms; supply current over the last 500 us
+
+.param vdd=3.3 rise=100u hold=2m
+vlow supply_low 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
+vhigh supply_high 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
+
+* largest load on rst_n, to vss on one copy and to vdd on the other, each with a supply of its own
+xlow supply_low 0 rst_low por
+cl rst_low 0 2p
+xhigh supply_high 0 rst_high por
+ch rst_high supply_high 2p
+
+.tran 1u {rise+hold}
+.control
+run
+let stop = time[length(time) - 1]
+let begin = stop - 500u
+meas tran current_low avg i(vlow) from=begin to=stop
+meas tran current_high avg i(vhigh) from=begin to=stop
+meas tran released_low min v(rst_low) from=begin to=stop
+meas tran released_high min v(rst_high) from=begin to=stop
+meas tran level min v(supply_low) from=begin to=stop
+
+* the worse copy draws more. A copy still in reset turns the figure negative, which signoff fails against a
+* lone max, so that a block that never releases cannot pass on its reset current
+let idd_ua = 1e6 * max(abs(current_low), abs(current_high))
+let held = (released_low lt 0.9 * level) + (released_high lt 0.9 * level)
+let idd_ua = idd_ua * (1 - 2 * (held gt 0))
+print idd_ua released_low released_high
+.endc
+.end

@@ -1,0 +1,38 @@
+* ramp_10us: vdd from 0 V to 3.3 V in 10 us, then held 200 us
+
+.param vdd=3.3 rise=10u hold=200u
+vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
+
+* largest load on rst_n, to vss on one copy and to vdd on the other
+xlow vdd 0 rst_low por
+cl rst_low 0 2p
+xhigh vdd 0 rst_high por
+ch rst_high vdd 2p
+
+* rst_n less half of vdd
+blow half_low 0 v=v(rst_low)-v(vdd)/2
+bhigh half_high 0 v=v(rst_high)-v(vdd)/2
+
+.tran 10n {rise+hold}
+.control
+run
+meas tran start when v(vdd)=1.0 rise=1
+meas tran supply when v(vdd)=2.55 rise=1
+meas tran release_low when v(half_low)=0 rise=last
+meas tran release_high when v(half_high)=0 rise=last
+meas tran edge_low when v(rst_low)=0.15 rise=last
+meas tran edge_high when v(rst_high)=0.15 rise=last
+meas tran release_v_low find v(vdd) at=release_low
+meas tran release_v_high find v(vdd) at=release_high
+meas tran glitch_v_low max v(rst_low) from=start to=edge_low
+meas tran glitch_v_high max v(rst_high) from=start to=edge_high
+meas tran low_to_2v55_low max v(rst_low) from=start to=supply
+meas tran low_to_2v55_high max v(rst_high) from=start to=supply
+
+* the worse copy: the higher rst_n while held, the lower supply at release
+let glitch_v = max(glitch_v_low, glitch_v_high)
+let low_to_2v55 = max(low_to_2v55_low, low_to_2v55_high)
+let release_v = min(release_v_low, release_v_high)
+print glitch_v release_v low_to_2v55
+.endc
+.end

@@ -1,0 +1,218 @@
+Threshold topology
+==================
+
+The block compares two taps of one resistor ladder with two threshold cells, one of NMOS and one of PMOS devices, whose output currents are summed on one node. Each cell is a one-against-many pair with a degeneration resistor, so that it balances at a tap voltage set by device physics and by resistor ratios. Neither cell has a bias branch: the ladder tap drives it, and its current at balance is set by its own resistors. The sum of the two cell thresholds, scaled by the ladder, is the trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - meaning
+   * - vdd
+     - supply
+     - 3.3 V domain, 0 V to 3.6 V
+   * - vss
+     - ground
+     - substrate and ground
+   * - rst_n
+     - output
+     - low while vdd is below the trip, high above it
+
+Design
+------
+
+The netlist is written from ``sizing/por.toml`` by ``odewear/templates/por.spice.j2``. Every transistor is a unit of W = 2 um, repeated in series or in parallel, and every resistor is a ``res_xhigh_po`` unit of 0.35 um x 20 um (147 kOhm at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - part
+     - content
+     - sizing
+   * - ladder
+     - units from vss to tap_n, an offset between the taps, a group that an NMOS switch shorts while rst_n is high, and units from tap_p to vdd
+     - 28, 1, 2 and 36 units, 9.9 MOhm
+   * - NMOS cell
+     - 4 units against 32, sources joined through a degeneration resistor, then a common resistor to vss; PMOS mirror load
+     - L = 8 um, 10 and 18 resistor units
+   * - PMOS cell
+     - the same with PMOS devices, common resistor to vdd; NMOS mirror load
+     - L = 4 um, 2 units against 16, 10 and 24 resistor units
+   * - gain
+     - inverter on the summing node cmp, with two gate capacitors that hold cmp low while vdd ramps
+     - L = 1 um
+   * - slow node
+     - inverter of four L = 20 um units in series on each side, loaded by ten gate capacitors
+     - about 3 us for a full swing
+   * - output
+     - inverter with eight PMOS units, then the output inverter with 16 NMOS units (the hold device) and 2 PMOS units, and 40 PMOS capacitors of L = 4 um from the hold gate to vdd
+     - L = 0.5 um
+
+Normal operation
+----------------
+
+Each cell balances when its two halves carry the same current. In weak inversion the larger half carries N times the current of the smaller one at the same gate-source voltage, and the degeneration resistor R_d removes that advantage at
+
+.. math::
+
+   I = \frac{n V_T \ln N}{R_d}, \qquad V_{ref} = V_{GS1}(I) + 2 \frac{R_c}{R_d} n V_T \ln N
+
+where R_c is the common resistor. The second term rises with temperature and cancels the fall of V_GS1. It depends on a resistor ratio only. The first term depends on R_d through the logarithm of I alone, since both halves stay in weak inversion (4 and 2 units in parallel on the single side for this reason).
+
+The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip both cells sink more than they source on cmp, which stays low. With a ladder of a units below tap_n, d units of offset, s units in the group and b units above tap_p, and a : b equal to V_ref,n : V_ref,p, the trip on a falling supply (group shorted) and on a rising supply (group open) is
+
+.. math::
+
+   V_{fall} = (V_{ref,n} + V_{ref,p}) \frac{a + d + b}{a + b}, \qquad V_{rise} = V_{fall} \frac{a + d + s + b}{a + d + b}
+
+so the hysteresis is V_fall s / (a + d + b), 82 mV for 2 of 65 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew.
+
+Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node, which takes about 3 us for a full swing. A supply dip of 300 ns moves it by a fraction of that and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
+
+Power-up
+--------
+
+The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n, which the 16 hold units sink from about vdd = 0.9 V.
+
+Threshold study
+---------------
+
+Four topologies were compared at the fifteen corners, each with the resistor's temperature coefficient as ngspice has it (none) and restored. For the restored runs every ``res_xhigh_po`` unit's length is scaled by 1 + tc1 dT + tc2 dT^2, with dT = T - 25 C and tc1 and tc2 read from the body model of ``models_resistors.spice`` (tc1 = -1.47e-3 - 5e-7 Rs, with Rs = 2000, 2300 at ss and 1700 at ff ohm per square, tc2 = 2.7e-6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - candidate
+     - circuit
+   * - nmos_vgs
+     - NMOS gate-source voltage of two L = 20 um units in series, near their zero-temperature-coefficient point, fed by a PMOS mirror from a self-biased branch whose current is an NMOS gate-source voltage across 14 resistor units
+   * - combined
+     - the plan's reference: an NMOS diode with a PMOS diode above it and 15/27 of the PMOS source-gate voltage taken from a divider of 27 units, fed by the same mirror
+   * - nmos_cell
+     - the NMOS threshold cell of the block alone, fed from one tap, with no bias branch
+   * - complementary
+     - both threshold cells of the block at the ladder's falling-trip taps (chosen)
+
+The reference candidates are compared with an ideal tap k vdd, the cells with ideal taps and their output held at vdd / 2. k is set at tt_27 to give 2.70 V, except for the chosen block, whose taps come from the sizing. The table gives the falling trip in volts.
+
+.. csv-table::
+   :header: corner, nmos_vgs, restored, combined, restored, nmos_cell, restored, complementary, restored
+   :widths: 10, 9, 9, 9, 9, 9, 9, 9, 9
+
+   tt_27, 2.700, 2.703, 2.700, 2.701, 2.700, 2.701, 2.688, 2.689
+   tt_m40, 2.730, 2.658, 2.884, 2.843, 2.722, 2.709, 2.710, 2.692
+   tt_125, 2.617, 2.816, 2.410, 2.515, 2.642, 2.688, 2.653, 2.702
+   ss_27, 2.692, 2.695, 2.742, 2.744, 2.741, 2.741, 2.735, 2.736
+   ss_m40, 2.731, 2.660, 2.931, 2.890, 2.766, 2.752, 2.759, 2.742
+   ss_125, 2.599, 2.802, 2.448, 2.556, 2.675, 2.725, 2.695, 2.746
+   ff_27, 2.724, 2.727, 2.667, 2.668, 2.662, 2.663, 2.644, 2.645
+   ff_m40, 2.743, 2.669, 2.845, 2.803, 2.681, 2.668, 2.663, 2.646
+   ff_125, 2.657, 2.855, 2.383, 2.487, 2.614, 2.656, 2.617, 2.663
+   sf_27, 2.567, 2.570, 2.655, 2.657, 2.589, 2.590, 2.696, 2.696
+   sf_m40, 2.606, 2.535, 2.845, 2.806, 2.612, 2.599, 2.712, 2.696
+   sf_125, 2.468, 2.661, 2.354, 2.458, 2.531, 2.576, 2.665, 2.712
+   fs_27, 2.832, 2.835, 2.742, 2.743, 2.811, 2.811, 2.662, 2.663
+   fs_m40, 2.854, 2.780, 2.920, 2.877, 2.832, 2.818, 2.684, 2.666
+   fs_125, 2.764, 2.970, 2.458, 2.564, 2.754, 2.800, 2.627, 2.677
+   spread (mV), 385, 435, 577, 433, 302, 242, 143, 101
+
+The run was ``python -m odewear.design.study`` on ``sizing/por.toml`` as committed with this note. It also prints, for each corner, dVref/dvdd at the trip, the tap gain and the smallest drain-source margin above saturation at vdd = 2.55 V. Those figures at tt_27 decide the comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - candidate
+     - tap gain
+     - margin at 2.55 V
+     - why it is or is not chosen
+   * - nmos_vgs
+     - 2.14
+     - 0.99 V
+     - dVref/dvdd is 0.005 to 0.09, but the tap gain carries the 50 mV skew of the NMOS threshold to 130 mV of trip, and the restored coefficient moves the bias current and the trip by +200 mV at 125 C. Out of the window at sf_125 and fs_125.
+   * - combined
+     - 1.67
+     - 0.10 V, -0.01 V at ss_m40
+     - The NMOS and PMOS diodes in series leave no headroom for their zero-temperature-coefficient current of about 1 uA at vdd = 2.55 V, so the reference runs at 0.3 uA to 0.6 uA, far below it, and drifts by 470 mV from -40 C to 125 C. Its current source leaves saturation at the cold corners.
+   * - nmos_cell
+     - 2.30
+     - 0.91 V
+     - Ratio-set and flat over temperature, but one device type: the 50 mV skew at sf and fs becomes 110 mV of trip.
+   * - complementary
+     - 1.18 (NMOS tap)
+     - 0.74 V
+     - 143 mV over the corners in ngspice and 101 mV restored, within 2.617 V to 2.759 V in both. No bias branch, no absolute resistor in the first order, and the skew corners cancel.
+
+The restored coefficient moves the chosen block by +46 mV to +50 mV at 125 C and by -15 mV to -18 mV at -40 C, since the cells' current follows R_d. That is the logarithmic term above, with the cells in weak inversion. At L = 8 um with one NMOS unit and one PMOS unit on the single side, an earlier sizing in moderate inversion moved by +160 mV at 125 C, because the second term then grows with the current as well.
+
+Sized block
+-----------
+
+The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
+
+.. csv-table::
+   :header: corner, fall_v, rise_v, hyst_mv, hand fall, hand less sim (mV), restored fall_v, restored hyst_mv, idd_ua
+   :widths: 10, 10, 10, 10, 10, 12, 12, 12, 10
+
+   tt_27, 2.6811, 2.7613, 80.2, 2.686, 4.9, n/a, n/a, 0.72
+   tt_m40, 2.7023, 2.7831, 80.9, 2.706, 3.7, 2.684, 81.1, 0.67
+   tt_125, 2.6471, 2.7256, 78.4, 2.650, 2.9, 2.696, 78.7, 0.85
+   ss_27, 2.7280, 2.8096, 81.6, 2.733, 5.0, n/a, n/a, 0.61
+   ss_m40, 2.7514, 2.8338, 82.4, 2.755, 3.6, 2.733, 82.4, 0.57
+   ss_125, 2.6883, 2.7683, 80.0, 2.692, 3.7, 2.740, 80.3, 0.70
+   ff_27, 2.6380, 2.7165, 78.5, 2.643, 5.0, n/a, n/a, 0.86
+   ff_m40, 2.6557, 2.7350, 79.3, 2.659, 3.3, 2.638, 79.2, 0.80
+   ff_125, 2.6107, 2.6877, 77.0, 2.614, 3.3, 2.658, 77.2, 1.10
+   sf_27, 2.6828, 2.7636, 80.8, 2.690, 7.2, n/a, n/a, 0.72
+   sf_m40, 2.6991, 2.7803, 81.1, 2.707, 7.9, 2.682, 81.1, 0.68
+   sf_125, 2.6522, 2.7316, 79.4, 2.659, 6.8, 2.700, 79.6, 0.84
+   fs_27, 2.6612, 2.7394, 78.2, 2.662, 0.8, n/a, n/a, 0.72
+   fs_m40, 2.6833, 2.7618, 78.5, 2.685, 1.7, 2.664, 79.0, 0.67
+   fs_125, 2.6271, 2.7038, 76.7, 2.627, -0.1, 2.678, 77.0, 1.22
+
+The falling trip spans 2.6107 V (ff_125) to 2.7514 V (ss_m40), 141 mV, and 2.638 V (ff_m40) to 2.740 V (ss_125) with the coefficient restored. Both lie inside 2.55 V to 2.85 V at every corner, 61 mV from the lower limit at the worst. The centre of the span is 2.681 V, 19 mV below the window's centre. The hysteresis spans 76.7 mV (fs_125) to 82.4 mV (ss_m40), and the supply current at 3.3 V 0.57 uA (ss_m40) to 1.22 uA (fs_125), of which the ladder takes 0.33 uA at tt.
+
+Hand equations
+--------------
+
+For each cell, with f(V_GS, V_SB) the drain current of one unit device at V_DS = 1 V from the corner's table, m units on the single side, m N on the other, R_d and R_c the resistor units times the corner's unit resistance, and V the cell's input (tap_n for the NMOS cell, vdd less tap_p for the PMOS cell):
+
+.. math::
+
+   I_1 = m f(V - V_E, V_E), \quad I_2 = m N f(V - V_E - I_2 R_d, V_E + I_2 R_d), \quad V_E = (I_1 + I_2) R_c
+
+The cell's share of the summed current is I_1 - I_2, and the trip is the vdd at which the NMOS cell's share at V = vdd a / T and the PMOS cell's share at V = vdd b / T add to zero, with T = a + d + b falling and T = a + d + s + b rising. The mirrors are taken as exact, and the hysteresis switch as a short. The estimate is 0 mV to 8 mV above the simulated trip at every corner. The largest difference, at the sf corners, is in the mirrors: the summing node sits near the gain inverter's threshold rather than at vdd / 2, so the PMOS mirror of the NMOS cell copies a little less than its input.
+
+Benches
+-------
+
+Every bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - bench
+     - stimulus
+     - figures
+   * - trip
+     - vdd 3.3 V down to 2.0 V in 50 ms and back in 50 ms
+     - fall_v, rise_v, hyst_mv (rst_n through vdd / 2)
+   * - iq
+     - 0 V to 3.3 V in 100 us, held 2 ms, current over the last 500 us
+     - idd_ua, negative if a copy has not released
+   * - ramp_10us, ramp_10ms
+     - 0 V to 3.3 V in 10 us or 10 ms, held 200 us or 2 ms
+     - glitch_v and release_v as locked, and low_to_2v55, the highest rst_n from vdd = 1.0 V until vdd reaches 2.55 V
+   * - brownout
+     - 3.3 V to 2.0 V with 1 us edges, 100 us low, 300 us at 3.3 V
+     - detect_us from vdd falling through 2.85 V, release_us from vdd rising through 2.55 V
+   * - glitch
+     - 3.3 V to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
+     - rst_min_ratio, the least rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V
+
+A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. At 50 ms each way the supply moves 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.

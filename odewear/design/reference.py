@@ -1,0 +1,283 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import spiceinit
+from ..netlist import read_sizing, render
+from .ladder import EquationError
+
+VALUE = re.compile(r"(?m)^\s*(\w+)\s+=\s+(\S+)")
+BAD = re.compile(r"(?i)^\s*error|failed|singular matrix|timestep too small|no convergence|simulation interrupted")
+LADDER = ("rl", "ro", "rg", "rt", "mh")
+NCELL = ("mna", "mnb", "rnd", "rnc", "mpl", "mpm")
+PCELL = ("mpa", "mpb", "rpd", "rpc", "mnl", "mnm")
+GAIN = ("mgn", "mgp")
+TIMEOUT = 900
+FINE = 5e-5
+
+
+def block(sizing_path):
+    """The block's netlist as `odewear netlist` writes it."""
+    return render(read_sizing(sizing_path), Path(sizing_path).as_posix())
+
+
+def part(netlist, prefixes, ports):
+    """A subcircuit `part` of the block's instances whose names start with x and one of the prefixes."""
+    pattern = re.compile(rf"^x(?:{'|'.join(prefixes)})\d+\s", re.I)
+    lines = [line for line in netlist.splitlines() if pattern.match(line)]
+    found = {re.match(r"x(\w+?)\d+\s", line, re.I)[1] for line in lines}
+    if found != set(prefixes):
+        raise EquationError(f"the block's netlist has no instance of {', '.join(sorted(set(prefixes) - found))}")
+    return "\n".join([f".subckt part {' '.join(ports)}", *lines, ".ends"]) + "\n"
+
+
+def run(deck, folder):
+    """Runs a deck in ngspice batch mode and returns its log; a failed run is an error, never a figure."""
+    folder = spiceinit(Path(folder).resolve())
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment,
+                              timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise EquationError("ngspice is not on this machine") from None
+    except subprocess.TimeoutExpired:
+        raise EquationError(f"ngspice ran out of time in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if BAD.search(line)]
+    if done.returncode != 0 or bad:
+        raise EquationError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+    return log
+
+
+def values(log, names):
+    found = {}
+    for name, text in VALUE.findall(log):
+        try:
+            found[name.lower()] = float(text)
+        except ValueError:
+            continue
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise EquationError(f"ngspice printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_columns(path, count):
+    if not Path(path).is_file():
+        raise EquationError(f"ngspice wrote no {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 * count:
+        raise EquationError(f"{path} has {data.shape[1]} columns, not {2 * count}")
+    return [data[:, 2 * column + 1] for column in range(count)], data[:, 0]
+
+
+def crossing(x, y):
+    """Where y changes sign between samples, found by linear interpolation; exactly one change is expected."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    changes = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if changes.size != 1:
+        raise EquationError(f"the swept current changes sign {changes.size} times between {x[0]:g} and {x[-1]:g}")
+    index = changes[0]
+    return float(x[index] + y[index] / (y[index] - y[index + 1]) * (x[index + 1] - x[index]))
+
+
+# decks
+
+def ladder_deck(header, netlist, vdd):
+    return "\n".join([
+        "* ladder operating point with rst_n high and low", header.rstrip(),
+        part(netlist, LADDER, ("vdd", "vss", "rst_n", "tap_n", "tap_p")).rstrip(),
+        f"vsup vdd 0 {vdd:g}", "erst high 0 vdd 0 1",
+        "xclosed vdd 0 high closed_n closed_p part", "xopen vdd 0 0 open_n open_p part",
+        ".control", "op",
+        "print v(closed_n) v(closed_p) v(open_n) v(open_p) i(vsup)",
+        "let closed_n = v(closed_n)", "let closed_p = v(closed_p)", "let open_n = v(open_n)", "let open_p = v(open_p)",
+        "print closed_n closed_p open_n open_p", ".endc", ".end"]) + "\n"
+
+
+def cell_deck(header, netlist, side, vdds, cmp, low, high, step, shifts=None):
+    """DC sweeps of one cell alone, its gate swept as a magnitude from its rail, cmp held, at each supply.
+
+    shifts adds to the delvto of instances of the cell, by instance name and transistor model.
+    """
+    prefixes, tap = (NCELL, "tap_n") if side == "n" else (PCELL, "tap_p")
+    # the pmos cell's gate sits the swept magnitude below vdd
+    gate = ["vgate tap 0 0"] if side == "n" else ["vgate magnitude 0 0", "egate tap vdd magnitude 0 -1"]
+    lines = ["* threshold cell alone: gate swept from its rail, cmp held", header.rstrip(),
+             part(netlist, prefixes, ("vdd", "vss", tap, "cmp")).rstrip(),
+             f"vsup vdd 0 {vdds[0]:g}", *gate, f"vcmp cmp 0 {cmp:g}", "xcell vdd 0 tap cmp part", ".control"]
+    for number, ((instance, model), shift) in enumerate((shifts or {}).items()):
+        path = f"@m.xcell.{instance}.m{model}[delvto]"
+        lines += [f"let base{number} = {path}", f"alter {path} = base{number} + {shift!r}"]
+    for number, vdd in enumerate(vdds):
+        lines += [f"alter vsup dc = {vdd:g}", f"dc vgate {low:g} {high:g} {step:g}", f"wrdata sweep{number}.txt i(vcmp)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def block_deck(header, netlist, low, high, step, fine=None):
+    """DC sweep of the whole block with rst_n forced high (falling trip) and low (rising trip)."""
+    return "\n".join([
+        "* whole block, dc sweep of vdd with rst_n forced", header.rstrip(), netlist.rstrip(),
+        "vsup vdd 0 3.3", "erst high 0 vdd 0 1",
+        "xfall vdd 0 high por", "xrise vdd 0 0 por",
+        "bfall fall_half 0 v=v(xfall.gain)-v(vdd)/2", "brise rise_half 0 v=v(xrise.gain)-v(vdd)/2",
+        ".control", f"dc vsup {low:g} {high:g} {step:g}",
+        "meas dc fall_coarse find v(vdd) when v(fall_half)=0 cross=1",
+        "meas dc rise_coarse find v(vdd) when v(rise_half)=0 cross=1",
+        # a second sweep of each copy around its coarse crossing, fine enough that interpolation adds under 0.05 mV
+        *[line for name in ("fall", "rise") for line in (
+            f"let {name}_low = {name}_coarse - {2 * step:g}", f"let {name}_high = {name}_coarse + {2 * step:g}",
+            f"set {name}_low = $&{name}_low", f"set {name}_high = $&{name}_high")],
+        *[line for name in ("fall", "rise") for line in (
+            f"dc vsup ${name}_low ${name}_high {fine or FINE:g}",
+            f"meas dc {name}_v find v(vdd) when v({name}_half)=0 cross=1")],
+        ".endc", ".end"]) + "\n"
+
+
+def quiescent_deck(header, netlist, vdd):
+    """The whole block at rest, released.
+
+    Solved from nothing, the operating point of the block can land on a spurious solution (2.7 mA into vdd was
+    seen at tt_27), so the nodes of the output chain are set to the released state first.
+    """
+    return "\n".join([
+        "* whole block at rest", header.rstrip(), netlist.rstrip(),
+        f"vsup vdd 0 {vdd:g}", "xq vdd 0 rst por",
+        f".nodeset v(xq.cmp)={vdd:g} v(xq.gain)=0 v(xq.slow)={vdd:g} v(xq.hold)=0 v(rst)={vdd:g}",
+        ".control", "op", "let supply = v(vdd)", "let idd_ua = -1e6 * i(vsup)", "let rst_v = v(rst)",
+        "print supply idd_ua rst_v", ".endc", ".end"]) + "\n"
+
+
+def hold_deck(header, netlist, vdd, model, width, length, vds):
+    """The whole block at a low supply, and a sweep of one unit of the hold device at a small drain voltage."""
+    return "\n".join([
+        "* whole block at a low supply, and one hold unit swept", header.rstrip(), netlist.rstrip(),
+        f"vsup vdd 0 {vdd:g}", "xq vdd 0 rst por",
+        f".nodeset v(xq.cmp)=0 v(xq.gain)={vdd:g} v(xq.slow)=0 v(xq.hold)={vdd:g} v(rst)=0",
+        "vgate unit_gate 0 0", f"vdrain unit_drain 0 {vds:g}",
+        f"xunit unit_drain unit_gate 0 0 {model} w={width:g} l={length:g}",
+        ".control", "op", "let gate = v(xq.hold)", "let rst_v = v(rst)", "print gate rst_v",
+        "dc vgate 0.2 2.5 0.005", "wrdata unit.txt -i(vdrain)", ".endc", ".end"]) + "\n"
+
+
+# runs
+
+def ladder(kit, corner, netlist, vdd, folder):
+    return values(run(ladder_deck(kit.header(corner), netlist, vdd), folder), ("closed_n", "closed_p", "open_n", "open_p"))
+
+
+def cell(kit, corner, netlist, side, vdds, cmp, folder, low=0.6, high=2.0, step=0.002, shifts=None):
+    """The cell's balance point (gate magnitude from its rail) at each supply."""
+    run(cell_deck(kit.header(corner), netlist, side, vdds, cmp, low, high, step, shifts), folder)
+    found = []
+    for number in range(len(vdds)):
+        (current,), gate = read_columns(Path(folder) / f"sweep{number}.txt", 1)
+        found.append(crossing(gate, current))
+    return found
+
+
+def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001):
+    return values(run(block_deck(kit.header(corner), netlist, low, high, step), folder), ("fall_v", "rise_v"))
+
+
+def quiescent(kit, corner, netlist, folder, vdd=3.3):
+    found = values(run(quiescent_deck(kit.header(corner), netlist, vdd), folder), ("supply", "idd_ua", "rst_v"))
+    if not math.isclose(found["supply"], vdd, abs_tol=1e-6):
+        raise EquationError(f"the quiescent sweep ended at {found['supply']:g} V, not {vdd:g} V")
+    return found
+
+
+def hold(kit, corner, netlist, sizing, folder, vdd=1.0, vds=0.05):
+    """Gate of the hold device and rst_n at a low supply, and the hold unit's threshold by the largest-slope
+    extrapolation of a sweep, as the equations take it from the tables."""
+    kind = sizing["nfet"]
+    log = run(hold_deck(kit.header(corner), netlist, vdd, kind["model"], kind["width"], sizing["output"]["length"], vds),
+              folder)
+    found = values(log, ("gate", "rst_v"))
+    (current,), gate = read_columns(Path(folder) / "unit.txt", 1)
+    slopes = np.gradient(current, gate)
+    best = int(np.argmax(slopes))
+    found["threshold"] = float(gate[best] - current[best] / slopes[best] - vds / 2)
+    return found
+
+
+def trips(kit, corners, netlist, folder, workers=2, windows=None):
+    """The block's DC trips at each corner, two ngspice runs at a time; windows gives (low, high) by corner."""
+    windows = windows or {}
+
+    def work(corner):
+        low, high = windows.get(corner.name, (2.2, 3.4))
+        try:
+            return corner.name, block_trip(kit, corner, netlist, Path(folder) / corner.name, low, high)
+        except EquationError as error:
+            return corner.name, error
+
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(pool.map(work, corners))
+
+
+def sampled_trips(kit, corner, netlist, seeds, folder, low=2.3, high=3.2, step=0.004, fine=5e-4, workers=2):
+    """The block's DC trips for mismatch samples of the corner's _mm section, one fixed seed each."""
+    def work(seed):
+        header = kit.header(corner, seed=seed)
+        try:
+            return seed, values(run(block_deck(header, netlist, low, high, step, fine), Path(folder) / f"seed{seed}"),
+                                ("fall_v", "rise_v"))
+        except EquationError as error:
+            return seed, error
+
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(pool.map(work, seeds))
+
+
+def simulate(sizing_path, predictions, folder="build/predict", limits="signoff/por.limits.toml", workers=2, kit=None):
+    """ngspice's DC trips and quiescent current of the block at each predicted corner, two runs at a time."""
+    from ..kit import Kit, read_corners
+
+    kit = kit or Kit()
+    corners = {corner.name: corner for corner in read_corners(limits)}
+    netlist = block(sizing_path)
+
+    def work(found):
+        place = Path(folder) / found.corner
+        try:
+            trip = block_trip(kit, corners[found.corner], netlist, place / "trip", found.fall_v - 0.06, found.rise_v + 0.06)
+            return found.corner, {**trip, **quiescent(kit, corners[found.corner], netlist, place / "iq")}
+        except EquationError as error:
+            return found.corner, error
+
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(pool.map(work, predictions))
+
+
+def comparison(predictions, simulated):
+    """Predicted against simulated figures, one row a corner, and the largest differences; a failed run is a row."""
+    lines = [f"{'corner':8s} {'fall_v':>7s} {'ngspice':>7s} {'mV':>6s}  {'rise_v':>7s} {'ngspice':>7s} {'mV':>6s}  "
+             f"{'hyst_mv':>7s} {'ngspice':>7s} {'mV':>6s}  {'idd_ua':>7s} {'ngspice':>7s} {'%':>6s}"]
+    worst = {"fall": 0.0, "rise": 0.0, "hyst": 0.0, "idd": 0.0}
+    failed = []
+    for found in predictions:
+        other = simulated.get(found.corner)
+        if not isinstance(other, dict):
+            failed.append(found.corner)
+            lines.append(f"{found.corner:8s} ngspice failed: {other}")
+            continue
+        hysteresis = 1000 * (other["rise_v"] - other["fall_v"])
+        differences = {"fall": 1000 * (found.fall_v - other["fall_v"]), "rise": 1000 * (found.rise_v - other["rise_v"]),
+                       "hyst": found.hyst_mv - hysteresis, "idd": 100 * (found.idd_ua / other["idd_ua"] - 1)}
+        for key, value in differences.items():
+            worst[key] = max(worst[key], abs(value))
+        lines.append(f"{found.corner:8s} {found.fall_v:7.4f} {other['fall_v']:7.4f} {differences['fall']:+6.2f}  "
+                     f"{found.rise_v:7.4f} {other['rise_v']:7.4f} {differences['rise']:+6.2f}  "
+                     f"{found.hyst_mv:7.1f} {hysteresis:7.1f} {differences['hyst']:+6.2f}  "
+                     f"{found.idd_ua:7.3f} {other['idd_ua']:7.3f} {differences['idd']:+6.2f}")
+    lines.append(f"largest differences: fall {worst['fall']:.2f} mV, rise {worst['rise']:.2f} mV, hysteresis "
+                 f"{worst['hyst']:.2f} mV, idd {worst['idd']:.2f} %" + (f"; ngspice failed at {', '.join(failed)}" if failed else ""))
+    return "\n".join(lines), worst, failed

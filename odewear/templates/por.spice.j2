@@ -1,0 +1,61 @@
+{% macro chain(prefix, first, last, count, sub) -%}
+{% for unit in range(count) %}
+x{{ prefix }}{{ unit + 1 }} {{ first if unit == 0 else prefix ~ unit }} {{ last if unit == count - 1 else prefix ~ (unit + 1) }} {{ sub }} {{ resistor.model }} w={{ resistor.width }} l={{ resistor.length }}
+{% endfor %}
+{%- endmacro %}
+{% macro fets(prefix, kind, drain, gate, source, body, length, count) -%}
+{% for unit in range(count) %}
+x{{ prefix }}{{ unit + 1 }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
+{% endfor %}
+{%- endmacro %}
+{% macro stack(prefix, kind, drain, gate, source, body, length, count) -%}
+{% for unit in range(count) %}
+x{{ prefix }}{{ unit + 1 }} {{ drain if unit == 0 else prefix ~ unit }} {{ gate }} {{ source if unit == count - 1 else prefix ~ (unit + 1) }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
+{% endfor %}
+{%- endmacro %}
+* power-on reset with brown-out detection: complementary threshold cells on one ladder
+.subckt por vdd vss rst_n
+
+* ladder, with the offset and the hysteresis group between the two taps
+{{ chain("rl", "vss", "tap_n", ladder.bottom, "vss") }}
+{{ chain("ro", "tap_n", "group", ladder.offset, "vss") }}
+{{ chain("rg", "group", "tap_p", ladder.group, "vss") }}
+{{ chain("rt", "tap_p", "vdd", ladder.top, "vss") }}
+{{ fets("mh", nfet, "group", "rst_n", "tap_p", "vss", switch.length, switch.units) }}
+
+* nmos threshold cell
+{{ fets("mna", nfet, "dn", "tap_n", "en", "vss", ncell.length, ncell.units) }}
+{{ fets("mnb", nfet, "cmp", "tap_n", "xn", "vss", ncell.length, ncell.units * ncell.ratio) }}
+{{ chain("rnd", "xn", "en", ncell.degeneration, "vss") }}
+{{ chain("rnc", "en", "vss", ncell.common, "vss") }}
+{{ fets("mpl", pfet, "dn", "dn", "vdd", "vdd", mirror.length, 1) }}
+{{ fets("mpm", pfet, "cmp", "dn", "vdd", "vdd", mirror.length, 1) }}
+
+* pmos threshold cell
+{{ fets("mpa", pfet, "cmp", "tap_p", "ep", "vdd", pcell.length, pcell.units) }}
+{{ fets("mpb", pfet, "dp", "tap_p", "xp", "vdd", pcell.length, pcell.units * pcell.ratio) }}
+{{ chain("rpd", "xp", "ep", pcell.degeneration, "vss") }}
+{{ chain("rpc", "ep", "vdd", pcell.common, "vss") }}
+{{ fets("mnl", nfet, "dp", "dp", "vss", "vss", mirror.length, 1) }}
+{{ fets("mnm", nfet, "cmp", "dp", "vss", "vss", mirror.length, 1) }}
+
+* second gain stage
+* The gate capacitors keep cmp low while vdd ramps faster than the cells can drive it.
+{{ fets("mcc", nfet, "vss", "cmp", "vss", "vss", gain.cap_length, gain.caps) }}
+{{ fets("mgn", nfet, "gain", "cmp", "vss", "vss", gain.length, 1) }}
+{{ fets("mgp", pfet, "gain", "cmp", "vdd", "vdd", gain.length, 1) }}
+
+* slow node, driven by a weak inverter
+{{ stack("msn", nfet, "slow", "gain", "vss", "vss", filter.length, filter.nfets) }}
+{{ stack("msp", pfet, "slow", "gain", "vdd", "vdd", filter.length, filter.pfets) }}
+{{ fets("mcs", nfet, "vss", "slow", "vss", "vss", filter.cap_length, filter.caps) }}
+
+* output stage
+* The hold device is the last stage's nmos. Below 1 V it needs its gate within about 50 mV of vdd at ss_m40,
+* so the gate follows vdd through pmos capacitors of 20 times its own gate area and a wide pmos before it.
+{{ fets("mo1n", nfet, "hold", "slow", "vss", "vss", logic.length, 1) }}
+{{ fets("mo1p", pfet, "hold", "slow", "vdd", "vdd", output.length, output.hold_pfets) }}
+{{ fets("mch", pfet, "vdd", "hold", "vdd", "vdd", output.cap_length, output.hold_caps) }}
+{{ fets("mo2n", nfet, "rst_n", "hold", "vss", "vss", output.length, output.nfets) }}
+{{ fets("mo2p", pfet, "rst_n", "hold", "vdd", "vdd", output.length, output.pfets) }}
+.ends

@@ -1,0 +1,4 @@
+* a por that lets rst_n rise to 0.31 V between vdd = 1.5 V and 2.0 V, and releases at 2.8 V
+.subckt por vdd vss rst_n
+brst rst_n vss v = v(vdd) > 2.8 ? v(vdd) : ((v(vdd) > 1.5 && v(vdd) < 2.0) ? 0.31 : 0)
+.ends

@@ -1,0 +1,425 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from odewear.design import equations, reference, size
+from odewear.design.ladder import EquationError, Expressions, chain, read_unit, taps
+from odewear.kit import Kit, read_corners
+from odewear.netlist import render
+from odewear.tables import TableError, Tables, build
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/por.limits.toml"
+UNITS = ROOT / "sizing/units.toml"
+# the committed sizing, which the template always renders, for every comparison with the template and ngspice
+SIZING = ROOT / "sizing/por.toml"
+CASE = CASES / "por_sizing.toml"
+CORNERS = {corner.name: corner for corner in read_corners(LIMITS)}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return equations.read_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory, sizing):
+    folder = tmp_path_factory.mktemp("lut")
+    lengths = sorted({length for _, length, _ in equations.devices(sizing).values()})
+    build(folder, LIMITS, UNITS, corners=["tt_27"], lengths=lengths, workers=1)
+    return Tables(folder)
+
+
+@pytest.fixture(scope="module")
+def block(sizing, tables, kit):
+    return equations.block_at(sizing, tables, CORNERS["tt_27"], kit)
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return reference.block(SIZING)
+
+
+@pytest.fixture
+def fake_tables(tmp_path):
+    # a table's name is enough for the checks made before one is read
+    (tmp_path / "tt_27.npz").write_bytes(b"")
+    return tmp_path
+
+
+# the sizing
+
+
+@pytest.mark.parametrize("case, words", [
+    ("por_garbled.toml", "cannot be read"),
+    ("por_no_ladder.toml", r"has no \[ladder\]"),
+    ("por_fractional_group.toml", r"\[ladder\] group = 1.5 is not a whole number"),
+    ("por_boolean_units.toml", r"\[switch\] units = True is not a whole number"),
+    ("por_negative_length.toml", r"\[ncell\] length = -8.0 is not a positive size"),
+])
+def test_garbled_sizing_fails(case, words):
+    with pytest.raises(EquationError, match=words):
+        equations.read_sizing(CASES / case)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(EquationError, match="no sizing file"):
+        equations.read_sizing(tmp_path / "por.toml")
+
+
+def test_every_instance_of_the_template_is_in_the_equations(sizing):
+    """The template's transistors and chains are the equations' groups, unit for unit, or carry no DC current."""
+    counted = {}
+    for line in render(sizing, "sizing/por.toml").splitlines():
+        found = re.match(r"x(\w+?)(\d+) (\S+) (\S+) (\S+) (\S+) (\S+)", line)
+        if not found or not line.startswith("x"):
+            continue
+        prefix, drain, source, body = found[1], found[3], found[5], found[6]
+        if found[7].startswith("sky130_fd_pr__res"):
+            counted[prefix] = counted.get(prefix, 0) + 1
+        elif drain == source == body:
+            continue
+        else:
+            counted[prefix] = counted.get(prefix, 0) + 1
+    groups = equations.devices(sizing)
+    expected = {name: units for name, (_, _, units) in groups.items()}
+    expected |= {name: sizing[section][key] for name, (section, key) in equations.CHAINS.items() if sizing[section][key]}
+    assert counted == expected
+
+
+# the kit's expressions
+
+
+def test_expressions_follow_spice():
+    found = Expressions({"a": "{2*b+min(1,c)}", "b": "1.5", "c": "0.25", "d": "agauss(0,2,1)+1k"})
+    assert found.value("a") == pytest.approx(3.25)
+    assert found.value("D") == pytest.approx(1000.0)
+    assert found.drawn(1.0).value("d") == pytest.approx(1002.0)
+
+
+@pytest.mark.parametrize("definitions, name, words", [
+    ({"a": "b+1"}, "a", "no parameter b"),
+    ({"a": "a+1"}, "a", "in terms of itself"),
+    ({"a": "2*(3"}, "a", "cannot read"),
+    ({"a": "3 $ 4"}, "a", "cannot read"),
+])
+def test_garbled_expression_fails(definitions, name, words):
+    with pytest.raises(EquationError, match=words):
+        Expressions(definitions).value(name)
+
+
+# the resistor unit, from the kit's model file
+
+
+def hand_unit(temp, sheet=2000.0, restored=False):
+    """The unit of 0.35 um x 20 um from the kit's equations, typed here as a second calculation.
+
+    The kit's high and low resistor corners move the sheet by 300 ohm and the heads by 12.5 %.
+    """
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    rise = temp - 25
+    body = sheet * (20 - 0.0592) / width
+    if restored:
+        body *= 1 + (-1.47e-3 - 5e-7 * sheet) * rise + 2.7e-6 * rise ** 2
+    head = 188.2 / (width + 1.41) * (1 + 0.125 * (sheet - 2000) / 300) * (1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2)
+    return body, 2 * head
+
+
+def hand_substrate(voltage):
+    def factor(value):
+        return 1.2 + 41.26e-3 * math.tanh(8.697e-3 * (min(-2 * value, 24) + 39.86))
+    return factor(voltage) / factor(0.0)
+
+
+@pytest.mark.parametrize("corner, sheet", [("tt_27", 2000.0), ("ss_27", 2300.0), ("ff_125", 1700.0)])
+def test_unit_matches_the_hand_calculation(kit, corner, sheet):
+    unit = read_unit(kit, CORNERS[corner], 0.35, 20.0)
+    temp = CORNERS[corner].temp
+    body, heads = hand_unit(temp, sheet)
+    assert float(unit.resistance(0.0, 0.0)) == pytest.approx(body + heads, rel=1e-6)
+    assert unit.head_share() == pytest.approx(heads / (body + heads), rel=1e-6)
+    assert float(unit.substrate_factor(3.0)) == pytest.approx(hand_substrate(3.0), rel=1e-9)
+    assert float(unit.resistance(3.0, 0.0)) == pytest.approx(body * hand_substrate(3.0) + heads, rel=1e-6)
+
+
+@pytest.mark.parametrize("corner, factor", [("tt_125", 0.780), ("tt_m40", 1.172)])
+def test_restored_unit_matches_the_hand_calculation(kit, corner, factor):
+    unit = read_unit(kit, CORNERS[corner], 0.35, 20.0)
+    body, heads = hand_unit(CORNERS[corner].temp, restored=True)
+    assert float(unit.resistance(0.0, 0.0, restored=True)) == pytest.approx(body + heads, rel=0.01)
+    assert float(unit.resistance(0.0, 0.0, restored=True)) / float(unit.resistance(0.0, 0.0)) == pytest.approx(factor, abs=3e-3)
+
+
+def test_substrate_coefficient_raises_the_lower_units(kit):
+    """With the group open, the bottom units sit nearer the substrate and read higher, so tap_n is above its count."""
+    unit = read_unit(kit, CORNERS["tt_27"], 0.35, 20.0)
+    counts = {"bottom": 28, "offset": 1, "group": 2, "top": 36}
+    found = taps(unit, counts, 3.3)
+    assert found.ratio_n > found.ideal_n
+    assert found.ratio_n / found.ideal_n - 1 == pytest.approx(4.5e-4, abs=1.5e-4)
+
+
+def test_coefficient_cancels_in_a_ratio_of_identical_units(kit):
+    unit = read_unit(kit, CORNERS["tt_125"], 0.35, 20.0)
+    counts = {"bottom": 28, "offset": 1, "group": 2, "top": 36}
+    plain, restored = taps(unit, counts, 2.7), taps(unit, counts, 2.7, restored=True)
+    assert restored.current / plain.current > 1.25
+    assert restored.ratio_n == pytest.approx(plain.ratio_n, abs=2e-6)
+    assert restored.ratio_p == pytest.approx(plain.ratio_p, abs=2e-6)
+
+
+def test_chain_current_follows_its_direction(kit):
+    unit = read_unit(kit, CORNERS["tt_27"], 0.35, 20.0)
+    down, _ = chain(unit, 4, 1.0, 0.0)
+    up, _ = chain(unit, 4, 0.0, 1.0)
+    assert down == pytest.approx(1.0 / (4 * float(unit.resistance(0.5, 0.25))), rel=1e-3)
+    assert up < 0 < down
+
+
+# mismatch, from the kit's _mm terms
+
+
+@pytest.mark.parametrize("kind, coefficient", [("nfet", 8.2e-3), ("pfet", 12e-3)])
+@pytest.mark.parametrize("length", [8.0, 0.5])
+def test_threshold_mismatch_follows_pelgrom(kit, kind, coefficient, length):
+    model = f"sky130_fd_pr__{kind}_g5v0d10v5"
+    found = equations.threshold_sigma(kit, CORNERS["tt_27"], model, 2.0, length)
+    assert found == pytest.approx(coefficient / math.sqrt(2.0 * length), rel=1e-9)
+
+
+def test_resistor_mismatch_follows_pelgrom(kit):
+    unit = read_unit(kit, CORNERS["tt_27"], 0.35, 20.0)
+    assert unit.body_sigma == pytest.approx(0.0464 / math.sqrt(0.35 * 20), rel=1e-9)
+    assert unit.head_sigma == pytest.approx(0.063 / math.sqrt(0.35), rel=1e-9)
+    assert unit.sigma() == pytest.approx(unit.body_sigma, rel=0.01)
+
+
+def test_groups_average_their_units():
+    sizing = equations.read_sizing(CASE)
+    mismatch = equations.Mismatch(nfet={8.0: 2e-3, 1.0: 5e-3, 20.0: 1e-3}, pfet={8.0: 3e-3, 4.0: 4e-3, 20.0: 2e-3, 1.0: 6e-3},
+                                  resistor=0.02)
+    found = equations.sigmas(sizing, mismatch)
+    assert found["mna"] == pytest.approx(2e-3 / math.sqrt(sizing["ncell"]["units"]))
+    assert found["mnb"] == pytest.approx(2e-3 / math.sqrt(sizing["ncell"]["units"] * sizing["ncell"]["ratio"]))
+    assert found["rl"] == pytest.approx(0.02 / math.sqrt(sizing["ladder"]["bottom"]))
+
+
+# errors of the inputs
+
+
+def test_unknown_corner_fails(fake_tables):
+    with pytest.raises(EquationError, match="no corner xx_27"):
+        equations.predict(CASE, fake_tables, LIMITS, corners=["xx_27"])
+
+
+def test_missing_table_fails(fake_tables, tmp_path_factory):
+    with pytest.raises(EquationError, match="no device table for corner ss_27"):
+        equations.predict(CASE, fake_tables, LIMITS, corners=["ss_27"])
+    with pytest.raises(TableError, match="make tables"):
+        equations.predict(CASE, tmp_path_factory.mktemp("empty"), LIMITS)
+
+
+def test_unknown_shift_fails(fake_tables, kit):
+    sizing = equations.read_sizing(CASE)
+    unit = read_unit(kit, CORNERS["tt_27"], 0.35, 20.0)
+    with pytest.raises(EquationError, match="no device or chain mxx"):
+        equations.Block(sizing, Tables(fake_tables), CORNERS["tt_27"], unit, shifts={"mxx": 1e-3})
+
+
+@pytest.mark.parametrize("values, count", [([1.0, 2.0, 3.0], 0), ([1.0, -1.0, 1.0], 2)])
+def test_sweep_without_one_sign_change_fails(values, count):
+    with pytest.raises(EquationError, match=f"changes sign {count} times"):
+        reference.crossing([0.0, 1.0, 2.0], values)
+
+
+def test_sweep_crossing_is_interpolated():
+    assert reference.crossing([0.0, 1.0, 2.0], [-1.0, 1.0, 3.0]) == pytest.approx(0.5)
+    assert reference.crossing([0.0, 1.0, 2.0], [3.0, 1.0, -1.0]) == pytest.approx(1.5)
+
+
+# against ngspice
+
+
+@pytest.mark.slow
+def test_taps_match_an_operating_point(kit, block, netlist, tmp_path):
+    found = reference.ladder(kit, CORNERS["tt_27"], netlist, 2.7, tmp_path)
+    closed, opened = block.taps(2.7, True), block.taps(2.7, False)
+    assert closed.tap_n == pytest.approx(found["closed_n"], abs=1e-4)
+    assert closed.tap_p == pytest.approx(found["closed_p"], abs=1e-4)
+    assert opened.tap_n == pytest.approx(found["open_n"], abs=1e-4)
+    assert opened.tap_p == pytest.approx(found["open_p"], abs=1e-4)
+    assert opened.tap_p - opened.tap_n > 2 * (closed.tap_p - closed.tap_n)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("side, slope_tolerance", [("n", 3e-3), ("p", 3e-4)])
+def test_cell_balance_matches_a_sweep_of_the_cell(kit, block, netlist, tmp_path, side, slope_tolerance):
+    vdds, cmp = (2.6, 2.7, 2.8), 1.3
+    found = reference.cell(kit, CORNERS["tt_27"], netlist, side, vdds, cmp, tmp_path)
+    predicted = [block.balance(side, vdd, cmp) for vdd in vdds]
+    for one, other in zip(predicted, found):
+        assert one == pytest.approx(other, abs=1e-3)
+    assert (predicted[2] - predicted[0]) / 0.2 == pytest.approx((found[2] - found[0]) / 0.2, abs=slope_tolerance)
+
+
+@pytest.mark.slow
+def test_threshold_shift_moves_the_cell_as_in_ngspice(kit, block, netlist, tmp_path, sizing):
+    shift, cmp = 5e-3, 1.3
+    model = sizing["nfet"]["model"]
+    units = {(f"xmna{unit + 1}", model): shift for unit in range(sizing["ncell"]["units"])}
+    plain = reference.cell(kit, CORNERS["tt_27"], netlist, "n", (2.7,), cmp, tmp_path / "plain")[0]
+    moved = reference.cell(kit, CORNERS["tt_27"], netlist, "n", (2.7,), cmp, tmp_path / "moved", shifts=units)[0]
+    predicted = block.shifted(mna=shift).balance("n", 2.7, cmp) - block.balance("n", 2.7, cmp)
+    assert moved - plain > 0
+    assert predicted == pytest.approx(moved - plain, rel=0.1)
+
+
+@pytest.mark.slow
+def test_trips_match_a_sweep_of_the_block(kit, block, netlist, tmp_path):
+    fall = block.trip(True)
+    rise = block.trip(False, guess=fall + 0.1)
+    found = reference.block_trip(kit, CORNERS["tt_27"], netlist, tmp_path, fall - 0.05, rise + 0.05)
+    assert fall == pytest.approx(found["fall_v"], abs=2e-3)
+    assert rise == pytest.approx(found["rise_v"], abs=2e-3)
+
+
+@pytest.mark.slow
+def test_quiescent_current_matches_an_operating_point(kit, block, netlist, tmp_path):
+    parts, nodes = block.quiescent()
+    found = reference.quiescent(kit, CORNERS["tt_27"], netlist, tmp_path)
+    assert 1e6 * sum(parts.values()) == pytest.approx(found["idd_ua"], rel=0.02)
+    assert nodes["rst_n"] == pytest.approx(found["rst_v"], abs=0.01)
+    shorted = sum(block.sizing["ladder"][key] for key in ("bottom", "offset", "top"))
+    assert parts["ladder"] == pytest.approx(3.3 / (shorted * 147.3e3), rel=0.01)
+
+
+@pytest.mark.slow
+def test_hold_matches_an_operating_point(kit, block, netlist, tmp_path):
+    hold = block.hold()
+    found = reference.hold(kit, CORNERS["tt_27"], netlist, block.sizing, tmp_path)
+    assert hold["gate"] == pytest.approx(found["gate"], abs=0.01)
+    assert hold["rst_n"] == pytest.approx(found["rst_v"], abs=0.01)
+    assert hold["threshold"] == pytest.approx(found["threshold"], abs=5e-3)
+
+
+@pytest.mark.slow
+def test_sigma_of_the_mirror_pair_matches_the_hand_calculation(block, sizing, tables):
+    """A threshold shift on the mirror's output unit takes gm times the shift from cmp, and the diode's shift gives
+    it back, so the pair moves the trip by root two times that over the slope of the current into cmp with vdd."""
+    fall = block.trip(True)
+    sigma = 12e-3 / math.sqrt(sizing["pfet"]["width"] * sizing["mirror"]["length"])
+    _, _, ncell, _ = block.summed(fall, True)
+    cmp = block.gain_threshold(fall)
+    step = 1e-4
+    gm = (tables.current("tt_27", "pfet", 2.0, sizing["mirror"]["length"], ncell.diode + step, fall - cmp)
+          - tables.current("tt_27", "pfet", 2.0, sizing["mirror"]["length"], ncell.diode - step, fall - cmp)) / (2 * step)
+    slope = (block.summed(fall + 1e-3, True)[0] - block.summed(fall - 1e-3, True)[0]) / 2e-3
+    hand = math.sqrt(2) * sigma * gm / slope
+
+    mismatch = equations.read_mismatch(Kit(), CORNERS["tt_27"], sizing, block.unit)
+    _, parts = equations.trip_sigma(block, fall, equations.sigmas(sizing, mismatch))
+    assert math.hypot(parts["mpl"], parts["mpm"]) == pytest.approx(hand, rel=0.05)
+    assert parts["mpm"] > 0 > parts["mpl"]
+
+
+# the ladder search
+
+
+def test_windows_are_the_binding_rows():
+    found = size.windows(LIMITS)
+    assert found["trip.fall_v"] == (2.55, 2.85)
+    assert found["trip.hyst_mv"] == (50, 150)
+    assert found["iq.idd_ua"][1] == 5
+
+
+def test_windows_without_the_quiescent_row_fail():
+    with pytest.raises(EquationError, match="no binding row of iq.idd_ua"):
+        size.windows(CASES / "limits_no_iq.toml")
+
+
+def test_ratio_sigma_matches_the_hand_calculation():
+    counts = {"bottom": 11, "offset": 0, "group": 2, "top": 11}
+    assert size.ratio_sigma(0.0175, counts) == pytest.approx(0.5 * 0.0175 * math.sqrt(2 / 11), rel=1e-9)
+    counts = {"bottom": 20, "offset": 2, "group": 2, "top": 30}
+    low = (1 - 20 / 52) * 0.0175 * math.sqrt(1 / 20 + 1 / 32)
+    high = (1 - 22 / 52) * 0.0175 * math.sqrt(1 / 22 + 1 / 30)
+    assert size.ratio_sigma(0.0175, counts) == pytest.approx(max(low, high), rel=1e-9)
+
+
+PASSING = {"fall_v": 2.70, "hyst_mv": 100.0, "idd_restored_ua": 1.0, "ladder_restored_ua": 0.5}
+
+
+@pytest.mark.parametrize("name, value, misses", [
+    ("fall_v", 2.5499, True), ("fall_v", 2.55, False), ("fall_v", 2.85, False), ("fall_v", 2.8501, True),
+    ("hyst_mv", 49.99, True), ("hyst_mv", 50.0, False), ("hyst_mv", 150.0, False), ("hyst_mv", 150.01, True),
+    ("idd_restored_ua", 4.5, False), ("idd_restored_ua", 4.501, True),
+    ("ladder_restored_ua", 1.3, False), ("ladder_restored_ua", 1.3001, True),
+])
+def test_check_just_past_each_limit(name, value, misses):
+    found = size.check(dict(PASSING, **{name: value}), size.windows(LIMITS))
+    assert bool(found) == misses
+    if misses:
+        assert found[0].startswith(name.split("_restored")[0].replace("_ua", ""))
+
+
+def test_written_sizing_changes_only_the_ladder():
+    text = size.written(CASE, {"bottom": 30, "offset": 1, "group": 3, "top": 38})
+    assert text.splitlines()[0] == f"# generated by odewear size from {CASE.as_posix()}"
+    found, original = tomllib.loads(text), tomllib.loads(CASE.read_text())
+    assert found["ladder"] == {"bottom": 30, "offset": 1, "group": 3, "top": 38}
+    assert {key: value for key, value in found.items() if key != "ladder"} == \
+        {key: value for key, value in original.items() if key != "ladder"}
+
+
+def test_written_sizing_without_a_ladder_fails():
+    with pytest.raises(EquationError, match="no \\[ladder\\]"):
+        size.written(CASES / "por_no_ladder.toml", {"bottom": 30})
+
+
+@pytest.mark.slow
+def test_search_meets_its_own_windows(tables):
+    chosen, choices = size.size(SIZING, tables, CASES / "limits_tt_27.toml", most=72, workers=1)
+    assert chosen is not None and not chosen.misses
+    assert chosen.fall_v == pytest.approx(2.70, abs=5e-3)
+    assert 50 <= chosen.corners["tt_27"]["hyst_mv"] <= 150
+    assert chosen.corners["tt_27"]["fall_v"] == pytest.approx(chosen.fall_v, abs=1e-6)
+    assert chosen.ratio_sigma <= size.RATIO_SIGMA
+
+
+# predicted against simulated
+
+
+def predicted(corner, fall, rise, idd):
+    return SimpleNamespace(corner=corner, fall_v=fall, rise_v=rise, hyst_mv=1000 * (rise - fall), idd_ua=idd)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_comparison_reports_the_largest_difference_in_either_order(order):
+    rows = [predicted("tt_27", 2.701, 2.801, 1.0), predicted("ss_27", 2.747, 2.850, 1.1)]
+    simulated = {"tt_27": {"fall_v": 2.700, "rise_v": 2.800, "idd_ua": 1.01},
+                 "ss_27": {"fall_v": 2.750, "rise_v": 2.852, "idd_ua": 1.0}}
+    text, worst, failed = reference.comparison([rows[index] for index in order], simulated)
+    assert worst["fall"] == pytest.approx(3.0)
+    assert worst["rise"] == pytest.approx(2.0)
+    assert worst["hyst"] == pytest.approx(1.0)
+    assert worst["idd"] == pytest.approx(10.0)
+    assert not failed and "largest differences: fall 3.00 mV" in text
+
+
+def test_comparison_keeps_a_failed_run_as_a_failure():
+    rows = [predicted("tt_27", 2.701, 2.801, 1.0), predicted("ss_27", 2.747, 2.850, 1.1)]
+    simulated = {"tt_27": {"fall_v": 2.700, "rise_v": 2.800, "idd_ua": 1.0}, "ss_27": EquationError("ngspice failed")}
+    text, worst, failed = reference.comparison(rows, simulated)
+    assert failed == ["ss_27"]
+    assert "ss_27    ngspice failed" in text and "ngspice failed at ss_27" in text

@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import pytest
+
+from odewear.design import figures
+from odewear.design.study import StudyError
+
+LIMITS = {("ramp_10us", "low_to_2v55"): (float("-inf"), 0.3)}
+
+
+def runs(folder, values):
+    for corner, value in values.items():
+        place = Path(folder) / "spec" / "ramp_10us" / corner
+        place.mkdir(parents=True)
+        (place / "run.log").write_text(f"glitch_v = 1.0e-02\nlow_to_2v55 = {value}\n")
+
+
+def test_just_past_the_limit_misses(tmp_path):
+    runs(tmp_path, {"tt_27": "3.0e-01", "ss_m40": "3.001e-01"})
+    rows = figures.check(tmp_path, LIMITS)
+    assert [(corner, met) for _, _, corner, _, met in rows] == [("ss_m40", False), ("tt_27", True)]
+
+
+def test_worst_comes_first_in_both_orders(tmp_path):
+    runs(tmp_path / "a", {"aa_1": "0.25", "bb_2": "0.1"})
+    runs(tmp_path / "b", {"aa_1": "0.1", "bb_2": "0.25"})
+    assert figures.check(tmp_path / "a", LIMITS)[0][2] == "aa_1"
+    assert figures.check(tmp_path / "b", LIMITS)[0][2] == "bb_2"
+
+
+def test_missing_run_or_figure_or_garbled_value_fails(tmp_path):
+    with pytest.raises(StudyError):
+        figures.check(tmp_path, LIMITS)
+    place = tmp_path / "spec" / "ramp_10us" / "tt_27"
+    place.mkdir(parents=True)
+    (place / "run.log").write_text("glitch_v = 1.0e-02\n")
+    with pytest.raises(StudyError):
+        figures.check(tmp_path, LIMITS)
+    (place / "run.log").write_text("low_to_2v55 = 0.1x\n")
+    with pytest.raises(StudyError):
+        figures.check(tmp_path, LIMITS)
+
+
+def test_main_exits_non_zero_on_a_miss(tmp_path):
+    runs(tmp_path, {"tt_27": "0.31"})
+    for bench in ("ramp_10ms",):
+        place = tmp_path / "spec" / bench / "tt_27"
+        place.mkdir(parents=True)
+        (place / "run.log").write_text("low_to_2v55 = 0.01\n")
+    assert figures.main([str(tmp_path)]) == 1
