@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 ODEWEAR := $(VENV)/bin/odewear
 JOBS ?= 2
 
-CELLS := pair
+NETLISTS := pair por
+LAYOUTS := pair
 
-.PHONY: all setup packages netlists layouts build signoff test clean
+.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope
 
 all: build signoff
 
@@ -27,15 +28,27 @@ setup: packages $(VENV)/done
 
 # netlists and layouts are always remade, so that a build is from source
 netlists: $(VENV)/done
-	for cell in $(CELLS); do $(ODEWEAR) netlist sizing/$$cell.toml -o cells/$$cell.spice || exit 1; done
+	for cell in $(NETLISTS); do $(ODEWEAR) netlist sizing/$$cell.toml -o cells/$$cell.spice || exit 1; done
 
 layouts: $(VENV)/done
-	for cell in $(CELLS); do $(ODEWEAR) layout sizing/$$cell.toml -o build/gds/$$cell.gds || exit 1; done
+	for cell in $(LAYOUTS); do $(ODEWEAR) layout sizing/$$cell.toml -o build/gds/$$cell.gds || exit 1; done
 
 build: netlists layouts
 
 signoff: build
 	signoff run signoff/por.toml
+	$(MAKE) figures
+
+# the project's own bench figures, read from the run that signoff just made
+figures: $(VENV)/done
+	$(PY) -m odewear.design.figures build/signoff/por
+
+# trip with the resistor's temperature coefficient restored, and at half the sweep slope
+restored: $(VENV)/done
+	$(PY) -m odewear.design.trip restored --workers $(JOBS)
+
+slope: $(VENV)/done
+	$(PY) -m odewear.design.trip slope --workers $(JOBS)
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

@@ -10,7 +10,7 @@ cl rst_low 0 2p
 xhigh supply_high 0 rst_high por
 ch rst_high supply_high 2p
 
-.tran 1u {rise+hold}
+.tran 1u {rise+hold} 0 20u
 .control
 run
 let stop = time[length(time) - 1]

@@ -14,7 +14,7 @@ ch rst_high vdd 2p
 blow half_low 0 v=v(rst_low)-v(vdd)/2
 bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 
-.tran 10u {2*settle+2*sweep+1m}
+.tran 10u {2*settle+2*sweep+1m} 0 50u
 .control
 run
 meas tran fall_low find v(vdd) when v(half_low)=0 fall=1

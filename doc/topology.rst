@@ -75,7 +75,7 @@ Above the trip cmp rises, the gain inverter falls, and the weak inverter charges
 Power-up
 --------
 
-The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n, which the 16 hold units sink from about vdd = 0.9 V.
+The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.13 V from vdd = 1.0 V at ss_m40 and 0.16 V at fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
 
 Threshold study
 ---------------

@@ -423,3 +423,25 @@ def test_comparison_keeps_a_failed_run_as_a_failure():
     text, worst, failed = reference.comparison(rows, simulated)
     assert failed == ["ss_27"]
     assert "ss_27    ngspice failed" in text and "ngspice failed at ss_27" in text
+
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+fall_v = 2.7
+"""
+
+
+def test_a_recovered_gmin_step_keeps_the_run():
+    assert reference.troubles(RECOVERED) == []
+
+
+@pytest.mark.parametrize("log", [
+    RECOVERED.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed"),
+    RECOVERED.replace("Note: True gmin stepping completed\n", ""),
+    RECOVERED + "Error: measure fall_v find(AT) : out of interval\n",
+    RECOVERED + "Warning: singular matrix:  check node xq.rnd4\n",
+])
+def test_an_unrecovered_step_or_an_error_voids_the_run(log):
+    assert reference.troubles(log)

@@ -13,6 +13,7 @@ from .ladder import EquationError
 
 VALUE = re.compile(r"(?m)^\s*(\w+)\s+=\s+(\S+)")
 BAD = re.compile(r"(?i)^\s*error|failed|singular matrix|timestep too small|no convergence|simulation interrupted")
+STEPPING = re.compile(r"(?i)warning: dynamic gmin stepping failed")
 LADDER = ("rl", "ro", "rg", "rt", "mh")
 NCELL = ("mna", "mnb", "rnd", "rnc", "mpl", "mpm")
 PCELL = ("mpa", "mpb", "rpd", "rpc", "mnl", "mnm")
@@ -50,10 +51,29 @@ def run(deck, folder):
         raise EquationError(f"ngspice ran out of time in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if BAD.search(line)]
+    bad = troubles(log)
     if done.returncode != 0 or bad:
         raise EquationError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
     return log
+
+
+def troubles(log):
+    """The lines of a log that void its run.
+
+    A failed dynamic gmin step that ngspice's next method (true gmin or source stepping) completes is a converged
+    point, so it is passed over; one that no later method completes is kept.
+    """
+    lines = log.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if not BAD.search(line):
+            continue
+        if STEPPING.search(line):
+            following = [later for later in lines[number + 1:] if re.search(r"(?i)stepping (completed|failed)", later)]
+            if following and re.search(r"(?i)stepping completed", following[0]):
+                continue
+        found.append(line)
+    return found
 
 
 def values(log, names):
