@@ -13,7 +13,7 @@ ch rst_high vdd 2p
 blow half_low 0 v=v(rst_low)-v(vdd)/2
 bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 
-.tran 100n {start+2*edge+dip+after} 0 1u
+.tran 100n {start+2*edge+dip+after} 0 100n
 .control
 run
 meas tran falling when v(vdd)=2.85 fall=1

@@ -15,7 +15,7 @@ ch rst_high vdd 2p
 blow ratio_low 0 v=(time >= {start} && time <= {start+2*edge+dip+watch}) ? v(rst_low)/v(vdd) : 1
 bhigh ratio_high 0 v=(time >= {start} && time <= {start+2*edge+dip+watch}) ? v(rst_high)/v(vdd) : 1
 
-.tran 20n {start+2*edge+dip+after} 0 1u
+.tran 20n {start+2*edge+dip+after} 0 200n
 .control
 run
 meas tran ratio_min_low min v(ratio_low)

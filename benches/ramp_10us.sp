@@ -13,7 +13,7 @@ ch rst_high vdd 2p
 blow half_low 0 v=v(rst_low)-v(vdd)/2
 bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 
-.tran 10n {rise+hold} 0 200n
+.tran 10n {rise+hold} 0 50n
 .control
 run
 meas tran start when v(vdd)=1.0 rise=1

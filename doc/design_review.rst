@@ -77,3 +77,33 @@ One round of review was held on the first plan, before any design work, by three
      - major
      - The tables hold the drawn unit devices with a source-to-bulk axis, and the search picks whole unit counts.
      - The stacked point in ``tests/test_tables.py``. The five-sizing proof, pending as ``odewear:proof:five_sizings``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised four cases, without simulation. Each held for the plan as written, and each is now built into the benches. The stand-in cells of ``tests/cases/standin_por.spice`` give each bench a known waveform, and ``tests/test_bench_measures.py`` holds the measurements to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The ramp rows end at the last rise of rst_n through 0.15 V, so rst_n that rises to 0.8 V early and stays there until release reads about 0.15 V.
+     - Both ramp benches print ``low_to_2v55``, the highest rst_n from vdd = 1.0 V until vdd reaches 2.55 V, which the project holds to 0.3 V at every corner. The locked rows are unchanged.
+     - ``make figures`` after the sign-off run in CI, and the plateau stand-in, which passes the locked figure and fails the project's.
+   * - 2
+     - The glitch ratio is taken during the 300 ns dip only, so a false reset that follows the dip is not seen.
+     - ``rst_min_ratio`` is the lowest rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V.
+     - The delayed stand-in, which resets 2 us after the dip, reads a ratio near zero.
+   * - 3
+     - A sweep of 1.3 V in 1 ms adds the detection and release delays to the hysteresis and lowers the falling trip.
+     - The trip bench sweeps 50 ms each way, and the project holds both trips within 2 mV of a sweep at half that slope.
+     - ``make slope`` in CI, at five corners.
+   * - 4
+     - No load on rst_n is stated, so the hold at low supply and the delays are judged unloaded.
+     - rst_n drives at most 2 pF, to vss or to vdd. Every bench carries two copies of the block, one with each load, and prints the worse figure.
+     - Every bench, and the stand-in pairs in both orders in ``tests/test_bench_measures.py``.

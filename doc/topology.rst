@@ -215,4 +215,13 @@ Every bench instantiates the block twice, with 2 pF from rst_n to vss on one cop
      - 3.3 V to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
      - rst_min_ratio, the least rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V
 
-A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. At 50 ms each way the supply moves 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
+A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. At 50 ms each way the supply moves 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on this sizing moved the falling trip by 0.3 mV to 0.5 mV and the rising trip by 0.0 mV to 0.5 mV.
+
+.. csv-table::
+   :header: corner, fall_v 50 ms, fall_v 100 ms, rise_v 50 ms, rise_v 100 ms
+   :widths: 12, 12, 12, 12, 12
+
+   tt_27, 2.6811, 2.6815, 2.7613, 2.7608
+   ss_m40, 2.7514, 2.7519, 2.8338, 2.8338
+   ff_125, 2.6107, 2.6110, 2.6877, 2.6872
+ ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.

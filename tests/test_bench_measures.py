@@ -9,6 +9,10 @@ ROOT = Path(__file__).parent.parent
 STANDIN = Path(__file__).parent / "cases" / "standin_por.spice"
 VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
 
+# The stand-ins switch ideally, so that no capacitor makes ngspice shorten its step at the edge. The harness bounds
+# the step to resolve them, where the block's own capacitances do that in a real run.
+STEP = {"trip": "10u", "iq": "1u", "ramp_10us": "10n", "ramp_10ms": "1u", "brownout": "10n", "glitch": "10n"}
+
 
 def run_bench(bench, low, high, folder):
     """The bench with one stand-in cell on its copy loaded to vss and another on its copy loaded to vdd."""
@@ -18,6 +22,8 @@ def run_bench(bench, low, high, folder):
     text, count_low = re.subn(r"(?m)^(xlow\s.*\s)por\s*$", rf"\g<1>{low}", text)
     text, count_high = re.subn(r"(?m)^(xhigh\s.*\s)por\s*$", rf"\g<1>{high}", text)
     assert count_low == 1 and count_high == 1, f"benches/{bench}.sp has no xlow and xhigh copies of por"
+    text, count_step = re.subn(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)\S+\s*$", rf"\g<1>{STEP[bench]}", text)
+    assert count_step == 1, f"benches/{bench}.sp has no .tran with a largest step"
     title, rest = text.split("\n", 1)
     deck = folder / f"{bench}.sp"
     deck.write_text(f"{title}\n.include {STANDIN}\n{rest}")
