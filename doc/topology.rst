@@ -1,7 +1,7 @@
 Threshold topology
 ==================
 
-The block compares two taps of one resistor ladder with two threshold cells, one of NMOS and one of PMOS devices, whose output currents are summed on one node. Each cell is a one-against-many pair with a degeneration resistor, so that it balances at a tap voltage set by device physics and by resistor ratios. Neither cell has a bias branch: the ladder tap drives it, and its current at balance is set by its own resistors. The sum of the two cell thresholds, scaled by the ladder, is the trip.
+The block compares two taps of one resistor ladder with two threshold cells, one of NMOS and one of PMOS devices, whose output currents are summed on one node. Each cell is a one-against-many pair with a degeneration resistor, so that it balances at a tap voltage set by device physics and by resistor ratios. Neither cell has a bias branch. The ladder tap drives it, and its own resistors set its current at balance. The sum of the two cell thresholds, scaled by the ladder, is the trip.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +36,17 @@ The netlist is written from ``sizing/por.toml`` by ``odewear/templates/por.spice
      - units from vss to tap_n, an offset between the taps, a group that an NMOS switch shorts while rst_n is high, and units from tap_p to vdd
      - 28, 1, 2 and 36 units, 9.9 MOhm
    * - NMOS cell
-     - 4 units against 32, sources joined through a degeneration resistor, then a common resistor to vss; PMOS mirror load
+     - 4 units against 32, their sources joined through a degeneration resistor and then a common resistor to vss, with a PMOS mirror load
      - L = 8 um, 10 and 18 resistor units
    * - PMOS cell
-     - the same with PMOS devices, common resistor to vdd; NMOS mirror load
+     - the same with PMOS devices, the common resistor to vdd and an NMOS mirror load
      - L = 4 um, 2 units against 16, 10 and 24 resistor units
    * - gain
      - inverter on the summing node cmp, with two gate capacitors that hold cmp low while vdd ramps
      - L = 1 um
    * - slow node
      - inverter of four L = 20 um units in series on each side, loaded by ten gate capacitors
-     - about 3 us for a full swing
+     - L = 20 um, caps L = 10 um
    * - output
      - inverter with eight PMOS units, then the output inverter with 16 NMOS units (the hold device) and 2 PMOS units, and 40 PMOS capacitors of L = 4 um from the hold gate to vdd
      - L = 0.5 um
@@ -68,14 +68,14 @@ The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip b
 
    V_{fall} = (V_{ref,n} + V_{ref,p}) \frac{a + d + b}{a + b}, \qquad V_{rise} = V_{fall} \frac{a + d + s + b}{a + d + b}
 
-so the hysteresis is V_fall s / (a + d + b), 82 mV for 2 of 65 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew.
+so the hysteresis is V_fall s / (a + d + b), 82 mV for 2 of 65 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew. At ss and ff both thresholds move the same way, and the trip moves by about 48 mV, which sets most of the corner spread.
 
-Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node, which takes about 3 us for a full swing. A supply dip of 300 ns moves it by a fraction of that and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
+Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds, most of the 4 us to 9 us that the brown-out bench reads. A supply dip of 300 ns moves it by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
 
 Power-up
 --------
 
-The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.13 V from vdd = 1.0 V at ss_m40 and 0.16 V at fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
+The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.1 V from vdd = 1.0 V at ss_m40 and fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
 
 Threshold study
 ---------------
@@ -133,7 +133,7 @@ The run was ``python -m odewear.design.study`` on ``sizing/por.toml`` as committ
    * - nmos_vgs
      - 2.14
      - 0.99 V
-     - dVref/dvdd is 0.005 to 0.09, but the tap gain carries the 50 mV skew of the NMOS threshold to 130 mV of trip, and the restored coefficient moves the bias current and the trip by +200 mV at 125 C. Out of the window at sf_125 and fs_125.
+     - dVref/dvdd is 0.005 to 0.09, but the tap gain carries the 50 mV skew of the NMOS threshold to 130 mV of trip, and the restored coefficient moves the bias current and the trip by +200 mV at 125 C. Out of the window at sf_125 and fs_m40, and with the coefficient restored also at sf_m40, ff_125 and fs_125.
    * - combined
      - 1.67
      - 0.10 V, -0.01 V at ss_m40
@@ -147,12 +147,12 @@ The run was ``python -m odewear.design.study`` on ``sizing/por.toml`` as committ
      - 0.74 V
      - 143 mV over the corners in ngspice and 101 mV restored, within 2.617 V to 2.759 V in both. No bias branch, no absolute resistor in the first order, and the skew corners cancel.
 
-The restored coefficient moves the chosen block by +46 mV to +50 mV at 125 C and by -15 mV to -18 mV at -40 C, since the cells' current follows R_d. That is the logarithmic term above, with the cells in weak inversion. At L = 8 um with one NMOS unit and one PMOS unit on the single side, an earlier sizing in moderate inversion moved by +160 mV at 125 C, because the second term then grows with the current as well.
+In the trip bench the restored coefficient moves the chosen block by +47 mV to +52 mV at 125 C and by -17 mV to -19 mV at -40 C (table below), since the cells' current follows R_d. That is the logarithmic term above, with the cells in weak inversion. At L = 8 um with one NMOS unit and one PMOS unit on the single side, an earlier sizing in moderate inversion moved by +156 mV at tt_125, because the second term then grows with the current as well.
 
 Sized block
 -----------
 
-The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
+The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2``, stopped once the trip and iq benches had finished, on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. That run, the restored run and the slope run below used the bench before its largest step was set to 50 us, when ngspice bounded it at 10 us. With 50 us the trips at tt_27 and ff_125 moved by 0.8 mV or less. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
 
 .. csv-table::
    :header: corner, fall_v, rise_v, hyst_mv, hand fall, hand less sim (mV), restored fall_v, restored hyst_mv, idd_ua
@@ -225,3 +225,57 @@ A sweep of 1 ms each way, as the plan had it, would count the slow node's delay 
    ss_m40, 2.7514, 2.7519, 2.8338, 2.8338
    ff_125, 2.6107, 2.6110, 2.6877, 2.6872
  ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
+
+Brown-out and glitch figures from ``signoff sim signoff/por.toml brownout glitch --schematic --samples 0 -j 2``, with the decks as committed with this note (largest step 200 ns).
+
+.. csv-table::
+   :header: corner, detect_us, release_us, rst_min_ratio
+   :widths: 12, 12, 12, 12
+
+   tt_27, 5.62, 5.16, 0.813
+   tt_m40, 7.48, 4.99, 0.828
+   tt_125, 4.77, 5.28, 0.790
+   ss_27, 6.52, 6.06, 0.802
+   ss_m40, 9.09, 5.97, 0.819
+   ss_125, 5.38, 6.12, 0.778
+   ff_27, 4.89, 4.32, 0.822
+   ff_m40, 6.09, 4.18, 0.838
+   ff_125, 4.34, 4.61, 0.801
+   sf_27, 6.52, 5.03, 0.805
+   sf_m40, 8.89, 4.91, 0.820
+   sf_125, 5.54, 5.19, 0.778
+   fs_27, 4.98, 5.01, 0.820
+   fs_m40, 6.29, 4.68, 0.837
+   fs_125, 4.25, 5.22, 0.799
+
+The least rst_n / vdd comes from the copy with 2 pF to vss, whose rst_n lags vdd's 10 ns return to 3.3 V through the two PMOS output units. It does not come from a reset.
+
+Ramp figures from ``signoff sim signoff/por.toml ramp_10us ramp_10ms --schematic --samples 0 -j 2``, with the decks as committed with this note (largest step 50 ns and 20 us). ``python -m odewear.design.figures`` on that run finds low_to_2v55 met at every corner.
+
+.. csv-table::
+   :header: corner, 10 us glitch_v, 10 us low_to_2v55, 10 us release_v, 10 ms glitch_v, 10 ms low_to_2v55, 10 ms release_v
+   :widths: 10, 12, 12, 12, 12, 12, 12
+
+   tt_27, 0.075, 0.000, 3.300, 0.000, 0.000, 2.769
+   tt_m40, 0.008, 0.001, 3.160, 0.000, 0.000, 2.789
+   tt_125, 0.114, 0.000, 3.300, 0.000, 0.000, 2.731
+   ss_27, 0.009, 0.001, 3.300, 0.000, 0.000, 2.821
+   ss_m40, 0.075, 0.075, 3.253, 0.000, 0.000, 2.841
+   ss_125, 0.010, 0.000, 3.300, 0.000, 0.000, 2.776
+   ff_27, 0.014, 0.000, 3.300, 0.000, 0.000, 2.723
+   ff_m40, 0.112, 0.000, 3.125, 0.000, 0.000, 2.742
+   ff_125, 0.124, 0.000, 3.300, 0.000, 0.000, 2.697
+   sf_27, 0.050, 0.000, 3.300, 0.000, 0.000, 2.769
+   sf_m40, 0.015, 0.000, 2.997, 0.000, 0.000, 2.789
+   sf_125, 0.046, 0.000, 3.300, 0.000, 0.000, 2.737
+   fs_27, 0.014, 0.001, 3.300, 0.000, 0.000, 2.749
+   fs_m40, 0.096, 0.096, 3.139, 0.000, 0.000, 2.768
+   fs_125, 0.028, 0.001, 3.300, 0.000, 0.000, 2.710
+
+On the 10 us ramp the block releases after vdd has reached 3.3 V at most corners, since the slow node and the cells take several microseconds. The highest rst_n before release, 0.12 V at ff_125, is the same on both copies. At ss_m40 and fs_m40 the copy with 2 pF to vdd reads 0.075 V and 0.096 V, the other one 2 mV or less. With a largest step of 10 ns, an earlier run of the same netlist read 0.132 V and 0.160 V there.
+
+
+Mismatch
+--------
+
+A first mismatch run, ``signoff sim signoff/por.toml trip --schematic --samples 10 --corner tt_27``, gave a falling-trip sigma of 38.1 mV for the copy with 2 pF to vss and 32.2 mV for the copy with 2 pF to vdd, over 10 samples, against 40 mV allowed over 40. The printed fall_v, which takes the copy farther from 2.70 V in each sample, read 51.9 mV, since the two copies draw their mismatch independently and the pick widens the spread. The hysteresis sigma was 1.5 mV. The cells multiply the offset of their pair and of their mirror by 1 + 2 R_c / R_d, 4.6 for the NMOS cell and 5.8 for the PMOS cell, and the mirrors are single units. This is the row most at risk.

@@ -15,6 +15,18 @@ The first command installs what the project needs (Debian's `python3-venv`, `pat
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+## Other runs
+
+| command | what it runs |
+|---|---|
+| `make tables` | device tables of the unit devices at the fifteen corners, in `build/lut` |
+| `make predict` | the hand equations of `sizing/por.toml` at every corner, from the tables |
+| `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
+| `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
+| `make figures` | the project's own figures from the last sign-off run, such as `low_to_2v55` of the ramp benches |
+| `make check-rings` | the guard ring check on the built layouts |
+| `make bench` | the batch session against one ngspice process a candidate |
+
 ## Batch simulation
 
 The sizer keeps one ngspice session a corner and changes sizes with `alterparam` and `reset`. `make bench` runs the same 50 candidates at tt_27 both ways, an operating point of five transistor units and one resistor unit.
