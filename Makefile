@@ -7,7 +7,7 @@ JOBS ?= 2
 NETLISTS := pair por
 LAYOUTS := pair
 
-.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope
+.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope study hand
 
 all: build signoff
 
@@ -49,6 +49,13 @@ restored: $(VENV)/done
 
 slope: $(VENV)/done
 	$(PY) -m odewear.design.trip slope --workers $(JOBS)
+
+# threshold study of the candidate topologies, and the chosen block's hand estimate
+study: $(VENV)/done
+	$(PY) -m odewear.design.study
+
+hand: $(VENV)/done
+	$(PY) -m odewear.design.study --hand
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

@@ -226,7 +226,7 @@ A sweep of 1 ms each way, as the plan had it, would count the slow node's delay 
    ff_125, 2.6107, 2.6110, 2.6877, 2.6872
  ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
 
-Brown-out and glitch figures from ``signoff sim signoff/por.toml brownout glitch --schematic --samples 0 -j 2``, with the decks as committed with this note (largest step 200 ns).
+Brown-out and glitch figures from ``signoff sim signoff/por.toml brownout glitch --schematic --samples 0 -j 2``, with a largest step of 200 ns in both decks. The brown-out deck now bounds the step at 100 ns, and a sign-off run of the project's CI script with it read detection times of 4.31 us to 9.11 us and release times of 4.14 us to 6.10 us.
 
 .. csv-table::
    :header: corner, detect_us, release_us, rst_min_ratio

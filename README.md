@@ -21,6 +21,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 |---|---|
 | `make tables` | device tables of the unit devices at the fifteen corners, in `build/lut` |
 | `make predict` | the hand equations of `sizing/por.toml` at every corner, from the tables |
+| `make study` | the threshold study of the candidate topologies at the fifteen corners, about 15 minutes on 2 cores |
+| `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
 | `make figures` | the project's own figures from the last sign-off run, such as `low_to_2v55` of the ramp benches |
