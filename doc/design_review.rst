@@ -102,7 +102,7 @@ A second reading of the plan and the specification raised four cases, without si
    * - 3
      - A sweep of 1.3 V in 1 ms adds the detection and release delays to the hysteresis and lowers the falling trip.
      - The trip bench sweeps 50 ms each way, and the project holds both trips within 2 mV of a sweep at half that slope.
-     - ``make slope`` in CI, at five corners.
+     - ``make slope`` in CI, at tt_27, ss_m40 and ff_125. Its CI run moved each trip by 0.7 mV or less.
    * - 4
      - No load on rst_n is stated, so the hold at low supply and the delays are judged unloaded.
      - rst_n drives at most 2 pF, to vss or to vdd. Every bench carries two copies of the block, one with each load, and prints the worse figure.
