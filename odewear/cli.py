@@ -29,7 +29,10 @@ def main(argv=None):
     predict.add_argument("--tables", default="build/lut")
     predict.add_argument("--limits", default="signoff/por.limits.toml")
     predict.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    predict.add_argument("--workers", type=int, default=2)
+    predict.add_argument("--workers", type=int, default=2, help="processes a corner at a time, with --scalar")
+    predict.add_argument("--scalar", action="store_true",
+                         help="solve the equations corner by corner with scalar root finding, as before the fast ones")
+    predict.add_argument("--toml", action="store_true", help="print the figures as TOML at full precision")
     predict.add_argument("--simulate", action="store_true",
                          help="also sweep the block in ngspice at each corner and print both")
     predict.add_argument("--folder", default="build/predict", help="where the ngspice runs of --simulate go")
@@ -89,10 +92,19 @@ def print_corners(limits):
 
 
 def predict_figures(arguments):
-    from .design.equations import predict, report
+    from .design import equations, fast
 
-    predictions = predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner, workers=arguments.workers)
-    print(report(predictions), flush=True)
+    if arguments.scalar:
+        predictions = equations.predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner,
+                                        workers=arguments.workers)
+        text = equations.report(predictions)
+    else:
+        predictions = fast.predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner)
+        text = fast.report(predictions)
+    if arguments.toml:
+        command = " ".join(["odewear predict", arguments.sizing] + (["--scalar"] if arguments.scalar else []) + ["--toml"])
+        text = fast.case_text(predictions, command).rstrip()
+    print(text, flush=True)
     if not arguments.simulate:
         return 0
     from .design.reference import comparison, simulate

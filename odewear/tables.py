@@ -342,3 +342,63 @@ def fit(axes, values):
 def unit_resistance(body, heads, temp, coefficients):
     """A unit's resistance at a temperature with the body's coefficient restored, from ngspice's body and heads."""
     return float(restore(body, heads, temp, coefficients))
+
+
+def collocation(axis):
+    """The matrix that takes values on the axis to the coefficients of its not-a-knot cubic spline, and the knots."""
+    fitted = make_interp_spline(axis, np.eye(len(axis)), k=3)
+    return fitted.c, fitted.t
+
+
+class Surfaces:
+    """The tables of many corners, kinds and lengths as two splines with a fourth, piecewise constant axis that picks
+    the table, so that one call evaluates points of different tables.
+
+    The splines are those of Tables.spline, fitted at once by the collocation matrices of the three axes rather
+    than one table at a time.
+    """
+
+    def __init__(self, tables, entries, width_of):
+        self.tables = tables
+        self.entries = list(dict.fromkeys(entries))
+        self.index = {entry: number for number, entry in enumerate(self.entries)}
+        if not self.entries:
+            raise TableError("no tables asked for")
+        first = tables.data(self.entries[0][0])
+        self.axes = (first["vgs"], first["vds"], first["vsb"])
+        self.top = tuple(float(axis[-1]) for axis in self.axes)
+        matrices, knots = zip(*(collocation(axis) for axis in self.axes))
+
+        channel, bulk, thermal = [], [], []
+        for corner, kind, length in self.entries:
+            data = tables.data(corner)
+            for name, axis in zip(("vgs", "vds", "vsb"), self.axes):
+                if not np.array_equal(data[name], axis):
+                    raise TableError(f"the table of {corner} has another {name} axis than that of {self.entries[0][0]}")
+            place = tables._place(data, kind, width_of[kind], length)
+            drain, source = data[f"{kind}_drain"][place], data[f"{kind}_source"][place]
+            if np.any(drain <= 0):
+                raise TableError(f"{kind} {width_of[kind]:g}/{length:g} at {corner} has drain currents of zero or the wrong sign")
+            volts = BOLTZMANN_OVER_CHARGE * (float(data["temp"]) + 273.15)
+            channel.append(np.log(drain / -np.expm1(-self.axes[1] / volts)[None, :, None]))
+            bulk.append(drain - source)
+            thermal.append(volts)
+        self.thermal = np.array(thermal)
+
+        def fitted(values):
+            stacked = np.stack(values)
+            stacked = np.einsum("ai,tijk->tajk", matrices[0], stacked, optimize=True)
+            stacked = np.einsum("bj,tajk->tabk", matrices[1], stacked, optimize=True)
+            stacked = np.einsum("ck,tabk->tabc", matrices[2], stacked, optimize=True)
+            return NdBSpline(tuple(knots) + (np.arange(len(values) + 1.0),), np.moveaxis(stacked, 0, -1), (3, 3, 3, 0))
+
+        self.channel, self.bulk = fitted(channel), fitted(bulk)
+
+    def current(self, table, vgs, vds, vsb, source=False):
+        """Drain current, or source current, of one unit of each point's table; arguments broadcast together."""
+        table, vgs, vds, vsb = np.broadcast_arrays(table, vgs, vds, vsb)
+        points = np.stack([vgs, vds, vsb, table + 0.5], axis=-1).reshape(-1, 4)
+        found = np.exp(self.channel(points)).reshape(vgs.shape) * -np.expm1(-vds / self.thermal[table])
+        if source:
+            found = found - self.bulk(points).reshape(vgs.shape)
+        return found

@@ -1,0 +1,876 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..kit import Kit
+from ..tables import Surfaces, TableError, Tables
+from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GATE, QUIESCENT_SUPPLY, SEARCH, SIDES,
+                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, devices, read_mismatch, setting, sigmas)
+from .ladder import EquationError, read_unit
+
+LADDER = ("bottom", "offset", "group", "top")
+CELL_CHAINS = ("rnd", "rnc", "rpd", "rpc")
+NEWTON_STEP = 0.1
+DIFFERENCE = 1e-7
+ITERATIONS = 60
+WARM_ITERATIONS = 12
+HOLD_TOLERANCE = 1e-5
+TRIP_STEP = 0.05
+TRIP_GUESS = 2.7
+THRESHOLD_GATES = np.linspace(0.2, 2.5, 461)
+
+
+class Rows:
+    """The block's hand equations for many rows at once, a row being one sizing at one corner, plain or with the
+    resistor's temperature coefficient restored, with its own mismatch shifts.
+
+    These are the equations of equations.Block, solved by vectorised Newton and bracketing steps in place of its
+    nested scalar root finding. Every array has the rows on its first axis.
+    """
+
+    def __init__(self, engine, rows):
+        self.engine = engine
+        self.rows = list(rows)
+        self.count = len(self.rows)
+        if not self.count:
+            raise EquationError("no rows to solve")
+        sizings = [row.sizing for row in self.rows]
+        groups = [devices(sizing) for sizing in sizings]
+        self.tables, self.units, self.shifts, self.kinds = {}, {}, {}, {}
+        for name in groups[0]:
+            kinds = {group[name][0] for group in groups}
+            if len(kinds) != 1:
+                raise EquationError(f"group {name} is of more than one kind across the rows")
+            self.kinds[name] = kinds.pop()
+            self.tables[name] = np.array([engine.table(row.corner, self.kinds[name], group[name][1])
+                                          for row, group in zip(self.rows, groups)])
+            self.units[name] = np.array([float(group[name][2]) for group in groups])
+            self.shifts[name] = np.array([float(row.shifts.get(name, 0.0)) for row in self.rows])
+        self.chains = {name: np.array([sizing[section][key] for sizing in sizings], dtype=int)
+                       for name, (section, key) in CHAINS.items()}
+        self.scales = {name: np.array([1.0 + row.shifts.get(name, 0.0) for row in self.rows]) for name in CHAINS}
+        self.places = {}
+        for name, count in self.chains.items():
+            places = np.arange(1, max(int(count.max()), 1) + 1)[None, :]
+            counted = np.maximum(count, 1)[:, None]
+            self.places[name] = (np.minimum(places / counted, 1.0), places <= count[:, None], np.maximum(count, 1))
+        unit = engine.resistors(self.rows)
+        scale = unit["rbody"] * unit["restore"] / unit["substrate"]
+        self.terms = {key: value[:, None] for key, value in {
+            "flat": scale * (1 - unit["bp2"]), "bowed": scale * unit["bp2"], "drop": unit["bq2"] * unit["share"] * unit["efac"],
+            "sub1": unit["sub1"], "sub2": unit["sub2"], "sub3": unit["sub3"], "sub4": unit["sub4"],
+            "offset": unit["sub3"] * unit["sub5"], "heads": unit["heads"]}.items()}
+        self.outside = np.zeros(self.count, dtype=bool)
+        self.failed = np.zeros(self.count, dtype=bool)
+        self.last = {}
+        self.reasons = [""] * self.count
+
+    def fail(self, rows, text):
+        for number in np.nonzero(np.asarray(rows, bool) & ~self.failed)[0]:
+            self.reasons[number] = text
+        self.failed |= np.asarray(rows, bool)
+
+    # transistors
+
+    def fet(self, name, vgs, vds, vsb=0.0, source=False):
+        """Current of a group of units in parallel, from its magnitudes of vgs, vds and vsb, as Block.fet."""
+        if np.ndim(vgs) == 1 and np.ndim(vds) <= 1 and np.ndim(vsb) <= 1:
+            return self.row_fet(name, vgs, vds, vsb, source)
+        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
+        tables = self.expand(self.tables[name], shape)
+        gate = np.maximum(np.asarray(vgs, float) - self.expand(self.shifts[name], shape), 0.0)
+        drain = np.maximum(np.asarray(vds, float), 0.0)
+        body = np.asarray(vsb, float)
+        top = self.engine.surfaces.top
+        outside = (gate > top[0] + 1e-12) | (drain > top[1] + 1e-12) | (body < 0) | (body > top[2] + 1e-12)
+        if np.any(outside):
+            self.outside |= np.broadcast_to(outside, shape).reshape(self.count, -1).any(axis=1)
+        gate, drain, body = np.minimum(gate, top[0]), np.minimum(drain, top[1]), np.clip(body, 0.0, top[2])
+        current = self.engine.surfaces.current(tables, gate, drain, body, source)
+        return self.expand(self.units[name], shape) * current
+
+    def row_fet(self, name, vgs, vds, vsb, source):
+        """fet for one point a row, the common case, with fewer steps."""
+        surfaces = self.engine.surfaces
+        top = surfaces.top
+        points = np.empty((self.count, 4))
+        np.subtract(vgs, self.shifts[name], out=points[:, 0])
+        points[:, 1] = vds
+        points[:, 2] = vsb
+        np.maximum(points[:, :2], 0.0, out=points[:, :2])
+        if points[:, 0].max() > top[0] + 1e-12 or points[:, 1].max() > top[1] + 1e-12 or points[:, 2].min() < 0 \
+                or points[:, 2].max() > top[2] + 1e-12:
+            self.outside |= (points[:, 0] > top[0] + 1e-12) | (points[:, 1] > top[1] + 1e-12) | (points[:, 2] < 0) \
+                | (points[:, 2] > top[2] + 1e-12)
+            np.minimum(points[:, :3], top, out=points[:, :3])
+            np.maximum(points[:, 2], 0.0, out=points[:, 2])
+        tables = self.tables[name]
+        points[:, 3] = tables + 0.5
+        found = np.exp(surfaces.channel(points)) * -np.expm1(-points[:, 1] / surfaces.thermal[tables])
+        if source:
+            found = found - surfaces.bulk(points)
+        return self.units[name] * found
+
+    def expand(self, values, shape):
+        values = np.asarray(values)
+        if not shape:
+            return values
+        return values.reshape((self.count,) + (1,) * (len(shape) - 1)) if len(shape) > 1 else values
+
+    def stack(self, name, vg, vd):
+        """Current of units in series with one gate, as Block.stack, with the internal nodes solved by Newton steps.
+
+        Rows of fewer units than the most are padded at the bottom with units held shorted. A stack whose gate is
+        below OFF_GATE, where Block.stack falls back to the bottom unit alone, is taken as the bottom unit at the
+        whole drain voltage, which bounds its leakage.
+        """
+        vg = np.broadcast_to(np.asarray(vg, float), (self.count,))
+        vd = np.broadcast_to(np.asarray(vd, float), (self.count,))
+        units = self.units[name].astype(int)
+        most = int(units.max())
+        single = self.single(name, vg, np.maximum(vd, 0.0))
+        if most == 1:
+            return single
+        drain = np.maximum(vd, LINEAR_DRAIN)
+        padded = np.arange(1, most)[None, :] <= (most - units)[:, None]
+
+        def currents(nodes):
+            full = np.concatenate([np.zeros((self.count, 1)), nodes, drain[:, None]], axis=1)
+            below, above = full[:, :-1], full[:, 1:]
+            into = self.single(name, vg[:, None] - below, above - below, below)
+            out = self.single(name, vg[:, None] - below, above - below, below, source=True)
+            return into, out
+
+        def residuals(nodes):
+            into, out = currents(nodes)
+            kirchhoff = np.log(np.maximum(into[:, :-1], 1e-30)) - np.log(np.maximum(out[:, 1:], 1e-30))
+            return np.where(padded, 1e3 * nodes, kirchhoff)
+
+        def bounded(nodes):
+            return np.where(padded, 0.0, np.clip(nodes, 1e-9, drain[:, None] - 1e-9))
+
+        places = np.arange(1, most)[None, :] - (most - units)[:, None]
+        start = self.last.get(name)
+        if start is None or start.shape != (self.count, most - 1):
+            start = np.clip(places / units[:, None], 0.0, 1.0)
+        active = vg > OFF_GATE
+        nodes, failed = newton(residuals, drain[:, None] * start, bounded, active=active)
+        self.fail(failed, f"the {name} stack's nodes did not converge")
+        self.last[name] = np.where(active[:, None], nodes / drain[:, None], start)
+        into, _ = currents(nodes)
+        found = into[:, -1]
+        found = np.where(vd < LINEAR_DRAIN, found * np.maximum(vd, 0.0) / LINEAR_DRAIN, found)
+        found = np.where(vd <= 0, 0.0, found)
+        return np.where(active, found, single)
+
+    def single(self, name, vgs, vds, vsb=0.0, source=False):
+        """One unit of a stack's group, whose units count is its length in series."""
+        units, self.units[name] = self.units[name], np.ones(self.count)
+        try:
+            return self.fet(name, vgs, vds, vsb, source)
+        finally:
+            self.units[name] = units
+
+    # resistors
+
+    def resistance(self, upper, drop):
+        """One resistor unit of each row with its r1 end `upper` above the substrate and `drop` across it.
+
+        The kit's body expression is taken apart into per-row numbers once, and the rows sit on the first axis.
+        """
+        terms = self.terms
+        if np.ndim(upper) < 2 and np.ndim(drop) < 2:
+            terms = {key: value[:, 0] for key, value in terms.items()}
+        voltage = terms["flat"] + terms["bowed"] * np.sqrt(1 + (terms["drop"] * np.abs(drop)) ** 2)
+        substrate = terms["sub1"] + terms["sub2"] * np.tanh(terms["sub3"] * np.minimum(-2 * np.asarray(upper), terms["sub4"])
+                                                            + terms["offset"])
+        return voltage * substrate + terms["heads"]
+
+    def flow(self, name, first, last):
+        """chain(name, first, last)[0] with one step of the fixed point, in fewer steps: every unit of a row sees the
+        same drop, so the chain is its count of heads and the drop's factor times the sum of the substrate factors."""
+        fractions, used, count = self.places[name]
+        terms = self.terms
+        span = last - first
+        upper = first[:, None] + span[:, None] * fractions
+        substrate = terms["sub1"] + terms["sub2"] * np.tanh(terms["sub3"] * np.minimum(-2 * upper, terms["sub4"])
+                                                            + terms["offset"])
+        voltage = terms["flat"][:, 0] + terms["bowed"][:, 0] * np.sqrt(1 + (terms["drop"][:, 0] * np.abs(span) / count) ** 2)
+        total = (voltage * np.sum(substrate * used, axis=1) + count * terms["heads"][:, 0]) * self.scales[name]
+        return (first - last) / total
+
+    def chain(self, name, first, last, steps=1, scale=None, count=None):
+        """Current from the chain's first node to its last through its units, and its node voltages, as ladder.chain.
+
+        The units of a row past its own count are padded with zeros, so that rows of different counts solve together.
+        """
+        count = self.chains[name] if count is None else count
+        if np.any(count < 1):
+            raise EquationError(f"a chain {name} of fewer than one unit")
+        first, last = np.broadcast_to(np.asarray(first, float), (self.count,)), np.broadcast_to(np.asarray(last, float), (self.count,))
+        most = int(count.max())
+        places = np.arange(1, most + 1)[None, :]
+        used = places <= count[:, None]
+        scale = self.scales[name][:, None] if scale is None else scale
+        span = (last - first)[:, None]
+        nodes = first[:, None] + span * np.minimum(places / count[:, None], 1.0)
+        nodes = np.concatenate([first[:, None], nodes], axis=1)
+        for _ in range(steps):
+            resistances = np.where(used, self.resistance(nodes[:, 1:], np.diff(nodes, axis=1)) * scale, 0.0)
+            total = resistances.sum(axis=1)
+            nodes = first[:, None] + span * np.concatenate([np.zeros((self.count, 1)),
+                                                            np.cumsum(resistances, axis=1) / total[:, None]], axis=1)
+        return (first - last) / total, nodes
+
+    # ladder
+
+    def taps(self, vdd, closed, start=None):
+        """The taps, with the switch's gate at vdd while rst_n is high (closed) and at vss while it is low."""
+        vdd = np.broadcast_to(np.asarray(vdd, float), (self.count,))
+        closed = np.broadcast_to(np.asarray(closed, bool), (self.count,))
+        counts = {key: self.chains[name] for name, (section, key) in CHAINS.items() if section == "ladder"}
+        scales = {key: self.scales[name] for name, (section, key) in CHAINS.items() if section == "ladder"}
+        lower = counts["bottom"] + counts["offset"]
+        most = int(lower.max())
+        places = np.arange(most)[None, :]
+        per_unit = np.where(places < counts["bottom"][:, None], scales["bottom"][:, None], scales["offset"][:, None])
+
+        def below(node):
+            current, nodes = self.chain("rl", 0.0, node, 3, per_unit, lower)
+            return -current, nodes
+
+        def flows(point):
+            node, tap_p = point[:, 0], point[:, 1]
+            current = below(node)[0]
+            top = -self.chain("rt", tap_p, vdd, 3)[0]
+            through = -self.chain("rg", node, tap_p, 3)[0]
+            switch = np.where(closed, self.fet("mh", vdd - node, tap_p - node, node), 0.0)
+            return current, top, through + switch
+
+        def residuals(point):
+            current, top, through = flows(point)
+            return np.stack([np.log(top / current), np.log(through / current)], axis=1)
+
+        total = lower + counts["group"] + counts["top"]
+        if start is None:
+            shunted = np.where(closed, total - counts["group"], total)
+            node = vdd * lower / shunted
+            tap_p = np.where(closed, node + 1e-3, vdd * (lower + counts["group"]) / total)
+            start = np.stack([node, tap_p], axis=1)
+        point, failed = newton(residuals, start, lambda point: np.stack(
+            [np.clip(point[:, 0], 1e-6 * vdd, vdd - 2e-6), np.clip(point[:, 1], point[:, 0] + 1e-9, vdd - 1e-6)], axis=1))
+        self.fail(failed, "the ladder's taps did not converge")
+        current, nodes = below(point[:, 0])
+        tap_n = nodes[np.arange(self.count), counts["bottom"]]
+        switch = np.where(closed, self.fet("mh", vdd - point[:, 0], point[:, 1] - point[:, 0], point[:, 0]), 0.0)
+        return Taps(vdd, closed, tap_n, point[:, 0], point[:, 1], current, switch, point)
+
+    # threshold cells
+
+    def cell(self, side, gate, vdd, cmp, start=None):
+        """A threshold cell's branch currents and its current into cmp, as Block.cell, by Newton steps on its
+        source, its degenerated source and its mirror's diode voltage, all magnitudes from the cell's rail."""
+        single, ratio, diode, output, degeneration, common = SIDES[side]
+        gate, vdd, cmp = (np.broadcast_to(np.asarray(value, float), (self.count,)) for value in (gate, vdd, cmp))
+        other = cmp if side == "n" else vdd - cmp
+        absolute = (lambda value: value) if side == "n" else (lambda value: vdd - value)
+
+        def currents(point):
+            source, degenerated, diode_voltage = point[:, 0], point[:, 1], point[:, 2]
+            drain = vdd - diode_voltage
+            drains = (drain, other) if side == "n" else (other, drain)
+            first = self.fet(single, gate - source, drains[0] - source, source)
+            second = self.fet(ratio, gate - degenerated, drains[1] - degenerated, degenerated)
+            return first, second
+
+        def residuals(point):
+            source, degenerated, diode_voltage = point[:, 0], point[:, 1], point[:, 2]
+            first, second = currents(point)
+            through = np.abs(self.flow(common, absolute(source), absolute(np.zeros(self.count))))
+            across = np.abs(self.flow(degeneration, absolute(degenerated), absolute(source)))
+            mirrored = first if side == "n" else second
+            carried = self.fet(diode, diode_voltage, diode_voltage)
+            # a ratio side cut off at its drain carries nothing, so its degeneration closes on its source
+            carrying = np.where(second > 0, balance(second, across), 1e3 * (degenerated - source))
+            return np.stack([balance(first + second, through), carrying, balance(carried, mirrored)], axis=1)
+
+        def bounded(point):
+            source = np.clip(point[:, 0], 1e-9, gate - 2e-9)
+            degenerated = np.clip(point[:, 1], source, gate - 1e-9)
+            return np.stack([source, degenerated, np.clip(point[:, 2], 1e-6, vdd - 1e-6)], axis=1)
+
+        # a cell carried over from another bias may sit where a branch is cut off, so it starts again from bisection
+        start = self.last.get(side) if start is None else start
+        failed = np.ones(self.count, bool)
+        if start is not None:
+            point, failed = newton(residuals, start, bounded, iterations=WARM_ITERATIONS,
+                                   memory=self.last.setdefault(side + " jacobian", {}))
+        if np.any(failed):
+            fresh, still = newton(residuals, self.cell_start(side, gate, vdd, currents), bounded, active=failed)
+            point = fresh if start is None else np.where(failed[:, None], fresh, point)
+            self.fail(still, f"the {side}mos cell did not converge")
+        self.last[side] = point
+        first, second = currents(point)
+        copy = self.fet(output, point[:, 2], vdd - cmp if side == "n" else cmp)
+        out = copy - second if side == "n" else first - copy
+        return Cell(out, first, second, copy, absolute(point[:, 0]), absolute(point[:, 1]), point[:, 2], point)
+
+    def cell_start(self, side, gate, vdd, currents):
+        """A first point for the cell's Newton steps: its source by bisection with the degeneration ignored, its
+        degenerated source by bisection at that source, and the mirror's diode at the single side's current."""
+        _, _, diode, _, degeneration, common = SIDES[side]
+        absolute = (lambda value: value) if side == "n" else (lambda value: vdd - value)
+        diode_voltage = np.minimum(1.2, vdd / 2)
+
+        def excess(source):
+            first, second = currents(np.stack([source, source + 1e-9, diode_voltage], axis=1))
+            through = np.abs(self.flow(common, absolute(source), absolute(np.zeros(self.count))))
+            return first + second - through
+
+        source = bisect(excess, np.zeros(self.count), gate - 1e-6, falling=True, iterations=24)
+
+        def carried(degenerated):
+            second = currents(np.stack([source, degenerated, diode_voltage], axis=1))[1]
+            return second - np.abs(self.flow(degeneration, absolute(degenerated), absolute(source)))
+
+        degenerated = bisect(carried, source + 1e-9, gate - 1e-9, falling=True, iterations=24)
+        # a ratio side whose drain is below its source carries nothing, and the degeneration none
+        degenerated = np.where(currents(np.stack([source, source, diode_voltage], axis=1))[1] > 0, degenerated, source)
+        first, second = currents(np.stack([source, degenerated, diode_voltage], axis=1))
+        mirrored = first if side == "n" else second
+        diode_voltage = bisect(lambda value: self.fet(diode, value, value) - mirrored, np.full(self.count, 1e-3),
+                               vdd - 1e-3, falling=False, iterations=24)
+        return np.stack([source, degenerated, diode_voltage], axis=1)
+
+    def gain_threshold(self, vdd):
+        """The gain stage's switching point, where its input equals its output; cmp sits there at a trip."""
+        vdd = np.broadcast_to(np.asarray(vdd, float), (self.count,))
+        return root(lambda vin: np.log(self.fet("mgn", vin, vin)) - np.log(self.fet("mgp", vdd - vin, vdd - vin)),
+                    np.full(self.count, 1e-4), vdd - 1e-4, 1e-10, self.fail)
+
+    def summed(self, vdd, closed, memory=None):
+        """Current into cmp from both cells at the gain stage's switching point, with the ladder's taps at vdd."""
+        memory = {} if memory is None else memory
+        ladder = self.taps(vdd, closed, memory.get("taps"))
+        cmp = self.gain_threshold(vdd)
+        ncell = self.cell("n", ladder.tap_n, vdd, cmp, memory.get("n"))
+        pcell = self.cell("p", vdd - ladder.tap_p, vdd, cmp, memory.get("p"))
+        memory.update(taps=ladder.point, n=ncell.point, p=pcell.point)
+        return ncell.output + pcell.output, ladder, ncell, pcell
+
+    # figures
+
+    def trip(self, closed, guess=TRIP_GUESS):
+        """The supply at which the current into cmp changes sign, found as Block.trip finds it: steps of 50 mV from
+        the guess towards the sign change, then bracketed steps."""
+        closed = np.broadcast_to(np.asarray(closed, bool), (self.count,))
+        low, high = SEARCH
+        memory = {}
+        edge = np.clip(np.broadcast_to(np.asarray(guess, float), (self.count,)), low, high).copy()
+        value = self.summed(edge, closed, memory)[0]
+        step = np.where(value < 0, TRIP_STEP, -TRIP_STEP)
+        found = np.zeros(self.count, dtype=bool)
+        following = edge.copy()
+        after = value.copy()
+        while not found.all():
+            trial = np.where(found, following, edge + step)
+            missing = ~found & ((trial < low - 1e-9) | (trial > high + 1e-9))
+            if np.any(missing):
+                self.fail(missing, f"the current into cmp does not change sign between {low:g} V and {high:g} V")
+                found |= missing
+                trial = np.where(missing, edge, trial)
+            result = self.summed(np.where(found, following, trial), closed, memory)[0]
+            changed = ~found & ((result > 0) != (value > 0))
+            moving = ~found & ~changed
+            following = np.where(found, following, trial)
+            after = np.where(found, after, result)
+            edge = np.where(moving, trial, edge)
+            value = np.where(moving, result, value)
+            found |= changed
+        lower, upper = np.minimum(edge, following), np.maximum(edge, following)
+        return np.where(self.failed, np.nan, root(lambda vdd: self.summed(vdd, closed, memory)[0], lower, upper, 1e-7,
+                                                  self.fail, active=~self.failed))
+
+    def settle(self, ladder, tolerance=1e-7):
+        """The voltage of cmp where the cells' currents into it cancel; it falls as cmp rises, so there is one."""
+        vdd = ladder.vdd
+        memory = {}
+
+        def error(cmp):
+            ncell = self.cell("n", ladder.tap_n, vdd, cmp, memory.get("n"))
+            pcell = self.cell("p", vdd - ladder.tap_p, vdd, cmp, memory.get("p"))
+            memory.update(n=ncell.point, p=pcell.point)
+            return ncell.output + pcell.output
+
+        low, high = np.full(self.count, 1e-6), vdd - 1e-6
+        at_high, at_low = error(high), error(low)
+        inside = (at_high < 0) & (at_low > 0)
+        found = np.where(at_high >= 0, high, low)
+        if np.any(inside):
+            found = np.where(inside, root(error, low, high, tolerance, self.fail, active=inside, halvings=8), found)
+        return found
+
+    def inverter(self, low, high, vin, vdd):
+        """Output of an inverter from its nmos and pmos groups, where their currents are equal, and that current."""
+        vin, vdd = np.broadcast_to(np.asarray(vin, float), (self.count,)), np.broadcast_to(np.asarray(vdd, float), (self.count,))
+
+        def sink(vout):
+            return self.stack(low, vin, vout) if low in STACKS else self.fet(low, vin, vout)
+
+        def source(vout):
+            return self.stack(high, vdd - vin, vdd - vout) if high in STACKS else self.fet(high, vdd - vin, vdd - vout)
+
+        tiny = 1e-30
+        vout = root(lambda out: np.log(np.maximum(sink(out), tiny)) - np.log(np.maximum(source(out), tiny)),
+                    np.full(self.count, 1e-12), vdd - 1e-12, 1e-9, self.fail)
+        return vout, sink(vout)
+
+    def quiescent(self, vdd=QUIESCENT_SUPPLY):
+        """Supply current at rest above the trip, by part, in amperes, as Block.quiescent."""
+        if np.any(self.chains["rh"] > 0):
+            raise EquationError("the fast equations have no pull-up chain on the hold gate")
+        vdd = np.full(self.count, float(vdd))
+        ladder = self.taps(vdd, True)
+        cmp = self.settle(ladder)
+        ncell, pcell = self.cell("n", ladder.tap_n, vdd, cmp), self.cell("p", vdd - ladder.tap_p, vdd, cmp)
+        gain, gain_current = self.inverter("mgn", "mgp", cmp, vdd)
+        slow, slow_current = self.inverter("msn", "msp", gain, vdd)
+        hold, hold_current = self.inverter("mo1n", "mo1p", slow, vdd)
+        rst, rst_current = self.inverter("mo2n", "mo2p", hold, vdd)
+        parts = {"ladder": ladder.current, "ncell": ncell.single + self.fet("mpm", ncell.diode, vdd - cmp),
+                 "pcell": pcell.single + pcell.ratio, "gain": gain_current,
+                 "output": slow_current + hold_current + rst_current}
+        return parts, {"cmp": cmp, "gain": gain, "slow": slow, "hold": hold, "rst_n": rst}
+
+    def threshold(self, name, vds=THRESHOLD_VDS):
+        """Threshold of a group by the largest-slope extrapolation of its current at a small drain voltage."""
+        gates = np.broadcast_to(THRESHOLD_GATES[None, :], (self.count, len(THRESHOLD_GATES)))
+        currents = self.fet(name, gates, vds)
+        slopes = np.gradient(currents, THRESHOLD_GATES, axis=1)
+        best = np.argmax(slopes, axis=1)
+        rows = np.arange(self.count)
+        return THRESHOLD_GATES[best] - currents[rows, best] / slopes[rows, best] - vds / 2
+
+    def hold(self, vdd=HOLD_SUPPLY):
+        """The hold device's gate drive at a low supply, with rst_n low and so the switch open, against its threshold."""
+        vdd = np.full(self.count, float(vdd))
+        ladder = self.taps(vdd, False)
+        # the hold gate sits at a rail here, so cmp is wanted only to a few microvolts
+        cmp = self.settle(ladder, HOLD_TOLERANCE)
+        gain = self.inverter("mgn", "mgp", cmp, vdd)[0]
+        slow = self.inverter("msn", "msp", gain, vdd)[0]
+        gate = self.inverter("mo1n", "mo1p", slow, vdd)[0]
+        rst = self.inverter("mo2n", "mo2p", gate, vdd)[0]
+        threshold = self.threshold("mo2n")
+        return {"vdd": vdd, "cmp": cmp, "gain": gain, "slow": slow, "gate": gate, "threshold": threshold,
+                "margin": gate - threshold, "rst_n": rst}
+
+
+@dataclass
+class Taps:
+    vdd: np.ndarray
+    closed: np.ndarray
+    tap_n: np.ndarray
+    group: np.ndarray
+    tap_p: np.ndarray
+    current: np.ndarray
+    switch_current: np.ndarray
+    point: np.ndarray
+
+
+@dataclass
+class Cell:
+    output: np.ndarray
+    single: np.ndarray
+    ratio: np.ndarray
+    mirrored: np.ndarray
+    source: np.ndarray
+    degenerated: np.ndarray
+    diode: np.ndarray
+    point: np.ndarray
+
+
+@dataclass
+class Row:
+    sizing: dict
+    corner: object
+    restored: bool = False
+    shifts: dict = field(default_factory=dict)
+
+
+# solvers
+
+def balance(one, other):
+    """Twice the difference of two currents over their sum: near balance the logarithm of their ratio, and zero
+    where both vanish, as a branch that is cut off at a rail does."""
+    return 2 * (one - other) / (one + other + 1e-30)
+
+
+def newton(residuals, start, bounded, tolerance=1e-11, iterations=ITERATIONS, active=None, memory=None):
+    """Newton steps on many small systems at once, one a row, and the rows that have not converged.
+
+    The Jacobian comes from forward differences and is kept while it still halves a row's residual each step, so
+    that most steps cost one evaluation. A step is cut to NEWTON_STEP volts in its largest component, kept inside
+    the rows' bounds and, with a fresh Jacobian, halved while it does not lower the residual, since a branch near
+    its cut-off bends the residual sharply. Rows that are not active keep their start. A memory dict carries the
+    Jacobian from one call to the next, for systems solved again at a nearby bias.
+    """
+    point = bounded(np.array(start, float))
+    rows, size = point.shape
+    active = np.ones(rows, bool) if active is None else np.asarray(active, bool)
+    value = residuals(point)
+    jacobian, usable, stale = None, None, True
+    if memory is not None and memory.get("jacobian") is not None and memory["jacobian"].shape == (rows, size, size):
+        jacobian, usable, stale = memory["jacobian"], memory["usable"], False
+    for _ in range(iterations):
+        norm = np.sum(np.where(np.isfinite(value), value, 1e30) ** 2, axis=1)
+        done = np.all(np.abs(value) < tolerance, axis=1) | ~active
+        if done.all():
+            if memory is not None:
+                memory.update(jacobian=jacobian, usable=usable)
+            return point, np.zeros(rows, bool)
+        fresh = stale
+        if fresh:
+            jacobian = np.empty((rows, size, size))
+            for column in range(size):
+                moved = point.copy()
+                moved[:, column] += DIFFERENCE
+                jacobian[:, :, column] = (residuals(moved) - value) / DIFFERENCE
+            usable = np.isfinite(jacobian).all(axis=(1, 2)) & np.isfinite(value).all(axis=1)
+            usable &= np.abs(np.linalg.det(np.where(usable[:, None, None], jacobian, np.eye(size)))) > 1e-300
+            jacobian[~usable] = np.eye(size)
+            stale = False
+        step = np.linalg.solve(jacobian, -np.where(usable[:, None] & np.isfinite(value), value, 0.0)[:, :, None])[:, :, 0]
+        largest = np.max(np.abs(step), axis=1, keepdims=True)
+        step = np.where(largest > NEWTON_STEP, step * NEWTON_STEP / np.maximum(largest, 1e-300), step)
+        step[done | ~usable] = 0.0
+
+        scale = np.ones((rows, 1))
+        for _ in range(12 if fresh else 1):
+            trial = bounded(point + scale * step)
+            found = residuals(trial)
+            lowered = np.sum(np.where(np.isfinite(found), found, 1e30) ** 2, axis=1)
+            accepted = lowered < (norm if fresh else norm / 4)
+            if np.all(accepted | done | ~usable):
+                break
+            scale = np.where((accepted | done)[:, None], scale, scale / 2)
+        if not fresh:
+            # a kept Jacobian that no longer contracts a row is refreshed before that row moves
+            keep = accepted | done
+            stale = not np.all(keep | ~usable)
+            point = np.where(keep[:, None], trial, point)
+            value = np.where(keep[:, None], found, value)
+            continue
+        point = np.where(done[:, None], point, trial)
+        value = np.where(done[:, None], value, found)
+    if memory is not None:
+        memory.update(jacobian=None, usable=None)
+    return point, active & ~np.all(np.abs(value) < 1e3 * tolerance, axis=1)
+
+
+def root(function, low, high, tolerance, fail, iterations=200, active=None, halvings=0):
+    """The root of each row's function between its bounds, by the Illinois form of false position after a number
+    of plain halvings, which suit a function that is flat over most of its bracket.
+
+    A row whose bounds do not bracket a sign change, or that has not converged, is handed to fail. Rows that are
+    not active are left at their high bound.
+    """
+    other, latest = np.array(low, float), np.array(high, float)
+    active = np.ones(other.shape, bool) if active is None else np.asarray(active, bool)
+    at_other, at_latest = function(other), function(latest)
+    wrong = active & ~(((at_other <= 0) & (at_latest >= 0)) | ((at_other >= 0) & (at_latest <= 0)))
+    if np.any(wrong):
+        fail(wrong, "the bounds do not bracket a sign change")
+    done = ~active | wrong | (at_latest == 0) | (at_other == 0)
+    latest = np.where(at_other == 0, other, latest)
+    for count in range(iterations):
+        done |= np.abs(latest - other) < tolerance
+        if done.all():
+            return latest
+        span = at_latest - at_other
+        point = latest - at_latest * (latest - other) / np.where(span != 0, span, 1.0)
+        middle = (other + latest) / 2
+        # a false position at or past an end of the bracket falls back to the middle
+        outside = (point <= np.minimum(other, latest)) | (point >= np.maximum(other, latest)) | ~np.isfinite(point) | (span == 0)
+        point = np.where(outside | (count < halvings), middle, point)
+        point = np.where(done, latest, point)
+        value = function(point)
+        crossed = np.sign(value) != np.sign(at_latest)
+        other = np.where(done, other, np.where(crossed, latest, other))
+        at_other = np.where(done, at_other, np.where(crossed, at_latest, np.where(count < halvings, at_other, at_other / 2)))
+        latest = np.where(done, latest, point)
+        at_latest = np.where(done, at_latest, value)
+        done |= value == 0
+    fail(~done, "bracketed steps did not converge")
+    return latest
+
+
+def bisect(function, low, high, falling, iterations):
+    low, high = np.array(low, float), np.array(high, float)
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        if falling:
+            low, high = np.where(above, middle, low), np.where(above, high, middle)
+        else:
+            low, high = np.where(above, low, middle), np.where(above, middle, high)
+    return (low + high) / 2
+
+
+# rows at corners
+
+class Engine:
+    """The device tables of every corner and length as one pair of splines, and the kit's resistor units and
+    mismatch coefficients, read once for many rows."""
+
+    def __init__(self, tables="build/lut", limits="signoff/por.limits.toml", kit=None, width_of=None):
+        self.kit, self.tables, self.corners = setting(kit, tables, limits)
+        width_of = width_of or {"nfet": 2.0, "pfet": 2.0}
+        self.width_of = width_of
+        entries = []
+        for corner in self.tables.corners:
+            data = self.tables.data(corner)
+            for kind in ("nfet", "pfet"):
+                entries += [(corner, kind, float(length)) for length in data[f"{kind}_lengths"]]
+        self.surfaces = Surfaces(self.tables, entries, width_of)
+        self._units, self._mismatch = {}, {}
+
+    def table(self, corner, kind, length):
+        key = (corner.name, kind, float(length))
+        if key not in self.surfaces.index:
+            if corner.name not in self.tables.corners:
+                raise EquationError(f"no device table for corner {corner.name} in {self.tables.folder}: run make tables")
+            raise TableError(f"{kind} length {length:g} is not in the tables")
+        return self.surfaces.index[key]
+
+    def unit(self, corner, resistor):
+        key = (corner.name, resistor["model"], float(resistor["width"]), float(resistor["length"]))
+        if key not in self._units:
+            unit = read_unit(self.kit, corner, resistor["width"], resistor["length"], resistor["model"])
+            self._units[key] = (unit, closed_form(unit))
+        return self._units[key]
+
+    def resistors(self, rows):
+        found = {}
+        for row in rows:
+            unit, values = self.unit(row.corner, row.sizing["resistor"])
+            values = dict(values, restore=unit.temperature_factor("body", row.corner.temp) if row.restored else 1.0)
+            for key, value in values.items():
+                found.setdefault(key, []).append(value)
+        return {key: np.array(value) for key, value in found.items()}
+
+    def sources(self, sizing, corner):
+        """One-sigma mismatch of every group and chain of a sizing at a corner, from the kit's _mm sections."""
+        unit = self.unit(corner, sizing["resistor"])[0]
+        key = (corner.name, tuple((kind, sizing[kind]["model"], length) for kind, length, _ in devices(sizing).values()))
+        if key not in self._mismatch:
+            self._mismatch[key] = read_mismatch(self.kit, corner, sizing, unit)
+        return sigmas(sizing, self._mismatch[key])
+
+
+def closed_form(unit):
+    """The numbers of the kit's body expression for one unit, checked against the expression itself."""
+    terms, drops = unit.substrate_terms, unit.drop_coefficients
+    values = {"rbody": unit.body, "share": unit.body / (unit.body + 2 * unit.head),
+              "heads": 2 * unit.head * unit.temperature_factor("head", unit.corner.temp),
+              "bp2": drops["bp2"], "bq2": drops["bq2"], "efac": drops["efac"], **terms,
+              "substrate": terms["sub1"] + terms["sub2"] * math.tanh(terms["sub3"] * (min(0.0, terms["sub4"]) + terms["sub5"]))}
+    upper, drop = np.array([0.0, 0.7, 2.9, 3.5, -0.3]), np.array([0.0, 0.05, 0.3, 1.2, 0.01])
+    voltage = values["rbody"] * (1 - values["bp2"] + values["bp2"] * np.sqrt(
+        1 + (values["bq2"] * drop * values["share"] * values["efac"]) ** 2))
+    substrate = values["sub1"] + values["sub2"] * np.tanh(values["sub3"] * (np.minimum(-2 * upper, values["sub4"]) + values["sub5"]))
+    found = voltage * substrate / values["substrate"] + values["heads"]
+    expected = np.asarray(unit.resistance(upper, drop), float)
+    if not np.allclose(found, expected, rtol=1e-10, atol=0):
+        raise EquationError(f"the closed form of {unit.corner.name}'s resistor unit departs from the kit's expression "
+                            f"by {np.max(np.abs(found / expected - 1)):.2g}")
+    return values
+
+
+# figures
+
+@dataclass
+class Figures:
+    corner: str
+    fall_v: float = math.nan
+    rise_v: float = math.nan
+    hyst_mv: float = math.nan
+    idd_ua: float = math.nan
+    idd_restored_ua: float = math.nan
+    fall_restored_v: float = math.nan
+    parts_ua: dict = field(default_factory=dict)
+    sigma_mv: float = math.nan
+    sigma_parts_mv: dict = field(default_factory=dict)
+    hold: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+
+def evaluate(engine, sizings, corners=None, sigma=True, hold=True):
+    """Every figure of the hand equations for each sizing at each corner, solved together: one list a sizing of
+    one Figures a corner. A row that fails leaves its figures at nan and its reason in failures."""
+    names = list(engine.corners) if corners is None else list(corners)
+    unknown = [name for name in names if name not in engine.corners]
+    if unknown:
+        raise EquationError(f"no corner {', '.join(unknown)} in the corner list")
+    chosen = [engine.corners[name] for name in names]
+    found = [{corner.name: Figures(corner.name) for corner in chosen} for _ in sizings]
+
+    def note(rows, keys, what):
+        for row, (number, name) in zip(range(rows.count), keys):
+            if rows.failed[row]:
+                found[number][name].failures.append(f"{what}: {rows.reasons[row]}")
+            elif rows.outside[row]:
+                found[number][name].failures.append(f"{what}: a device left its table")
+
+    # trips, falling and rising, and falling with the coefficient restored
+    keys, rows, closed = [], [], []
+    for number, sizing in enumerate(sizings):
+        for corner in chosen:
+            for shut, restored in ((True, False), (False, False), (True, True)):
+                keys.append((number, corner.name))
+                rows.append(Row(sizing, corner, restored))
+                closed.append(shut)
+    solved = Rows(engine, rows)
+    trips = solved.trip(np.array(closed)).reshape(-1, 3)
+    note(solved, keys, "trip")
+    for (number, name), (fall, rise, restored) in zip(keys[::3], trips):
+        figures = found[number][name]
+        figures.fall_v, figures.rise_v, figures.fall_restored_v = float(fall), float(rise), float(restored)
+        figures.hyst_mv = 1000 * (figures.rise_v - figures.fall_v)
+
+    # quiescent current, plain and restored
+    keys, rows = [], []
+    for number, sizing in enumerate(sizings):
+        for corner in chosen:
+            for restored in (False, True):
+                keys.append((number, corner.name))
+                rows.append(Row(sizing, corner, restored))
+    solved = Rows(engine, rows)
+    parts = solved.quiescent()[0]
+    note(solved, keys, "quiescent")
+    totals = sum(parts.values()).reshape(-1, 2)
+    for row, ((number, name), (plain, restored)) in enumerate(zip(keys[::2], totals)):
+        figures = found[number][name]
+        figures.idd_ua, figures.idd_restored_ua = 1e6 * float(plain), 1e6 * float(restored)
+        figures.parts_ua = {key: 1e6 * float(value[2 * row]) for key, value in parts.items()}
+
+    if sigma and SIGMA_CORNER in names:
+        trip_sigmas(engine, sizings, found)
+    if hold:
+        keys = [(number, name) for number in range(len(sizings)) for name in HOLD_CORNERS if name in names]
+        if keys:
+            solved = Rows(engine, [Row(sizings[number], engine.corners[name]) for number, name in keys])
+            held = solved.hold()
+            note(solved, keys, "hold")
+            for row, (number, name) in enumerate(keys):
+                found[number][name].hold = {key: float(value[row]) for key, value in held.items()}
+    return found
+
+
+def trip_sigmas(engine, sizings, found):
+    """The falling trip's sigma at the sigma corner, as equations.trip_sigma: the change of the current into cmp for
+    each source at plus and minus half its sigma, over the current's slope with vdd, all rows solved together."""
+    corner = engine.corners[SIGMA_CORNER]
+    rows, trips, layout = [], [], []
+    for number, sizing in enumerate(sizings):
+        figures = found[number][SIGMA_CORNER]
+        if not math.isfinite(figures.fall_v):
+            continue
+        sources = engine.sources(sizing, corner)
+        start = len(rows)
+        rows += [Row(sizing, corner), Row(sizing, corner)]
+        trips += [figures.fall_v + VDD_STEP, figures.fall_v - VDD_STEP]
+        for name, value in sources.items():
+            rows += [Row(sizing, corner, shifts={name: value / 2}), Row(sizing, corner, shifts={name: -value / 2})]
+            trips += [figures.fall_v, figures.fall_v]
+        layout.append((number, start, list(sources)))
+    if not rows:
+        return
+    solved = Rows(engine, rows)
+    current = solved.summed(np.array(trips), True)[0]
+    for number, start, names in layout:
+        figures = found[number][SIGMA_CORNER]
+        span = slice(start, start + 2 + 2 * len(names))
+        if np.any(solved.failed[span]) or np.any(solved.outside[span]):
+            figures.failures.append("sigma: " + (next((text for text in solved.reasons[span] if text), "")
+                                                 or "a device left its table"))
+            continue
+        slope = (current[start] - current[start + 1]) / (2 * VDD_STEP)
+        if not slope > 0:
+            figures.failures.append("sigma: the current into cmp does not rise with vdd at the trip")
+            continue
+        parts = {name: -(current[start + 2 + 2 * place] - current[start + 3 + 2 * place]) / slope
+                 for place, name in enumerate(names)}
+        figures.sigma_mv = 1000 * math.sqrt(sum(value ** 2 for value in parts.values()))
+        figures.sigma_parts_mv = {name: 1000 * float(value) for name, value in parts.items()}
+
+
+# reports
+
+KEPT = ("fall_v", "rise_v", "hyst_mv", "idd_ua", "idd_restored_ua", "fall_restored_v")
+HELD = ("gate", "threshold", "margin")
+
+
+def case_text(predictions, command):
+    """The figures that the fast equations are held to, as TOML at full precision, first line naming the command."""
+    lines = [f"# generated by {command}"]
+    for found in predictions:
+        lines += ["", f"[{found.corner}]"] + [f"{name} = {float(getattr(found, name))!r}" for name in KEPT]
+        if math.isfinite(found.sigma_mv):
+            lines.append(f"sigma_mv = {float(found.sigma_mv)!r}")
+        for name in HELD:
+            if name in found.hold:
+                lines.append(f"hold_{name} = {float(found.hold[name])!r}")
+    return "\n".join(lines) + "\n"
+
+
+def report(figures):
+    """The figures as a table, one row a corner, then the sigma and the low-supply hold."""
+    lines = [f"{'corner':8s} {'fall_v':>7s} {'rise_v':>7s} {'hyst_mv':>7s} {'idd_ua':>7s} {'fall_rst':>8s} {'idd_rst':>7s}"]
+    for found in figures:
+        lines.append(f"{found.corner:8s} {found.fall_v:7.4f} {found.rise_v:7.4f} {found.hyst_mv:7.1f} {found.idd_ua:7.3f} "
+                     f"{found.fall_restored_v:8.4f} {found.idd_restored_ua:7.3f}")
+    for found in figures:
+        if found.sigma_parts_mv:
+            largest = sorted(found.sigma_parts_mv.items(), key=lambda item: -abs(item[1]))[:6]
+            lines.append(f"sigma of fall_v at {found.corner}: {found.sigma_mv:.1f} mV; largest parts (mV per sigma): "
+                         + ", ".join(f"{name} {value:+.1f}" for name, value in largest))
+    for found in figures:
+        if found.hold:
+            hold = found.hold
+            lines.append(f"hold at {found.corner}, vdd {hold['vdd']:g} V: gate {hold['gate']:.3f} V, threshold "
+                         f"{hold['threshold']:.3f} V, margin {1000 * hold['margin']:.0f} mV, rst_n {hold['rst_n']:.3f} V")
+    return "\n".join(lines)
+
+
+def predict(sizing_path, tables="build/lut", limits="signoff/por.limits.toml", corners=None, engine=None):
+    """The fast equations' figures of one sizing file at each corner, in the order of the corner list."""
+    from .equations import read_sizing
+
+    sizing = read_sizing(sizing_path)
+    engine = engine or Engine(tables, limits)
+    names = list(engine.corners) if corners is None else list(corners)
+    missing = [name for name in names if name in engine.corners and name not in engine.tables.corners]
+    if missing:
+        raise EquationError(f"no device table for corner {', '.join(missing)} in {engine.tables.folder}: run make tables")
+    found = evaluate(engine, [sizing], names)[0]
+    failed = [f"{name}: {figures.failures[0]}" for name, figures in found.items() if figures.failures]
+    if failed:
+        raise EquationError(f"the equations failed at {'; '.join(failed)}")
+    return list(found.values())
+
+
+def trip_shift(engine, sizing, corner, name, shift):
+    """Change of the falling trip when every unit of one group has its threshold magnitude raised by `shift`.
+
+    Both trips are solved in full. The shift is a magnitude from the group's rail, so it is ngspice's delvto for an
+    nfet and minus delvto for a pfet, whose kit model lowers the threshold magnitude as delvto rises.
+    """
+    if name not in devices(sizing):
+        raise EquationError(f"no device group {name} to shift")
+    rows = Rows(engine, [Row(sizing, engine.corners[corner]), Row(sizing, engine.corners[corner], shifts={name: shift})])
+    plain, shifted = rows.trip(True)
+    if rows.failed.any():
+        raise EquationError(f"the trip failed at {corner}: {next(text for text in rows.reasons if text)}")
+    return float(shifted - plain)

@@ -1,0 +1,180 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from odewear.design import equations, fast
+from odewear.design.ladder import EquationError
+from odewear.kit import read_corners
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/por.limits.toml"
+SIZING = ROOT / "sizing/por.toml"
+TABLES = ROOT / "build/lut"
+# today's figures of the scalar equations on the committed sizing, which the fast equations reproduce
+PREDICTED = CASES / "por_predicted.toml"
+CORNERS = [corner.name for corner in read_corners(LIMITS)]
+
+
+@pytest.fixture(scope="module")
+def engine():
+    # make test builds the tables first, so missing ones are a failure here, never a skip
+    if not all((TABLES / f"{name}.npz").is_file() for name in CORNERS):
+        pytest.fail(f"the device tables of the fifteen corners are not in {TABLES}: run make tables")
+    return fast.Engine(TABLES, LIMITS)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return equations.read_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def figures(engine, sizing):
+    return fast.evaluate(engine, [sizing])[0]
+
+
+def other_sizing(sizing):
+    changed = {key: dict(value) if isinstance(value, dict) else value for key, value in sizing.items()}
+    changed["ladder"]["bottom"] += 2
+    changed["ncell"]["degeneration"] += 1
+    changed["mirror"]["length"] = 4.0
+    return changed
+
+
+# today's figures
+
+
+def test_every_corner_of_the_case_is_there():
+    with PREDICTED.open("rb") as file:
+        assert list(tomllib.load(file)) == CORNERS
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_figures_match_the_scalar_equations(figures, corner):
+    with PREDICTED.open("rb") as file:
+        expected = tomllib.load(file)[corner]
+    found = figures[corner]
+    assert not found.failures
+    for name in ("fall_v", "rise_v", "fall_restored_v"):
+        assert getattr(found, name) == pytest.approx(expected[name], abs=1e-3), name
+    assert found.hyst_mv == pytest.approx(expected["hyst_mv"], abs=1.0)
+    assert found.idd_ua == pytest.approx(expected["idd_ua"], abs=0.01)
+    assert found.idd_restored_ua == pytest.approx(expected["idd_restored_ua"], abs=0.01)
+    if "sigma_mv" in expected:
+        assert found.sigma_mv == pytest.approx(expected["sigma_mv"], abs=1.0)
+    else:
+        assert math.isnan(found.sigma_mv)
+    if "hold_margin" in expected:
+        for name in ("gate", "threshold", "margin"):
+            assert found.hold[name] == pytest.approx(expected[f"hold_{name}"], abs=1e-3), name
+    else:
+        assert not found.hold
+
+
+def test_sigma_is_read_at_tt_27_and_hold_at_the_cold_slow_corners(figures):
+    assert [name for name, found in figures.items() if math.isfinite(found.sigma_mv)] == [equations.SIGMA_CORNER]
+    assert [name for name, found in figures.items() if found.hold] == list(equations.HOLD_CORNERS)
+
+
+# rows of several sizings
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rows_of_two_sizings_solve_as_each_alone(engine, sizing, order):
+    sizings = [sizing, other_sizing(sizing)]
+    together = fast.evaluate(engine, [sizings[index] for index in order], ["tt_27", "ff_125"], sigma=False, hold=False)
+    for place, index in enumerate(order):
+        alone = fast.evaluate(engine, [sizings[index]], ["tt_27", "ff_125"], sigma=False, hold=False)[0]
+        for name in ("tt_27", "ff_125"):
+            assert together[place][name].fall_v == pytest.approx(alone[name].fall_v, abs=1e-9)
+            assert together[place][name].idd_ua == pytest.approx(alone[name].idd_ua, abs=1e-9)
+
+
+def test_a_larger_bottom_section_lowers_the_trip(engine, sizing):
+    plain, changed = fast.evaluate(engine, [sizing, other_sizing(sizing)], ["tt_27"], sigma=False, hold=False)
+    assert changed["tt_27"].fall_v < plain["tt_27"].fall_v - 0.03
+
+
+def test_a_failed_row_is_kept_as_a_failure(engine, sizing):
+    broken = other_sizing(sizing)
+    broken["ladder"]["bottom"], broken["ladder"]["top"] = 2, 60
+    found = fast.evaluate(engine, [broken, sizing], ["tt_27"], sigma=False, hold=False)
+    assert found[0]["tt_27"].failures and math.isnan(found[0]["tt_27"].fall_v)
+    assert not found[1]["tt_27"].failures and math.isfinite(found[1]["tt_27"].fall_v)
+    assert "does not change sign" in found[0]["tt_27"].failures[0]
+
+
+# inputs
+
+
+def test_unknown_corner_fails(engine, sizing):
+    with pytest.raises(EquationError, match="no corner xx_27"):
+        fast.evaluate(engine, [sizing], ["xx_27"])
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(Exception, match="make tables"):
+        fast.Engine(tmp_path, LIMITS)
+
+
+def test_garbled_sizing_fails(engine):
+    with pytest.raises(EquationError, match="cannot be read"):
+        fast.predict(CASES / "por_garbled.toml", engine=engine)
+
+
+def test_length_outside_the_tables_fails(engine, sizing):
+    changed = other_sizing(sizing)
+    changed["mirror"]["length"] = 3.0
+    with pytest.raises(Exception, match="length 3 is not in the tables"):
+        fast.evaluate(engine, [changed], ["tt_27"])
+
+
+def test_case_text_reads_back(figures):
+    text = fast.case_text(list(figures.values()), "odewear predict sizing/por.toml --toml")
+    assert text.splitlines()[0] == "# generated by odewear predict sizing/por.toml --toml"
+    found = tomllib.loads(text)
+    assert found["tt_27"]["fall_v"] == figures["tt_27"].fall_v
+    assert found["fs_m40"]["hold_margin"] == figures["fs_m40"].hold["margin"]
+
+
+# solvers
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_root_finds_each_row_whichever_way_it_rises(sign):
+    failures = []
+    found = fast.root(lambda x: sign * (x ** 3 - np.array([1.0, 8.0])), np.zeros(2), np.full(2, 3.0), 1e-12,
+                      lambda rows, text: failures.append((rows, text)))
+    assert found == pytest.approx([1.0, 2.0], abs=1e-10)
+    assert not failures
+
+
+def test_root_without_a_sign_change_is_a_failure():
+    failures = []
+    fast.root(lambda x: x - np.array([1.0, 5.0]), np.zeros(2), np.full(2, 3.0), 1e-12,
+              lambda rows, text: failures.append((list(rows), text)))
+    assert failures == [([False, True], "the bounds do not bracket a sign change")]
+
+
+def test_newton_solves_each_row_and_names_the_one_it_cannot():
+    targets = np.array([[1.0, 2.0], [0.5, 0.25], [-1.0, 0.0]])
+
+    def residuals(point):
+        # the third row asks for x squared = -1, which has no solution
+        return np.stack([point[:, 0] ** 2 - np.where(targets[:, 0] < 0, -1.0, targets[:, 0] ** 2),
+                         point[:, 1] - targets[:, 1]], axis=1)
+
+    point, failed = fast.newton(residuals, np.full((3, 2), 0.3), lambda point: point)
+    assert list(failed) == [False, False, True]
+    assert point[:2] == pytest.approx(targets[:2], abs=1e-9)
+
+
+def test_closed_form_resistor_matches_the_kit_expression(engine):
+    unit, values = engine.unit(engine.corners["ss_125"], equations.read_sizing(SIZING)["resistor"])
+    rows = fast.Rows(engine, [fast.Row(equations.read_sizing(SIZING), engine.corners["ss_125"])])
+    upper, drop = np.array([[0.2, 1.7, 3.1]]), np.array([[0.01, 0.4, 0.9]])
+    assert rows.resistance(upper, drop)[0] == pytest.approx(np.asarray(unit.resistance(upper[0], drop[0])), rel=1e-12)
