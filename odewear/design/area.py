@@ -1,0 +1,296 @@
+import argparse
+import functools
+import sys
+from dataclasses import dataclass
+
+import jinja2
+from jinja2 import nodes
+
+from ..layout.cells import ROW_SPACING
+from ..layout.draw import DBU, new_layout
+from ..layout.mos import KINDS, mos
+from ..layout.resistor import resistor
+from ..layout.rules import rule_nm
+from ..netlist import TEMPLATES
+from ..tables import LENGTHS, TableError, read_units
+from .equations import read_sizing
+from .ladder import RESISTOR, EquationError
+
+# An estimate until the whole block is drawn. The pair of sizing/pair.toml draws 1.17 times the footprints of its six
+# units, which is what its ring and the ring's clearance cost, and the tests hold the factor to it. A ring costs
+# relatively less around the block's larger groups, and the routing channels between the block's rows, which the pair
+# does not have, cost more; how the two weigh is known only once the top generator draws the block.
+ROUTING_FACTOR = 1.17
+
+LAYOUT_KINDS = {"nfet": "nmos", "pfet": "pmos"}
+
+# the template's drawing macros and what they draw
+MACROS = {"fets": "transistor", "stack": "transistor", "chain": "resistor"}
+
+# contacts sit inside the layers that land them
+CUTS = {"licon1", "mcon"}
+
+# The rows stack as the pair does. hvntm and hvi are drawn over a whole array, and so is the n-well: every PMOS unit
+# sits in the one n-well of the block's PMOS rows, so the well sets no pitch between units, and its enclosure and
+# spacing at the edge of the rows are paid once for the block, with the rings, inside the routing factor.
+MOS_SHARED = {"hvntm", "hvi", "nwell"}
+
+# The resistor array holds every body under one implant, nitride cut and marker, so only the bodies, heads and their
+# metals set its pitch.
+RESISTOR_SPACING = {"poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
+RESISTOR_SHARED = {"psdm", "npc", "urpm"}
+
+
+@dataclass(frozen=True)
+class Footprints:
+    """The area in um2 that one unit takes when repeated in a row, by (kind, width, length) in um."""
+
+    areas: dict
+    models: dict
+
+    def of(self, kind, width, length, group):
+        try:
+            return self.areas[kind, width, length]
+        except KeyError:
+            held = sorted({key[2] for key in self.areas if key[0] == kind and key[1] == width})
+            if not held:
+                raise EquationError(f"{group}: no {kind} footprint of width {width} um") from None
+            lengths = ", ".join(f"{value:g}" for value in held)
+            raise EquationError(f"{group}: no {kind} footprint of length {length} um; the table holds {lengths} um") \
+                from None
+
+
+@dataclass(frozen=True)
+class Group:
+    kind: str
+    length: float
+    units: int
+    area: float
+
+
+@dataclass(frozen=True)
+class Area:
+    groups: dict
+    drawn: float
+    factor: float
+
+    @property
+    def estimate(self):
+        return self.drawn * self.factor
+
+
+# footprints
+
+def pitch(part, spacing, shared):
+    """The pitch of a row of this part in x and y, nm: its widest layer plus that layer's spacing."""
+    unknown = set(part.extents) - set(spacing) - set(shared) - CUTS
+    if unknown:
+        raise EquationError(f"{part.cell.name} draws {', '.join(sorted(unknown))}, which no spacing rule covers")
+    missing = set(spacing) - set(part.extents)
+    if missing:
+        raise EquationError(f"{part.cell.name} draws no {', '.join(sorted(missing))}")
+    across = max(part.extents[name].width() + rule_nm(rule) for name, rule in spacing.items())
+    along = max(part.extents[name].height() + rule_nm(rule) for name, rule in spacing.items())
+    return across, along
+
+
+def mos_spacing(kind):
+    implant = KINDS[kind]["implant"].split(".")[0]
+    spacing = {name: rule for name, rule in ROW_SPACING.items() if name != "nsdm"}
+    spacing[implant] = ROW_SPACING["nsdm"]
+    return spacing
+
+
+def footprint(part, spacing, shared):
+    across, along = pitch(part, spacing, shared)
+    return across * along * DBU * DBU
+
+
+@functools.lru_cache(maxsize=4)
+def footprint_table(units="sizing/units.toml", lengths=LENGTHS):
+    """Each unit of the unit list drawn once, at every length of the device tables, and measured."""
+    try:
+        listed = read_units(units)
+    except TableError as error:
+        raise EquationError(str(error)) from None
+    layout = new_layout()
+    areas, models = {}, {}
+
+    # transistor units
+    for kind, layout_kind in LAYOUT_KINDS.items():
+        if listed.models[kind] != KINDS[layout_kind]["model"]:
+            raise EquationError(f"{units}: [{kind}] is {listed.models[kind]}, but the layout draws "
+                                f"{KINDS[layout_kind]['model']}")
+        models[kind] = listed.models[kind]
+        for width in listed.widths[kind]:
+            for length in lengths:
+                try:
+                    part = mos(layout_kind, width, length, 1, layout=layout)
+                except ValueError as error:
+                    raise EquationError(f"{kind} unit of {width} um by {length} um: {error}") from None
+                areas[kind, width, float(length)] = footprint(part, mos_spacing(layout_kind), MOS_SHARED)
+
+    # resistor unit
+    if listed.resistor != RESISTOR:
+        raise EquationError(f"{units}: the resistor unit is {listed.resistor}, but the layout draws {RESISTOR}")
+    models["resistor"] = listed.resistor
+    try:
+        part = resistor(listed.resistor_length, listed.resistor_width, layout=layout)
+    except ValueError as error:
+        raise EquationError(f"resistor unit: {error}") from None
+    areas["resistor", listed.resistor_width, listed.resistor_length] = footprint(part, RESISTOR_SPACING,
+                                                                                 RESISTOR_SHARED)
+    return Footprints(areas, models)
+
+
+# groups of the template
+
+def entry(section, key, where):
+    """A function of the sizing that gives [section] key."""
+    def read(sizing):
+        found = sizing.get(section)
+        if found is None:
+            raise EquationError(f"the sizing has no [{section}], which {where} reads")
+        if not isinstance(found, dict):
+            raise EquationError(f"the sizing's {section} is not a section, and {where} reads it")
+        if key not in found:
+            raise EquationError(f"the sizing's [{section}] has no {key}, which {where} reads")
+        return found[key]
+    return read
+
+
+def value_of(node, where):
+    """A function of the sizing that gives what the template reads at node."""
+    if isinstance(node, nodes.Const):
+        return lambda sizing: node.value
+    if isinstance(node, nodes.Getattr) and isinstance(node.node, nodes.Name):
+        return entry(node.node.name, node.attr, where)
+    if isinstance(node, nodes.Mul):
+        left, right = value_of(node.left, where), value_of(node.right, where)
+        return lambda sizing: count_of(left(sizing), where) * count_of(right(sizing), where)
+    if isinstance(node, nodes.Add):
+        left, right = value_of(node.left, where), value_of(node.right, where)
+        return lambda sizing: count_of(left(sizing), where) + count_of(right(sizing), where)
+    raise EquationError(f"{where} reads its size in a form the area step cannot read")
+
+
+def count_of(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise EquationError(f"{where}: {value!r} is not a whole number of units")
+    return value
+
+
+def length_of(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise EquationError(f"{where}: {value!r} is not a positive length")
+    return float(value)
+
+
+@functools.lru_cache(maxsize=8)
+def template_groups(path):
+    """(prefix, kind, length, count) of every group that a template draws, the last two as functions of a sizing."""
+    if not path.is_file():
+        raise EquationError(f"no template {path}")
+    try:
+        tree = jinja2.Environment(trim_blocks=True, lstrip_blocks=True).parse(path.read_text())
+    except jinja2.TemplateSyntaxError as error:
+        raise EquationError(f"{path} cannot be read: {error}") from None
+
+    parameters, groups = {}, []
+    for node in tree.body:
+        if isinstance(node, nodes.Macro):
+            parameters[node.name] = [argument.name for argument in node.args]
+            continue
+        if not isinstance(node, nodes.Output):
+            raise EquationError(f"{path} line {node.lineno}: a statement outside the macros, which the area step "
+                                "cannot count")
+        for child in node.nodes:
+            if isinstance(child, nodes.TemplateData):
+                for line in child.data.splitlines():
+                    if line.strip() and not line.lstrip().startswith(("*", ".")):
+                        raise EquationError(f"{path}: {line.strip()!r} is a device outside the drawing macros")
+                continue
+            if not (isinstance(child, nodes.Call) and isinstance(child.node, nodes.Name)
+                    and child.node.name in MACROS and child.node.name in parameters):
+                raise EquationError(f"{path} line {child.lineno}: an output other than a drawing macro "
+                                    f"({', '.join(MACROS)})")
+            macro = child.node.name
+            names = parameters[macro]
+            if child.kwargs or child.dyn_args or child.dyn_kwargs or len(child.args) != len(names):
+                raise EquationError(f"{path} line {child.lineno}: {macro} is called with other arguments than "
+                                    f"{', '.join(names)}")
+            arguments = dict(zip(names, child.args))
+            prefix = arguments["prefix"]
+            if not isinstance(prefix, nodes.Const):
+                raise EquationError(f"{path} line {child.lineno}: a group without a fixed prefix")
+            prefix = prefix.value
+            if MACROS[macro] == "transistor":
+                if not isinstance(arguments["kind"], nodes.Name) or arguments["kind"].name not in LAYOUT_KINDS:
+                    raise EquationError(f"{path}: {prefix} is of a kind other than {', '.join(LAYOUT_KINDS)}")
+                kind, length = arguments["kind"].name, value_of(arguments["length"], prefix)
+            else:
+                kind, length = "resistor", entry("resistor", "length", prefix)
+            groups.append((prefix, kind, length, value_of(arguments["count"], prefix)))
+    prefixes = [group[0] for group in groups]
+    repeated = sorted({prefix for prefix in prefixes if prefixes.count(prefix) > 1})
+    if repeated:
+        raise EquationError(f"{path} draws {', '.join(repeated)} more than once")
+    return tuple(groups)
+
+
+# area of a sizing
+
+def unit_of(sizing, kind, prefix):
+    found = sizing.get(kind)
+    if not isinstance(found, dict):
+        raise EquationError(f"the sizing has no [{kind}], which {prefix} is drawn of")
+    for key in ("model", "width"):
+        if key not in found:
+            raise EquationError(f"the sizing's [{kind}] has no {key}, which {prefix} is drawn of")
+    return found["model"], length_of(found["width"], f"[{kind}] width")
+
+
+def area(sizing, footprints=None):
+    """The footprint of every group the template draws for this sizing, by prefix, and the block's estimate."""
+    if footprints is None:
+        footprints = footprint_table()
+    if not isinstance(sizing, dict) or not isinstance(sizing.get("cell"), str):
+        raise EquationError("the sizing names no cell")
+    groups = {}
+    for prefix, kind, length, count in template_groups(TEMPLATES / f"{sizing['cell']}.spice.j2"):
+        model, width = unit_of(sizing, kind, prefix)
+        if model != footprints.models[kind]:
+            raise EquationError(f"{prefix}: the sizing's [{kind}] is {model}, but the footprints are of "
+                                f"{footprints.models[kind]}")
+        units = count_of(count(sizing), prefix)
+        length = length_of(length(sizing), prefix)
+        groups[prefix] = Group(kind, length, units, units * footprints.of(kind, width, length, prefix))
+    return Area(groups, sum(group.area for group in groups.values()), ROUTING_FACTOR)
+
+
+def report(found):
+    lines = [f"{'group':6s} {'kind':8s} {'length':>6s} {'units':>5s} {'area um2':>9s}"]
+    for prefix, group in found.groups.items():
+        lines.append(f"{prefix:6s} {group.kind:8s} {group.length:6g} {group.units:5d} {group.area:9.1f}")
+    lines.append(f"footprints {found.drawn:.1f} um2, routing factor {found.factor:g} (an estimate), "
+                 f"block {found.estimate:.1f} um2")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m odewear.design.area",
+                                     description="a sizing's area from the footprints of its groups' drawn units")
+    parser.add_argument("sizing")
+    parser.add_argument("--units", default="sizing/units.toml")
+    arguments = parser.parse_args(argv)
+    try:
+        found = area(read_sizing(arguments.sizing), footprint_table(arguments.units))
+    except EquationError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 1
+    print(report(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

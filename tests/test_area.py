@@ -1,0 +1,261 @@
+import copy
+import re
+from collections import Counter
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from odewear.design import area as areas
+from odewear.design.area import ROUTING_FACTOR, area, footprint_table, pitch, template_groups
+from odewear.design.equations import read_sizing
+from odewear.design.ladder import EquationError
+from odewear.layout.cells import write_layout
+from odewear.layout.rules import rule
+from odewear.layout.technology import layer
+from odewear.netlist import read_sizing as read_cell, render
+from odewear.tables import LENGTHS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SIZING = ROOT / "sizing" / "por.toml"
+PAIR = ROOT / "sizing" / "pair.toml"
+UNITS = ROOT / "sizing" / "units.toml"
+KIT = "sky130A"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return footprint_table(str(UNITS))
+
+
+@pytest.fixture
+def sizing():
+    return read_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def drawn_pair(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "pair.gds"
+    write_layout(PAIR, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    units = [inst for inst in layout.cell("pair").each_inst() if inst.cell.name.startswith("nmos_")]
+    return layout, units
+
+
+# the pair by hand
+
+def test_pair_units_take_their_footprints_by_hand(drawn_pair, table):
+    """By hand, the pair without its ring and met2 lines is its column of unit devices. Each unit takes one row
+    pitch, the offset between neighbouring units in the drawn cell, by its n+ implant's width plus the implant
+    spacing to a neighbouring column (n/psd.2), the widest of the row rules across a unit."""
+    layout, units = drawn_pair
+    nfet = read_cell(PAIR)["nfet"]
+    assert len(units) == 2 * nfet["units"] + 2
+
+    rows = sorted(inst.dcplx_trans.disp.y for inst in units)
+    steps = {round(upper - lower, 3) for lower, upper in zip(rows, rows[1:])}
+    assert len(steps) == 1
+    implant = db.Region(units[0].cell.begin_shapes_rec(layout.find_layer(*layer(KIT, "nsdm.drawing")))).bbox()
+    column = implant.width() * layout.dbu + rule("n/psd.2")
+    by_hand = len(units) * steps.pop() * column
+
+    assert len(units) * table.of("nfet", nfet["width"], nfet["length"], "pair") == pytest.approx(by_hand, rel=0.01)
+
+
+def test_routing_factor_is_what_the_pair_shows(drawn_pair, table):
+    layout, units = drawn_pair
+    nfet = read_cell(PAIR)["nfet"]
+    drawn = layout.cell("pair").dbbox().area()
+    placed = sum((inst.dbbox() for inst in units), db.DBox()).area()
+    footprints = len(units) * table.of("nfet", nfet["width"], nfet["length"], "pair")
+    assert placed < footprints < drawn
+    assert drawn / footprints == pytest.approx(ROUTING_FACTOR, abs=0.01)
+
+
+# footprints
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_longer_unit_has_the_larger_footprint(table, kind):
+    for short, long in zip(LENGTHS, LENGTHS[1:]):
+        assert table.of(kind, 2.0, short, kind) < table.of(kind, 2.0, long, kind)
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 8.0), (8.0, 4.0)])
+def test_longer_group_has_the_larger_area(sizing, table, first, second):
+    found = []
+    for length in (first, second):
+        sizing["ncell"]["length"] = length
+        found.append(area(sizing, table).groups["mna"].area)
+    assert (found[0] < found[1]) == (first < second)
+    assert found[0] != found[1]
+
+
+def test_pitch_takes_the_widest_layer_in_each_direction():
+    spacing = {"poly": "poly.2", "diff": "hvdifftap.15a"}
+    for poly, diff, expected in (((1000, 500), (900, 700), (1210, 1000)), ((900, 700), (1000, 500), (1300, 910))):
+        part = SimpleNamespace(cell=SimpleNamespace(name="stand-in"),
+                               extents={"poly": db.Box(0, 0, *poly), "diff": db.Box(0, 0, *diff)})
+        assert pitch(part, spacing, set()) == expected
+
+
+def test_a_layer_without_a_spacing_rule_fails():
+    part = SimpleNamespace(cell=SimpleNamespace(name="stand-in"),
+                           extents={"poly": db.Box(0, 0, 10, 10), "met2": db.Box(0, 0, 10, 10)})
+    with pytest.raises(EquationError, match="met2"):
+        pitch(part, {"poly": "poly.2"}, set())
+
+
+@pytest.mark.parametrize("path, says", [(CASES / "missing.toml", "no unit list"), (CASES / "units_garbled.toml",
+                                                                                      "cannot be read")])
+def test_missing_or_garbled_unit_list_fails(path, says):
+    with pytest.raises(EquationError, match=says):
+        footprint_table(str(path))
+
+
+# groups
+
+def test_group_area_grows_linearly_with_its_units(sizing, table):
+    for section, key, prefix in (("ncell", "ratio", "mnb"), ("ladder", "top", "rt"), ("output", "hold_caps", "mch")):
+        found = []
+        for units in (1, 2, 3):
+            sizing[section][key] = units
+            found.append(area(sizing, table).groups[prefix].area)
+        assert found[0] > 0
+        assert found == pytest.approx([found[0], 2 * found[0], 3 * found[0]], rel=1e-12)
+
+
+def test_block_is_its_groups_times_the_factor(sizing, table):
+    found = area(sizing, table)
+    assert found.drawn == pytest.approx(sum(group.area for group in found.groups.values()))
+    assert found.estimate == pytest.approx(found.drawn * ROUTING_FACTOR)
+    assert {"mcc", "mcs", "mch"} <= set(found.groups)
+
+
+def test_unit_counts_are_the_netlists_instances(sizing, table):
+    netlist = render(copy.deepcopy(sizing), "sizing/por.toml")
+    counts, kinds, lengths = Counter(), {}, {}
+    models = {sizing[kind]["model"]: kind for kind in ("nfet", "pfet", "resistor")}
+    for line in netlist.splitlines():
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        prefix = words[0][1:].rstrip("0123456789")
+        counts[prefix] += 1
+        model = next(word for word in words if word in models)
+        kinds.setdefault(prefix, set()).add(models[model])
+        lengths.setdefault(prefix, set()).add(float(re.search(r"\bl=(\S+)", line).group(1)))
+
+    found = area(sizing, table).groups
+    assert {prefix: group.units for prefix, group in found.items() if group.units} == dict(counts)
+    for prefix, group in found.items():
+        assert kinds[prefix] == {group.kind}
+        assert lengths[prefix] == {group.length}
+
+
+# refusals
+
+@pytest.mark.parametrize("length", [0.495, 3.0, 20.005])
+def test_length_off_the_table_fails(sizing, table, length):
+    sizing["filter"]["length"] = length
+    with pytest.raises(EquationError, match=rf"msn: no nfet footprint of length {length} um"):
+        area(sizing, table)
+
+
+def test_width_off_the_table_fails(sizing, table):
+    sizing["pfet"]["width"] = 2.5
+    with pytest.raises(EquationError, match="no pfet footprint of width 2.5"):
+        area(sizing, table)
+
+
+def test_other_model_fails(sizing, table):
+    sizing["nfet"]["model"] = "sky130_fd_pr__nfet_01v8"
+    with pytest.raises(EquationError, match="nfet_01v8"):
+        area(sizing, table)
+
+
+@pytest.mark.parametrize("section, key, says", [
+    ("filter", None, r"no \[filter\], which msn reads"),
+    ("output", "hold_caps", r"\[output\] has no hold_caps, which mch reads"),
+    ("resistor", None, r"no \[resistor\]"),
+    ("cell", None, "names no cell"),
+])
+def test_missing_section_or_key_fails(sizing, table, section, key, says):
+    if key is None:
+        del sizing[section]
+    else:
+        del sizing[section][key]
+    with pytest.raises(EquationError, match=says):
+        area(sizing, table)
+
+
+@pytest.mark.parametrize("section, key, value, says", [
+    ("filter", "caps", "ten", "not a whole number"),
+    ("filter", "caps", -1, "not a whole number"),
+    ("filter", "caps", True, "not a whole number"),
+    ("ncell", "ratio", 2.5, "not a whole number"),
+    ("gain", "cap_length", 0, "not a positive length"),
+    ("gain", "cap_length", "8", "not a positive length"),
+])
+def test_garbled_value_fails(sizing, table, section, key, value, says):
+    sizing[section][key] = value
+    with pytest.raises(EquationError, match=says):
+        area(sizing, table)
+
+
+def test_section_that_is_not_a_table_fails(sizing, table):
+    sizing["filter"] = 3
+    with pytest.raises(EquationError, match="filter is not a section"):
+        area(sizing, table)
+
+
+def test_garbled_and_older_sizing_files_fail(capsys):
+    assert areas.main([str(CASES / "por_garbled.toml"), "--units", str(UNITS)]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    assert areas.main([str(CASES / "por_sizing.toml"), "--units", str(UNITS)]) == 1
+    assert "has no hold_caps" in capsys.readouterr().err
+
+
+def test_committed_sizing_prints_every_group(capsys):
+    assert areas.main([str(SIZING), "--units", str(UNITS)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 2 + len(area(read_sizing(SIZING), footprint_table(str(UNITS))).groups)
+    assert printed[-1].startswith("footprints ") and "block" in printed[-1]
+
+
+TEMPLATE = """{% macro fets(prefix, kind, drain, gate, source, body, length, count) -%}
+{% for unit in range(count) %}
+x{{ prefix }}{{ unit + 1 }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
+{% endfor %}
+{%- endmacro %}
+.subckt stand vdd vss
+"""
+
+
+@pytest.mark.parametrize("body, says", [
+    ('{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}\n', None),
+    ('{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}\nxmb a b vss vss model w=2 l=1\n',
+     "a device outside the drawing macros"),
+    ('{{ draw("ma", nfet, gain.length, 1) }}\n', "an output other than a drawing macro"),
+    ('{{ fets("ma", nfet, "a", "b", "vss", gain.length, 1) }}\n', "called with other arguments"),
+    ('{% if gain.length %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% endif %}\n',
+     "a statement outside the macros"),
+    ('{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}\n'
+     '{{ fets("ma", pfet, "a", "b", "vdd", "vdd", gain.length, 1) }}\n', "ma more than once"),
+])
+def test_template_that_the_area_step_cannot_count_fails(tmp_path, body, says):
+    path = tmp_path / "stand.spice.j2"
+    path.write_text(TEMPLATE + body + ".ends\n")
+    if says is None:
+        assert [group[:2] for group in template_groups(path)] == [("ma", "nfet")]
+        return
+    with pytest.raises(EquationError, match=says):
+        template_groups(path)
+
+
+def test_missing_template_fails(sizing, table):
+    sizing["cell"] = "nothing"
+    with pytest.raises(EquationError, match="no template"):
+        area(sizing, table)
