@@ -18,6 +18,7 @@ LADDER = ("rl", "ro", "rg", "rt", "mh")
 NCELL = ("mna", "mnb", "rnd", "rnc", "mpl", "mpm")
 PCELL = ("mpa", "mpb", "rpd", "rpc", "mnl", "mnm")
 GAIN = ("mgn", "mgp")
+COPIES = ("xfall", "xrise")
 TIMEOUT = 900
 FINE = 5e-5
 
@@ -110,6 +111,56 @@ def crossing(x, y):
 
 # decks
 
+def instances(netlist, subcircuit):
+    """The model of each instance of one subcircuit of a netlist, by lower-case instance name."""
+    found, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            found[keyword] = [word for word in words[1:] if "=" not in word][-1].lower()
+    return found
+
+
+def altered(netlist, subcircuit, copies, shifts):
+    """Control lines that add each shift to the kit's delvto of an instance in each copy and print the change.
+
+    The kit writes its corner's own shift into delvto, so the value is read back and added to, never replaced, and
+    the change is printed so that the run can show it took.
+    """
+    known = instances(netlist, subcircuit)
+    for (instance, model), shift in shifts.items():
+        if known.get(instance.lower()) != model.lower():
+            raise EquationError(f"{subcircuit} has no instance {instance} of {model} to shift")
+        if isinstance(shift, bool) or not isinstance(shift, (int, float)) or not math.isfinite(shift):
+            raise EquationError(f"the shift of {instance} is {shift!r}, not a finite number")
+    lines = []
+    for copy in copies:
+        for number, ((instance, model), shift) in enumerate(shifts.items()):
+            path = f"@m.{copy}.{instance}.m{model}[delvto]".lower()
+            base, change = f"base_{copy}_{number}", f"applied_{copy}_{number}"
+            lines += [f"let {base} = {path}", f"alter {path} = {base} + {float(shift)!r}",
+                      f"let {change} = {path} - {base}", f"print {change}"]
+    return lines
+
+
+def applied(log, copies, shifts):
+    """Checks that each copy's printed delvto change is the shift asked for."""
+    names = [f"applied_{copy}_{number}" for copy in copies for number in range(len(shifts))]
+    found = values(log, names)
+    for copy in copies:
+        for number, ((instance, _), shift) in enumerate(shifts.items()):
+            change = found[f"applied_{copy}_{number}"]
+            if not math.isclose(change, shift, rel_tol=1e-6, abs_tol=1e-12):
+                raise EquationError(f"the delvto of {instance} in {copy} moved by {change:g}, not {shift:g}")
+
+
 def ladder_deck(header, netlist, vdd):
     return "\n".join([
         "* ladder operating point with rst_n high and low", header.rstrip(),
@@ -130,25 +181,26 @@ def cell_deck(header, netlist, side, vdds, cmp, low, high, step, shifts=None):
     prefixes, tap = (NCELL, "tap_n") if side == "n" else (PCELL, "tap_p")
     # the pmos cell's gate sits the swept magnitude below vdd
     gate = ["vgate tap 0 0"] if side == "n" else ["vgate magnitude 0 0", "egate tap vdd magnitude 0 -1"]
-    lines = ["* threshold cell alone: gate swept from its rail, cmp held", header.rstrip(),
-             part(netlist, prefixes, ("vdd", "vss", tap, "cmp")).rstrip(),
-             f"vsup vdd 0 {vdds[0]:g}", *gate, f"vcmp cmp 0 {cmp:g}", "xcell vdd 0 tap cmp part", ".control"]
-    for number, ((instance, model), shift) in enumerate((shifts or {}).items()):
-        path = f"@m.xcell.{instance}.m{model}[delvto]"
-        lines += [f"let base{number} = {path}", f"alter {path} = base{number} + {shift!r}"]
+    cell = part(netlist, prefixes, ("vdd", "vss", tap, "cmp"))
+    lines = ["* threshold cell alone: gate swept from its rail, cmp held", header.rstrip(), cell.rstrip(),
+             f"vsup vdd 0 {vdds[0]:g}", *gate, f"vcmp cmp 0 {cmp:g}", "xcell vdd 0 tap cmp part", ".control",
+             *altered(cell, "part", ("xcell",), shifts or {})]
     for number, vdd in enumerate(vdds):
         lines += [f"alter vsup dc = {vdd:g}", f"dc vgate {low:g} {high:g} {step:g}", f"wrdata sweep{number}.txt i(vcmp)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def block_deck(header, netlist, low, high, step, fine=None):
-    """DC sweep of the whole block with rst_n forced high (falling trip) and low (rising trip)."""
+def block_deck(header, netlist, low, high, step, fine=None, shifts=None):
+    """DC sweep of the whole block with rst_n forced high (falling trip) and low (rising trip).
+
+    shifts adds to the delvto of instances of the block, by instance name and transistor model, in both copies.
+    """
     return "\n".join([
         "* whole block, dc sweep of vdd with rst_n forced", header.rstrip(), netlist.rstrip(),
         "vsup vdd 0 3.3", "erst high 0 vdd 0 1",
         "xfall vdd 0 high por", "xrise vdd 0 0 por",
         "bfall fall_half 0 v=v(xfall.gain)-v(vdd)/2", "brise rise_half 0 v=v(xrise.gain)-v(vdd)/2",
-        ".control", f"dc vsup {low:g} {high:g} {step:g}",
+        ".control", *altered(netlist, "por", COPIES, shifts or {}), f"dc vsup {low:g} {high:g} {step:g}",
         "meas dc fall_coarse find v(vdd) when v(fall_half)=0 cross=1",
         "meas dc rise_coarse find v(vdd) when v(rise_half)=0 cross=1",
         # a second sweep of each copy around its coarse crossing, fine enough that interpolation adds under 0.05 mV
@@ -195,7 +247,8 @@ def ladder(kit, corner, netlist, vdd, folder):
 
 def cell(kit, corner, netlist, side, vdds, cmp, folder, low=0.6, high=2.0, step=0.002, shifts=None):
     """The cell's balance point (gate magnitude from its rail) at each supply."""
-    run(cell_deck(kit.header(corner), netlist, side, vdds, cmp, low, high, step, shifts), folder)
+    log = run(cell_deck(kit.header(corner), netlist, side, vdds, cmp, low, high, step, shifts), folder)
+    applied(log, ("xcell",), shifts or {})
     found = []
     for number in range(len(vdds)):
         (current,), gate = read_columns(Path(folder) / f"sweep{number}.txt", 1)
@@ -203,8 +256,10 @@ def cell(kit, corner, netlist, side, vdds, cmp, folder, low=0.6, high=2.0, step=
     return found
 
 
-def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001):
-    return values(run(block_deck(kit.header(corner), netlist, low, high, step), folder), ("fall_v", "rise_v"))
+def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001, shifts=None, fine=None):
+    log = run(block_deck(kit.header(corner), netlist, low, high, step, fine, shifts), folder)
+    applied(log, COPIES, shifts or {})
+    return values(log, ("fall_v", "rise_v"))
 
 
 def quiescent(kit, corner, netlist, folder, vdd=3.3):
