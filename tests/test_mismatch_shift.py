@@ -164,6 +164,7 @@ def test_trip_shift_matches_ngspice(sizing, engine, simulated, name):
     measured = trip(simulated[name]) - trip(simulated["plain"])
     kind = equations.devices(sizing)[name][0]
     predicted = fast.trip_shift(engine, sizing, "tt_27", name, SENSE[kind] * DELVTO)
+    print(f"{name}: ngspice {1e3 * measured:+.3f} mV, equations {1e3 * predicted:+.3f} mV, ratio {predicted / measured:.3f}")
     assert abs(measured) > 10 * FINE
     assert math.copysign(1.0, predicted) == math.copysign(1.0, measured)
     assert predicted == pytest.approx(measured, rel=0.2)

@@ -3,8 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..kit import Kit
-from ..tables import Surfaces, TableError, Tables
+from ..tables import Surfaces, TableError
 from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GATE, QUIESCENT_SUPPLY, SEARCH, SIDES,
                         SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, devices, read_mismatch, setting, sigmas)
 from .ladder import EquationError, read_unit
@@ -15,7 +14,6 @@ NEWTON_STEP = 0.1
 DIFFERENCE = 1e-7
 ITERATIONS = 60
 WARM_ITERATIONS = 12
-HOLD_TOLERANCE = 1e-5
 TRIP_STEP = 0.05
 TRIP_GUESS = 2.7
 THRESHOLD_GATES = np.linspace(0.2, 2.5, 461)
@@ -77,6 +75,8 @@ class Rows:
         """Current of a group of units in parallel, from its magnitudes of vgs, vds and vsb, as Block.fet."""
         if np.ndim(vgs) == 1 and np.ndim(vds) <= 1 and np.ndim(vsb) <= 1:
             return self.row_fet(name, vgs, vds, vsb, source)
+        if np.ndim(vgs) == 2 and np.ndim(vds) in (0, 2) and np.ndim(vsb) in (0, 2):
+            return self.row_fet(name, vgs, vds, vsb, source)
         shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb))
         tables = self.expand(self.tables[name], shape)
         gate = np.maximum(np.asarray(vgs, float) - self.expand(self.shifts[name], shape), 0.0)
@@ -91,26 +91,29 @@ class Rows:
         return self.expand(self.units[name], shape) * current
 
     def row_fet(self, name, vgs, vds, vsb, source):
-        """fet for one point a row, the common case, with fewer steps."""
+        """fet for points that have the rows on their first axis and at most one more axis, with fewer steps."""
         surfaces = self.engine.surfaces
         top = surfaces.top
-        points = np.empty((self.count, 4))
-        np.subtract(vgs, self.shifts[name], out=points[:, 0])
-        points[:, 1] = vds
-        points[:, 2] = vsb
-        np.maximum(points[:, :2], 0.0, out=points[:, :2])
-        if points[:, 0].max() > top[0] + 1e-12 or points[:, 1].max() > top[1] + 1e-12 or points[:, 2].min() < 0 \
-                or points[:, 2].max() > top[2] + 1e-12:
-            self.outside |= (points[:, 0] > top[0] + 1e-12) | (points[:, 1] > top[1] + 1e-12) | (points[:, 2] < 0) \
-                | (points[:, 2] > top[2] + 1e-12)
-            np.minimum(points[:, :3], top, out=points[:, :3])
-            np.maximum(points[:, 2], 0.0, out=points[:, 2])
+        shape = np.shape(vgs)
+        columns = shape[1] if len(shape) == 2 else 1
+        points = np.empty((self.count, columns, 4))
+        np.subtract(np.reshape(vgs, (self.count, columns)), self.shifts[name][:, None], out=points[:, :, 0])
+        points[:, :, 1] = np.reshape(vds, (self.count, columns)) if np.ndim(vds) else vds
+        points[:, :, 2] = np.reshape(vsb, (self.count, columns)) if np.ndim(vsb) else vsb
+        np.maximum(points[:, :, :2], 0.0, out=points[:, :, :2])
+        if points[:, :, 0].max() > top[0] + 1e-12 or points[:, :, 1].max() > top[1] + 1e-12 \
+                or points[:, :, 2].min() < 0 or points[:, :, 2].max() > top[2] + 1e-12:
+            self.outside |= ((points[:, :, 0] > top[0] + 1e-12) | (points[:, :, 1] > top[1] + 1e-12)
+                             | (points[:, :, 2] < 0) | (points[:, :, 2] > top[2] + 1e-12)).any(axis=1)
+            np.minimum(points[:, :, :3], top, out=points[:, :, :3])
+            np.maximum(points[:, :, 2], 0.0, out=points[:, :, 2])
         tables = self.tables[name]
-        points[:, 3] = tables + 0.5
-        found = np.exp(surfaces.channel(points)) * -np.expm1(-points[:, 1] / surfaces.thermal[tables])
+        points[:, :, 3] = (tables + 0.5)[:, None]
+        flat = points.reshape(-1, 4)
+        found = np.exp(surfaces.channel(flat)) * -np.expm1(-flat[:, 1] / np.repeat(surfaces.thermal[tables], columns))
         if source:
-            found = found - surfaces.bulk(points)
-        return self.units[name] * found
+            found = found - surfaces.bulk(flat)
+        return (np.repeat(self.units[name], columns) * found).reshape(shape)
 
     def expand(self, values, shape):
         values = np.asarray(values)
@@ -328,19 +331,19 @@ class Rows:
             through = np.abs(self.flow(common, absolute(source), absolute(np.zeros(self.count))))
             return first + second - through
 
-        source = bisect(excess, np.zeros(self.count), gate - 1e-6, falling=True, iterations=24)
+        source = bisect(excess, np.zeros(self.count), gate - 1e-6, falling=True, iterations=18)
 
         def carried(degenerated):
             second = currents(np.stack([source, degenerated, diode_voltage], axis=1))[1]
             return second - np.abs(self.flow(degeneration, absolute(degenerated), absolute(source)))
 
-        degenerated = bisect(carried, source + 1e-9, gate - 1e-9, falling=True, iterations=24)
+        degenerated = bisect(carried, source + 1e-9, gate - 1e-9, falling=True, iterations=18)
         # a ratio side whose drain is below its source carries nothing, and the degeneration none
         degenerated = np.where(currents(np.stack([source, source, diode_voltage], axis=1))[1] > 0, degenerated, source)
         first, second = currents(np.stack([source, degenerated, diode_voltage], axis=1))
         mirrored = first if side == "n" else second
         diode_voltage = bisect(lambda value: self.fet(diode, value, value) - mirrored, np.full(self.count, 1e-3),
-                               vdd - 1e-3, falling=False, iterations=24)
+                               vdd - 1e-3, falling=False, iterations=18)
         return np.stack([source, degenerated, diode_voltage], axis=1)
 
     def gain_threshold(self, vdd):
@@ -395,12 +398,19 @@ class Rows:
     def settle(self, ladder, tolerance=1e-7):
         """The voltage of cmp where the cells' currents into it cancel; it falls as cmp rises, so there is one."""
         vdd = ladder.vdd
-        memory = {}
+        seen = []
 
+        # each cell starts from the state solved at the nearest cmp so far, which is most often in the same regime
         def error(cmp):
-            ncell = self.cell("n", ladder.tap_n, vdd, cmp, memory.get("n"))
-            pcell = self.cell("p", vdd - ladder.tap_p, vdd, cmp, memory.get("p"))
-            memory.update(n=ncell.point, p=pcell.point)
+            starts = {}
+            if seen:
+                places = np.stack([place for place, _, _ in seen])
+                nearest = np.argmin(np.abs(places - cmp[None, :]), axis=0)
+                rows = np.arange(self.count)
+                starts = {side: np.stack([state[side] for _, state, _ in seen])[nearest, rows] for side in "np"}
+            ncell = self.cell("n", ladder.tap_n, vdd, cmp, starts.get("n"))
+            pcell = self.cell("p", vdd - ladder.tap_p, vdd, cmp, starts.get("p"))
+            seen.append((cmp.copy(), {"n": ncell.point, "p": pcell.point}, None))
             return ncell.output + pcell.output
 
         low, high = np.full(self.count, 1e-6), vdd - 1e-6
@@ -426,12 +436,13 @@ class Rows:
                     np.full(self.count, 1e-12), vdd - 1e-12, 1e-9, self.fail)
         return vout, sink(vout)
 
-    def quiescent(self, vdd=QUIESCENT_SUPPLY):
-        """Supply current at rest above the trip, by part, in amperes, as Block.quiescent."""
+    def rest(self, vdd, closed):
+        """The block at rest at each row's supply, the switch closed above the trip and open below it: supply
+        current by part, in amperes, and the nodes of the output chain, as Block.quiescent and Block.hold."""
         if np.any(self.chains["rh"] > 0):
             raise EquationError("the fast equations have no pull-up chain on the hold gate")
-        vdd = np.full(self.count, float(vdd))
-        ladder = self.taps(vdd, True)
+        vdd = np.broadcast_to(np.asarray(vdd, float), (self.count,))
+        ladder = self.taps(vdd, closed)
         cmp = self.settle(ladder)
         ncell, pcell = self.cell("n", ladder.tap_n, vdd, cmp), self.cell("p", vdd - ladder.tap_p, vdd, cmp)
         gain, gain_current = self.inverter("mgn", "mgp", cmp, vdd)
@@ -441,7 +452,11 @@ class Rows:
         parts = {"ladder": ladder.current, "ncell": ncell.single + self.fet("mpm", ncell.diode, vdd - cmp),
                  "pcell": pcell.single + pcell.ratio, "gain": gain_current,
                  "output": slow_current + hold_current + rst_current}
-        return parts, {"cmp": cmp, "gain": gain, "slow": slow, "hold": hold, "rst_n": rst}
+        return parts, {"vdd": vdd, "cmp": cmp, "gain": gain, "slow": slow, "hold": hold, "rst_n": rst}
+
+    def quiescent(self, vdd=QUIESCENT_SUPPLY):
+        """Supply current at rest above the trip, by part, in amperes, as Block.quiescent."""
+        return self.rest(vdd, True)
 
     def threshold(self, name, vds=THRESHOLD_VDS):
         """Threshold of a group by the largest-slope extrapolation of its current at a small drain voltage."""
@@ -454,17 +469,12 @@ class Rows:
 
     def hold(self, vdd=HOLD_SUPPLY):
         """The hold device's gate drive at a low supply, with rst_n low and so the switch open, against its threshold."""
-        vdd = np.full(self.count, float(vdd))
-        ladder = self.taps(vdd, False)
-        # the hold gate sits at a rail here, so cmp is wanted only to a few microvolts
-        cmp = self.settle(ladder, HOLD_TOLERANCE)
-        gain = self.inverter("mgn", "mgp", cmp, vdd)[0]
-        slow = self.inverter("msn", "msp", gain, vdd)[0]
-        gate = self.inverter("mo1n", "mo1p", slow, vdd)[0]
-        rst = self.inverter("mo2n", "mo2p", gate, vdd)[0]
-        threshold = self.threshold("mo2n")
-        return {"vdd": vdd, "cmp": cmp, "gain": gain, "slow": slow, "gate": gate, "threshold": threshold,
-                "margin": gate - threshold, "rst_n": rst}
+        return held(self.rest(vdd, False)[1], self.threshold("mo2n"))
+
+
+def held(nodes, threshold):
+    return {"vdd": nodes["vdd"], "cmp": nodes["cmp"], "gain": nodes["gain"], "slow": nodes["slow"], "gate": nodes["hold"],
+            "threshold": threshold, "margin": nodes["hold"] - threshold, "rst_n": nodes["rst_n"]}
 
 
 @dataclass
@@ -510,7 +520,7 @@ def balance(one, other):
 def newton(residuals, start, bounded, tolerance=1e-11, iterations=ITERATIONS, active=None, memory=None):
     """Newton steps on many small systems at once, one a row, and the rows that have not converged.
 
-    The Jacobian comes from forward differences and is kept while it still halves a row's residual each step, so
+    The Jacobian comes from forward differences and is kept while it still cuts a row's residual tenfold each step, so
     that most steps cost one evaluation. A step is cut to NEWTON_STEP volts in its largest component, kept inside
     the rows' bounds and, with a fresh Jacobian, halved while it does not lower the residual, since a branch near
     its cut-off bends the residual sharply. Rows that are not active keep their start. A memory dict carries the
@@ -551,7 +561,7 @@ def newton(residuals, start, bounded, tolerance=1e-11, iterations=ITERATIONS, ac
             trial = bounded(point + scale * step)
             found = residuals(trial)
             lowered = np.sum(np.where(np.isfinite(found), found, 1e30) ** 2, axis=1)
-            accepted = lowered < (norm if fresh else norm / 4)
+            accepted = lowered < (norm if fresh else norm / 100)
             if np.all(accepted | done | ~usable):
                 break
             scale = np.where((accepted | done)[:, None], scale, scale / 2)
@@ -624,8 +634,9 @@ class Engine:
     """The device tables of every corner and length as one pair of splines, and the kit's resistor units and
     mismatch coefficients, read once for many rows."""
 
-    def __init__(self, tables="build/lut", limits="signoff/por.limits.toml", kit=None, width_of=None):
+    def __init__(self, tables="build/lut", limits="signoff/por.limits.toml", kit=None, width_of=None, benches="benches"):
         self.kit, self.tables, self.corners = setting(kit, tables, limits)
+        self.limits, self.benches = limits, benches
         width_of = width_of or {"nfet": 2.0, "pfet": 2.0}
         self.width_of = width_of
         entries = []
@@ -634,7 +645,7 @@ class Engine:
             for kind in ("nfet", "pfet"):
                 entries += [(corner, kind, float(length)) for length in data[f"{kind}_lengths"]]
         self.surfaces = Surfaces(self.tables, entries, width_of)
-        self._units, self._mismatch = {}, {}
+        self._units, self._mismatch, self._oxides, self._stimuli = {}, {}, {}, None
 
     def table(self, corner, kind, length):
         key = (corner.name, kind, float(length))
@@ -659,6 +670,20 @@ class Engine:
             for key, value in values.items():
                 found.setdefault(key, []).append(value)
         return {key: np.array(value) for key, value in found.items()}
+
+    def oxide(self, corner, model):
+        from .timing import oxide
+
+        if (corner.name, model) not in self._oxides:
+            self._oxides[corner.name, model] = oxide(self.kit, corner, model)
+        return self._oxides[corner.name, model]
+
+    def stimuli(self):
+        from .timing import read_stimuli
+
+        if self._stimuli is None:
+            self._stimuli = read_stimuli(self.benches, self.limits)
+        return self._stimuli
 
     def sources(self, sizing, corner):
         """One-sigma mismatch of every group and chain of a sizing at a corner, from the kit's _mm sections."""
@@ -703,10 +728,11 @@ class Figures:
     sigma_mv: float = math.nan
     sigma_parts_mv: dict = field(default_factory=dict)
     hold: dict = field(default_factory=dict)
+    timing: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
 
-def evaluate(engine, sizings, corners=None, sigma=True, hold=True):
+def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
     """Every figure of the hand equations for each sizing at each corner, solved together: one list a sizing of
     one Figures a corner. A row that fails leaves its figures at nan and its reason in failures."""
     names = list(engine.corners) if corners is None else list(corners)
@@ -734,51 +760,97 @@ def evaluate(engine, sizings, corners=None, sigma=True, hold=True):
     solved = Rows(engine, rows)
     trips = solved.trip(np.array(closed)).reshape(-1, 3)
     note(solved, keys, "trip")
+    solved_trips, keys_trips = solved, keys
     for (number, name), (fall, rise, restored) in zip(keys[::3], trips):
         figures = found[number][name]
         figures.fall_v, figures.rise_v, figures.fall_restored_v = float(fall), float(rise), float(restored)
         figures.hyst_mv = 1000 * (figures.rise_v - figures.fall_v)
 
-    # quiescent current, plain and restored
+    # quiescent current, plain and restored, and the hold at a low supply, solved together
     keys, rows = [], []
     for number, sizing in enumerate(sizings):
         for corner in chosen:
             for restored in (False, True):
                 keys.append((number, corner.name))
                 rows.append(Row(sizing, corner, restored))
+    resting = len(rows)
+    if hold:
+        for number, sizing in enumerate(sizings):
+            for name in HOLD_CORNERS:
+                if name in names:
+                    keys.append((number, name))
+                    rows.append(Row(sizing, engine.corners[name]))
     solved = Rows(engine, rows)
-    parts = solved.quiescent()[0]
-    note(solved, keys, "quiescent")
-    totals = sum(parts.values()).reshape(-1, 2)
-    for row, ((number, name), (plain, restored)) in enumerate(zip(keys[::2], totals)):
+    low = np.arange(solved.count) >= resting
+    parts, nodes = solved.rest(np.where(low, HOLD_SUPPLY, QUIESCENT_SUPPLY), ~low)
+    note(solved, keys, "hold and quiescent")
+    totals = sum(value[:resting] for value in parts.values()).reshape(-1, 2)
+    for row, ((number, name), (plain, restored)) in enumerate(zip(keys[:resting:2], totals)):
         figures = found[number][name]
         figures.idd_ua, figures.idd_restored_ua = 1e6 * float(plain), 1e6 * float(restored)
         figures.parts_ua = {key: 1e6 * float(value[2 * row]) for key, value in parts.items()}
+    if hold and resting < solved.count:
+        threshold = solved.threshold("mo2n")
+        holding = held(nodes, threshold)
+        for row in range(resting, solved.count):
+            number, name = keys[row]
+            found[number][name].hold = {key: float(value[row]) for key, value in holding.items()}
 
     if sigma and SIGMA_CORNER in names:
-        trip_sigmas(engine, sizings, found)
-    if hold:
-        keys = [(number, name) for number in range(len(sizings)) for name in HOLD_CORNERS if name in names]
-        if keys:
-            solved = Rows(engine, [Row(sizings[number], engine.corners[name]) for number, name in keys])
-            held = solved.hold()
-            note(solved, keys, "hold")
-            for row, (number, name) in enumerate(keys):
-                found[number][name].hold = {key: float(value[row]) for key, value in held.items()}
+        trip_sigmas(engine, sizings, found, solved_trips, keys_trips)
+    if timing:
+        timing_figures(engine, sizings, chosen, found, note)
     return found
 
 
-def trip_sigmas(engine, sizings, found):
+def timing_figures(engine, sizings, chosen, found, note):
+    """The slow node's delay, the hold gate's peak on the glitch's return edge and the hold on the 10 us ramp, from
+    the timing equations, for each sizing at each corner."""
+    from . import timing
+
+    keys = [(number, corner.name) for number in range(len(sizings)) for corner in chosen]
+    rows = [Row(sizings[number], engine.corners[name]) for number, name in keys]
+    for row in rows:
+        timing.check_sizing(row.sizing)
+    solved = Rows(engine, rows)
+    sizing = row_sizing([row.sizing for row in rows])
+    oxides = {kind: np.array([engine.oxide(row.corner, row.sizing[kind]["model"]) for row in rows]) for kind in ("nfet", "pfet")}
+    figures = timing.figures_of(solved, sizing, oxides, solved.threshold("msp"), solved.threshold("mo2n"), engine.stimuli())
+    note(solved, keys, "timing")
+    for row, (number, name) in enumerate(keys):
+        found[number][name].timing = {key: float(value[row]) for key, value in figures.items()}
+
+
+def row_sizing(sizings):
+    """One sizing whose numbers are arrays with one value a row, for equations written over arrays."""
+    merged = {}
+    for section, entry in sizings[0].items():
+        if not isinstance(entry, dict):
+            merged[section] = entry
+            continue
+        merged[section] = {}
+        for key, value in entry.items():
+            values = [sizing[section][key] for sizing in sizings]
+            numeric = all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in values)
+            merged[section][key] = np.array(values, float) if numeric else value
+    return merged
+
+
+def trip_sigmas(engine, sizings, found, tripped, keys):
     """The falling trip's sigma at the sigma corner, as equations.trip_sigma: the change of the current into cmp for
-    each source at plus and minus half its sigma, over the current's slope with vdd, all rows solved together."""
+    each source at plus and minus half its sigma, over the current's slope with vdd, all rows solved together.
+
+    The cells start from their states at the solved trips of `tripped`, whose rows `keys` names.
+    """
     corner = engine.corners[SIGMA_CORNER]
-    rows, trips, layout = [], [], []
+    rows, trips, layout, origins = [], [], [], []
     for number, sizing in enumerate(sizings):
         figures = found[number][SIGMA_CORNER]
         if not math.isfinite(figures.fall_v):
             continue
         sources = engine.sources(sizing, corner)
         start = len(rows)
+        origins += [keys.index((number, SIGMA_CORNER))] * (2 + 2 * len(sources))
         rows += [Row(sizing, corner), Row(sizing, corner)]
         trips += [figures.fall_v + VDD_STEP, figures.fall_v - VDD_STEP]
         for name, value in sources.items():
@@ -788,6 +860,7 @@ def trip_sigmas(engine, sizings, found):
     if not rows:
         return
     solved = Rows(engine, rows)
+    solved.last = {side: tripped.last[side][origins] for side in "np" if side in tripped.last}
     current = solved.summed(np.array(trips), True)[0]
     for number, start, names in layout:
         figures = found[number][SIGMA_CORNER]
