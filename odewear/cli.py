@@ -99,8 +99,15 @@ def predict_figures(arguments):
                                         workers=arguments.workers)
         text = equations.report(predictions)
     else:
-        predictions = fast.predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner)
+        import time
+
+        started = time.process_time()
+        engine = fast.Engine(arguments.tables, arguments.limits)
+        loaded = time.process_time()
+        predictions = fast.predict(arguments.sizing, corners=arguments.corner, engine=engine)
         text = fast.report(predictions)
+        print(f"equations: {time.process_time() - loaded:.2f} s of processor time for {len(predictions)} corners, after "
+              f"{loaded - started:.2f} s loading the tables", file=sys.stderr)
     if arguments.toml:
         command = " ".join(["odewear predict", arguments.sizing] + (["--scalar"] if arguments.scalar else []) + ["--toml"])
         text = fast.case_text(predictions, command).rstrip()

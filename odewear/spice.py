@@ -32,6 +32,8 @@ QUIET = [re.compile(pattern) for pattern in (
     r"No\. of Data Rows : \d+",
     r"Background thread stopped with timeout = [01]",
 )]
+STARTED = re.compile(r"Note: Starting (dynamic gmin|true gmin|source) stepping")
+COMPLETED = re.compile(r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
 GONE = re.compile(r"circuit not parsed|no circuit loaded|aren't any circuits loaded", re.I)
 
 
@@ -173,8 +175,21 @@ class Ngspice:
 
 
 def unparsed(lines):
-    return [line for line in lines if not any(pattern.fullmatch(line.removeprefix("stdout ").removeprefix("stderr ").strip())
-                                              for pattern in QUIET)]
+    """The lines that void a run. A gmin or source stepping that ngspice starts and then completes is a converged
+    point, so both its notes pass; one that fails, or is never completed, is kept."""
+    plain = [line.removeprefix("stdout ").removeprefix("stderr ").strip() for line in lines]
+    strange = []
+    for number, line in enumerate(plain):
+        if any(pattern.fullmatch(line) for pattern in QUIET):
+            continue
+        started = STARTED.fullmatch(line)
+        if started and f"Note: {started[1].capitalize()} stepping completed" in plain[number + 1:]:
+            continue
+        completed = COMPLETED.fullmatch(line)
+        if completed and f"Note: Starting {completed[1].lower()} stepping" in plain[:number]:
+            continue
+        strange.append(lines[number])
+    return strange
 
 
 def handle(spice, request, steps):

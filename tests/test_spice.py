@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from odewear import spice
 from odewear.kit import read_corners
 from odewear.spice import Pool, Request, Session, SessionError
 
@@ -103,6 +104,18 @@ def test_unparsed_line_fails_the_candidate(hot):
     assert result.values == {} and "surprise" in result.log.read_text()
     with pytest.raises(SessionError, match="failed candidate"):
         result["i(vd)"]
+
+
+@pytest.mark.parametrize("lines, kept", [
+    (["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"], 0),
+    (["stderr Note: Starting source stepping", "stderr Note: Source stepping completed"], 0),
+    (["stderr Note: Starting dynamic gmin stepping"], 1),
+    (["stderr Note: Dynamic gmin stepping completed"], 1),
+    (["stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed",
+      "stderr Note: Starting true gmin stepping", "stderr Note: True gmin stepping completed"], 2),
+])
+def test_only_a_completed_stepping_passes(lines, kept):
+    assert len(spice.unparsed(lines)) == kept
 
 
 def test_run_past_its_step_limit_fails(hot):

@@ -5,7 +5,8 @@ import numpy as np
 
 from ..tables import Surfaces, TableError
 from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GATE, QUIESCENT_SUPPLY, SEARCH, SIDES,
-                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, devices, read_mismatch, setting, sigmas)
+                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, Mismatch, devices, read_mismatch, setting, sigmas,
+                        threshold_sigma)
 from .ladder import EquationError, read_unit
 
 LADDER = ("bottom", "offset", "group", "top")
@@ -14,6 +15,8 @@ NEWTON_STEP = 0.1
 DIFFERENCE = 1e-7
 ITERATIONS = 60
 WARM_ITERATIONS = 12
+# inverter outputs to a tenth of a microvolt move the supply current by under 0.1 nA and the hold margin by under 0.1 uV
+INVERTER_TOLERANCE = 1e-7
 TRIP_STEP = 0.05
 TRIP_GUESS = 2.7
 THRESHOLD_GATES = np.linspace(0.2, 2.5, 461)
@@ -433,7 +436,7 @@ class Rows:
 
         tiny = 1e-30
         vout = root(lambda out: np.log(np.maximum(sink(out), tiny)) - np.log(np.maximum(source(out), tiny)),
-                    np.full(self.count, 1e-12), vdd - 1e-12, 1e-9, self.fail)
+                    np.full(self.count, 1e-12), vdd - 1e-12, INVERTER_TOLERANCE, self.fail)
         return vout, sink(vout)
 
     def rest(self, vdd, closed):
@@ -634,7 +637,8 @@ class Engine:
     """The device tables of every corner and length as one pair of splines, and the kit's resistor units and
     mismatch coefficients, read once for many rows."""
 
-    def __init__(self, tables="build/lut", limits="signoff/por.limits.toml", kit=None, width_of=None, benches="benches"):
+    def __init__(self, tables="build/lut", limits="signoff/por.limits.toml", kit=None, width_of=None, benches="benches",
+                 units="sizing/units.toml"):
         self.kit, self.tables, self.corners = setting(kit, tables, limits)
         self.limits, self.benches = limits, benches
         width_of = width_of or {"nfet": 2.0, "pfet": 2.0}
@@ -646,6 +650,31 @@ class Engine:
                 entries += [(corner, kind, float(length)) for length in data[f"{kind}_lengths"]]
         self.surfaces = Surfaces(self.tables, entries, width_of)
         self._units, self._mismatch, self._oxides, self._stimuli = {}, {}, {}, None
+        if units is not None:
+            self.read_kit(units)
+
+    def read_kit(self, path):
+        """Reads once what every candidate of the unit list needs from the kit: the resistor unit at every corner,
+        the gate capacitance of both kinds, and the mismatch of every length at the sigma corner."""
+        from ..tables import read_units
+
+        listed = read_units(path)
+        resistor = {"model": listed.resistor, "width": listed.resistor_width, "length": listed.resistor_length}
+        for corner in self.corners.values():
+            if corner.name in self.tables.corners:
+                self.unit(corner, resistor)
+                for kind in ("nfet", "pfet"):
+                    self.oxide(corner, listed.models[kind])
+        if SIGMA_CORNER in self.corners and SIGMA_CORNER in self.tables.corners:
+            corner = self.corners[SIGMA_CORNER]
+            found = Mismatch(resistor=self.unit(corner, resistor)[0].sigma())
+            for kind in ("nfet", "pfet"):
+                table = getattr(found, kind)
+                for length in self.tables.data(SIGMA_CORNER)[f"{kind}_lengths"]:
+                    table[float(length)] = threshold_sigma(self.kit, corner, listed.models[kind], listed.widths[kind][0],
+                                                           float(length))
+            self._listed = (listed, found)
+        self.stimuli()
 
     def table(self, corner, kind, length):
         key = (corner.name, kind, float(length))
@@ -688,6 +717,13 @@ class Engine:
     def sources(self, sizing, corner):
         """One-sigma mismatch of every group and chain of a sizing at a corner, from the kit's _mm sections."""
         unit = self.unit(corner, sizing["resistor"])[0]
+        listed = getattr(self, "_listed", None)
+        if listed and corner.name == SIGMA_CORNER and all(
+                sizing[kind]["model"] == listed[0].models[kind] and sizing[kind]["width"] == listed[0].widths[kind][0]
+                for kind in ("nfet", "pfet")) and sizing["resistor"]["model"] == listed[0].resistor \
+                and (sizing["resistor"]["width"], sizing["resistor"]["length"]) == (listed[0].resistor_width,
+                                                                                   listed[0].resistor_length):
+            return sigmas(sizing, listed[1])
         key = (corner.name, tuple((kind, sizing[kind]["model"], length) for kind, length, _ in devices(sizing).values()))
         if key not in self._mismatch:
             self._mismatch[key] = read_mismatch(self.kit, corner, sizing, unit)
