@@ -57,7 +57,8 @@ study: $(VENV)/done
 hand: $(VENV)/done
 	$(PY) -m odewear.design.study --hand
 
-test: $(VENV)/done
+# the tests read the device tables of every corner
+test: $(VENV)/done build/lut/stamp
 	$(PY) -m pytest -q
 
 clean:
@@ -72,7 +73,7 @@ check-rings: $(VENV)/done
 PDK ?= sky130A
 KIT_MODELS := $(wildcard $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/combined/,sky130.lib.spice continuous/*.spice corners/*.spice corners/*/*.spice rescap/*.spice))
 
-.PHONY: tables bench
+.PHONY: tables bench bench-op
 
 tables: build/lut/stamp
 
@@ -80,9 +81,13 @@ build/lut/stamp: signoff/por.limits.toml sizing/units.toml $(KIT_MODELS) odewear
 	$(ODEWEAR) tables -o build/lut --workers $(JOBS)
 	touch $@
 
-# batch session against one ngspice process per candidate
-bench: $(VENV)/done
-	$(PY) -m odewear.benchmark
+# the equations against ngspice's windowed trip sweep in batch sessions, and the operating point of one batch
+# session against one ngspice process a candidate
+bench: build/lut/stamp
+	$(PY) -m odewear.benchmark --workers $(JOBS)
+
+bench-op: $(VENV)/done
+	$(PY) -m odewear.benchmark op
 
 # hand-equation figures of the committed sizing at every corner, from the device tables
 .PHONY: predict

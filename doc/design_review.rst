@@ -107,3 +107,37 @@ A second reading of the plan and the specification raised four cases, without si
      - No load on rst_n is stated, so the hold at low supply and the delays are judged unloaded.
      - rst_n drives at most 2 pF, to vss or to vdd. Every bench carries two copies of the block, one with each load, and prints the worse figure.
      - Every bench, and the stand-in pairs in both orders in ``tests/test_bench_measures.py``.
+
+Third review
+------------
+
+The revised plan was read once more, against the budgets and at limits and mode changes, with three cases checked in ngspice. The table gives each finding with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - A weak pull-down on the hold gate lets the glitch's 130 V/us return edge lift it and reset the block.
+     - A full-strength inverter holds the hold gate low once the block has released, and the equations hold the gate's peak on the edge below the hold device's threshold.
+     - The hold gate's peak in ``odewear/design/timing.py`` against a bench at ff_27 in ``tests/test_timing.py``, and the glitch bench at every corner.
+   * - T2
+     - A mirror's offset reaches the cell's input with nearly twice the pair's gain, so a sigma with the pair's factor is 1.6 times low.
+     - The equations shift each group through the full cell equations.
+     - The trip shift for 1 mV on the single side and each mirror against ngspice within 20 %, in ``tests/test_mismatch_shift.py``.
+   * - T3
+     - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
+     - Delay and charge equations of the slow node, the hold gate and the hold device.
+     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``.
+   * - T4
+     - A track grid alone does not hold met1 spacing at vias.
+     - Pads lie along their track and the router takes the neighbouring tracks.
+     - The router, pending as ``odewear:layout:router``.
+   * - T5
+     - The CI budget does not close once the oxide bench, the trip faults and extraction are added.
+     - The trip bench sweeps slowly only round the trips, carries both loads on one copy, and the oxide deck repeats only the short stimuli.
+     - Not built yet. The trip bench still sweeps 50 ms each way on two copies, and the oxide bench is pending as ``por:spec:oxide_voltage``. The CI time is in each closing note.

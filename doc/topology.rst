@@ -187,6 +187,10 @@ For each cell, with f(V_GS, V_SB) the drain current of one unit device at V_DS =
 
 The cell's share of the summed current is I_1 - I_2, and the trip is the vdd at which the NMOS cell's share at V = vdd a / T and the PMOS cell's share at V = vdd b / T add to zero, with T = a + d + b falling and T = a + d + s + b rising. The mirrors are taken as exact, and the hysteresis switch as a short. The estimate is 0 mV to 8 mV above the simulated trip at every corner. The largest difference, at the sf corners, is in the mirrors: the summing node sits near the gain inverter's threshold rather than at vdd / 2, so the PMOS mirror of the NMOS cell copies a little less than its input.
 
+The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por.toml --scalar --toml``, keeps the scalar code's figures of the committed sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 3.5 pA on the supply current and under 1 nV on the sigma and the hold margin.
+
+The speed of both codes, and of the equations against ngspice on 20 candidates, is in the README with the runs that measured it.
+
 Benches
 -------
 
@@ -279,3 +283,100 @@ Mismatch
 --------
 
 A first mismatch run, ``signoff sim signoff/por.toml trip --schematic --samples 10 --corner tt_27``, gave a falling-trip sigma of 38.1 mV for the copy with 2 pF to vss and 32.2 mV for the copy with 2 pF to vdd, over 10 samples, against 40 mV allowed over 40. The printed fall_v, which takes the copy farther from 2.70 V in each sample, read 51.9 mV, since the two copies draw their mismatch independently and the pick widens the spread. The hysteresis sigma was 1.5 mV. The cells multiply the offset of their pair and of their mirror by 1 + 2 R_c / R_d, 4.6 for the NMOS cell and 5.8 for the PMOS cell, and the mirrors are single units. This is the row most at risk.
+
+The equations shift each group through the full cell equations rather than use either factor. ``tests/test_mismatch_shift.py`` holds their falling-trip change for a 1 mV threshold shift of the NMOS cell's single side and of each mirror to ngspice's change for the same delvto on every unit of the group, a DC sweep of the block at tt_27 with rst_n forced high, within 20 %. The kit's delvto lowers a PMOS threshold's magnitude, so the PMOS groups take -1 mV in the equations. Figures from ``.venv/bin/pytest -q -s -m slow tests/test_mismatch_shift.py``, which prints them, on the committed block, whose unshifted falling trip is 2.68193 V in ngspice and 2.68166 V in the equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - group shifted by 1 mV
+     - ngspice (mV)
+     - equations (mV)
+     - ratio
+   * - mna, the NMOS cell's single side (4 units)
+     - +5.850
+     - +5.830
+     - 0.997
+   * - mpl, the NMOS cell's mirror diode
+     - +7.667
+     - +7.502
+     - 0.979
+   * - mpm, the NMOS cell's mirror output
+     - -7.719
+     - -7.552
+     - 0.978
+   * - mnl, the PMOS cell's mirror diode
+     - +9.030
+     - +8.999
+     - 0.997
+   * - mnm, the PMOS cell's mirror output
+     - -8.936
+     - -8.906
+     - 0.997
+
+A mirror moves the trip by 1.3 to 1.5 times what the single side does, as design review finding T2 found.
+
+Timing and charge
+-----------------
+
+Three equations size the slow node, the output stage and the hold capacitors, as the design review of the plan asks in findings T1 and T3. They take currents from the device tables and gate capacitance from the kit's thick-oxide cards, epsrox times the vacuum permittivity over toxe (2.98 fF/um2 NMOS, 2.94 fF/um2 PMOS), times the drawn gate area. Overlap, fringe and junction terms are left out.
+
+The slow node's delay is counted from the gain stage's switch, taken as instant, at the glitch's low supply V_L = 2.0 V. The PMOS stack's channel then gives half its charge to the slow node, which starts above the supply and falls to the hold inverter's switching point V_M through the NMOS stack:
+
+.. math::
+
+   t = \int_{V_M}^{V_0} \frac{C_{slow}\, dV}{I_{sn}(V) - I_{sp}(V)}, \qquad V_0 = V_L + \frac{C_{sp} (V_L - V_{T,sp})}{2 C_{slow}}
+
+with C_slow the ten gate capacitors and the hold inverter's gates (625 fF) and C_sp the PMOS stack's gates (470 fF). The search holds the least delay over the corners above the 300 ns dip and the largest below the 20 us detection.
+
+The hold gate on the glitch's return edge obeys
+
+.. math::
+
+   (C_h + C_g) \frac{dV_h}{dt} = C_h \frac{dV_{dd}}{dt} + I_{o1p}(V_{dd} - V_s, V_{dd} - V_h) - I_{o1n}(V_s, V_h)
+
+with C_h the hold capacitors and the output PMOS gates (946 fF), C_g the hold device's own gate (48 fF) and V_s the slow node. After the 300 ns dip the slow node still sits above the dipped supply, since only the PMOS stack, conducting backwards, discharges it. It lags vdd on the edge, so the hold inverter's PMOS pulls the gate up too. The peak is held below the hold device's threshold at every corner.
+
+On the 10 us ramp the same gate equation gives the hold gate, with the slow node at the few percent of vdd that the hold inverter's PMOS gate couples into it, and rst_n follows vdd through its 2 pF until the hold device sinks the 0.66 uA that the load couples, C_L dV_rst/dt = C_L dV_dd/dt - I_o2n(V_h, V_rst). rst_n at vdd = 1.0 V is held at or below 0.3 V at ss_m40 and fs_m40. The static sink at that gate, 10.3 uA at rst_n = 0.3 V and 0.66 uA at rst_n = 3.6 mV at fs_m40, says little about the ramp, where rst_n is still coming down from vdd at 1.0 V.
+
+Each equation was held to a short bench of one copy of the committed block at one point, and the ramp at ss_m40 as well. A factor of 1.5 either way is allowed, which fails a factor of 2 and leaves room for the terms left out. Figures from ``python -m odewear.design.timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note (equations 7.9 s for fifteen corners with the tables' loading, benches 30.2 s with two ngspice runs at a time, on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 12 8 28
+
+   * - figure
+     - corner
+     - equation
+     - bench
+     - ratio
+     - stimulus
+   * - slow node delay, gain at vdd / 2 to the slow node at V_M
+     - ff_m40
+     - 414 ns
+     - 644 ns
+     - 0.64
+     - brown-out to 2.0 V with 1 us edges, 20 us low
+   * - hold gate peak on the return edge
+     - ff_27
+     - 316 mV
+     - 367 mV
+     - 0.86
+     - glitch, 2 pF from rst_n to vdd
+   * - rst_n at vdd = 1.0 V
+     - fs_m40
+     - 160 mV
+     - 170 mV
+     - 0.94
+     - 10 us ramp, 2 pF from rst_n to vdd
+   * - rst_n at vdd = 1.0 V
+     - ss_m40
+     - 2.4 mV
+     - 141 mV
+     - 0.02
+     - 10 us ramp, 2 pF from rst_n to vdd
+
+The delay misses the factor, on the safe side for the dip. At ff_m40 the gain node takes about 0.6 us to rise, as the cells slew cmp through its threshold, and counted from the gain node at 0.9 vdd the bench reads 412 ns. The ramp at ss_m40 misses as well, optimistically. There the hold gate lags vdd by 64 mV in the bench against 36 mV in the equation, since the hold capacitors near zero bias have less than their oxide capacitance, and rst_n at 1.0 V lies on a steep edge where that lag moves it by two orders of magnitude. The slow node after the dip reads 2.75 V in the equation against 2.43 V in the bench, because the stack's drain junction is left out.
+
+The same command without ``--compare`` gives, over the fifteen corners, the least delay at ff_m40 (414 ns), the largest at ss_125 (785 ns), the least hold margin at sf_125 (a peak of 0.428 V against a threshold of 0.589 V) and the highest rst_n at 1.0 V at fs_m40 (0.160 V). It also prints the peak with the slow node at the low supply when vdd returns, the most that a dip shorter than the detection can give, which exceeds the hold device's threshold at the five 125 C corners and at ff_27 and fs_27. No bench holds that figure. The release direction (brownout_release) and the extracted netlist were not run.

@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -71,6 +72,35 @@ class Rows:
         for number in np.nonzero(np.asarray(rows, bool) & ~self.failed)[0]:
             self.reasons[number] = text
         self.failed |= np.asarray(rows, bool)
+
+    def subset(self, chosen):
+        """The same equations for some rows only, whose failures and table excursions are the parent's.
+
+        A solve that most rows finish early goes on with the rows that have not, so that they do not carry the
+        whole batch through their extra steps.
+        """
+        chosen = np.asarray(chosen, bool)
+        part = copy.copy(self)
+        part.count = int(chosen.sum())
+        part.rows = [row for row, keep in zip(self.rows, chosen) if keep]
+        for name in ("tables", "units", "shifts", "chains", "scales"):
+            setattr(part, name, {key: value[chosen] for key, value in getattr(self, name).items()})
+        part.places = {key: tuple(item[chosen] for item in value) for key, value in self.places.items()}
+        part.terms = {key: value[chosen] for key, value in self.terms.items()}
+        part.outside = np.zeros(part.count, bool)
+        part.failed = self.failed[chosen].copy()
+        part.reasons = [text for text, keep in zip(self.reasons, chosen) if keep]
+        part.last = {}
+        part.parent = (self, np.nonzero(chosen)[0])
+        return part
+
+    def merge(self):
+        """Hands a subset's failures and table excursions back to its parent."""
+        parent, places = self.parent
+        parent.outside[places] |= self.outside
+        for place, failed, text in zip(places, self.failed, self.reasons):
+            if failed and not parent.failed[place]:
+                parent.failed[place], parent.reasons[place] = True, text
 
     # transistors
 
@@ -312,10 +342,14 @@ class Rows:
         if start is not None:
             point, failed = newton(residuals, start, bounded, iterations=WARM_ITERATIONS,
                                    memory=self.last.setdefault(side + " jacobian", {}))
-        if np.any(failed):
-            fresh, still = newton(residuals, self.cell_start(side, gate, vdd, currents), bounded, active=failed)
-            point = fresh if start is None else np.where(failed[:, None], fresh, point)
+        if start is None:
+            point, still = newton(residuals, self.cell_start(side, gate, vdd, currents), bounded)
             self.fail(still, f"the {side}mos cell did not converge")
+        elif np.any(failed):
+            part = self.subset(failed)
+            point = point.copy()
+            point[failed] = part.cell(side, gate[failed], vdd[failed], cmp[failed], None).point
+            part.merge()
         self.last[side] = point
         first, second = currents(point)
         copy = self.fet(output, point[:, 2], vdd - cmp if side == "n" else cmp)
@@ -368,8 +402,12 @@ class Rows:
     # figures
 
     def trip(self, closed, guess=TRIP_GUESS):
-        """The supply at which the current into cmp changes sign, found as Block.trip finds it: steps of 50 mV from
-        the guess towards the sign change, then bracketed steps."""
+        """The supply at which the current into cmp changes sign, rising with vdd, with rst_n high (closed) or low.
+
+        Steps go from the guess towards the sign change, 50 mV first and doubling while the sign holds, since rows
+        of far-apart candidates would otherwise all wait for the farthest. The bracket then closes by bracketed
+        steps. The current rises with vdd, so this is the root that Block.trip's even steps find.
+        """
         closed = np.broadcast_to(np.asarray(closed, bool), (self.count,))
         low, high = SEARCH
         memory = {}
@@ -378,21 +416,20 @@ class Rows:
         step = np.where(value < 0, TRIP_STEP, -TRIP_STEP)
         found = np.zeros(self.count, dtype=bool)
         following = edge.copy()
-        after = value.copy()
         while not found.all():
-            trial = np.where(found, following, edge + step)
-            missing = ~found & ((trial < low - 1e-9) | (trial > high + 1e-9))
+            trial = np.clip(edge + step, low, high)
+            missing = ~found & (trial == edge)
             if np.any(missing):
                 self.fail(missing, f"the current into cmp does not change sign between {low:g} V and {high:g} V")
                 found |= missing
-                trial = np.where(missing, edge, trial)
-            result = self.summed(np.where(found, following, trial), closed, memory)[0]
+            trial = np.where(found, following, trial)
+            result = self.summed(trial, closed, memory)[0]
             changed = ~found & ((result > 0) != (value > 0))
             moving = ~found & ~changed
             following = np.where(found, following, trial)
-            after = np.where(found, after, result)
             edge = np.where(moving, trial, edge)
             value = np.where(moving, result, value)
+            step = np.where(moving, 2 * step, step)
             found |= changed
         lower, upper = np.minimum(edge, following), np.maximum(edge, following)
         return np.where(self.failed, np.nan, root(lambda vdd: self.summed(vdd, closed, memory)[0], lower, upper, 1e-7,

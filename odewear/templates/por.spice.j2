@@ -1,17 +1,50 @@
-{% macro chain(prefix, first, last, count, sub) -%}
-{% for unit in range(count) %}
-x{{ prefix }}{{ unit + 1 }} {{ first if unit == 0 else prefix ~ unit }} {{ last if unit == count - 1 else prefix ~ (unit + 1) }} {{ sub }} {{ resistor.model }} w={{ resistor.width }} l={{ resistor.length }}
+{% macro resistor_unit(name, near, far, sub) %}
+x{{ name }} {{ near }} {{ far }} {{ sub }} {{ resistor.model }} w={{ resistor.width }} l={{ resistor.length }}
+{% endmacro %}
+{% macro fet_unit(name, kind, drain, gate, source, body, length) %}
+x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
+{% endmacro %}
+{# a swept count keeps every unit up to its largest, each in an .if, and the unit that is last for a count
+   takes the chain's far node #}
+{% macro series(prefix, count, unit) -%}
+{% if count is parameter %}
+{% for number in range(1, count.most + 1) %}
+{% if number < count.most %}
+.if ({{ count.expression }} > {{ number }})
+{{ unit(number, prefix ~ number) -}}
+.elseif ({{ count.expression }} == {{ number }})
+{% else %}
+.if ({{ count.expression }} == {{ number }})
+{% endif %}
+{{ unit(number, none) -}}
+.endif
 {% endfor %}
+{% else %}
+{% for number in range(1, count + 1) %}
+{{ unit(number, prefix ~ number if number < count else none) -}}
+{% endfor %}
+{% endif %}
+{%- endmacro %}
+{% macro chain(prefix, first, last, count, sub) -%}
+{% macro link(number, far) %}{{ resistor_unit(prefix ~ number, first if number == 1 else prefix ~ (number - 1), far or last, sub) }}{% endmacro %}
+{{ series(prefix, count, link) }}
 {%- endmacro %}
 {% macro fets(prefix, kind, drain, gate, source, body, length, count) -%}
-{% for unit in range(count) %}
-x{{ prefix }}{{ unit + 1 }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
+{% if count is parameter %}
+{% for number in range(1, count.most + 1) %}
+.if ({{ count.expression }} >= {{ number }})
+{{ fet_unit(prefix ~ number, kind, drain, gate, source, body, length) -}}
+.endif
 {% endfor %}
+{% else %}
+{% for number in range(1, count + 1) %}
+{{ fet_unit(prefix ~ number, kind, drain, gate, source, body, length) -}}
+{% endfor %}
+{% endif %}
 {%- endmacro %}
 {% macro stack(prefix, kind, drain, gate, source, body, length, count) -%}
-{% for unit in range(count) %}
-x{{ prefix }}{{ unit + 1 }} {{ drain if unit == 0 else prefix ~ unit }} {{ gate }} {{ source if unit == count - 1 else prefix ~ (unit + 1) }} {{ body }} {{ kind.model }} w={{ kind.width }} l={{ length }}
-{% endfor %}
+{% macro link(number, far) %}{{ fet_unit(prefix ~ number, kind, drain if number == 1 else prefix ~ (number - 1), gate, far or source, body, length) }}{% endmacro %}
+{{ series(prefix, count, link) }}
 {%- endmacro %}
 * power-on reset with brown-out detection: complementary threshold cells on one ladder
 .subckt por vdd vss rst_n

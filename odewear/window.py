@@ -1,0 +1,115 @@
+import re
+
+import numpy as np
+
+from .kit import Kit, cards
+from .spice import Request
+
+HALF_WIDTH = 0.035
+# a step of 1 mV puts the crossing within 0.07 mV of one found in steps of 0.1 mV
+STEP = 1e-3
+VECTORS = ("v(vdd)", "v(select)", "v(half)")
+REFERENCE = re.compile(r"(?<![\w.])([A-Za-z_]\w*)\b(?!\s*\()")
+DEFINED = re.compile(r"(\w+)\s*=")
+
+# The block's supply sweeps a window round the falling trip with rst_n forced high, then the same width round
+# the rising trip with rst_n forced low, as the outer sweep of select goes from 0 to 1.
+BODY = """
+.param fall_centre=2.7 rise_centre=2.8
+vstep step 0 0
+vcentre centre step {fall_centre}
+eshift vdd centre select 0 {rise_centre-fall_centre}
+vselect select 0 0
+brst rst 0 v=v(vdd)*(1-v(select))
+xb vdd 0 rst por
+bhalf half 0 v=v(xb.gain)-v(vdd)/2
+"""
+
+
+class WindowError(RuntimeError):
+    pass
+
+
+class ConditionalKit(Kit):
+    """The kit's corners for decks that hold .if blocks.
+
+    ngspice keeps every model card of a deck with an .if, where it would otherwise drop the unused ones, and
+    some of the kit's capacitor cards name parameters that the kit never defines, so the load fails. Those
+    parameters are set to 0 ahead of the models. No device of the block uses those cards.
+    """
+
+    def __init__(self, name=None, root=None):
+        super().__init__(name, root)
+        self._undefined = {}
+
+    def undefined(self, corner, mismatch=False):
+        key = (corner, mismatch)
+        if key not in self._undefined:
+            defined, wanted = set(), set()
+            for line in super().header(corner, mismatch=mismatch).splitlines():
+                if line.lower().startswith(".param"):
+                    defined |= {name.lower() for name in DEFINED.findall(line[len(".param"):])}
+            for path in self.model_files(corner, mismatch):
+                inside = False
+                for line in cards(path):
+                    keyword = line.split()[0].lower()
+                    if keyword == ".subckt":
+                        inside = True
+                    elif keyword == ".ends":
+                        inside = False
+                    elif inside:
+                        continue
+                    elif keyword == ".param":
+                        defined |= {name.lower() for name in DEFINED.findall(line[len(".param"):])}
+                    elif keyword == ".model":
+                        for expression in re.findall(r"\{([^}]*)\}", line):
+                            wanted |= {name.lower() for name in REFERENCE.findall(expression)}
+            self._undefined[key] = sorted(wanted - defined)
+        return self._undefined[key]
+
+    def header(self, corner, seed=None, mismatch=None):
+        mismatch = seed is not None if mismatch is None else mismatch
+        missing = self.undefined(corner, mismatch)
+        lines = [f".param {' '.join(f'{name}=0' for name in missing[start:start + 10])}"
+                 for start in range(0, len(missing), 10)]
+        return "".join(line + "\n" for line in lines) + super().header(corner, seed, mismatch)
+
+
+def body(netlist):
+    return netlist.rstrip() + "\n" + BODY
+
+
+def request(parameters, fall, rise, half_width=HALF_WIDTH, step=STEP):
+    """One candidate at one corner: its parameters, and windows centred on the predicted trips."""
+    return Request(parameters={**parameters, "fall_centre": float(fall), "rise_centre": float(rise)},
+                   analyses=(f"dc vstep {-half_width!r} {half_width!r} {step!r} vselect 0 1 1",), vectors=VECTORS)
+
+
+def crossing(x, y):
+    """The x at which y goes through zero, by linear interpolation; a window with none or several is an error."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size < 2 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise WindowError(f"a window of {x.size} points cannot be read")
+    above = y > 0
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if changes.size != 1:
+        raise WindowError(f"the gain node crosses vdd / 2 {changes.size} times between {x[0]:.4f} V and {x[-1]:.4f} V")
+    index = changes[0]
+    return float(x[index] + y[index] / (y[index] - y[index + 1]) * (x[index + 1] - x[index]))
+
+
+def trips(values):
+    """The falling and rising trip from the vectors of one request."""
+    if not all(name in values for name in VECTORS):
+        raise WindowError(f"the sweep returned {', '.join(sorted(values)) or 'no vectors'}, not {', '.join(VECTORS)}")
+    vdd, select, half = (np.atleast_1d(np.asarray(values[name], float)) for name in VECTORS)
+    if not vdd.shape == select.shape == half.shape:
+        raise WindowError("the sweep's vectors differ in length")
+    found = []
+    for level in (0.0, 1.0):
+        inside = np.isclose(select, level, atol=1e-9)
+        if inside.sum() < 2:
+            raise WindowError(f"the sweep has {int(inside.sum())} points with select at {level:g}")
+        found.append(crossing(vdd[inside], half[inside]))
+    return tuple(found)
+
