@@ -187,7 +187,7 @@ For each cell, with f(V_GS, V_SB) the drain current of one unit device at V_DS =
 
 The cell's share of the summed current is I_1 - I_2, and the trip is the vdd at which the NMOS cell's share at V = vdd a / T and the PMOS cell's share at V = vdd b / T add to zero, with T = a + d + b falling and T = a + d + s + b rising. The mirrors are taken as exact, and the hysteresis switch as a short. The estimate is 0 mV to 8 mV above the simulated trip at every corner. The largest difference, at the sf corners, is in the mirrors: the summing node sits near the gain inverter's threshold rather than at vdd / 2, so the PMOS mirror of the NMOS cell copies a little less than its input.
 
-The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por.toml --scalar --toml``, keeps the scalar code's figures of the committed sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 3.5 pA on the supply current and under 1 nV on the sigma and the hold margin.
+The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por.toml --scalar --toml``, keeps the scalar code's figures of the committed sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 49 pA on the supply current, 20 nV on the hold margin and under 1 nV on the sigma, read by comparing ``odewear predict sizing/por.toml --toml`` with that file.
 
 The speed of both codes, and of the equations against ngspice on 20 candidates, is in the README with the runs that measured it.
 

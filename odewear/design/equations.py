@@ -574,6 +574,12 @@ def report(predictions):
     for found in predictions:
         values = dict(found.__dict__, switch_kohm=found.switch_ohm / 1e3, heads_percent=100 * found.head_share)
         lines.append(" ".join(f"{values[name]:{form}}" for _, form, name in columns))
+    return "\n".join(lines + sigma_and_hold(predictions))
+
+
+def sigma_and_hold(predictions):
+    """The lines of a report that give the sigma and the low-supply hold, where they were found."""
+    lines = []
     for found in predictions:
         if found.sigma_parts_mv:
             largest = sorted(found.sigma_parts_mv.items(), key=lambda item: -abs(item[1]))[:6]
@@ -584,4 +590,4 @@ def report(predictions):
             hold = found.hold
             lines.append(f"hold at {found.corner}, vdd {hold['vdd']:g} V: gate {hold['gate']:.3f} V, threshold "
                          f"{hold['threshold']:.3f} V, margin {1000 * hold['margin']:.0f} mV, rst_n {hold['rst_n']:.3f} V")
-    return "\n".join(lines)
+    return lines

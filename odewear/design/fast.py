@@ -6,8 +6,8 @@ import numpy as np
 
 from ..tables import Surfaces, TableError
 from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GATE, QUIESCENT_SUPPLY, SEARCH, SIDES,
-                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, Mismatch, devices, read_mismatch, setting, sigmas,
-                        threshold_sigma)
+                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, Mismatch, devices, read_mismatch, setting,
+                        sigma_and_hold, sigmas, threshold_sigma)
 from .ladder import EquationError, read_unit
 
 LADDER = ("bottom", "offset", "group", "top")
@@ -977,17 +977,7 @@ def report(figures):
     for found in figures:
         lines.append(f"{found.corner:8s} {found.fall_v:7.4f} {found.rise_v:7.4f} {found.hyst_mv:7.1f} {found.idd_ua:7.3f} "
                      f"{found.fall_restored_v:8.4f} {found.idd_restored_ua:7.3f}")
-    for found in figures:
-        if found.sigma_parts_mv:
-            largest = sorted(found.sigma_parts_mv.items(), key=lambda item: -abs(item[1]))[:6]
-            lines.append(f"sigma of fall_v at {found.corner}: {found.sigma_mv:.1f} mV; largest parts (mV per sigma): "
-                         + ", ".join(f"{name} {value:+.1f}" for name, value in largest))
-    for found in figures:
-        if found.hold:
-            hold = found.hold
-            lines.append(f"hold at {found.corner}, vdd {hold['vdd']:g} V: gate {hold['gate']:.3f} V, threshold "
-                         f"{hold['threshold']:.3f} V, margin {1000 * hold['margin']:.0f} mV, rst_n {hold['rst_n']:.3f} V")
-    return "\n".join(lines)
+    return "\n".join(lines + sigma_and_hold(figures))
 
 
 def predict(sizing_path, tables="build/lut", limits="signoff/por.limits.toml", corners=None, engine=None):

@@ -11,7 +11,7 @@ make setup all
 make test
 ```
 
-The first command installs what the project needs (Debian's `python3-venv`, `patch` and `rsync`, and the Python packages of `pyproject.toml` from PyPI into `.venv`), writes every netlist in `cells/` and every layout in `build/gds/` from source, and runs `signoff run signoff/por.toml`. The second runs the test suite with pytest.
+The first command installs what the project needs (Debian's `python3-venv`, `patch` and `rsync`, and the Python packages of `pyproject.toml` from PyPI into `.venv`), writes every netlist in `cells/` and every layout in `build/gds/` from source, and runs `signoff run signoff/por.toml`. The second builds the device tables of the fifteen corners in `build/lut` if they are missing (about 4 minutes on 2 cores), then runs the test suite with pytest.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -20,25 +20,53 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | command | what it runs |
 |---|---|
 | `make tables` | device tables of the unit devices at the fifteen corners, in `build/lut` |
-| `make predict` | the hand equations of `sizing/por.toml` at every corner, from the tables |
+| `make predict` | the fast hand equations of `sizing/por.toml` at every corner, from the tables (`odewear predict --scalar` solves them corner by corner, as before) |
+| `python -m odewear.design.timing sizing/por.toml` | the timing and charge equations at every corner, and with `--compare` their bench points on `cells/por.spice` |
+| `python -m odewear.design.area sizing/por.toml` | the area estimate of a sizing from its groups' drawn footprints |
 | `make study` | the threshold study of the candidate topologies at the fifteen corners, about 15 minutes on 2 cores |
 | `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
 | `make figures` | the project's own figures from the last sign-off run, such as `low_to_2v55` of the ramp benches |
 | `make check-rings` | the guard ring check on the built layouts |
-| `make bench` | the batch session against one ngspice process a candidate |
+| `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
+| `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
+
+## Hand equations
+
+The hand equations are the search's fast model. `odewear/design/fast.py` solves them for many candidates and corners at once, and `tests/test_fast.py` holds it to the figures of the earlier scalar code, kept in `tests/cases/por_predicted.toml`, within 1 mV and 0.01 uA at every corner.
+
+| run, one candidate at the fifteen corners, one core | processor time |
+|---|---|
+| `odewear predict sizing/por.toml --scalar --workers 1` | 169 s |
+| `odewear predict sizing/por.toml`, after 8.9 s loading the tables and the kit | 2.34 s |
+
+Both runs were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs loaded the same 8-core machine. The fast run covers every figure that the search holds: both trips, hysteresis, supply current, the trip and current with the resistor's temperature coefficient restored, the sigma at tt_27, the hold at ss_m40 and fs_m40, and the timing and charge figures. Candidates solved together cost less each, since every step of the solvers serves all rows.
 
 ## Batch simulation
 
-The sizer keeps one ngspice session a corner and changes sizes with `alterparam` and `reset`. `make bench` runs the same 50 candidates at tt_27 both ways, an operating point of five transistor units and one resistor unit.
+`make bench` draws 20 candidates round `sizing/por.toml` with a fixed seed, the committed sizing first, and compares the equations' trips with ngspice's at the fifteen corners. ngspice runs one batch session a corner, and each candidate is an `alterparam` of the counts and lengths of one swept netlist, with a DC sweep of vdd through a 70 mV window round each of the equations' trips.
 
-| run of `make bench` | one `ngspice -b` a candidate | batch session | ratio | ratio with the session's model load |
+| `make bench JOBS=4`, 20 candidates at 15 corners | seconds | a candidate-corner |
+|---|---|---|
+| equations, every figure, 21 candidates solved together on one core | 23.2 | 0.074 s |
+| ngspice, 4 workers, with the 15 model loads | 601.8 | 7.50 s of a core |
+| ngspice without the loads | | 7.37 s of a core |
+
+The equations took 1.11 s of one core a candidate at the fifteen corners, a hundredth of ngspice's time. Their largest difference from ngspice's trips was +1.96 mV on the falling trip and +2.08 mV on the rising trip, both at candidate 13 at sf_125, and no candidate-corner failed. One drawn candidate had a trip below 2.2 V at sf_125 and was drawn again. The run took 13 minutes on the 8-core machine, 2.5 of them remaking the tables, while a CI run used two other cores. The candidates are written to `build/bench/candidates.toml`.
+
+`make bench-op` is the earlier comparison, the same 50 candidates at tt_27 both ways, an operating point of five transistor units and one resistor unit.
+
+| run of `make bench-op` | one `ngspice -b` a candidate | batch session | ratio | ratio with the session's model load |
 |---|---|---|---|---|
 | first | 9.99 s | 1.09 s | 9.2 | 5.7 |
 | second | 9.92 s | 1.18 s | 8.4 | 5.4 |
 
 The session's one model load took 0.67 s in both runs. Both runs were made while other ngspice jobs ran on the same 8-core machine. The ratio is below the 50 that the plan expected, because the corner's model text, composed with whole paths as signoff composes it, loads in about 0.15 s, and `reset` re-reads the kit's model cards in about 20 ms a candidate. It stays open in `signoff/pending`.
+
+## Area
+
+A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area sizing/por.toml` gives 4622 um2 of footprints and an estimate of 5408 um2 for the committed sizing.
 
 ## Tools the project needs
 
