@@ -10,8 +10,6 @@ from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GAT
                         sigma_and_hold, sigmas, threshold_sigma)
 from .ladder import EquationError, read_unit
 
-LADDER = ("bottom", "offset", "group", "top")
-CELL_CHAINS = ("rnd", "rnc", "rpd", "rpc")
 NEWTON_STEP = 0.1
 DIFFERENCE = 1e-7
 ITERATIONS = 60

@@ -39,9 +39,9 @@ The hand equations are the search's fast model. `odewear/design/fast.py` solves 
 | run, one candidate at the fifteen corners, one core | processor time |
 |---|---|
 | `odewear predict sizing/por.toml --scalar --workers 1` | 169 s |
-| `odewear predict sizing/por.toml`, after 8.9 s loading the tables and the kit | 2.34 s |
+| `odewear predict sizing/por.toml`, after 9 s to 10 s loading the tables and the kit | 2.3 s and 2.8 s in two runs |
 
-Both runs were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs loaded the same 8-core machine. The fast run covers every figure that the search holds: both trips, hysteresis, supply current, the trip and current with the resistor's temperature coefficient restored, the sigma at tt_27, the hold at ss_m40 and fs_m40, and the timing and charge figures. Candidates solved together cost less each, since every step of the solvers serves all rows.
+Both were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs loaded the same 8-core machine. A lone candidate took more than 2 s there. Candidates solved together take about half as long each, since every step of the solvers serves all rows, and `make bench` below gives that time for 21 candidates. The fast runs cover every figure that the search holds: both trips, hysteresis, supply current, the trip and current with the resistor's temperature coefficient restored, the sigma at tt_27, the hold at ss_m40 and fs_m40, and the timing and charge figures.
 
 ## Batch simulation
 
@@ -62,7 +62,7 @@ The equations took 1.11 s of one core a candidate at the fifteen corners, a hund
 | first | 9.99 s | 1.09 s | 9.2 | 5.7 |
 | second | 9.92 s | 1.18 s | 8.4 | 5.4 |
 
-The session's one model load took 0.67 s in both runs. Both runs were made while other ngspice jobs ran on the same 8-core machine. The ratio is below the 50 that the plan expected, because the corner's model text, composed with whole paths as signoff composes it, loads in about 0.15 s, and `reset` re-reads the kit's model cards in about 20 ms a candidate. It stays open in `signoff/pending`.
+The session's one model load took 0.67 s in both runs. Both runs were made as `make bench`, before it was renamed, while other ngspice jobs ran on the same 8-core machine. The ratio is below the 50 that the plan expected, because the corner's model text, composed with whole paths as signoff composes it, loads in about 0.15 s, and `reset` re-reads the kit's model cards in about 20 ms a candidate. It stays open in `signoff/pending`.
 
 ## Area
 
