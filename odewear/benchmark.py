@@ -6,10 +6,8 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
-from collections import deque
 from pathlib import Path
 
 import numpy as np
@@ -224,84 +222,34 @@ def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None):
 def spice_trips(netlist, settings, centres, corners, workers, folder, step=window.STEP):
     """ngspice's trips of each candidate at each corner, from windows round the centres, in batch sessions.
 
-    Each worker is a pool of one session that takes the next corner, loads its models once and runs every
-    candidate's request there, since the windows differ from corner to corner. Returns the trips, the failures
-    with their reasons, and the seconds spent loading and solving, summed over the workers.
+    Each corner loads its models once and runs every candidate's request, each with its own windows. Returns the
+    trips, the failures with their reasons, and the seconds spent loading and solving, summed over the workers.
     """
-    kit = window.ConditionalKit()
-    body = window.body(netlist)
-    waiting = deque(corners)
-    lock = threading.Lock()
-    trips, failures, errors = {}, {}, []
-    clock = {"loading": 0.0, "solving": 0.0, "loads": 0}
+    trips, failures = {}, {}
+    requests, indices = {}, {}
+    for corner in corners:
+        requests[corner.name], indices[corner.name] = [], []
+        for index, setting in enumerate(settings):
+            fall, rise = centres.get((index, corner.name), (math.nan, math.nan))
+            if not (math.isfinite(fall) and math.isfinite(rise)):
+                failures[index, corner.name] = "the equations gave no trip to centre the window on"
+                continue
+            requests[corner.name].append(window.request(setting, fall, rise, step=step))
+            indices[corner.name].append(index)
 
-    def fail(keys, reason):
-        for key in keys:
-            failures[key] = reason
-
-    def work(number):
-        try:
-            with Pool(body, corners, kit=kit, workers=1, folder=Path(folder) / f"pool-{number}",
-                      title="odewear bench") as pool:
-                while True:
-                    with lock:
-                        if not waiting:
-                            return
-                        corner = waiting.popleft()
-                    keys = [(index, corner.name) for index in range(len(settings))]
-
-                    # model load
-                    start = time.perf_counter()
-                    try:
-                        loaded = pool.run([Request(analyses=(), reset=False)], [corner])[0][corner.name]
-                    except SessionError as error:
-                        fail(keys, str(error))
-                        continue
-                    middle = time.perf_counter()
-                    if not loaded.ok:
-                        fail(keys, f"{loaded.reason} ({loaded.log})")
-                        continue
-
-                    # candidates
-                    requests, indices = [], []
-                    for index, setting in enumerate(settings):
-                        fall, rise = centres.get((index, corner.name), (math.nan, math.nan))
-                        if not (math.isfinite(fall) and math.isfinite(rise)):
-                            fail([(index, corner.name)], "the equations gave no trip to centre the window on")
-                            continue
-                        requests.append(window.request(setting, fall, rise, step=step))
-                        indices.append(index)
-                    try:
-                        results = pool.run(requests, [corner])
-                    except SessionError as error:
-                        fail([(index, corner.name) for index in indices], str(error))
-                        results = []
-                    end = time.perf_counter()
-                    for index, found in zip(indices, results):
-                        result = found[corner.name]
-                        if not result.ok:
-                            fail([(index, corner.name)], f"{result.reason} ({result.log})")
-                            continue
-                        try:
-                            trips[index, corner.name] = window.trips(result.values)
-                        except window.WindowError as error:
-                            fail([(index, corner.name)], str(error))
-                    say(f"ngspice at {corner.name}: {len(indices)} candidates in {end - middle:.0f} s")
-                    with lock:
-                        clock["loading"] += middle - start
-                        clock["solving"] += end - middle
-                        clock["loads"] += 1
-        except BaseException as error:
-            with lock:
-                errors.append(error)
-
-    threads = [threading.Thread(target=work, args=(number,)) for number in range(min(workers, len(corners)))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        raise errors[0]
+    with Pool(window.body(netlist), corners, kit=window.ConditionalKit(), workers=workers, folder=folder,
+              title="odewear bench") as pool:
+        found = pool.run_each(requests, corners)
+        clock = {"loading": pool.loading, "solving": pool.solving, "loads": pool.loads}
+    for corner in corners:
+        for index, result in zip(indices[corner.name], found[corner.name]):
+            if not result.ok:
+                failures[index, corner.name] = f"{result.reason} ({result.log})"
+                continue
+            try:
+                trips[index, corner.name] = window.trips(result.values)
+            except window.WindowError as error:
+                failures[index, corner.name] = str(error)
     return trips, failures, clock
 
 

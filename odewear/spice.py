@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import re
 import threading
+import time
 from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -378,6 +379,8 @@ class Pool:
         self.sessions = [None] * workers
         self.lock = threading.Lock()
         self.alive = self.peak = self.loads = 0
+        # seconds spent loading models and running requests, summed over the workers
+        self.loading = self.solving = 0.0
 
     def _session(self, slot, corner):
         session = self.sessions[slot]
@@ -392,21 +395,34 @@ class Pool:
             self.alive += 1
             self.loads += 1
             self.peak = max(self.peak, self.alive)
+        started = time.perf_counter()
         try:
             self.sessions[slot] = Session(corner, self.body, folder=self.folders[slot], kit=self.kit, **self.options)
         except BaseException:
             with self.lock:
                 self.alive -= 1
             raise
+        with self.lock:
+            self.loading += time.perf_counter() - started
         return self.sessions[slot]
 
     def run(self, requests, corners=None, progress=None):
         """Results as one {corner name: Result} for each request."""
         requests = list(requests)
-        for request in requests:
-            check(request)
         corners = list(corners or self.corners)
-        results = [{} for _ in requests]
+        found = self.run_each({corner.name: requests for corner in corners}, corners, progress)
+        return [{corner.name: found[corner.name][number] for corner in corners} for number in range(len(requests))]
+
+    def run_each(self, requests, corners=None, progress=None):
+        """Each corner's own requests, {corner name: [Request]}, and their results as {corner name: [Result]}."""
+        corners = list(corners or self.corners)
+        missing = [corner.name for corner in corners if corner.name not in requests]
+        if missing:
+            raise ValueError(f"no requests for corner {', '.join(missing)}")
+        for corner in corners:
+            for request in requests[corner.name]:
+                check(request)
+        results = {corner.name: [None] * len(requests[corner.name]) for corner in corners}
         waiting = deque(corners)
         errors = []
 
@@ -420,11 +436,13 @@ class Pool:
                     waiting.remove(corner)
                 try:
                     session = self._session(slot, corner)
-                    for number, request in enumerate(requests):
-                        result = session.run(request)
-                        results[number][corner.name] = result
+                    started = time.perf_counter()
+                    for number, request in enumerate(requests[corner.name]):
+                        results[corner.name][number] = session.run(request)
                         if progress:
                             progress()
+                    with self.lock:
+                        self.solving += time.perf_counter() - started
                 except BaseException as error:
                     with self.lock:
                         errors.append(error)

@@ -211,6 +211,25 @@ def test_pool_with_one_worker(tmp_path):
     assert results[0]["tt_27"]["i(vd)"] != results[0]["ss_27"]["i(vd)"]
 
 
+def test_pool_runs_each_corner_its_own_requests(tmp_path):
+    corners = [CORNERS[name] for name in ("tt_27", "ss_27")]
+    requests = {"tt_27": [Request(parameters={"width": 2.0}, vectors=("i(vd)",))],
+                "ss_27": [Request(parameters={"width": width}, vectors=("i(vd)",)) for width in (2.0, 4.0)]}
+    with Pool(BODY, corners, folder=tmp_path, workers=2) as pool:
+        found = pool.run_each(requests)
+        same = pool.run([Request(parameters={"width": 2.0}, vectors=("i(vd)",))])
+        assert pool.loading > 0 and pool.solving > 0
+    assert [len(found[name]) for name in ("tt_27", "ss_27")] == [1, 2]
+    assert found["ss_27"][1]["i(vd)"] != found["ss_27"][0]["i(vd)"]
+    assert found["tt_27"][0]["i(vd)"] == pytest.approx(same[0]["tt_27"]["i(vd)"], rel=1e-12)
+
+
+def test_pool_without_requests_for_a_corner_fails(tmp_path):
+    with Pool(BODY, [CORNERS["tt_27"], CORNERS["ss_27"]], folder=tmp_path, workers=1) as pool:
+        with pytest.raises(ValueError, match="no requests for corner ss_27"):
+            pool.run_each({"tt_27": [Request(vectors=("i(vd)",))]})
+
+
 def test_pool_needs_a_worker(tmp_path):
     with pytest.raises(ValueError, match="one worker"):
         Pool(BODY, [CORNERS["tt_27"]], folder=tmp_path, workers=0)
