@@ -89,6 +89,14 @@ bench: build/lut/stamp
 bench-op: $(VENV)/done
 	$(PY) -m odewear.benchmark op
 
+# the least-area search on the equations, then its best candidates in ngspice, the chosen one written to
+# sizing/por.toml and cells/por.spice
+.PHONY: size
+size: build/lut/stamp
+	@start=$$(date +%s); \
+	$(ODEWEAR) search --workers $(JOBS) && $(ODEWEAR) choose --workers $(JOBS) && \
+	echo "make size: $$(( $$(date +%s) - start )) s with JOBS=$(JOBS)"
+
 # hand-equation figures of the committed sizing at every corner, from the device tables
 .PHONY: predict
 predict: build/lut/stamp

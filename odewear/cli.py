@@ -1,9 +1,17 @@
 import argparse
 import sys
 
+# commands with parsers of their own
+OWN = {"search": "odewear.design.search", "choose": "odewear.design.choose"}
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="odewear")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in OWN:
+        import importlib
+
+        return importlib.import_module(OWN[argv[0]]).main(argv[1:])
+    parser = argparse.ArgumentParser(prog="odewear", epilog="odewear search and odewear choose take --help of their own")
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write a cell's schematic from its sizing")

@@ -177,8 +177,15 @@ class Ngspice:
 
 def unparsed(lines):
     """The lines that void a run. A gmin or source stepping that ngspice starts and then completes is a converged
-    point, so both its notes pass; one that fails, or is never completed, is kept."""
+    point, so both its notes pass, and so does a failed dynamic gmin stepping that a true gmin or source stepping
+    completes after it; one that fails with nothing completing after it, or is never completed, is kept."""
     plain = [line.removeprefix("stdout ").removeprefix("stderr ").strip() for line in lines]
+    failed = "Warning: Dynamic gmin stepping failed"
+
+    def recovered(number):
+        later = plain[number + 1:]
+        return any(COMPLETED.fullmatch(line) and not line.startswith("Note: Dynamic") for line in later)
+
     strange = []
     for number, line in enumerate(plain):
         if any(pattern.fullmatch(line) for pattern in QUIET):
@@ -186,8 +193,15 @@ def unparsed(lines):
         started = STARTED.fullmatch(line)
         if started and f"Note: {started[1].capitalize()} stepping completed" in plain[number + 1:]:
             continue
+        if started and started[1] == "dynamic gmin" and failed in plain[number + 1:] \
+                and recovered(plain.index(failed, number + 1)):
+            continue
         completed = COMPLETED.fullmatch(line)
         if completed and f"Note: Starting {completed[1].lower()} stepping" in plain[:number]:
+            continue
+        # ngspice falls back from dynamic gmin stepping to true gmin and then source stepping, and a later one
+        # that completes gives the converged point
+        if line == failed and recovered(number):
             continue
         strange.append(lines[number])
     return strange

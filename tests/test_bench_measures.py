@@ -11,6 +11,7 @@ VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
 
 # The stand-ins switch ideally, so that no capacitor makes ngspice shorten its step at the edge. The harness bounds
 # the step to resolve them, where the block's own capacitances do that in a real run.
+ONE_COPY = ("trip",)
 STEP = {"trip": "10u", "iq": "1u", "ramp_10us": "10n", "ramp_10ms": "1u", "brownout": "10n", "glitch": "10n"}
 
 
@@ -19,9 +20,14 @@ def run_bench(bench, low, high, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    text, count_low = re.subn(r"(?m)^(xlow\s.*\s)por\s*$", rf"\g<1>{low}", text)
-    text, count_high = re.subn(r"(?m)^(xhigh\s.*\s)por\s*$", rf"\g<1>{high}", text)
-    assert count_low == 1 and count_high == 1, f"benches/{bench}.sp has no xlow and xhigh copies of por"
+    if bench in ONE_COPY:
+        assert low == high, f"benches/{bench}.sp has one copy of por"
+        text, count = re.subn(r"(?m)^(xdut\s.*\s)por\s*$", rf"\g<1>{low}", text)
+        assert count == 1, f"benches/{bench}.sp has no xdut copy of por"
+    else:
+        text, count_low = re.subn(r"(?m)^(xlow\s.*\s)por\s*$", rf"\g<1>{low}", text)
+        text, count_high = re.subn(r"(?m)^(xhigh\s.*\s)por\s*$", rf"\g<1>{high}", text)
+        assert count_low == 1 and count_high == 1, f"benches/{bench}.sp has no xlow and xhigh copies of por"
     text, count_step = re.subn(r"(?m)^(\.tran\s+\S+\s+\S+\s+0\s+)\S+\s*$", rf"\g<1>{STEP[bench]}", text)
     assert count_step == 1, f"benches/{bench}.sp has no .tran with a largest step"
     title, rest = text.split("\n", 1)
@@ -98,9 +104,17 @@ def test_trip_reads_the_switching_points(tmp_path):
     assert found["hyst_mv"] == pytest.approx(100, abs=2)
 
 
-@pytest.mark.parametrize("low, high", [("por_window", "por_wide"), ("por_wide", "por_window")])
-def test_trip_takes_the_copy_farther_from_the_middle(low, high, tmp_path):
-    found, log = run_bench("trip", low, high, tmp_path)
+def test_trip_carries_both_loads_on_one_copy():
+    lines = [line.split() for line in (ROOT / "benches/trip.sp").read_text().splitlines()]
+    copies = [line for line in lines if line and line[0].startswith("x") and line[-1] == "por"]
+    assert len(copies) == 1
+    output = copies[0][3]
+    loads = {(line[1], line[2]) for line in lines if line and line[0].startswith("c") and line[3:] == ["2p"]}
+    assert loads == {(output, "0"), (output, "vdd")}
+
+
+def test_trip_reads_a_wider_window(tmp_path):
+    found, log = run_bench("trip", "por_wide", "por_wide", tmp_path)
     assert found["fall_v"] == pytest.approx(2.62, abs=0.002), log
     assert found["rise_v"] == pytest.approx(2.78, abs=0.002)
     assert found["hyst_mv"] == pytest.approx(160, abs=2)

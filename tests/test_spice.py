@@ -112,7 +112,12 @@ def test_unparsed_line_fails_the_candidate(hot):
     (["stderr Note: Starting dynamic gmin stepping"], 1),
     (["stderr Note: Dynamic gmin stepping completed"], 1),
     (["stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed",
-      "stderr Note: Starting true gmin stepping", "stderr Note: True gmin stepping completed"], 2),
+      "stderr Note: Starting true gmin stepping", "stderr Note: True gmin stepping completed"], 0),
+    (["stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed",
+      "stderr Note: Starting true gmin stepping"], 3),
+    (["stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed",
+      "stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"], 1),
+    (["stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed"], 2),
 ])
 def test_only_a_completed_stepping_passes(lines, kept):
     assert len(spice.unparsed(lines)) == kept

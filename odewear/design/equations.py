@@ -21,14 +21,14 @@ SIZING = {
     "switch": {"length": "size", "units": "count"},
     "ncell": {"length": "size", "units": "count", "ratio": "count", "degeneration": "count", "common": "count"},
     "pcell": {"length": "size", "units": "count", "ratio": "count", "degeneration": "count", "common": "count"},
-    "mirror": {"length": "size"},
+    "mirror": {"length": "size", "units": "count"},
     "gain": {"length": "size"},
     "logic": {"length": "size"},
     "filter": {"length": "size", "nfets": "count", "pfets": "count"},
     "output": {"length": "size", "nfets": "count", "pfets": "count", "hold_pfets": "count", "pullup": "units"},
 }
 # parts that some versions of the template draw, and their count when a sizing leaves them out
-OPTIONAL = {("output", "pullup"): 0}
+OPTIONAL = {("output", "pullup"): 0, ("mirror", "units"): 1}
 HOLD_SUPPLY = 1.0
 QUIESCENT_SUPPLY = 3.3
 HOLD_CORNERS = ("ss_m40", "fs_m40")
@@ -77,14 +77,15 @@ def read_sizing(path):
 def devices(sizing):
     """Each transistor group of the template: kind, length and units in parallel (or in series for the stacks)."""
     cells, mirror = (sizing["ncell"], sizing["pcell"]), sizing["mirror"]["length"]
+    mirrored = sizing["mirror"].get("units", 1)
     return {
         "mh": ("nfet", sizing["switch"]["length"], sizing["switch"]["units"]),
         "mna": ("nfet", cells[0]["length"], cells[0]["units"]),
         "mnb": ("nfet", cells[0]["length"], cells[0]["units"] * cells[0]["ratio"]),
-        "mpl": ("pfet", mirror, 1), "mpm": ("pfet", mirror, 1),
+        "mpl": ("pfet", mirror, mirrored), "mpm": ("pfet", mirror, mirrored),
         "mpa": ("pfet", cells[1]["length"], cells[1]["units"]),
         "mpb": ("pfet", cells[1]["length"], cells[1]["units"] * cells[1]["ratio"]),
-        "mnl": ("nfet", mirror, 1), "mnm": ("nfet", mirror, 1),
+        "mnl": ("nfet", mirror, mirrored), "mnm": ("nfet", mirror, mirrored),
         "mgn": ("nfet", sizing["gain"]["length"], 1), "mgp": ("pfet", sizing["gain"]["length"], 1),
         "msn": ("nfet", sizing["filter"]["length"], sizing["filter"]["nfets"]),
         "msp": ("pfet", sizing["filter"]["length"], sizing["filter"]["pfets"]),

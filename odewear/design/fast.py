@@ -18,6 +18,8 @@ WARM_ITERATIONS = 12
 INVERTER_TOLERANCE = 1e-7
 TRIP_STEP = 0.05
 TRIP_GUESS = 2.7
+STACK_THRESHOLD = 0.9
+THERMAL_GUESS = 0.026
 THRESHOLD_GATES = np.linspace(0.2, 2.5, 461)
 
 
@@ -185,13 +187,22 @@ class Rows:
             return np.where(padded, 0.0, np.clip(nodes, 1e-9, drain[:, None] - 1e-9))
 
         places = np.arange(1, most)[None, :] - (most - units)[:, None]
+        profile = channel_profile(vg, drain, np.clip(places / units[:, None], 0.0, 1.0))
         start = self.last.get(name)
         if start is None or start.shape != (self.count, most - 1):
-            start = np.clip(places / units[:, None], 0.0, 1.0)
+            start = profile
+        else:
+            start = drain[:, None] * start
         active = vg > OFF_GATE
-        nodes, failed = newton(residuals, drain[:, None] * start, bounded, active=active)
+        nodes, failed = newton(residuals, start, bounded, active=active)
+        if failed.any():
+            # a start kept from another drain voltage can leave the top unit cut off, so those rows start again
+            # from the potential along one long channel
+            retried = failed
+            again, failed = newton(residuals, profile, bounded, active=retried)
+            nodes = np.where((retried & ~failed)[:, None], again, nodes)
         self.fail(failed, f"the {name} stack's nodes did not converge")
-        self.last[name] = np.where(active[:, None], nodes / drain[:, None], start)
+        self.last[name] = np.where(active[:, None], nodes, start) / drain[:, None]
         into, _ = currents(nodes)
         found = into[:, -1]
         found = np.where(vd < LINEAR_DRAIN, found * np.maximum(vd, 0.0) / LINEAR_DRAIN, found)
@@ -555,6 +566,16 @@ def balance(one, other):
     return 2 * (one - other) / (one + other + 1e-30)
 
 
+def channel_profile(gate, drain, fractions, threshold=STACK_THRESHOLD):
+    """Node voltages of a stack of equal units as the potential at those fractions along one long channel of their
+    total length, in strong inversion: Vgt V - V^2 / 2 grows in proportion to the distance from the source, and the
+    top unit takes whatever the drain has above Vgt."""
+    overdrive = np.maximum(np.asarray(gate, float) - threshold, 2 * THERMAL_GUESS)[:, None]
+    reached = np.minimum(np.asarray(drain, float)[:, None], overdrive)
+    charge = fractions * (overdrive * reached - reached ** 2 / 2)
+    return overdrive - np.sqrt(np.maximum(overdrive ** 2 - 2 * charge, 0.0))
+
+
 def newton(residuals, start, bounded, tolerance=1e-11, iterations=ITERATIONS, active=None, memory=None):
     """Newton steps on many small systems at once, one a row, and the rows that have not converged.
 
@@ -796,6 +817,7 @@ class Figures:
     idd_restored_ua: float = math.nan
     fall_restored_v: float = math.nan
     parts_ua: dict = field(default_factory=dict)
+    parts_restored_ua: dict = field(default_factory=dict)
     sigma_mv: float = math.nan
     sigma_parts_mv: dict = field(default_factory=dict)
     hold: dict = field(default_factory=dict)
@@ -860,6 +882,7 @@ def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
         figures = found[number][name]
         figures.idd_ua, figures.idd_restored_ua = 1e6 * float(plain), 1e6 * float(restored)
         figures.parts_ua = {key: 1e6 * float(value[2 * row]) for key, value in parts.items()}
+        figures.parts_restored_ua = {key: 1e6 * float(value[2 * row + 1]) for key, value in parts.items()}
     if hold and resting < solved.count:
         threshold = solved.threshold("mo2n")
         holding = held(nodes, threshold)

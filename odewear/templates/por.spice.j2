@@ -61,16 +61,16 @@ x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{
 {{ fets("mnb", nfet, "cmp", "tap_n", "xn", "vss", ncell.length, ncell.units * ncell.ratio) }}
 {{ chain("rnd", "xn", "en", ncell.degeneration, "vss") }}
 {{ chain("rnc", "en", "vss", ncell.common, "vss") }}
-{{ fets("mpl", pfet, "dn", "dn", "vdd", "vdd", mirror.length, 1) }}
-{{ fets("mpm", pfet, "cmp", "dn", "vdd", "vdd", mirror.length, 1) }}
+{{ fets("mpl", pfet, "dn", "dn", "vdd", "vdd", mirror.length, mirror.units) }}
+{{ fets("mpm", pfet, "cmp", "dn", "vdd", "vdd", mirror.length, mirror.units) }}
 
 * pmos threshold cell
 {{ fets("mpa", pfet, "cmp", "tap_p", "ep", "vdd", pcell.length, pcell.units) }}
 {{ fets("mpb", pfet, "dp", "tap_p", "xp", "vdd", pcell.length, pcell.units * pcell.ratio) }}
 {{ chain("rpd", "xp", "ep", pcell.degeneration, "vss") }}
 {{ chain("rpc", "ep", "vdd", pcell.common, "vss") }}
-{{ fets("mnl", nfet, "dp", "dp", "vss", "vss", mirror.length, 1) }}
-{{ fets("mnm", nfet, "cmp", "dp", "vss", "vss", mirror.length, 1) }}
+{{ fets("mnl", nfet, "dp", "dp", "vss", "vss", mirror.length, mirror.units) }}
+{{ fets("mnm", nfet, "cmp", "dp", "vss", "vss", mirror.length, mirror.units) }}
 
 * second gain stage
 * The gate capacitors keep cmp low while vdd ramps faster than the cells can drive it.

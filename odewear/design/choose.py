@@ -1,0 +1,391 @@
+import argparse
+import copy
+import math
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .. import window
+from ..benchmark import sizing_text, spice_trips
+from ..kit import Kit, read_corners
+from ..netlist import parameters, render
+from ..spice import Session, SessionError
+from . import fast, search
+from .area import area, footprint_table
+from .equations import HOLD_CORNERS, SIGMA_CORNER, read_sizing
+from .figures import LIMITS as OWN_LIMITS
+from .ladder import EquationError
+from .study import StudyError, ngspice, values
+from .trip import compose
+
+CANDIDATES = 4
+SAMPLES = 40
+SAMPLE_HALF_WIDTH = 0.15
+SAMPLE_STEP = 5e-3
+COMMENTS = {
+    "nfet": "unit devices, as in sizing/units.toml",
+    "ladder": "resistor units from vss to tap_n, tap_n to the group, the group (shorted while rst_n is high), "
+              "and tap_p to vdd",
+    "ncell": "threshold cells: units in parallel against ratio times as many, degeneration and common resistors in units",
+    "mirror": "each cell's mirror: units in parallel on each side",
+    "filter": "the slow node: series units in the weak inverter, and gate capacitors on its output",
+}
+
+
+class ChooseError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# the specification's rows of the transient benches
+
+def bench_rows(limits):
+    """(bench, figure) to (low, high) for every binding row that one run of a bench judges, and the project's own."""
+    with Path(limits).open("rb") as file:
+        rows = tomllib.load(file).get("spec", [])
+    found = {}
+    for row in rows:
+        bench, _, figure = row.get("figure", "").partition(".")
+        if row.get("stretch") or "samples" in row or not figure:
+            continue
+        found[bench, figure] = (row.get("min", -math.inf), row.get("max", math.inf))
+    for key, bounds in OWN_LIMITS.items():
+        found.setdefault(key, bounds)
+    return found
+
+
+def bounding_corners(figures):
+    """The corners at which each transient bench is run, from the equations' figures: {bench: [corner]}."""
+    names = list(figures)
+
+    def pick(key, largest):
+        chosen = [name for name in names if math.isfinite(key(figures[name]))]
+        if not chosen:
+            raise ChooseError("the equations gave no figure to choose the bench corners by")
+        return (max if largest else min)(chosen, key=lambda name: key(figures[name]))
+
+    delay = lambda found: found.timing.get("fall", math.nan)
+    peak = lambda found: found.timing.get("peak", math.nan) - found.timing.get("threshold", math.nan)
+    held = [name for name in HOLD_CORNERS if name in names]
+    corners = {
+        "glitch": [pick(delay, False), pick(peak, True)],
+        "brownout": [pick(delay, True), pick(delay, False)],
+        "ramp_10us": held + [pick(lambda found: found.rise_v, False)],
+        "ramp_10ms": held + [pick(lambda found: found.rise_v, False)],
+        "iq": [pick(lambda found: found.idd_ua, True)],
+    }
+    return {bench: list(dict.fromkeys(chosen)) for bench, chosen in corners.items()}
+
+
+# candidates in ngspice
+
+@dataclass
+class Verified:
+    number: int
+    sizing: dict
+    area_um2: float
+    trips: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    benches: list = field(default_factory=list)
+    samples: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+def simulated_trips(sizings, engine, corners, workers, folder):
+    """ngspice's windowed trips of each sizing at each corner, the windows centred on the equations' trips."""
+    found = fast.evaluate(engine, sizings, [corner.name for corner in corners], sigma=False, hold=False, timing=False)
+    centres = {(index, name): (figures.fall_v, figures.rise_v) for index, row in enumerate(found)
+               for name, figures in row.items()}
+    swept = {(section, key): None for section, key in LENGTH_KEYS}
+    swept.update({(section, key): max(sizing[section][key] for sizing in sizings) for section, key in COUNT_KEYS})
+    netlist = render(sizings[0], "odewear choose", swept)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "por_swept.spice").write_text(netlist)
+    settings = [parameters(sizing, swept) for sizing in sizings]
+    trips, failures, _ = spice_trips(netlist, settings, centres, corners, workers, Path(folder) / "ngspice")
+    return trips, failures
+
+
+COUNT_KEYS = (("ladder", "bottom"), ("ladder", "offset"), ("ladder", "group"), ("ladder", "top"), ("switch", "units"),
+              ("ncell", "units"), ("ncell", "ratio"), ("ncell", "degeneration"), ("ncell", "common"),
+              ("pcell", "units"), ("pcell", "ratio"), ("pcell", "degeneration"), ("pcell", "common"),
+              ("mirror", "units"), ("gain", "caps"), ("filter", "nfets"), ("filter", "pfets"), ("filter", "caps"),
+              ("output", "nfets"), ("output", "pfets"), ("output", "hold_pfets"), ("output", "hold_caps"))
+LENGTH_KEYS = (("switch", "length"), ("ncell", "length"), ("pcell", "length"), ("mirror", "length"),
+               ("gain", "length"), ("gain", "cap_length"), ("logic", "length"), ("filter", "length"),
+               ("filter", "cap_length"), ("output", "length"), ("output", "cap_length"))
+
+
+def trip_misses(trips, failures, index, corners, bounds):
+    misses = []
+    (fall_low, fall_high), (hyst_low, hyst_high) = bounds["trip", "fall_v"], bounds["trip", "hyst_mv"]
+    for corner in corners:
+        key = (index, corner.name)
+        if key in failures:
+            misses.append(f"trip at {corner.name}: {failures[key]}")
+            continue
+        fall, rise = trips[key]
+        if not fall_low <= fall <= fall_high:
+            misses.append(f"trip at {corner.name}: fall_v {fall:.4f} V outside {fall_low:g} to {fall_high:g}")
+        if not hyst_low <= 1000 * (rise - fall) <= hyst_high:
+            misses.append(f"trip at {corner.name}: hyst_mv {1000 * (rise - fall):.1f} outside {hyst_low:g} to {hyst_high:g}")
+    return misses
+
+
+def middle(trips, index, corners):
+    falls = [trips[index, corner.name][0] for corner in corners]
+    return (max(falls) + min(falls)) / 2
+
+
+def centre_ladder(sizing, engine, corners, target, workers, folder, first=None):
+    """The ladder's bottom, its total with the top kept, whose simulated falling trips have their middle over the
+    corners nearest the target: SciPy's brentq on the middle interpolated between whole counts, each count
+    simulated once. Returns the sizing and the simulated trips at each count tried."""
+    tried = {}
+    if first is not None:
+        tried[sizing["ladder"]["bottom"]] = first
+
+    def at(bottom):
+        if bottom not in tried:
+            moved = copy.deepcopy(sizing)
+            sides = sizing["ladder"]["bottom"] + sizing["ladder"]["top"]
+            moved["ladder"]["bottom"], moved["ladder"]["top"] = bottom, sides - bottom
+            trips, failures = simulated_trips([moved], engine, corners, workers, Path(folder) / f"bottom-{bottom}")
+            if failures:
+                raise ChooseError(f"the ladder's bottom of {bottom}: {next(iter(failures.values()))}")
+            tried[bottom] = trips
+            say(f"bottom {bottom}: middle of the falling trips {middle(trips, 0, corners):.4f} V")
+        return middle(tried[bottom], 0, corners) - target
+
+    def between(value):
+        low = math.floor(value)
+        if low == value:
+            return at(int(low))
+        share = value - low
+        return (1 - share) * at(int(low)) + share * at(int(low) + 1)
+
+    start = sizing["ladder"]["bottom"]
+    sides = start + sizing["ladder"]["top"]
+    # the trip falls as the bottom grows, so the bracket walks the way the first error points
+    step = 1 if at(start) > 0 else -1
+    low, high = start, start + step
+    while 1 <= high <= sides - 1 and np.sign(at(high)) == np.sign(at(start)):
+        low, high = high, high + step
+    if not 1 <= high <= sides - 1:
+        raise ChooseError(f"no bottom from 1 to {sides - 1} brackets the target {target:g} V")
+    root = brentq(between, min(low, high), max(low, high), xtol=1e-3)
+    best = min((math.floor(root), math.ceil(root)), key=lambda bottom: abs(at(bottom)))
+    chosen = copy.deepcopy(sizing)
+    chosen["ladder"]["bottom"], chosen["ladder"]["top"] = best, sides - best
+    return chosen, tried[best], tried
+
+
+def run_benches(netlist, corners_of, corners, bounds, workers, folder, kit=None):
+    """Every transient bench at its bounding corners, judged against the specification: rows of
+    (bench, corner, figure, value, met) and the failures."""
+    kit = kit or Kit()
+    known = {corner.name: corner for corner in corners}
+    jobs = [(bench, known[name]) for bench, names in corners_of.items() for name in names]
+
+    def work(job):
+        bench, corner = job
+        text = (Path("benches") / f"{bench}.sp").read_text()
+        try:
+            return job, values(ngspice(compose(kit.header(corner), netlist, text), Path(folder) / f"{bench}-{corner.name}")), None
+        except StudyError as error:
+            return job, {}, str(error)
+
+    rows, failures = [], []
+    with ThreadPoolExecutor(workers) as pool:
+        for (bench, corner), printed, failure in pool.map(work, jobs):
+            if failure:
+                failures.append(f"{bench} at {corner.name}: {failure}")
+                continue
+            for (name, figure), (low, high) in bounds.items():
+                if name != bench:
+                    continue
+                value = printed.get(figure)
+                if value is None or not math.isfinite(value):
+                    failures.append(f"{bench} at {corner.name}: printed no {figure}")
+                    continue
+                met = low <= value <= high
+                rows.append((bench, corner.name, figure, value, met))
+                if not met:
+                    failures.append(f"{bench} at {corner.name}: {figure} {value:.4g} outside {low:g} to {high:g}")
+    return rows, failures
+
+
+def mismatch_trips(netlist, corner, fall, rise, samples, workers, folder, first_seed=1):
+    """The falling trip of each fixed-seed mismatch sample, by a window round the plain trip, one session a sample."""
+    body = window.body(netlist)
+
+    def work(seed):
+        request = window.request({}, fall, rise, half_width=SAMPLE_HALF_WIDTH, step=SAMPLE_STEP)
+        try:
+            with Session(corner, body, folder=Path(folder) / f"sample-{seed:03d}", seed=seed, mismatch=True,
+                         title=f"odewear mismatch sample {seed}") as session:
+                result = session.run(request)
+        except SessionError as error:
+            return seed, None, str(error)
+        if not result.ok:
+            return seed, None, f"{result.reason} ({result.log})"
+        try:
+            return seed, window.trips(result.values), None
+        except window.WindowError as error:
+            return seed, None, str(error)
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(work, range(first_seed, first_seed + samples)))
+
+
+def sample_sigma(found):
+    failed = [f"sample {seed}: {reason}" for seed, _, reason in found if reason]
+    if failed:
+        raise ChooseError(f"{len(failed)} mismatch samples failed, the first {failed[0]}")
+    falls = np.array([trips[0] for _, trips, _ in found])
+    if falls.size < 2:
+        raise ChooseError("fewer than two mismatch samples")
+    return float(falls.mean()), float(falls.std(ddof=1)), float(falls.min()), float(falls.max())
+
+
+# the sizing file
+
+def written(sizing, header):
+    text = sizing_text(sizing)
+    lines = []
+    for line in text.splitlines():
+        section = line[1:-1] if line.startswith("[") and line.endswith("]") else None
+        if section in COMMENTS:
+            lines.append(f"# {COMMENTS[section]}")
+        lines.append(line)
+    return "\n".join([*header, *lines]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="odewear choose",
+                                     description="the search's best candidates in ngspice, the chosen one centred, "
+                                                 "sampled and written")
+    parser.add_argument("--space", default=search.SPACE)
+    parser.add_argument("--storage", default=search.STORAGE)
+    parser.add_argument("--tables", default="build/lut")
+    parser.add_argument("--limits", default="signoff/por.limits.toml")
+    parser.add_argument("--candidates", type=int, default=CANDIDATES)
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("JOBS", 2)))
+    parser.add_argument("--folder", default="build/choose")
+    parser.add_argument("--output", default="sizing/por.toml")
+    parser.add_argument("--netlist", default="cells/por.spice")
+    parser.add_argument("--run", default="make size", help="the run named in the written sizing")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        return choose(arguments, started)
+    except (ChooseError, search.SearchError, EquationError, SessionError, StudyError, OSError) as error:
+        print(f"odewear choose: {error}", file=sys.stderr)
+        return 1
+
+
+def choose(arguments, started):
+    import optuna
+
+    space = search.read_space(arguments.space)
+    storage = Path(arguments.storage)
+    if not storage.is_file():
+        raise ChooseError(f"no search storage {storage}: run odewear search first")
+    study = search.open_study(storage, space.seed, resume=True)
+    trials = len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)))
+    best = search.feasible(study)[:arguments.candidates]
+    if not best:
+        raise ChooseError(f"{storage} holds no feasible trial")
+    engine = fast.Engine(arguments.tables, arguments.limits)
+    corners = read_corners(arguments.limits)
+    bounds = bench_rows(arguments.limits)
+    budgets = search.read_budgets(arguments.limits, engine.stimuli())
+    footprints = footprint_table()
+    folder = Path(arguments.folder)
+
+    sizings = [search.sizing_of_trial(space, trial) for trial in best]
+    say(f"{len(sizings)} best feasible of {trials} trials in ngspice at {len(corners)} corners")
+    trips, failures = simulated_trips(sizings, engine, corners, arguments.workers, folder / "candidates")
+    verified = []
+    for index, (trial, sizing) in enumerate(zip(best, sizings)):
+        found = Verified(trial.number, sizing, area(sizing, footprints).estimate)
+        found.trips = {corner.name: trips.get((index, corner.name)) for corner in corners}
+        found.failures = trip_misses(trips, failures, index, corners, bounds)
+        verified.append(found)
+        say(f"trial {trial.number}: {found.area_um2:.0f} um2, "
+            + ("trips met" if found.passed else f"{len(found.failures)} misses, first {found.failures[0]}"))
+
+    chosen = None
+    for found in sorted(verified, key=lambda item: item.area_um2):
+        if not found.passed:
+            continue
+        first = {(0, name): value for name, value in found.trips.items()}
+        sizing, centred_trips, tried = centre_ladder(found.sizing, engine, corners, search.centre(budgets),
+                                                     arguments.workers, folder / f"trial-{found.number}", first)
+        found.sizing = sizing
+        found.area_um2 = area(sizing, footprints).estimate
+        found.trips = {corner.name: centred_trips[0, corner.name] for corner in corners}
+        found.failures = trip_misses(centred_trips, {}, 0, corners, bounds)
+        figures = fast.evaluate(engine, [sizing], [corner.name for corner in corners])[0]
+        netlist = render(sizing, arguments.output)
+        found.benches, failed = run_benches(netlist, bounding_corners(figures), corners, bounds, arguments.workers,
+                                            folder / f"trial-{found.number}" / "benches")
+        found.failures += failed
+        if found.failures:
+            say(f"trial {found.number} after centring: {len(found.failures)} misses, first {found.failures[0]}")
+            continue
+        corner = next(item for item in corners if item.name == SIGMA_CORNER)
+        fall, rise = found.trips[SIGMA_CORNER]
+        found.samples = mismatch_trips(netlist, corner, fall, rise, arguments.samples, arguments.workers,
+                                       folder / f"trial-{found.number}" / "samples")
+        mean, sigma, lowest, highest = sample_sigma(found.samples)
+        say(f"trial {found.number}: {arguments.samples} samples, mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV")
+        if 1000 * sigma > budgets.sigma_limit_mv:
+            found.failures.append(f"sigma {1000 * sigma:.1f} mV over {arguments.samples} samples, above "
+                                  f"{budgets.sigma_limit_mv:g} mV")
+            continue
+        chosen = (found, figures, (mean, sigma, lowest, highest))
+        break
+    if chosen is None:
+        raise ChooseError("no candidate passed in ngspice: " + "; ".join(
+            f"trial {found.number}: {found.failures[0]}" for found in verified if found.failures))
+
+    found, figures, (mean, sigma, lowest, highest) = chosen
+    elapsed = time.monotonic() - started
+    header = [f"# generated by odewear choose from the search in {arguments.storage} ({arguments.run})",
+              f"# seed {space.seed}, {trials} trials, trial {found.number} centred by its simulated trips",
+              f"# equations' sigma {figures[SIGMA_CORNER].sigma_mv:.1f} mV; {arguments.samples} mismatch samples "
+              f"{1000 * sigma:.1f} mV"]
+    Path(arguments.output).write_text(written(found.sizing, header))
+    read_sizing(arguments.output)
+    Path(arguments.netlist).write_text(render(read_sizing(arguments.output), Path(arguments.output).as_posix()))
+    print(report(found, figures, (mean, sigma, lowest, highest), arguments.samples))
+    print(f"chosen trial {found.number}, {found.area_um2:.1f} um2 estimated; {trials} trials; choosing took "
+          f"{elapsed:.0f} s")
+    return 0
+
+
+def report(found, figures, statistics, samples):
+    mean, sigma, lowest, highest = statistics
+    lines = [f"{'corner':8s} {'fall_v':>7s} {'ngspice':>7s} {'rise_v':>7s} {'ngspice':>7s}"]
+    for name, (fall, rise) in found.trips.items():
+        lines.append(f"{name:8s} {figures[name].fall_v:7.4f} {fall:7.4f} {figures[name].rise_v:7.4f} {rise:7.4f}")
+    for bench, corner, figure, value, met in found.benches:
+        lines.append(f"{bench}.{figure} at {corner}: {value:.4g} {'met' if met else 'MISSED'}")
+    lines.append(f"{samples} mismatch samples at {SIGMA_CORNER}: mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV, "
+                 f"lowest {lowest:.4f} V, highest {highest:.4f} V; equations {figures[SIGMA_CORNER].sigma_mv:.1f} mV")
+    return "\n".join(lines)

@@ -1,0 +1,324 @@
+import copy
+import math
+import signal
+import sqlite3
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import optuna
+import pytest
+
+from odewear.design import choose, search
+from odewear.design.fast import Figures
+from odewear.design.timing import Stimuli
+from odewear.kit import read_corners
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/por.limits.toml"
+SPACE = ROOT / "sizing/search.toml"
+TABLES = ROOT / "build/lut"
+SMALL = CASES / "search_small.toml"
+SMALL_CORNERS = ("tt_27", "ss_m40", "fs_m40")
+STIMULI = Stimuli(supply=3.3, dip_supply=2.0, dip=300e-9, edge=10e-9, brownout_edge=1e-6, ramp_supply=3.3, rise=10e-6,
+                  load=2e-12, detect=20e-6, ramp_low=0.3)
+
+
+@pytest.fixture(scope="module")
+def budgets():
+    return search.read_budgets(LIMITS, STIMULI)
+
+
+@pytest.fixture(scope="module")
+def space():
+    return search.read_space(SPACE)
+
+
+# the space
+
+def test_space_reads_the_committed_file(space):
+    assert space.seed >= 0 and space.trials >= 1 and space.batch >= 1
+    assert ("ladder", "sides") in space.counts
+    assert ("mirror", "units") in space.counts
+
+
+def test_missing_space_fails_naming_it(tmp_path):
+    with pytest.raises(search.SearchError, match="no search space .*absent.toml"):
+        search.read_space(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = [\n", "cannot be read"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\n", "batch is missing"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [2.5, 40]\n",
+     "not a pair of whole numbers"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [90, 40]\n",
+     "low then high"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\noffset = [1, 2]\n",
+     "sides"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [40, 90]\n"
+     "[counts.nokit]\nunits = [1, 2]\n", "no \\[nokit\\]"),
+    ("base = 'tests/cases/por_garbled.toml'\nseed = 1\ntrials = 4\nbatch = 2\n", "base sizing"),
+])
+def test_garbled_space_fails(text, message, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "space.toml"
+    path.write_text(text)
+    with pytest.raises(search.SearchError, match=message):
+        search.read_space(path)
+
+
+def test_space_outside_the_base_sizing_fails(space):
+    narrowed = copy.deepcopy(space)
+    narrowed.counts["ncell", "units"] = (5, 6)
+    with pytest.raises(search.SearchError, match="ncell.units = 4 is outside 5 to 6"):
+        search.base_values(narrowed, {"nfet": [0.5, 1, 2, 4, 8, 10, 15, 20], "pfet": [0.5, 1, 2, 4, 8, 10, 15, 20]})
+
+
+# the budgets come from the specification
+
+def test_budgets_follow_the_specification(budgets):
+    assert budgets.fall == pytest.approx((2.55 + 0.02, 2.85 - 0.02))
+    assert budgets.hyst == (50, 150)
+    assert budgets.quiescent_ua == pytest.approx(4.5)
+    assert budgets.sigma_mv == 30 and budgets.sigma_limit_mv == pytest.approx(40)
+
+
+def test_budgets_move_with_the_rows(tmp_path):
+    text = LIMITS.read_text().replace("min = 2.55\nmax = 2.85", "min = 2.45\nmax = 2.95", 1)
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    assert search.read_budgets(path, STIMULI).fall == pytest.approx((2.47, 2.93))
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "no specification"),
+    ("garbled", "cannot be read"),
+    (CASES / "limits_no_iq.toml", "0 binding rows of iq.idd_ua"),
+])
+def test_bad_specification_fails_naming_it(case, message, tmp_path):
+    path = tmp_path / "limits.toml"
+    if case == "garbled":
+        path.write_text("[[spec]\nname =")
+    elif case is not None:
+        path = case
+    with pytest.raises(search.SearchError, match=message):
+        search.read_budgets(path, STIMULI)
+
+
+# constraints
+
+def corner_figures(name, fall=2.70, hyst=80.0, idd=1.0, sigma=25.0):
+    return Figures(name, fall_v=fall, rise_v=fall + hyst / 1000, hyst_mv=hyst, idd_ua=idd, idd_restored_ua=idd,
+                   fall_restored_v=fall, parts_ua={"ladder": 0.8}, parts_restored_ua={"ladder": 1.0}, sigma_mv=sigma,
+                   timing={"fall": 500e-9, "peak": 0.3, "threshold": 0.6, "ramp_rst": 0.05, "sink": 10e-6})
+
+
+def figure_set(changes=None):
+    found = {name: corner_figures(name) for name in ("tt_27", "ss_m40", "fs_m40")}
+    for (name, key), value in (changes or {}).items():
+        setattr(found[name], key, value)
+    return found
+
+
+SIZING = {"ladder": {"bottom": 28, "offset": 1, "group": 2, "top": 36}}
+
+
+def test_a_good_candidate_meets_every_constraint(budgets):
+    found = search.violations(figure_set(), SIZING, budgets, 0.01)
+    assert set(found) == set(search.NAMES)
+    assert all(value <= 0 for value in found.values()), found
+
+
+@pytest.mark.parametrize("name, key, inside, outside, constraint", [
+    ("ss_m40", "fall_v", 2.571, 2.569, "fall_low"),
+    ("fs_m40", "fall_v", 2.829, 2.831, "fall_high"),
+    ("fs_m40", "fall_restored_v", 2.571, 2.569, "fall_low"),
+    ("ss_m40", "hyst_mv", 50.1, 49.9, "hyst_low"),
+    ("tt_27", "hyst_mv", 149.9, 150.1, "hyst_high"),
+    ("ss_m40", "idd_restored_ua", 4.49, 4.51, "quiescent"),
+    ("tt_27", "sigma_mv", 29.9, 30.1, "sigma"),
+])
+def test_a_figure_just_past_its_budget_fails(budgets, name, key, inside, outside, constraint):
+    assert search.violations(figure_set({(name, key): inside}), SIZING, budgets, 0.01)[constraint] <= 0
+    assert search.violations(figure_set({(name, key): outside}), SIZING, budgets, 0.01)[constraint] > 0
+
+
+@pytest.mark.parametrize("first, second", [(2.60, 2.58), (2.58, 2.60)])
+def test_the_worst_corner_counts_in_either_order(budgets, first, second):
+    found = search.violations(figure_set({("ss_m40", "fall_v"): first, ("fs_m40", "fall_v"): second}), SIZING,
+                              budgets, 0.01)
+    assert found["fall_low"] == pytest.approx((2.57 - 2.58) / 2.57)
+
+
+def test_the_ladder_current_restored_has_its_own_budget(budgets):
+    found = figure_set()
+    found["ss_m40"].parts_restored_ua = {"ladder": 1.31}
+    assert search.violations(found, SIZING, budgets, 0.01)["ladder"] > 0
+
+
+def test_a_short_ladder_misses_the_ratio(budgets):
+    short = {"ladder": {"bottom": 6, "offset": 1, "group": 2, "top": 8}}
+    assert search.violations(figure_set(), short, budgets, 0.01)["ratio"] > 0
+
+
+def test_a_failed_corner_fails_every_constraint(budgets):
+    found = figure_set()
+    found["fs_m40"].failures.append("trip: did not converge")
+    assert all(value == search.FAILED for value in search.violations(found, SIZING, budgets, 0.01).values())
+
+
+def test_a_missing_figure_is_never_met(budgets):
+    assert search.violations(figure_set({("tt_27", "sigma_mv"): math.nan}), SIZING, budgets, 0.01)["sigma"] > 0
+
+
+# the storage
+
+def test_garbled_storage_fails_naming_it(tmp_path):
+    path = tmp_path / "search.db"
+    path.write_text("not a database\n" * 100)
+    with pytest.raises(search.SearchError, match=f"{path} is not a search storage"):
+        search.open_study(path, 1)
+
+
+def test_another_database_is_not_a_storage(tmp_path):
+    path = tmp_path / "search.db"
+    with sqlite3.connect(path) as connection:
+        connection.execute("create table unrelated (value)")
+    with pytest.raises(search.SearchError, match="holds no Optuna study"):
+        search.open_study(path, 1)
+
+
+def test_resume_without_storage_fails(tmp_path):
+    with pytest.raises(search.SearchError, match="no search storage .* to resume"):
+        search.open_study(tmp_path / "absent.db", 1, resume=True)
+
+
+def test_another_seed_is_refused(tmp_path):
+    search.open_study(tmp_path / "search.db", 1)
+    with pytest.raises(search.SearchError, match="seed 1, not 2"):
+        search.open_study(tmp_path / "search.db", 2)
+
+
+# a killed search resumes
+
+def complete(path):
+    if not path.is_file():
+        return 0
+    try:
+        with sqlite3.connect(path) as connection:
+            return connection.execute("select count(*) from trials where state = 'COMPLETE'").fetchone()[0]
+    except sqlite3.OperationalError:
+        return 0
+
+
+def run_search(storage, *extra):
+    command = [sys.executable, "-m", "odewear.cli", "search", "--space", str(SMALL), "--storage", str(storage),
+               "--tables", str(TABLES), "--limits", str(LIMITS), "--workers", "1"]
+    return command + [item for name in SMALL_CORNERS for item in ("--corner", name)] + list(extra)
+
+
+def trial_record(storage):
+    study = optuna.load_study(study_name=search.STUDY, storage=f"sqlite:///{storage}")
+    return [(trial.params, trial.value) for trial in study.get_trials(states=(optuna.trial.TrialState.COMPLETE,))]
+
+
+@pytest.mark.slow
+def test_a_killed_search_resumes_with_no_trial_lost(tmp_path):
+    if not all((TABLES / f"{name}.npz").is_file() for name in SMALL_CORNERS):
+        pytest.fail(f"the device tables are not in {TABLES}: run make tables")
+    whole, broken = tmp_path / "whole.db", tmp_path / "broken.db"
+    done = subprocess.run(run_search(whole), cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert done.returncode in (0, 1), done.stderr
+    assert "8 trials" in done.stdout, done.stdout + done.stderr
+
+    process = subprocess.Popen(run_search(broken), cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        for _ in range(1800):
+            if complete(broken) >= 3 or process.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert process.poll() is None, "the search ended before it could be killed"
+        process.send_signal(signal.SIGKILL)
+        process.wait(timeout=60)
+    finally:
+        if process.poll() is None:
+            process.kill()
+    kept = complete(broken)
+    assert 3 <= kept < 8
+
+    resumed = subprocess.run(run_search(broken, "--resume"), cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert "8 trials" in resumed.stdout, resumed.stdout + resumed.stderr
+    found = trial_record(broken)
+    assert len(found) == 8
+    assert found == trial_record(whole)
+
+
+# choosing
+
+def test_bench_rows_hold_every_transient_row():
+    rows = choose.bench_rows(LIMITS)
+    assert rows["glitch", "rst_min_ratio"] == (0.5, math.inf)
+    assert rows["brownout", "detect_us"] == (-math.inf, 20)
+    assert rows["ramp_10us", "low_to_2v55"] == (-math.inf, 0.3)
+    assert ("trip", "fall_v") in rows and rows["trip", "fall_v"] == (2.55, 2.85)
+
+
+@pytest.mark.parametrize("fast_corner, slow_corner", [("tt_27", "ss_m40"), ("ss_m40", "tt_27")])
+def test_bench_corners_bound_the_delay_either_way(fast_corner, slow_corner):
+    found = figure_set()
+    found[fast_corner].timing = dict(found[fast_corner].timing, fall=300e-9)
+    found[slow_corner].timing = dict(found[slow_corner].timing, fall=900e-9)
+    corners = choose.bounding_corners(found)
+    assert corners["glitch"][0] == fast_corner
+    assert corners["brownout"][:2] == [slow_corner, fast_corner]
+    assert corners["ramp_10us"][:2] == ["ss_m40", "fs_m40"]
+
+
+@pytest.mark.parametrize("fall, met", [(2.5501, True), (2.5499, False), (2.8499, True), (2.8501, False)])
+def test_a_simulated_trip_just_past_the_window_misses(fall, met):
+    corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
+    rows = choose.bench_rows(LIMITS)
+    misses = choose.trip_misses({(0, "tt_27"): (fall, fall + 0.08)}, {}, 0, corners, rows)
+    assert (not misses) == met
+
+
+def test_a_failed_simulation_is_a_miss():
+    corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
+    misses = choose.trip_misses({}, {(0, "tt_27"): "no crossing"}, 0, corners, choose.bench_rows(LIMITS))
+    assert misses == ["trip at tt_27: no crossing"]
+
+
+def test_sample_sigma_is_the_spread_of_the_samples():
+    found = [(seed, (2.70 + 0.01 * value, 2.78), None) for seed, value in enumerate((-1, 0, 1, 2))]
+    mean, sigma, lowest, highest = choose.sample_sigma(found)
+    # 0.01 times the sample deviation of -1, 0, 1, 2: sqrt(5 / 3)
+    assert sigma == pytest.approx(0.01 * math.sqrt(5 / 3))
+    assert mean == pytest.approx(2.705) and lowest == pytest.approx(2.69) and highest == pytest.approx(2.72)
+
+
+def test_a_failed_sample_fails_the_sigma():
+    with pytest.raises(choose.ChooseError, match="1 mismatch samples failed"):
+        choose.sample_sigma([(1, (2.7, 2.8), None), (2, None, "no crossing"), (3, (2.71, 2.8), None)])
+
+
+def test_centring_moves_the_bottom_the_right_way(monkeypatch):
+    corners = [corner for corner in read_corners(LIMITS) if corner.name in ("tt_27", "ff_125")]
+    # a trip inversely proportional to the tap ratio, 2.70 V at a bottom of 30 of 64 plus the offset at tt_27
+    spread = {"tt_27": 0.0, "ff_125": -0.06}
+
+    def simulated(sizings, engine, chosen, workers, folder):
+        ladder = sizings[0]["ladder"]
+        ratio = ladder["bottom"] / (ladder["bottom"] + ladder["offset"] + ladder["top"])
+        return {(0, corner.name): (2.70 * (30 / 65) / ratio + spread[corner.name], 0.0) for corner in chosen}, {}
+
+    monkeypatch.setattr(choose, "simulated_trips", simulated)
+    sizing = {"ladder": {"bottom": 27, "offset": 1, "group": 2, "top": 37}}
+    chosen, trips, tried = choose.centre_ladder(sizing, None, corners, 2.67, 1, "unused")
+    # the middle of the two corners is the tt_27 trip less 30 mV, so 2.67 V wants a bottom of 30
+    assert chosen["ladder"] == {"bottom": 30, "offset": 1, "group": 2, "top": 34}
+    assert 27 in tried and 30 in tried
+    high = {"ladder": {"bottom": 33, "offset": 1, "group": 2, "top": 31}}
+    assert choose.centre_ladder(high, None, corners, 2.67, 1, "unused")[0]["ladder"]["bottom"] == 30
