@@ -322,3 +322,27 @@ def test_centring_moves_the_bottom_the_right_way(monkeypatch):
     assert 27 in tried and 30 in tried
     high = {"ladder": {"bottom": 33, "offset": 1, "group": 2, "top": 31}}
     assert choose.centre_ladder(high, None, corners, 2.67, 1, "unused")[0]["ladder"]["bottom"] == 30
+
+
+def test_centring_follows_a_trip_that_rises_with_the_bottom(monkeypatch):
+    corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
+
+    # a trip led by the pmos cell, inversely proportional to the top's share: 2.70 V at a top of 34 of 65
+    def simulated(sizings, engine, chosen, workers, folder):
+        ladder = sizings[0]["ladder"]
+        share = ladder["top"] / (ladder["bottom"] + ladder["offset"] + ladder["top"])
+        return {(0, corner.name): (2.70 * (34 / 65) / share, 0.0) for corner in chosen}, {}
+
+    monkeypatch.setattr(choose, "simulated_trips", simulated)
+    for bottom in (27, 33):
+        sizing = {"ladder": {"bottom": bottom, "offset": 1, "group": 2, "top": 64 - bottom}}
+        assert choose.centre_ladder(sizing, None, corners, 2.70, 1, "unused")[0]["ladder"]["bottom"] == 30
+
+
+def test_centring_gives_up_past_its_bracket(monkeypatch):
+    corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
+    monkeypatch.setattr(choose, "simulated_trips",
+                        lambda sizings, *rest: ({(0, "tt_27"): (2.0 + 0.001 * sizings[0]["ladder"]["bottom"], 0.0)}, {}))
+    with pytest.raises(choose.ChooseError, match="brackets the target"):
+        choose.centre_ladder({"ladder": {"bottom": 30, "offset": 1, "group": 2, "top": 34}}, None, corners, 2.70, 1,
+                             "unused")

@@ -26,6 +26,7 @@ from .study import StudyError, ngspice, values
 from .trip import compose
 
 CANDIDATES = 4
+BRACKET_STEPS = 4
 SAMPLES = 40
 SAMPLE_HALF_WIDTH = 0.15
 SAMPLE_STEP = 5e-3
@@ -179,13 +180,17 @@ def centre_ladder(sizing, engine, corners, target, workers, folder, first=None):
 
     start = sizing["ladder"]["bottom"]
     sides = start + sizing["ladder"]["top"]
-    # the trip falls as the bottom grows, so the bracket walks the way the first error points
-    step = 1 if at(start) > 0 else -1
+    # the trip moves either way with the bottom, as the NMOS or the PMOS cell leads, so the first step reads the
+    # sense and the bracket walks the way that shrinks the error
+    neighbour = start + 1 if start + 1 <= sides - 1 else start - 1
+    rising = (at(neighbour) - at(start)) / (neighbour - start) > 0
+    step = -1 if (at(start) > 0) == rising else 1
     low, high = start, start + step
-    while 1 <= high <= sides - 1 and np.sign(at(high)) == np.sign(at(start)):
-        low, high = high, high + step
-    if not 1 <= high <= sides - 1:
-        raise ChooseError(f"no bottom from 1 to {sides - 1} brackets the target {target:g} V")
+    walked = 1
+    while 1 <= high <= sides - 1 and walked <= BRACKET_STEPS and np.sign(at(high)) == np.sign(at(start)):
+        low, high, walked = high, high + step, walked + 1
+    if not 1 <= high <= sides - 1 or walked > BRACKET_STEPS:
+        raise ChooseError(f"no bottom within {BRACKET_STEPS} units of {start} brackets the target {target:g} V")
     root = brentq(between, min(low, high), max(low, high), xtol=1e-3)
     best = min((math.floor(root), math.ceil(root)), key=lambda bottom: abs(at(bottom)))
     chosen = copy.deepcopy(sizing)

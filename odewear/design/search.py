@@ -188,29 +188,41 @@ def falling(engine, sizings, corners):
     return np.where(solved.failed, np.nan, trips).reshape(len(sizings), len(corners))
 
 
+def with_bottom(sizing, bottom):
+    moved = copy.deepcopy(sizing)
+    sides = sizing["ladder"]["bottom"] + sizing["ladder"]["top"]
+    moved["ladder"]["bottom"], moved["ladder"]["top"] = bottom, sides - bottom
+    return moved
+
+
 def centred(engine, sizings, corners, budgets):
     """Each sizing with the ladder's bottom moved, its total with the top kept, so that the falling trips sit inside
     the window with the most margin over the corners.
 
-    The trip is taken as inversely proportional to the tap ratio for a first count, and that count and its two
-    neighbours are then solved, since one unit moves the trip by a few tens of millivolts.
+    A larger bottom raises tap_n and lowers vdd less tap_p, so the trip moves either way with it, as the NMOS or
+    the PMOS cell leads. The middle of the trips over the corners is solved at the bottom and one above it, a
+    secant step gives a first count, and that count and its two neighbours are solved.
     """
     target = centre(budgets)
+    pairs = [(sizing, with_bottom(sizing, min(sizing["ladder"]["bottom"] + 1, sizing["ladder"]["bottom"]
+                                              + sizing["ladder"]["top"] - 1))) for sizing in sizings]
+    found = falling(engine, [item for pair in pairs for item in pair], corners).reshape(len(sizings), 2, len(corners))
     tried = []
-    for owner, (sizing, found) in enumerate(zip(sizings, falling(engine, sizings, corners))):
+    for owner, ((sizing, above), trips) in enumerate(zip(pairs, found)):
         ladder = sizing["ladder"]
         sides = ladder["bottom"] + ladder["top"]
         first = ladder["bottom"]
-        if np.all(np.isfinite(found)):
-            first = round(ladder["bottom"] * (found.max() + found.min()) / 2 / target)
-        for bottom in sorted({min(max(first + step, 1), sides - 1) for step in (-1, 0, 1)}):
-            moved = copy.deepcopy(sizing)
-            moved["ladder"]["bottom"], moved["ladder"]["top"] = bottom, sides - bottom
-            tried.append((owner, moved))
+        middles = (trips.max(axis=1) + trips.min(axis=1)) / 2
+        step = above["ladder"]["bottom"] - ladder["bottom"]
+        if np.all(np.isfinite(trips)) and step and abs(middles[1] - middles[0]) > 1e-6:
+            slope = (middles[1] - middles[0]) / step
+            first = round(ladder["bottom"] + (target - middles[0]) / slope)
+        for bottom in sorted({min(max(first + shift, 1), sides - 1) for shift in (-1, 0, 1)}):
+            tried.append((owner, with_bottom(sizing, bottom)))
     low, high = budgets.fall
     best = [(-math.inf, copy.deepcopy(sizing)) for sizing in sizings]
-    for (owner, moved), found in zip(tried, falling(engine, [moved for _, moved in tried], corners)):
-        margin = float(np.min(np.minimum(found - low, high - found))) if np.all(np.isfinite(found)) else -math.inf
+    for (owner, moved), trips in zip(tried, falling(engine, [moved for _, moved in tried], corners)):
+        margin = float(np.min(np.minimum(trips - low, high - trips))) if np.all(np.isfinite(trips)) else -math.inf
         if margin > best[owner][0]:
             best[owner] = (margin, moved)
     return [sizing for _, sizing in best]
