@@ -40,7 +40,7 @@ def space():
 
 def test_space_reads_the_committed_file(space):
     assert space.seed >= 0 and space.trials >= 1 and space.batch >= 1
-    assert ("ladder", "sides") in space.counts
+    assert ("ladder", "bottom") in space.counts and ("ladder", "offset") not in space.counts
     assert ("mirror", "units") in space.counts
 
 
@@ -52,14 +52,14 @@ def test_missing_space_fails_naming_it(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = [\n", "cannot be read"),
     ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\n", "batch is missing"),
-    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [2.5, 40]\n",
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nbottom = [2.5, 40]\n",
      "not a pair of whole numbers"),
-    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [90, 40]\n",
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nbottom = [40, 20]\n",
      "low then high"),
     ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\noffset = [1, 2]\n",
-     "sides"),
-    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.ladder]\nsides = [40, 90]\n"
-     "[counts.nokit]\nunits = [1, 2]\n", "no \\[nokit\\]"),
+     "set by centring"),
+    ("base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[counts.nokit]\nunits = [1, 2]\n",
+     "no \\[nokit\\]"),
     ("base = 'tests/cases/por_garbled.toml'\nseed = 1\ntrials = 4\nbatch = 2\n", "base sizing"),
 ])
 def test_garbled_space_fails(text, message, tmp_path, monkeypatch):
@@ -304,45 +304,40 @@ def test_a_failed_sample_fails_the_sigma():
         choose.sample_sigma([(1, (2.7, 2.8), None), (2, None, "no crossing"), (3, (2.71, 2.8), None)])
 
 
-def test_centring_moves_the_bottom_the_right_way(monkeypatch):
+def test_centring_moves_the_offset_the_right_way(monkeypatch):
     corners = [corner for corner in read_corners(LIMITS) if corner.name in ("tt_27", "ff_125")]
-    # a trip inversely proportional to the tap ratio, 2.70 V at a bottom of 30 of 64 plus the offset at tt_27
     spread = {"tt_27": 0.0, "ff_125": -0.06}
 
+    # the nmos cell's trip, inversely proportional to tap_n's ratio: 2.70 V at tt_27 with an offset of 4
     def simulated(sizings, engine, chosen, workers, folder):
         ladder = sizings[0]["ladder"]
         ratio = ladder["bottom"] / (ladder["bottom"] + ladder["offset"] + ladder["top"])
-        return {(0, corner.name): (2.70 * (30 / 65) / ratio + spread[corner.name], 0.0) for corner in chosen}, {}
+        return {(0, corner.name): (2.70 * (28 / 68) / ratio + spread[corner.name], 0.0) for corner in chosen}, {}
 
     monkeypatch.setattr(choose, "simulated_trips", simulated)
-    sizing = {"ladder": {"bottom": 27, "offset": 1, "group": 2, "top": 37}}
-    chosen, trips, tried = choose.centre_ladder(sizing, None, corners, 2.67, 1, "unused")
-    # the middle of the two corners is the tt_27 trip less 30 mV, so 2.67 V wants a bottom of 30
-    assert chosen["ladder"] == {"bottom": 30, "offset": 1, "group": 2, "top": 34}
-    assert 27 in tried and 30 in tried
-    high = {"ladder": {"bottom": 33, "offset": 1, "group": 2, "top": 31}}
-    assert choose.centre_ladder(high, None, corners, 2.67, 1, "unused")[0]["ladder"]["bottom"] == 30
+    # the middle of the two corners is the tt_27 trip less 30 mV, so 2.67 V wants the offset of 4
+    for offset in (1, 7):
+        sizing = {"ladder": {"bottom": 28, "offset": offset, "group": 2, "top": 36}}
+        chosen, trips, tried = choose.centre_ladder(sizing, None, corners, 2.67, 1, "unused")
+        assert chosen["ladder"] == {"bottom": 28, "offset": 4, "group": 2, "top": 36}
+        assert offset in tried and 4 in tried
 
 
-def test_centring_follows_a_trip_that_rises_with_the_bottom(monkeypatch):
+def test_centring_follows_a_trip_that_falls_with_the_offset(monkeypatch):
     corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
 
-    # a trip led by the pmos cell, inversely proportional to the top's share: 2.70 V at a top of 34 of 65
     def simulated(sizings, engine, chosen, workers, folder):
-        ladder = sizings[0]["ladder"]
-        share = ladder["top"] / (ladder["bottom"] + ladder["offset"] + ladder["top"])
-        return {(0, corner.name): (2.70 * (34 / 65) / share, 0.0) for corner in chosen}, {}
+        return {(0, "tt_27"): (2.90 - 0.05 * sizings[0]["ladder"]["offset"], 0.0)}, {}
 
     monkeypatch.setattr(choose, "simulated_trips", simulated)
-    for bottom in (27, 33):
-        sizing = {"ladder": {"bottom": bottom, "offset": 1, "group": 2, "top": 64 - bottom}}
-        assert choose.centre_ladder(sizing, None, corners, 2.70, 1, "unused")[0]["ladder"]["bottom"] == 30
+    sizing = {"ladder": {"bottom": 28, "offset": 2, "group": 2, "top": 36}}
+    assert choose.centre_ladder(sizing, None, corners, 2.70, 1, "unused")[0]["ladder"]["offset"] == 4
 
 
 def test_centring_gives_up_past_its_bracket(monkeypatch):
     corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
     monkeypatch.setattr(choose, "simulated_trips",
-                        lambda sizings, *rest: ({(0, "tt_27"): (2.0 + 0.001 * sizings[0]["ladder"]["bottom"], 0.0)}, {}))
+                        lambda sizings, *rest: ({(0, "tt_27"): (2.0 + 0.001 * sizings[0]["ladder"]["offset"], 0.0)}, {}))
     with pytest.raises(choose.ChooseError, match="brackets the target"):
         choose.centre_ladder({"ladder": {"bottom": 30, "offset": 1, "group": 2, "top": 34}}, None, corners, 2.70, 1,
                              "unused")

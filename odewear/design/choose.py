@@ -152,24 +152,23 @@ def middle(trips, index, corners):
 
 
 def centre_ladder(sizing, engine, corners, target, workers, folder, first=None):
-    """The ladder's bottom, its total with the top kept, whose simulated falling trips have their middle over the
-    corners nearest the target: SciPy's brentq on the middle interpolated between whole counts, each count
-    simulated once. Returns the sizing and the simulated trips at each count tried."""
+    """The ladder's offset whose simulated falling trips have their middle over the corners nearest the target:
+    SciPy's brentq on the middle interpolated between whole counts, each count simulated once. Returns the sizing,
+    its simulated trips and the trips at each count tried."""
     tried = {}
     if first is not None:
-        tried[sizing["ladder"]["bottom"]] = first
+        tried[sizing["ladder"]["offset"]] = first
 
-    def at(bottom):
-        if bottom not in tried:
+    def at(offset):
+        if offset not in tried:
             moved = copy.deepcopy(sizing)
-            sides = sizing["ladder"]["bottom"] + sizing["ladder"]["top"]
-            moved["ladder"]["bottom"], moved["ladder"]["top"] = bottom, sides - bottom
-            trips, failures = simulated_trips([moved], engine, corners, workers, Path(folder) / f"bottom-{bottom}")
+            moved["ladder"]["offset"] = offset
+            trips, failures = simulated_trips([moved], engine, corners, workers, Path(folder) / f"offset-{offset}")
             if failures:
-                raise ChooseError(f"the ladder's bottom of {bottom}: {next(iter(failures.values()))}")
-            tried[bottom] = trips
-            say(f"bottom {bottom}: middle of the falling trips {middle(trips, 0, corners):.4f} V")
-        return middle(tried[bottom], 0, corners) - target
+                raise ChooseError(f"the ladder's offset of {offset}: {next(iter(failures.values()))}")
+            tried[offset] = trips
+            say(f"offset {offset}: middle of the falling trips {middle(trips, 0, corners):.4f} V")
+        return middle(tried[offset], 0, corners) - target
 
     def between(value):
         low = math.floor(value)
@@ -178,23 +177,22 @@ def centre_ladder(sizing, engine, corners, target, workers, folder, first=None):
         share = value - low
         return (1 - share) * at(int(low)) + share * at(int(low) + 1)
 
-    start = sizing["ladder"]["bottom"]
-    sides = start + sizing["ladder"]["top"]
-    # the trip moves either way with the bottom, as the NMOS or the PMOS cell leads, so the first step reads the
-    # sense and the bracket walks the way that shrinks the error
-    neighbour = start + 1 if start + 1 <= sides - 1 else start - 1
-    rising = (at(neighbour) - at(start)) / (neighbour - start) > 0
+    start = sizing["ladder"]["offset"]
+    # the trip rises with the offset, so the bracket walks up while the trip is low and down while it is high,
+    # by the sense read from the first step
+    neighbour = start + 1
+    rising = (at(neighbour) - at(start)) > 0
     step = -1 if (at(start) > 0) == rising else 1
     low, high = start, start + step
     walked = 1
-    while 1 <= high <= sides - 1 and walked <= BRACKET_STEPS and np.sign(at(high)) == np.sign(at(start)):
+    while high >= 1 and walked <= BRACKET_STEPS and np.sign(at(high)) == np.sign(at(start)):
         low, high, walked = high, high + step, walked + 1
-    if not 1 <= high <= sides - 1 or walked > BRACKET_STEPS:
-        raise ChooseError(f"no bottom within {BRACKET_STEPS} units of {start} brackets the target {target:g} V")
+    if high < 1 or walked > BRACKET_STEPS:
+        raise ChooseError(f"no offset within {BRACKET_STEPS} units of {start} brackets the target {target:g} V")
     root = brentq(between, min(low, high), max(low, high), xtol=1e-3)
-    best = min((math.floor(root), math.ceil(root)), key=lambda bottom: abs(at(bottom)))
+    best = min((math.floor(root), math.ceil(root)), key=lambda offset: abs(at(offset)))
     chosen = copy.deepcopy(sizing)
-    chosen["ladder"]["bottom"], chosen["ladder"]["top"] = best, sides - best
+    chosen["ladder"]["offset"] = best
     return chosen, tried[best], tried
 
 

@@ -36,6 +36,7 @@ SINK_MARGIN = 2.0
 
 # a candidate whose equations fail reads this on every constraint
 FAILED = 10.0
+MOST_OFFSET = 12
 STARTUP = 20
 
 
@@ -95,11 +96,11 @@ def read_space(path=SPACE):
                     raise SearchError(f"{where} is not a pair of whole numbers of units from 1")
                 if part == "lengths" and not bounds[0] > 0:
                     raise SearchError(f"{where} is not a pair of positive lengths")
-                if (section, key) != ("ladder", "sides") and key not in base.get(section, {}):
+                if key not in base.get(section, {}):
                     raise SearchError(f"{where}: the base sizing has no [{section}] {key}")
                 ranges[part][section, key] = tuple(bounds)
-    if ("ladder", "sides") not in ranges["counts"]:
-        raise SearchError(f"{path}: counts.ladder.sides, the total of the ladder's bottom and top, is missing")
+    if ("ladder", "offset") in ranges["counts"]:
+        raise SearchError(f"{path}: counts.ladder.offset is set by centring the trips, and is not sampled")
     return Space(path, base, content["base"], content["seed"], content["trials"], content["batch"], ranges["counts"],
                  ranges["lengths"])
 
@@ -167,16 +168,10 @@ def centre(budgets):
 
 
 def sizing_of(space, values):
-    """The base sizing with the sampled counts and lengths; the ladder's bottom is set by centred()."""
+    """The base sizing with the sampled counts and lengths; the ladder's offset is set by centred()."""
     sizing = copy.deepcopy(space.base)
     for (section, key), value in values.items():
-        if (section, key) != ("ladder", "sides"):
-            sizing[section][key] = value
-    ladder = space.base["ladder"]
-    sides = values[("ladder", "sides")]
-    share = ladder["bottom"] / (ladder["bottom"] + ladder["top"])
-    bottom = min(max(round(share * sides), 1), sides - 1)
-    sizing["ladder"]["bottom"], sizing["ladder"]["top"] = bottom, sides - bottom
+        sizing[section][key] = value
     return sizing
 
 
@@ -188,37 +183,32 @@ def falling(engine, sizings, corners):
     return np.where(solved.failed, np.nan, trips).reshape(len(sizings), len(corners))
 
 
-def with_bottom(sizing, bottom):
+def with_offset(sizing, offset):
     moved = copy.deepcopy(sizing)
-    sides = sizing["ladder"]["bottom"] + sizing["ladder"]["top"]
-    moved["ladder"]["bottom"], moved["ladder"]["top"] = bottom, sides - bottom
+    moved["ladder"]["offset"] = offset
     return moved
 
 
 def centred(engine, sizings, corners, budgets):
-    """Each sizing with the ladder's bottom moved, its total with the top kept, so that the falling trips sit inside
-    the window with the most margin over the corners.
+    """Each sizing with the ladder's offset, the units between the taps, set so that the falling trips sit inside the
+    window with the most margin over the corners.
 
-    A larger bottom raises tap_n and lowers vdd less tap_p, so the trip moves either way with it, as the NMOS or
-    the PMOS cell leads. The middle of the trips over the corners is solved at the bottom and one above it, a
-    secant step gives a first count, and that count and its two neighbours are solved.
+    A larger offset lowers tap_n and raises tap_p, so both cells trip at a higher vdd. The bottom alone would move
+    the two cells' trips apart, and their sum can peak below the window. The middle of the trips over the corners
+    is solved at the offset and one above it, a secant step gives a first count, and that count and its two
+    neighbours are solved.
     """
     target = centre(budgets)
-    pairs = [(sizing, with_bottom(sizing, min(sizing["ladder"]["bottom"] + 1, sizing["ladder"]["bottom"]
-                                              + sizing["ladder"]["top"] - 1))) for sizing in sizings]
+    pairs = [(sizing, with_offset(sizing, sizing["ladder"]["offset"] + 1)) for sizing in sizings]
     found = falling(engine, [item for pair in pairs for item in pair], corners).reshape(len(sizings), 2, len(corners))
     tried = []
-    for owner, ((sizing, above), trips) in enumerate(zip(pairs, found)):
-        ladder = sizing["ladder"]
-        sides = ladder["bottom"] + ladder["top"]
-        first = ladder["bottom"]
+    for owner, ((sizing, _), trips) in enumerate(zip(pairs, found)):
+        first = sizing["ladder"]["offset"]
         middles = (trips.max(axis=1) + trips.min(axis=1)) / 2
-        step = above["ladder"]["bottom"] - ladder["bottom"]
-        if np.all(np.isfinite(trips)) and step and abs(middles[1] - middles[0]) > 1e-6:
-            slope = (middles[1] - middles[0]) / step
-            first = round(ladder["bottom"] + (target - middles[0]) / slope)
-        for bottom in sorted({min(max(first + shift, 1), sides - 1) for shift in (-1, 0, 1)}):
-            tried.append((owner, with_bottom(sizing, bottom)))
+        if np.all(np.isfinite(trips)) and abs(middles[1] - middles[0]) > 1e-6:
+            first = round(first + (target - middles[0]) / (middles[1] - middles[0]))
+        for offset in sorted({min(max(first + shift, 1), MOST_OFFSET) for shift in (-1, 0, 1)}):
+            tried.append((owner, with_offset(sizing, offset)))
     low, high = budgets.fall
     best = [(-math.inf, copy.deepcopy(sizing)) for sizing in sizings]
     for (owner, moved), trips in zip(tried, falling(engine, [moved for _, moved in tried], corners)):
@@ -367,15 +357,14 @@ def record(trial, scored):
         trial.set_constraint(name, scored.violations[name])
     trial.set_user_attr("violations", scored.violations)
     trial.set_user_attr("area_um2", scored.area_um2)
-    trial.set_user_attr("ladder", {key: scored.sizing["ladder"][key] for key in ("bottom", "top")})
+    trial.set_user_attr("ladder", {"offset": scored.sizing["ladder"]["offset"]})
 
 
 def base_values(space, table_lengths):
     """The base sizing as the search's parameters, for its first trial."""
     found = {}
     for (section, key), (low, high) in space.counts.items():
-        value = (space.base["ladder"]["bottom"] + space.base["ladder"]["top"] if (section, key) == ("ladder", "sides")
-                 else space.base[section][key])
+        value = space.base[section][key]
         if not low <= value <= high:
             raise SearchError(f"{space.path}: the base sizing's {section}.{key} = {value} is outside {low} to {high}")
         found[f"{section}.{key}"] = value

@@ -5,8 +5,8 @@ trials = 8
 batch = 2
 
 [counts.ladder]
-sides = [60, 70]
-offset = [1, 2]
+bottom = [26, 30]
+top = [34, 38]
 group = [1, 3]
 
 [counts.mirror]
