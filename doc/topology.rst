@@ -152,6 +152,8 @@ In the trip bench the restored coefficient moves the chosen block by +47 mV to +
 Sized block
 -----------
 
+This section and the timing and mismatch figures below are of the first sizing, picked by hand and kept as ``sizing/por_first.toml``, with the trip bench as it was then. The searched sizing that replaced it is in Searched sizing.
+
 The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2``, stopped once the trip and iq benches had finished, on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. That run, the restored run and the slope run below used the bench before its largest step was set to 50 us, when ngspice bounded it at 10 us. With 50 us the trips at tt_27 and ff_125 moved by 0.8 mV or less. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
 
 .. csv-table::
@@ -187,14 +189,14 @@ For each cell, with f(V_GS, V_SB) the drain current of one unit device at V_DS =
 
 The cell's share of the summed current is I_1 - I_2, and the trip is the vdd at which the NMOS cell's share at V = vdd a / T and the PMOS cell's share at V = vdd b / T add to zero, with T = a + d + b falling and T = a + d + s + b rising. The mirrors are taken as exact, and the hysteresis switch as a short. The estimate is 0 mV to 8 mV above the simulated trip at every corner. The largest difference, at the sf corners, is in the mirrors: the summing node sits near the gain inverter's threshold rather than at vdd / 2, so the PMOS mirror of the NMOS cell copies a little less than its input.
 
-The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por.toml --scalar --toml``, keeps the scalar code's figures of the committed sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 49 pA on the supply current, 20 nV on the hold margin and under 1 nV on the sigma, read by comparing ``odewear predict sizing/por.toml --toml`` with that file.
+The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por_first.toml --scalar --toml``, keeps the scalar code's figures of the first sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 49 pA on the supply current, 20 nV on the hold margin and under 1 nV on the sigma, read by comparing ``odewear predict sizing/por.toml --toml`` with that file while the first sizing was the committed one.
 
 The speed of both codes, and of the equations against ngspice on 20 candidates, is in the README with the runs that measured it.
 
 Benches
 -------
 
-Every bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed.
+The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one copy of the block, so that each mismatch sample measures one block. Every other bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +286,7 @@ Mismatch
 
 A first mismatch run, ``signoff sim signoff/por.toml trip --schematic --samples 10 --corner tt_27``, gave a falling-trip sigma of 38.1 mV for the copy with 2 pF to vss and 32.2 mV for the copy with 2 pF to vdd, over 10 samples, against 40 mV allowed over 40. The printed fall_v, which takes the copy farther from 2.70 V in each sample, read 51.9 mV, since the two copies draw their mismatch independently and the pick widens the spread. The hysteresis sigma was 1.5 mV. The cells multiply the offset of their pair and of their mirror by 1 + 2 R_c / R_d, 4.6 for the NMOS cell and 5.8 for the PMOS cell, and the mirrors are single units. This is the row most at risk.
 
-The equations shift each group through the full cell equations rather than use either factor. ``tests/test_mismatch_shift.py`` holds their falling-trip change for a 1 mV threshold shift of the NMOS cell's single side and of each mirror to ngspice's change for the same delvto on every unit of the group, a DC sweep of the block at tt_27 with rst_n forced high, within 20 %. The kit's delvto lowers a PMOS threshold's magnitude, so the PMOS groups take -1 mV in the equations. Figures from ``.venv/bin/pytest -q -s -m slow tests/test_mismatch_shift.py``, which prints them, on the committed block, whose unshifted falling trip is 2.68193 V in ngspice and 2.68166 V in the equations.
+The equations shift each group through the full cell equations rather than use either factor. ``tests/test_mismatch_shift.py`` holds their falling-trip change for a 1 mV threshold shift of the NMOS cell's single side and of each mirror to ngspice's change for the same delvto on every unit of the group, a DC sweep of the block at tt_27 with rst_n forced high, within 20 %. The kit's delvto lowers a PMOS threshold's magnitude, so the PMOS groups take -1 mV in the equations. Figures from ``.venv/bin/pytest -q -s -m slow tests/test_mismatch_shift.py``, which prints them, on the first sizing's block, whose unshifted falling trip is 2.68193 V in ngspice and 2.68166 V in the equations.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +342,7 @@ with C_h the hold capacitors and the output PMOS gates (946 fF), C_g the hold de
 
 On the 10 us ramp the same gate equation gives the hold gate, with the slow node at the few percent of vdd that the hold inverter's PMOS gate couples into it, and rst_n follows vdd through its 2 pF until the hold device sinks the 0.66 uA that the load couples, C_L dV_rst/dt = C_L dV_dd/dt - I_o2n(V_h, V_rst). rst_n at vdd = 1.0 V is held at or below 0.3 V at ss_m40 and fs_m40. The static sink at that gate, 10.3 uA at rst_n = 0.3 V and 0.66 uA at rst_n = 3.6 mV at fs_m40, says little about the ramp, where rst_n is still coming down from vdd at 1.0 V.
 
-Each equation was held to a short bench of one copy of the committed block at one point, and the ramp at ss_m40 as well. A factor of 1.5 either way is allowed, which fails a factor of 2 and leaves room for the terms left out. Figures from ``python -m odewear.design.timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note (equations 7.9 s for fifteen corners with the tables' loading, benches 30.2 s with two ngspice runs at a time, on a shared machine).
+Each equation was held to a short bench of one copy of the first sizing's block at one point, and the ramp at ss_m40 as well. A factor of 1.5 either way is allowed, which fails a factor of 2 and leaves room for the terms left out. Figures from ``python -m odewear.design.timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note (equations 7.9 s for fifteen corners with the tables' loading, benches 30.2 s with two ngspice runs at a time, on a shared machine).
 
 .. list-table::
    :header-rows: 1

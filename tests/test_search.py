@@ -341,3 +341,10 @@ def test_centring_gives_up_past_its_bracket(monkeypatch):
     with pytest.raises(choose.ChooseError, match="brackets the target"):
         choose.centre_ladder({"ladder": {"bottom": 30, "offset": 1, "group": 2, "top": 34}}, None, corners, 2.70, 1,
                              "unused")
+
+
+def test_the_ramp_is_held_again_with_half_the_hold_capacitors():
+    sizing = {"output": {"hold_caps": 41, "cap_length": 4.0}}
+    assert search.halved(sizing)["output"] == {"hold_caps": 20, "cap_length": 4.0}
+    assert sizing["output"]["hold_caps"] == 41
+    assert "ramp_halved" in search.SCORED

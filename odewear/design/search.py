@@ -33,6 +33,7 @@ DELAY_MARGIN = 1.2
 PEAK_MARGIN = 0.1
 RAMP_MARGIN = 0.1
 SINK_MARGIN = 2.0
+HOLD_CAPACITANCE = 0.5
 
 # a candidate whose equations fail reads this on every constraint
 FAILED = 10.0
@@ -265,6 +266,7 @@ def violations(figures, sizing, budgets, unit_sigma):
 
 NAMES = ("fall_low", "fall_high", "hyst_low", "hyst_high", "quiescent", "ladder", "ratio", "sigma", "delay_fast",
          "delay_slow", "peak", "ramp", "sink")
+SCORED = (*NAMES, "ramp_halved")
 
 
 @dataclass
@@ -279,12 +281,35 @@ class Scored:
         return all(value <= 0 for value in self.violations.values())
 
 
+def halved(sizing):
+    found = copy.deepcopy(sizing)
+    found["output"]["hold_caps"] = max(1, round(sizing["output"]["hold_caps"] * HOLD_CAPACITANCE))
+    return found
+
+
 def score(engine, sizings, corners, budgets, footprints, unit_sigma):
-    """The area and the constraints of each sizing, its ladder centred first, solved together."""
+    """The area and the constraints of each sizing, its ladder centred first, solved together.
+
+    The ramp equation takes the hold capacitors at their oxide capacitance, which the kit's model about halves near
+    zero bias, and it read 2 mV against 141 mV in a bench at ss_m40. So the ramp is held a second time with half the
+    hold capacitors, to the ramp's limit itself.
+    """
     sizings = centred(engine, sizings, corners, budgets)
     found = fast.evaluate(engine, sizings, corners)
-    return [Scored(sizing, area(sizing, footprints).estimate, violations(figures, sizing, budgets, unit_sigma), figures)
-            for sizing, figures in zip(sizings, found)]
+    held = [name for name in HOLD_CORNERS if name in corners]
+    weak = fast.evaluate(engine, [halved(sizing) for sizing in sizings], held, sigma=False, hold=False) if held else None
+    scored = []
+    for number, (sizing, figures) in enumerate(zip(sizings, found)):
+        violated = violations(figures, sizing, budgets, unit_sigma)
+        if weak is not None:
+            lost = any(weak[number][name].failures for name in held)
+            excess = [(weak[number][name].timing.get("ramp_rst", math.nan) - budgets.ramp_low) / budgets.ramp_low
+                      for name in held]
+            violated["ramp_halved"] = FAILED if lost else worst(excess)
+        else:
+            violated["ramp_halved"] = FAILED
+        scored.append(Scored(sizing, area(sizing, footprints).estimate, violated, figures))
+    return scored
 
 
 # the study
@@ -353,7 +378,7 @@ def values_of(params):
 
 
 def record(trial, scored):
-    for name in NAMES:
+    for name in SCORED:
         trial.set_constraint(name, scored.violations[name])
     trial.set_user_attr("violations", scored.violations)
     trial.set_user_attr("area_um2", scored.area_um2)

@@ -31,6 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | `make check-rings` | the guard ring check on the built layouts |
 | `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
 | `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
+| `make size` | the least-area search and the choice of its best candidate in ngspice, which writes `sizing/por.toml` and `cells/por.spice` |
 
 ## Hand equations
 
@@ -63,6 +64,29 @@ The equations took 1.11 s of one core a candidate at the fifteen corners, a hund
 | second | 9.92 s | 1.18 s | 8.4 | 5.4 |
 
 The session's one model load took 0.67 s in both runs. Both runs were made as `make bench`, before it was renamed, while other ngspice jobs ran on the same 8-core machine. The ratio is below the 50 that the plan expected, because the corner's model text, composed with whole paths as signoff composes it, loads in about 0.15 s, and `reset` re-reads the kit's model cards in about 20 ms a candidate. It stays open in `signoff/pending`.
+
+## Search
+
+`make size` runs `odewear search`, then `odewear choose`. The search is Optuna's TPE sampler over the unit counts and the tables' lengths that `sizing/search.toml` bounds, with the seed given there, and it keeps every trial in `build/search/por.db`. Its first trial is the first sizing, `sizing/por_first.toml`. The ladder's offset is not sampled but set for each trial, the count that puts the equations' falling trips inside the window with the most margin. A trial's figure is its area estimate, and it is feasible when the fast equations hold every row below at every corner.
+
+| row | held to |
+|---|---|
+| falling trip, plain and with the resistor's coefficient restored | the specification's window less 20 mV at each end |
+| hysteresis | the specification's window |
+| supply current, plain and restored | the specification's limit less 0.5 uA |
+| ladder current | 1.0 uA, or 1.3 uA restored |
+| sigma of the two tap ratios | 0.3 % |
+| sigma of the falling trip at tt_27 | 30 mV |
+| slow node's delay | above 1.2 times the glitch's dip at the fastest corner, below the detection limit over 1.2 at the slowest |
+| hold gate's peak on the glitch's return edge | 0.1 V below the hold device's threshold |
+| rst_n at vdd = 1.0 V on the 10 us ramp, ss_m40 and fs_m40 | 0.1 V below the ramp's limit |
+| hold device's sink at vdd = 1.0 V, ss_m40 and fs_m40 | twice the current that the 2 pF load to vdd couples on the 10 us ramp |
+
+The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
+
+`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The glitch, brownout, iq and both ramp benches then run at the corners that bound them by the equations, and 40 mismatch samples of the windowed trip at tt_27. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it.
+
+RESULTS
 
 ## Area
 
