@@ -128,11 +128,11 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T2
      - A mirror's offset reaches the cell's input with nearly twice the pair's gain, so a sigma with the pair's factor is 1.6 times low.
      - The equations shift each group through the full cell equations.
-     - The trip shift for 1 mV on the single side and each mirror against ngspice within 20 %, in ``tests/test_mismatch_shift.py``.
+     - The trip shift for 1 mV on the single side and each mirror against ngspice within 20 %, in ``tests/test_mismatch_shift.py``, and the searched sizing's sigma from the equations against 40 mismatch samples of ``odewear choose`` and signoff's 40 samples, in the topology notes.
    * - T3
      - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
      - Delay and charge equations of the slow node, the hold gate and the hold device.
-     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``.
+     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the glitch, brownout and ramp benches on its candidates at the corners that bound them.
    * - T4
      - A track grid alone does not hold met1 spacing at vias.
      - Pads lie along their track and the router takes the neighbouring tracks.
@@ -140,4 +140,4 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T5
      - The CI budget does not close once the oxide bench, the trip faults and extraction are added.
      - The trip bench sweeps slowly only round the trips, carries both loads on one copy, and the oxide deck repeats only the short stimuli.
-     - Not built yet. The trip bench still sweeps 50 ms each way on two copies, and the oxide bench is pending as ``por:spec:oxide_voltage``. The CI time is in each closing note.
+     - The trip bench carries both loads on one copy. It still sweeps 50 ms each way, and the oxide bench is pending as ``por:spec:oxide_voltage``. The CI time is in each closing note.

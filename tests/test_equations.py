@@ -18,7 +18,7 @@ CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff/por.limits.toml"
 UNITS = ROOT / "sizing/units.toml"
 # the committed sizing, which the template always renders, for every comparison with the template and ngspice
-SIZING = ROOT / "sizing/por.toml"
+SIZING = ROOT / "sizing/por_first.toml"
 CASE = CASES / "por_sizing.toml"
 CORNERS = {corner.name: corner for corner in read_corners(LIMITS)}
 
