@@ -178,6 +178,37 @@ The sized block's falling trip, rising trip and hysteresis come from ``signoff s
 
 The falling trip spans 2.6107 V (ff_125) to 2.7514 V (ss_m40), 141 mV, and 2.638 V (ff_m40) to 2.740 V (ss_125) with the coefficient restored. Both lie inside 2.55 V to 2.85 V at every corner, 61 mV from the lower limit at the worst. The centre of the span is 2.681 V, 19 mV below the window's centre. The hysteresis spans 76.7 mV (fs_125) to 82.4 mV (ss_m40), and the supply current at 3.3 V 0.57 uA (ss_m40) to 1.22 uA (fs_125), of which the ladder takes 0.33 uA at tt.
 
+Searched sizing
+---------------
+
+``make size`` chose trial 721 of 800 of the search and centred its offset at 3 units. It is not the committed sizing, for the reason at the end of this section, and is kept as ``tests/cases/por_trial721.toml``. It has 22 units below tap_n, 3 in the offset, 2 in the switched group and 27 above tap_p, and its mirrors are single units of L = 20 um, whose lower gm/I brings their share of the sigma down where the first sizing's L = 8 um mirrors did not. The area estimate is 4567 um2 against 5408 um2 for the first sizing, which is still committed. The table gives the equations' trips and ngspice's windowed trip sweep from the released state, both from that run of ``odewear choose``.
+
+.. csv-table::
+   :header: corner, fall_v equations, fall_v ngspice, rise_v equations, rise_v ngspice
+   :widths: 12, 12, 12, 12, 12
+
+   tt_27, 2.6863, 2.6863, 2.7879, 2.7878
+   tt_m40, 2.7221, 2.7221, 2.8251, 2.8251
+   tt_125, 2.6390, 2.6388, 2.7387, 2.7384
+   ss_27, 2.7372, 2.7372, 2.8406, 2.8405
+   ss_m40, 2.7754, 2.7754, 2.8802, 2.8802
+   ss_125, 2.6855, 2.6854, 2.7868, 2.7867
+   ff_27, 2.6390, 2.6389, 2.7390, 2.7387
+   ff_m40, 2.6717, 2.6716, 2.7729, 2.7728
+   ff_125, 2.5972, 2.5968, 2.6954, 2.6950
+   sf_27, 2.6463, 2.6460, 2.7464, 2.7460
+   sf_m40, 2.6710, 2.6708, 2.7719, 2.7717
+   sf_125, 2.6067, 2.6061, 2.7054, 2.7047
+   fs_27, 2.6995, 2.6996, 2.8011, 2.8012
+   fs_m40, 2.7384, 2.7386, 2.8416, 2.8417
+   fs_125, 2.6504, 2.6505, 2.7501, 2.7502
+
+The equations and ngspice agree within 0.7 mV on every trip. The falling trip spans 2.5968 V (ff_125) to 2.7754 V (ss_m40), 47 mV from the lower limit at the worst, and the hysteresis 98.2 mV to 104.8 mV. The same run read the glitch, brownout, iq and both ramp benches at the corners that bound them by the equations and met every row, with the 10 us ramp's glitch_v at 0.131 V (fs_m40) the closest, and the supply current 3.70 uA at fs_125.
+
+The falling trip's sigma at tt_27 is 28.2 mV by the equations and 28.3 mV over the 40 fixed-seed samples of ``odewear choose``, each a windowed sweep of one block with the kit's mismatch drawn by its seed.
+
+signoff's run of the specification on this sizing (``signoff run signoff/por.toml -j 5``) read the transient trip bench's falling trip at 2.902 V and its rising trip at 3.019 V at tt_27, against 2.686 V and 2.788 V in the windowed sweep, while the other fourteen corners agreed with the sweep within 1.9 mV. Its 40 samples at tt_27 gave a sigma of 62.4 mV, against 28.3 mV in the windows, although the first five samples fell between 2.633 V and 2.722 V. The block at tt_27 therefore settles in a second state in the closed loop of the trip bench, which the windows, with rst_n forced, cannot reach. That state was not traced in this run. It stays listed as ``odewear:miss:searched_trip_state``, and the first sizing stays committed with its sigma unmet.
+
 Hand equations
 --------------
 

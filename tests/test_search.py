@@ -348,3 +348,18 @@ def test_the_ramp_is_held_again_with_half_the_hold_capacitors():
     assert search.halved(sizing)["output"] == {"hold_caps": 20, "cap_length": 4.0}
     assert sizing["output"]["hold_caps"] == 41
     assert "ramp_halved" in search.SCORED
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:searched_trip_state: the searched sizing falls at 2.902 V "
+                   "at tt_27 in the transient trip bench against 2.686 V in the windowed sweep")
+def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
+    from odewear.design.trip import run
+    from odewear.kit import Kit
+    from odewear.netlist import render
+
+    corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
+    sizing = search.read_sizing(CASES / "por_trial721.toml")
+    found = run(Kit(), corner, render(sizing, "tests/cases/por_trial721.toml"), (ROOT / "benches/trip.sp").read_text(),
+                tmp_path)
+    assert 2.55 <= found["fall_v"] <= 2.85, found

@@ -84,13 +84,21 @@ The session's one model load took 0.67 s in both runs. Both runs were made as `m
 
 The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
 
-`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The glitch, brownout, iq and both ramp benches then run at the corners that bound them by the equations, and 40 mismatch samples of the windowed trip at tt_27. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it.
+`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The glitch, brownout, iq and both ramp benches then run at the corners that bound them by the equations, and 40 mismatch samples of the windowed trip at tt_27. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
 
-RESULTS
+| last run of `make size JOBS=2` | figure |
+|---|---|
+| whole run | 1214 s |
+| search, 800 trials on two worker processes | 814 s, 342 feasible |
+| best area estimate | 4566.6 um2, trial 721 |
+| choice in ngspice, four candidates, centring, benches, 40 samples | 397 s |
+| falling trip sigma at tt_27, 40 samples of the windowed trip | 28.3 mV, equations 28.2 mV |
+
+The run also remade the device tables first, since their source had changed. Its chosen sizing, trial 721, met every check of `odewear choose`, but signoff's transient trip bench then read its falling trip at 2.902 V at tt_27, against 2.686 V in the windowed sweep, and a sigma of 62.4 mV over its 40 samples. The windows force rst_n, and the choice runs no closed-loop trip bench, so it did not see that second state. The committed `sizing/por.toml` is therefore still the first sizing, and the sizing of trial 721 is kept as `tests/cases/por_trial721.toml` for its listed miss. The least-area candidates of an earlier search, without the second ramp check, read 0.40 V at ss_m40 in the 10 us ramp bench.
 
 ## Area
 
-A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area sizing/por.toml` gives 4622 um2 of footprints and an estimate of 5408 um2 for the committed sizing.
+A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 4622 um2 of footprints and an estimate of 5408 um2 for the committed sizing, the first one, and 3903 um2 and 4567 um2 for the search's trial 721.
 
 ## Tools the project needs
 
