@@ -207,7 +207,7 @@ The equations and ngspice agree within 0.7 mV on every trip. The falling trip sp
 
 The falling trip's sigma at tt_27 is 28.2 mV by the equations and 28.3 mV over the 40 fixed-seed samples of ``odewear choose``, each a windowed sweep of one block with the kit's mismatch drawn by its seed.
 
-signoff's run of the specification on this sizing (``signoff run signoff/por.toml -j 5``) read the transient trip bench's falling trip at 2.902 V and its rising trip at 3.019 V at tt_27, against 2.686 V and 2.788 V in the windowed sweep, while the other fourteen corners agreed with the sweep within 1.9 mV. Its 40 samples at tt_27 gave a sigma of 62.4 mV, against 28.3 mV in the windows, although the first five samples fell between 2.633 V and 2.722 V. The block at tt_27 therefore settles in a second state in the closed loop of the trip bench, which the windows, with rst_n forced, cannot reach. That state was not traced in this run. It stays listed as ``odewear:miss:searched_trip_state``, and the first sizing stays committed with its sigma unmet.
+signoff's run of the specification on this sizing (``signoff run signoff/por.toml -j 5``) read the transient trip bench's falling trip at 2.902 V and its rising trip at 3.019 V at tt_27, against 2.686 V and 2.788 V in the windowed sweep, while the other fourteen corners agreed with the sweep within 1.9 mV. Its 40 samples at tt_27 gave a sigma of 62.4 mV, against 28.3 mV in the windows, although the first five samples fell between 2.633 V and 2.722 V. The block at tt_27 therefore settles in a second state in the closed loop of the trip bench, which the windows, with rst_n forced, cannot reach. That state was not traced in this run. It stays listed as ``odewear:miss:searched_trip_state``, and the first sizing stays committed with its sigma unmet. On the first sizing, with the trip bench now carrying both loads on one copy, the same command reads a sigma of 43.6 mV over its 40 samples, against 45.7 mV by the equations and 49.2 mV when the bench printed the worse of two copies, and every other row of the schematic met at the fifteen corners.
 
 Hand equations
 --------------
