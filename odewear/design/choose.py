@@ -91,7 +91,7 @@ def bounding_corners(figures):
 # candidates in ngspice
 
 @dataclass
-class Verified:
+class Simulated:
     number: int
     sizing: dict
     area_um2: float
@@ -323,17 +323,17 @@ def choose(arguments, started):
     sizings = [search.sizing_of_trial(space, trial) for trial in best]
     say(f"{len(sizings)} best feasible of {trials} trials in ngspice at {len(corners)} corners")
     trips, failures = simulated_trips(sizings, engine, corners, arguments.workers, folder / "candidates")
-    verified = []
+    simulated = []
     for index, (trial, sizing) in enumerate(zip(best, sizings)):
-        found = Verified(trial.number, sizing, area(sizing, footprints).estimate)
+        found = Simulated(trial.number, sizing, area(sizing, footprints).estimate)
         found.trips = {corner.name: trips.get((index, corner.name)) for corner in corners}
         found.failures = trip_misses(trips, failures, index, corners, bounds)
-        verified.append(found)
+        simulated.append(found)
         say(f"trial {trial.number}: {found.area_um2:.0f} um2, "
             + ("trips met" if found.passed else f"{len(found.failures)} misses, first {found.failures[0]}"))
 
     chosen = None
-    for found in sorted(verified, key=lambda item: item.area_um2):
+    for found in sorted(simulated, key=lambda item: item.area_um2):
         if not found.passed:
             continue
         first = {(0, name): value for name, value in found.trips.items()}
@@ -365,7 +365,7 @@ def choose(arguments, started):
         break
     if chosen is None:
         raise ChooseError("no candidate passed in ngspice: " + "; ".join(
-            f"trial {found.number}: {found.failures[0]}" for found in verified if found.failures))
+            f"trial {found.number}: {found.failures[0]}" for found in simulated if found.failures))
 
     found, figures, (mean, sigma, lowest, highest) = chosen
     elapsed = time.monotonic() - started

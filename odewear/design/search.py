@@ -276,9 +276,6 @@ class Scored:
     violations: dict
     figures: dict = field(default_factory=dict)
 
-    @property
-    def feasible(self):
-        return all(value <= 0 for value in self.violations.values())
 
 
 def halved(sizing):
