@@ -105,7 +105,7 @@ A second reading of the plan and the specification raised four cases, without si
      - ``make slope`` in CI, at tt_27, ss_m40 and ff_125. Its CI run moved each trip by 0.7 mV or less.
    * - 4
      - No load on rst_n is stated, so the hold at low supply and the delays are judged unloaded.
-     - rst_n drives at most 2 pF, to vss or to vdd. Every bench carries two copies of the block, one with each load, and prints the worse figure.
+     - rst_n drives at most 2 pF, to vss or to vdd. Every bench but the trip bench carries two copies of the block, one with each load, and prints the worse figure. The trip bench carries both loads on one copy, so that each mismatch sample measures one block.
      - Every bench, and the stand-in pairs in both orders in ``tests/test_bench_measures.py``.
 
 Third review
@@ -132,7 +132,7 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T3
      - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
      - Delay and charge equations of the slow node, the hold gate and the hold device.
-     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the glitch, brownout and ramp benches on its candidates at the corners that bound them.
+     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the glitch, brownout and ramp benches on its candidates at the corners that bound them, and the trip bench at every corner.
    * - T4
      - A track grid alone does not hold met1 spacing at vias.
      - Pads lie along their track and the router takes the neighbouring tracks.

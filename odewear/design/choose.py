@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import window
 from ..benchmark import sizing_text, spice_trips
 from ..kit import Kit, read_corners
 from ..netlist import parameters, render
@@ -28,8 +27,10 @@ from .trip import compose
 CANDIDATES = 4
 BRACKET_STEPS = 4
 SAMPLES = 40
-SAMPLE_HALF_WIDTH = 0.15
-SAMPLE_STEP = 5e-3
+AGREEMENT_MV = 5.0
+# A node further than this outside the rails at the start of a transient is a solution of the models, not of
+# the circuit. The poly resistor's body resistance turns negative past about 230 V across a 20 um unit.
+RAIL_MARGIN = 1.0
 COMMENTS = {
     "nfet": "unit devices, as in sizing/units.toml",
     "ladder": "resistor units from vss to tap_n, tap_n to the group, the group (shorted while rst_n is high), "
@@ -98,6 +99,7 @@ class Simulated:
     trips: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     benches: list = field(default_factory=list)
+    closed: dict = field(default_factory=dict)
     samples: list = field(default_factory=list)
 
     @property
@@ -231,24 +233,89 @@ def run_benches(netlist, corners_of, corners, bounds, workers, folder, kit=None)
     return rows, failures
 
 
-def mismatch_trips(netlist, corner, fall, rise, samples, workers, folder, first_seed=1):
-    """The falling trip of each fixed-seed mismatch sample, by a window round the plain trip, one session a sample."""
-    body = window.body(netlist)
+def initial_solution(log):
+    """{node: volts} of the table ngspice prints at the start of a transient."""
+    lines = log.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if not starts:
+        raise ChooseError("the log holds no initial transient solution")
+    rows = iter(lines[starts[0] + 1:])
+    for line in rows:
+        if line.split()[:2] == ["Node", "Voltage"]:
+            break
+    else:
+        raise ChooseError("the initial transient solution has no node table")
+    next(rows, None)
+    found = {}
+    for line in rows:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise ChooseError(f"unreadable line in the initial transient solution: {line.strip()}")
+        name, text = words
+        try:
+            value = float(text)
+        except ValueError:
+            raise ChooseError(f"unreadable line in the initial transient solution: {line.strip()}") from None
+        if "#branch" not in name:
+            found[name] = value
+    if not found:
+        raise ChooseError("the initial transient solution lists no node")
+    return found
+
+
+def outside_rails(solution, vdd, margin=RAIL_MARGIN):
+    """The node furthest outside 0 to vdd by more than margin, as (node, volts), or None."""
+    worst, distance = None, margin
+    for name, value in solution.items():
+        beyond = max(-value, value - vdd)
+        if beyond > distance:
+            worst, distance = (name, value), beyond
+    return worst
+
+
+def trip_bench(netlist, kit, corner, folder, seed=None):
+    """One run of the specification's trip bench: (fall, rise) and a reason when the run can't be judged."""
+    text = (Path("benches") / "trip.sp").read_text()
+    try:
+        log = ngspice(compose(kit.header(corner, seed=seed), netlist, text), folder)
+        printed = values(log)
+        node = outside_rails(initial_solution(log), corner.vdd)
+    except (StudyError, ChooseError) as error:
+        return None, str(error)
+    if node:
+        return None, f"the transient starts with {node[0]} at {node[1]:.4g} V"
+    if not all(math.isfinite(printed.get(name, math.nan)) for name in ("fall_v", "rise_v")):
+        return None, "the trip bench printed no fall_v or rise_v"
+    return (printed["fall_v"], printed["rise_v"]), None
+
+
+def closed_loop_misses(netlist, windowed, corners, bounds, workers, folder, kit=None):
+    """The trip bench at every corner: a miss where it can't be judged, misses its window or differs from the
+    windowed sweep by more than AGREEMENT_MV. Returns the closed-loop trips and the misses."""
+    kit = kit or Kit()
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda corner: trip_bench(netlist, kit, corner, Path(folder) / corner.name), corners))
+    trips = {(0, corner.name): result for corner, (result, _) in zip(corners, found) if result}
+    failures = {(0, corner.name): reason for corner, (_, reason) in zip(corners, found) if reason}
+    misses = [f"closed loop {miss}" for miss in trip_misses(trips, failures, 0, corners, bounds)]
+    for corner in corners:
+        if (0, corner.name) not in trips:
+            continue
+        for name, ours, theirs in zip(("fall", "rise"), trips[0, corner.name], windowed[corner.name]):
+            if abs(1000 * (ours - theirs)) > AGREEMENT_MV:
+                misses.append(f"closed loop {name} at {corner.name}: {ours:.4f} V against {theirs:.4f} V windowed")
+    return {key[1]: value for key, value in trips.items()}, misses
+
+
+def mismatch_trips(netlist, corner, samples, workers, folder, first_seed=1, kit=None):
+    """The trips of each fixed-seed mismatch sample in the trip bench, as (seed, trips, reason)."""
+    kit = kit or Kit()
 
     def work(seed):
-        request = window.request({}, fall, rise, half_width=SAMPLE_HALF_WIDTH, step=SAMPLE_STEP)
-        try:
-            with Session(corner, body, folder=Path(folder) / f"sample-{seed:03d}", seed=seed, mismatch=True,
-                         title=f"odewear mismatch sample {seed}") as session:
-                result = session.run(request)
-        except SessionError as error:
-            return seed, None, str(error)
-        if not result.ok:
-            return seed, None, f"{result.reason} ({result.log})"
-        try:
-            return seed, window.trips(result.values), None
-        except window.WindowError as error:
-            return seed, None, str(error)
+        result, reason = trip_bench(netlist, kit, corner, Path(folder) / f"sample-{seed:03d}", seed=seed)
+        return seed, result, reason
 
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(work, range(first_seed, first_seed + samples)))
@@ -348,14 +415,22 @@ def choose(arguments, started):
         found.benches, failed = run_benches(netlist, bounding_corners(figures), corners, bounds, arguments.workers,
                                             folder / f"trial-{found.number}" / "benches")
         found.failures += failed
+        if not found.failures:
+            found.closed, missed = closed_loop_misses(netlist, found.trips, corners, bounds, arguments.workers,
+                                                      folder / f"trial-{found.number}" / "trip")
+            found.failures += missed
         if found.failures:
             say(f"trial {found.number} after centring: {len(found.failures)} misses, first {found.failures[0]}")
             continue
         corner = next(item for item in corners if item.name == SIGMA_CORNER)
-        fall, rise = found.trips[SIGMA_CORNER]
-        found.samples = mismatch_trips(netlist, corner, fall, rise, arguments.samples, arguments.workers,
+        found.samples = mismatch_trips(netlist, corner, arguments.samples, arguments.workers,
                                        folder / f"trial-{found.number}" / "samples")
-        mean, sigma, lowest, highest = sample_sigma(found.samples)
+        try:
+            mean, sigma, lowest, highest = sample_sigma(found.samples)
+        except ChooseError as error:
+            found.failures.append(str(error))
+            say(f"trial {found.number}: {error}")
+            continue
         say(f"trial {found.number}: {arguments.samples} samples, mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV")
         if 1000 * sigma > budgets.sigma_limit_mv:
             found.failures.append(f"sigma {1000 * sigma:.1f} mV over {arguments.samples} samples, above "
@@ -372,7 +447,7 @@ def choose(arguments, started):
     header = [f"# generated by odewear choose from the search in {arguments.storage} ({arguments.run})",
               f"# seed {space.seed}, {trials} trials, trial {found.number} centred by its simulated trips",
               f"# equations' sigma {figures[SIGMA_CORNER].sigma_mv:.1f} mV; {arguments.samples} mismatch samples "
-              f"{1000 * sigma:.1f} mV"]
+              f"of the trip bench {1000 * sigma:.1f} mV"]
     Path(arguments.output).write_text(written(found.sizing, header))
     read_sizing(arguments.output)
     Path(arguments.netlist).write_text(render(read_sizing(arguments.output), Path(arguments.output).as_posix()))
@@ -384,11 +459,13 @@ def choose(arguments, started):
 
 def report(found, figures, statistics, samples):
     mean, sigma, lowest, highest = statistics
-    lines = [f"{'corner':8s} {'fall_v':>7s} {'ngspice':>7s} {'rise_v':>7s} {'ngspice':>7s}"]
+    lines = [f"{'corner':8s} {'fall_v':>7s} {'window':>7s} {'bench':>7s} {'rise_v':>7s} {'window':>7s} {'bench':>7s}"]
     for name, (fall, rise) in found.trips.items():
-        lines.append(f"{name:8s} {figures[name].fall_v:7.4f} {fall:7.4f} {figures[name].rise_v:7.4f} {rise:7.4f}")
+        closed_fall, closed_rise = found.closed[name]
+        lines.append(f"{name:8s} {figures[name].fall_v:7.4f} {fall:7.4f} {closed_fall:7.4f} "
+                     f"{figures[name].rise_v:7.4f} {rise:7.4f} {closed_rise:7.4f}")
     for bench, corner, figure, value, met in found.benches:
         lines.append(f"{bench}.{figure} at {corner}: {value:.4g} {'met' if met else 'MISSED'}")
-    lines.append(f"{samples} mismatch samples at {SIGMA_CORNER}: mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV, "
+    lines.append(f"{samples} mismatch samples of the trip bench at {SIGMA_CORNER}: mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV, "
                  f"lowest {lowest:.4f} V, highest {highest:.4f} V; equations {figures[SIGMA_CORNER].sigma_mv:.1f} mV")
     return "\n".join(lines)
