@@ -12,6 +12,9 @@ ch rst vdd 2p
 * rst_n less half of vdd
 bhalf half 0 v=v(rst)-v(vdd)/2
 
+* Gear integration, because with the trapezoidal rule and 50 us steps ngspice once stepped into a solution of the
+* poly resistor's model far outside the rails at a falling trip, and the block never released.
+.option method=gear
 .tran 10u {2*settle+2*sweep+1m} 0 50u
 .control
 run

@@ -181,33 +181,35 @@ The falling trip spans 2.6107 V (ff_125) to 2.7514 V (ss_m40), 141 mV, and 2.638
 Searched sizing
 ---------------
 
-``make size`` chose trial 721 of 800 of the search and centred its offset at 3 units. It is not the committed sizing, for the reason at the end of this section, and is kept as ``tests/cases/por_trial721.toml``. It has 22 units below tap_n, 3 in the offset, 2 in the switched group and 27 above tap_p, and its mirrors are single units of L = 20 um, whose lower gm/I brings their share of the sigma down where the first sizing's L = 8 um mirrors did not. The area estimate is 4567 um2 against 5408 um2 for the first sizing, which is still committed. The table gives the equations' trips and ngspice's windowed trip sweep from the released state, both from that run of ``odewear choose``.
+The committed sizing is trial 794 of the search's 800, chosen by ``odewear choose --workers 2`` on the storage of ``make size JOBS=2``. It has 22 units below tap_n, 3 in the offset, 2 in the switched group and 27 above tap_p, and its mirrors are single units of L = 20 um, whose lower gm/I brings their share of the sigma down where the first sizing's L = 8 um mirrors did not. Its area estimate is 4640 um2, against 5408 um2 for the first sizing. The table gives the equations' trips, ngspice's windowed sweep from the released state and the specification's trip bench, all three from that run.
 
 .. csv-table::
-   :header: corner, fall_v equations, fall_v ngspice, rise_v equations, rise_v ngspice
-   :widths: 12, 12, 12, 12, 12
+   :header: corner, fall_v equations, fall_v window, fall_v bench, rise_v equations, rise_v window, rise_v bench
+   :widths: 10, 10, 10, 10, 10, 10, 10
 
-   tt_27, 2.6863, 2.6863, 2.7879, 2.7878
-   tt_m40, 2.7221, 2.7221, 2.8251, 2.8251
-   tt_125, 2.6390, 2.6388, 2.7387, 2.7384
-   ss_27, 2.7372, 2.7372, 2.8406, 2.8405
-   ss_m40, 2.7754, 2.7754, 2.8802, 2.8802
-   ss_125, 2.6855, 2.6854, 2.7868, 2.7867
-   ff_27, 2.6390, 2.6389, 2.7390, 2.7387
-   ff_m40, 2.6717, 2.6716, 2.7729, 2.7728
-   ff_125, 2.5972, 2.5968, 2.6954, 2.6950
-   sf_27, 2.6463, 2.6460, 2.7464, 2.7460
-   sf_m40, 2.6710, 2.6708, 2.7719, 2.7717
-   sf_125, 2.6067, 2.6061, 2.7054, 2.7047
-   fs_27, 2.6995, 2.6996, 2.8011, 2.8012
-   fs_m40, 2.7384, 2.7386, 2.8416, 2.8417
-   fs_125, 2.6504, 2.6505, 2.7501, 2.7502
+   tt_27, 2.7097, 2.7096, 2.7115, 2.8052, 2.8050, 2.8056
+   tt_m40, 2.7417, 2.7417, 2.7427, 2.8381, 2.8380, 2.8394
+   tt_125, 2.6683, 2.6681, 2.6674, 2.7620, 2.7617, 2.7627
+   ss_27, 2.7598, 2.7597, 2.7609, 2.8573, 2.8573, 2.8589
+   ss_m40, 2.7942, 2.7943, 2.7947, 2.8927, 2.8927, 2.8940
+   ss_125, 2.7139, 2.7138, 2.7131, 2.8096, 2.8095, 2.8108
+   ff_27, 2.6633, 2.6631, 2.6647, 2.7566, 2.7564, 2.7575
+   ff_m40, 2.6921, 2.6920, 2.6920, 2.7863, 2.7862, 2.7861
+   ff_125, 2.6275, 2.6271, 2.6270, 2.7192, 2.7188, 2.7193
+   sf_27, 2.6608, 2.6605, 2.6621, 2.7558, 2.7554, 2.7562
+   sf_m40, 2.6812, 2.6811, 2.6816, 2.7770, 2.7768, 2.7783
+   sf_125, 2.6275, 2.6269, 2.6270, 2.7209, 2.7202, 2.7223
+   fs_27, 2.7328, 2.7329, 2.7336, 2.8262, 2.8263, 2.8277
+   fs_m40, 2.7699, 2.7700, 2.7700, 2.8624, 2.8625, 2.8628
+   fs_125, 2.6887, 2.6888, 2.6882, 2.7812, 2.7813, 2.7822
 
-The equations and ngspice agree within 0.7 mV on every trip. The falling trip spans 2.5968 V (ff_125) to 2.7754 V (ss_m40), 47 mV from the lower limit at the worst, and the hysteresis 98.2 mV to 104.8 mV. The same run read the glitch, brownout, iq and both ramp benches at the corners that bound them by the equations and met every row, with the 10 us ramp's glitch_v at 0.131 V (fs_m40) the closest, and the supply current 3.70 uA at fs_125.
+The equations and the windowed sweep agree within 0.7 mV on every trip, and the trip bench agrees with the sweep within 2.1 mV. The falling trip spans 2.6270 V (ff_125 and sf_125) to 2.7947 V (ss_m40) in the trip bench, 77 mV above the window's lower limit and 55 mV below its upper one. The same run met every row of the brownout, glitch, both ramp and iq benches at all fifteen corners, with the brownout detected in 14.1 us at ss_m40 the closest to its limit and the supply current at most 3.86 uA (fs_125).
 
-The falling trip's sigma at tt_27 is 28.2 mV by the equations and 28.3 mV over the 40 fixed-seed samples of ``odewear choose``, each a windowed sweep of one block with the kit's mismatch drawn by its seed.
+The falling trip's sigma at tt_27 is 28.4 mV by the equations and 26.4 mV over the 40 fixed-seed samples of the trip bench in ``odewear choose``. ``signoff run signoff/por.toml -j 5`` on the same netlist and bench read 26.4 mV over its 40 samples, and met every other row of the schematic at the fifteen corners. On the first sizing, with the same bench before its change to Gear integration, signoff read 43.6 mV against 45.7 mV by the equations.
 
-signoff's run of the specification on this sizing (``signoff run signoff/por.toml -j 5``) read the transient trip bench's falling trip at 2.902 V and its rising trip at 3.019 V at tt_27, against 2.686 V and 2.788 V in the windowed sweep, while the other fourteen corners agreed with the sweep within 1.9 mV. Its 40 samples at tt_27 gave a sigma of 62.4 mV, against 28.3 mV in the windows, although the first five samples fell between 2.633 V and 2.722 V. The block at tt_27 therefore settles in a second state in the closed loop of the trip bench, which the windows, with rst_n forced, cannot reach. That state was not traced in this run. It stays listed as ``odewear:miss:searched_trip_state``, and the first sizing stays committed with its sigma unmet. On the first sizing, with the trip bench now carrying both loads on one copy, the same command reads a sigma of 43.6 mV over its 40 samples, against 45.7 mV by the equations and 49.2 mV when the bench printed the worse of two copies, and every other row of the schematic met at the fifteen corners.
+The three smaller candidates failed. Trial 721 (4567 um2) starts the trip bench at tt_27 from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block falls at 2.902 V. The windowed sweep starts from a DC solution and never sees it. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40, where the comparator's output slews slowly against its gate capacitors. The equations hold no term for that slew, and their delay budget put the bounding corner at ss_125. Both are listed misses, ``odewear:miss:searched_trip_state`` and ``odewear:miss:comparator_delay``.
+
+The trip bench integrates with Gear's method. With the trapezoidal rule and 50 us steps, one of trial 794's 40 samples (seed 25) stepped at its falling trip into a solution with inner resistor nodes near -1e11 V and never released. Gear's method and a 10 us step both released it, and Gear's method ran in 9.4 s against 36.7 s.
 
 Hand equations
 --------------

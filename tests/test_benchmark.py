@@ -285,7 +285,7 @@ def test_an_unknown_or_garbled_candidate_value_fails(base, tmp_path):
     with pytest.raises(BenchError, match="unknown ladder_middle"):
         benchmark.read_candidates(path)
     path = benchmark.write_candidates(tmp_path / "candidates.toml", [base], SIZING, 1, 0, "a test")
-    path.write_text(path.read_text().replace("ladder_offset = 1", "ladder_offset = 0"))
+    path.write_text(re.sub(r"ladder_offset = \d+", "ladder_offset = 0", path.read_text()))
     _, found = benchmark.read_candidates(path)
     with pytest.raises(BenchError, match="offset"):
         benchmark.checked(found, tmp_path / "sizings")

@@ -266,17 +266,6 @@ def test_bench_rows_hold_every_transient_row():
     assert ("trip", "fall_v") in rows and rows["trip", "fall_v"] == (2.55, 2.85)
 
 
-@pytest.mark.parametrize("fast_corner, slow_corner", [("tt_27", "ss_m40"), ("ss_m40", "tt_27")])
-def test_bench_corners_bound_the_delay_either_way(fast_corner, slow_corner):
-    found = figure_set()
-    found[fast_corner].timing = dict(found[fast_corner].timing, fall=300e-9)
-    found[slow_corner].timing = dict(found[slow_corner].timing, fall=900e-9)
-    corners = choose.bounding_corners(found)
-    assert corners["glitch"][0] == fast_corner
-    assert corners["brownout"][:2] == [slow_corner, fast_corner]
-    assert corners["ramp_10us"][:2] == ["ss_m40", "fs_m40"]
-
-
 @pytest.mark.parametrize("fall, met", [(2.5501, True), (2.5499, False), (2.8499, True), (2.8501, False)])
 def test_a_simulated_trip_just_past_the_window_misses(fall, met):
     corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
@@ -419,6 +408,19 @@ def test_the_trip_bench_of_trial_721_starts_outside_the_rails(tmp_path):
     assert reason is None and 2.55 <= found[0] <= 2.85
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_gives_each_figure_from_least_to_greatest_in_either_order(order):
+    corners = ("tt_27", "ss_m40", "ff_125")
+    found = choose.Simulated(1, {}, 0.0, trips={name: (2.70, 2.78) for name in corners},
+                             closed={name: (2.70, 2.78) for name in corners})
+    found.benches = [("brownout", name, "detect_us", value, value <= 20) for name, value in
+                     list(zip(corners, (8.6, 20.2, 5.9)))[::order]]
+    figures = {name: Figures(name, fall_v=2.70, rise_v=2.78, hyst_mv=80, idd_ua=1.0, sigma_mv=28.0)
+               for name in corners}
+    text = choose.report(found, figures, (2.70, 0.027, 2.65, 2.76), 40)
+    assert "brownout.detect_us at 3 corners: 5.9 (ff_125) to 20.2 (ss_m40), 1 MISSED" in text
+
+
 def test_the_ramp_is_held_again_with_half_the_hold_capacitors():
     sizing = {"output": {"hold_caps": 41, "cap_length": 4.0}}
     assert search.halved(sizing)["output"] == {"hold_caps": 20, "cap_length": 4.0}
@@ -440,3 +442,35 @@ def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
     found = run(Kit(), corner, render(sizing, "tests/cases/por_trial721.toml"), (ROOT / "benches/trip.sp").read_text(),
                 tmp_path)
     assert 2.55 <= found["fall_v"] <= 2.85, found
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:comparator_delay: the equations "
+                   "hold no term for the comparator's slew, and trial 769 detects the brownout in 20.2 us at ss_m40")
+def test_a_sizing_within_the_delay_budget_detects_the_brownout_in_time(tmp_path):
+    from odewear.design import fast
+    from odewear.design.study import ngspice, values
+    from odewear.design.trip import compose
+    from odewear.kit import Kit
+    from odewear.netlist import render
+
+    sizing = search.read_sizing(CASES / "por_trial769.toml")
+    corners = read_corners(LIMITS)
+    engine = fast.Engine(TABLES, LIMITS)
+    figures = fast.evaluate(engine, [sizing], [corner.name for corner in corners])[0]
+    budgets = search.read_budgets(LIMITS, engine.stimuli())
+    assert search.violations(figures, sizing, budgets, 0.01)["delay_slow"] <= 0
+    corner = next(corner for corner in corners if corner.name == "ss_m40")
+    log = ngspice(compose(Kit().header(corner), render(sizing, "tests/cases/por_trial769.toml"),
+                          (ROOT / "benches/brownout.sp").read_text()), tmp_path)
+    assert values(log)["detect_us"] <= 20
+
+
+@pytest.mark.slow
+def test_the_sample_that_stuck_with_the_trapezoidal_rule_releases(tmp_path):
+    from odewear.kit import Kit
+
+    corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
+    found, reason = choose.trip_bench((ROOT / "cells/por.spice").read_text(), Kit(), corner, tmp_path, seed=25)
+    assert reason is None
+    assert 2.55 <= found[0] <= 2.85 and found[1] > found[0]

@@ -18,13 +18,16 @@ from ..netlist import parameters, render
 from ..spice import Session, SessionError
 from . import fast, search
 from .area import area, footprint_table
-from .equations import HOLD_CORNERS, SIGMA_CORNER, read_sizing
+from .equations import SIGMA_CORNER, read_sizing
 from .figures import LIMITS as OWN_LIMITS
 from .ladder import EquationError
 from .study import StudyError, ngspice, values
 from .trip import compose
 
 CANDIDATES = 4
+# The equations hold no term for the comparator's slew, so they cannot pick the corner that bounds the brownout
+# detection, and every bench runs at every corner, in this order, a candidate stopping at its first miss.
+BENCHES = ("brownout", "glitch", "ramp_10us", "ramp_10ms", "iq")
 BRACKET_STEPS = 4
 SAMPLES = 40
 AGREEMENT_MV = 5.0
@@ -64,29 +67,6 @@ def bench_rows(limits):
     for key, bounds in OWN_LIMITS.items():
         found.setdefault(key, bounds)
     return found
-
-
-def bounding_corners(figures):
-    """The corners at which each transient bench is run, from the equations' figures: {bench: [corner]}."""
-    names = list(figures)
-
-    def pick(key, largest):
-        chosen = [name for name in names if math.isfinite(key(figures[name]))]
-        if not chosen:
-            raise ChooseError("the equations gave no figure to choose the bench corners by")
-        return (max if largest else min)(chosen, key=lambda name: key(figures[name]))
-
-    delay = lambda found: found.timing.get("fall", math.nan)
-    peak = lambda found: found.timing.get("peak", math.nan) - found.timing.get("threshold", math.nan)
-    held = [name for name in HOLD_CORNERS if name in names]
-    corners = {
-        "glitch": [pick(delay, False), pick(peak, True)],
-        "brownout": [pick(delay, True), pick(delay, False)],
-        "ramp_10us": held + [pick(lambda found: found.rise_v, False)],
-        "ramp_10ms": held + [pick(lambda found: found.rise_v, False)],
-        "iq": [pick(lambda found: found.idd_ua, True)],
-    }
-    return {bench: list(dict.fromkeys(chosen)) for bench, chosen in corners.items()}
 
 
 # candidates in ngspice
@@ -412,13 +392,17 @@ def choose(arguments, started):
         found.failures = trip_misses(centred_trips, {}, 0, corners, bounds)
         figures = fast.evaluate(engine, [sizing], [corner.name for corner in corners])[0]
         netlist = render(sizing, arguments.output)
-        found.benches, failed = run_benches(netlist, bounding_corners(figures), corners, bounds, arguments.workers,
-                                            folder / f"trial-{found.number}" / "benches")
-        found.failures += failed
         if not found.failures:
             found.closed, missed = closed_loop_misses(netlist, found.trips, corners, bounds, arguments.workers,
                                                       folder / f"trial-{found.number}" / "trip")
             found.failures += missed
+        for bench in BENCHES:
+            if found.failures:
+                break
+            rows, failed = run_benches(netlist, {bench: [corner.name for corner in corners]}, corners, bounds,
+                                       arguments.workers, folder / f"trial-{found.number}" / "benches")
+            found.benches += rows
+            found.failures += failed
         if found.failures:
             say(f"trial {found.number} after centring: {len(found.failures)} misses, first {found.failures[0]}")
             continue
@@ -464,8 +448,14 @@ def report(found, figures, statistics, samples):
         closed_fall, closed_rise = found.closed[name]
         lines.append(f"{name:8s} {figures[name].fall_v:7.4f} {fall:7.4f} {closed_fall:7.4f} "
                      f"{figures[name].rise_v:7.4f} {rise:7.4f} {closed_rise:7.4f}")
+    grouped = {}
     for bench, corner, figure, value, met in found.benches:
-        lines.append(f"{bench}.{figure} at {corner}: {value:.4g} {'met' if met else 'MISSED'}")
+        grouped.setdefault((bench, figure), []).append((value, corner, met))
+    for (bench, figure), found_values in grouped.items():
+        (least, least_corner, _), (most, most_corner, _) = min(found_values), max(found_values)
+        missed = sum(not met for _, _, met in found_values)
+        lines.append(f"{bench}.{figure} at {len(found_values)} corners: {least:.4g} ({least_corner}) to {most:.4g} "
+                     f"({most_corner}), {'met' if not missed else f'{missed} MISSED'}")
     lines.append(f"{samples} mismatch samples of the trip bench at {SIGMA_CORNER}: mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV, "
                  f"lowest {lowest:.4f} V, highest {highest:.4f} V; equations {figures[SIGMA_CORNER].sigma_mv:.1f} mV")
     return "\n".join(lines)

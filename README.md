@@ -84,21 +84,21 @@ The session's one model load took 0.67 s in both runs. Both runs were made as `m
 
 The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
 
-`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The glitch, brownout, iq and both ramp benches then run at the corners that bound them by the equations, and 40 mismatch samples of the windowed trip at tt_27. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
+`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep, and no node may start its transient more than 1 V outside the rails. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench at tt_27, seeds 1 to 40. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
 
-| last run of `make size JOBS=2` | figure |
+| last run | figure |
 |---|---|
-| whole run | 1214 s |
-| search, 800 trials on two worker processes | 814 s, 342 feasible |
+| search, 800 trials on two worker processes (`make size JOBS=2`) | 941 s, 342 feasible |
 | best area estimate | 4566.6 um2, trial 721 |
-| choice in ngspice, four candidates, centring, benches, 40 samples | 397 s |
-| falling trip sigma at tt_27, 40 samples of the windowed trip | 28.3 mV, equations 28.2 mV |
+| choice in ngspice on two workers (`odewear choose --workers 2` on that storage) | 3082 s |
+| chosen | trial 794, 4640.3 um2 |
+| falling trip sigma at tt_27, 40 samples of the trip bench | 26.4 mV, equations 28.4 mV |
 
-The run also remade the device tables first, since their source had changed. Its chosen sizing, trial 721, met every check of `odewear choose`, but signoff's transient trip bench then read its falling trip at 2.902 V at tt_27, against 2.686 V in the windowed sweep, and a sigma of 62.4 mV over its 40 samples. The windows force rst_n, and the choice runs no closed-loop trip bench, so it did not see that second state. The committed `sizing/por.toml` is therefore still the first sizing, and the sizing of trial 721 is kept as `tests/cases/por_trial721.toml` for its listed miss. The least-area candidates of an earlier search, without the second ramp check, read 0.40 V at ss_m40 in the 10 us ramp bench.
+The choice was run again on its own, after the trip bench was changed to Gear integration, so the two parts are given apart. Both were pinned to two cores of a shared 8-core machine. The choice rejected trial 721, which starts the trip bench at tt_27 from a solution of the poly resistor's model with the NMOS cell's resistor nodes near 30 kV and from there falls at 2.902 V. It rejected trials 769 and 775 for detecting the brownout in 20.2 us and 23.5 us at ss_m40, against 20 us. The equations do not bound that delay, since they hold no term for the comparator's slew, and both are listed misses. Trial 721 and trial 769 are kept in `tests/cases` for them.
 
 ## Area
 
-A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 4622 um2 of footprints and an estimate of 5408 um2 for the committed sizing, the first one, and 3903 um2 and 4567 um2 for the search's trial 721.
+A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 3966 um2 of footprints and an estimate of 4640 um2 for the committed sizing, trial 794 of the search, against 4622 um2 and 5408 um2 for the first sizing.
 
 ## Tools the project needs
 
