@@ -132,7 +132,7 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T3
      - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
      - Delay and charge equations of the slow node, the hold gate and the hold device.
-     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the glitch, brownout and ramp benches on its candidates at the corners that bound them, and the trip bench at every corner.
+     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the trip, brownout, glitch, ramp and iq benches on its candidates at every corner.
    * - T4
      - A track grid alone does not hold met1 spacing at vias.
      - Pads lie along their track and the router takes the neighbouring tracks.

@@ -207,9 +207,9 @@ The equations and the windowed sweep agree within 0.7 mV on every trip, and the 
 
 The falling trip's sigma at tt_27 is 28.4 mV by the equations and 26.4 mV over the 40 fixed-seed samples of the trip bench in ``odewear choose``. ``signoff run signoff/por.toml -j 5`` on the same netlist and bench read 26.4 mV over its 40 samples, and met every other row of the schematic at the fifteen corners. On the first sizing, with the same bench before its change to Gear integration, signoff read 43.6 mV against 45.7 mV by the equations.
 
-The three smaller candidates failed. Trial 721 (4567 um2) starts the trip bench at tt_27 from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block falls at 2.902 V. The windowed sweep starts from a DC solution and never sees it. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40, where the comparator's output slews slowly against its gate capacitors. The equations hold no term for that slew, and their delay budget put the bounding corner at ss_125. Both are listed misses, ``odewear:miss:searched_trip_state`` and ``odewear:miss:comparator_delay``.
+The three smaller candidates failed. Trial 721 (4567 um2) starts the trip bench at tt_27 from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block falls at 2.902 V. The windowed sweep starts from a DC solution and never sees it. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40. The sixteen least-area feasible trials were run once each in the brownout bench at ss_m40, with the offsets that the search set, by a script over the search's storage that is not kept. Of those, the fifteen with three gate capacitors on the comparator's output read 18.4 us to 24.2 us, and trial 794, with two, 14.1 us. The equations hold no term for the comparator's slew, and their delay put the slowest corner at ss_125. Both are listed misses, ``odewear:miss:searched_trip_state`` and ``odewear:miss:comparator_delay``.
 
-The trip bench integrates with Gear's method. With the trapezoidal rule and 50 us steps, one of trial 794's 40 samples (seed 25) stepped at its falling trip into a solution with inner resistor nodes near -1e11 V and never released. Gear's method and a 10 us step both released it, and Gear's method ran in 9.4 s against 36.7 s.
+The trip bench integrates with Gear's method. With the trapezoidal rule and 50 us steps, one of trial 794's 40 samples (seed 25) stepped at its falling trip into a solution with inner resistor nodes near -1e11 V and never released. Gear's method and a 10 us step both released it, in one ``ngspice -b`` run of that sample's deck each, which took 9.4 s and 36.7 s.
 
 Hand equations
 --------------

@@ -15,14 +15,14 @@ from scipy.optimize import brentq
 from ..benchmark import sizing_text, spice_trips
 from ..kit import Kit, read_corners
 from ..netlist import parameters, render
-from ..spice import Session, SessionError
+from ..spice import SessionError
 from . import fast, search
 from .area import area, footprint_table
 from .equations import SIGMA_CORNER, read_sizing
 from .figures import LIMITS as OWN_LIMITS
 from .ladder import EquationError
 from .study import StudyError, ngspice, values
-from .trip import compose
+from .trip import compose, figures as trip_figures
 
 CANDIDATES = 4
 # The equations hold no term for the comparator's slew, so they cannot pick the corner that bounds the brownout
@@ -178,12 +178,11 @@ def centre_ladder(sizing, engine, corners, target, workers, folder, first=None):
     return chosen, tried[best], tried
 
 
-def run_benches(netlist, corners_of, corners, bounds, workers, folder, kit=None):
-    """Every transient bench at its bounding corners, judged against the specification: rows of
-    (bench, corner, figure, value, met) and the failures."""
+def run_benches(netlist, benches, corners, bounds, workers, folder, kit=None):
+    """Each bench at every corner, judged against the specification: rows of (bench, corner, figure, value, met)
+    and the failures."""
     kit = kit or Kit()
-    known = {corner.name: corner for corner in corners}
-    jobs = [(bench, known[name]) for bench, names in corners_of.items() for name in names]
+    jobs = [(bench, corner) for bench in benches for corner in corners]
 
     def work(job):
         bench, corner = job
@@ -260,14 +259,12 @@ def trip_bench(netlist, kit, corner, folder, seed=None):
     text = (Path("benches") / "trip.sp").read_text()
     try:
         log = ngspice(compose(kit.header(corner, seed=seed), netlist, text), folder)
-        printed = values(log)
         node = outside_rails(initial_solution(log), corner.vdd)
+        if node:
+            return None, f"the transient starts with {node[0]} at {node[1]:.4g} V"
+        printed = trip_figures(log, ("fall_v", "rise_v"))
     except (StudyError, ChooseError) as error:
         return None, str(error)
-    if node:
-        return None, f"the transient starts with {node[0]} at {node[1]:.4g} V"
-    if not all(math.isfinite(printed.get(name, math.nan)) for name in ("fall_v", "rise_v")):
-        return None, "the trip bench printed no fall_v or rise_v"
     return (printed["fall_v"], printed["rise_v"]), None
 
 
@@ -399,8 +396,8 @@ def choose(arguments, started):
         for bench in BENCHES:
             if found.failures:
                 break
-            rows, failed = run_benches(netlist, {bench: [corner.name for corner in corners]}, corners, bounds,
-                                       arguments.workers, folder / f"trial-{found.number}" / "benches")
+            rows, failed = run_benches(netlist, [bench], corners, bounds, arguments.workers,
+                                       folder / f"trial-{found.number}" / "benches")
             found.benches += rows
             found.failures += failed
         if found.failures:
