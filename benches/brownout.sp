@@ -1,7 +1,10 @@
-* brownout: vdd from 3.3 V to 2.0 V with 1 us edges, 100 us low, then 3.3 V for 300 us
+* brownout: vdd from 0 V up to 3.3 V and settled, then to 2.0 V with 1 us edges, 100 us low, then 3.3 V for 300 us
 
-.param vdd=3.3 low=2.0 edge=1u dip=100u start=50u after=300u
-vsup vdd 0 pwl(0 {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd} {start+2*edge+dip+after} {vdd})
+.param rise=100u settle=200u low=2.0 edge=1u dip=100u after=300u
+.param start={rise+settle}
+.csparam begin={rise+settle}
+vsup vdd 0 pwl(0 0 {rise} {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd}
++ {start+2*edge+dip+after} {vdd})
 
 * largest load on rst_n, to vss on one copy and to vdd on the other
 xlow vdd 0 rst_low por
@@ -16,16 +19,24 @@ bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 .tran 100n {start+2*edge+dip+after} 0 100n
 .control
 run
-meas tran falling when v(vdd)=2.85 fall=1
-meas tran rising when v(vdd)=2.55 rise=1
-meas tran detect_low when v(half_low)=0 fall=1
-meas tran detect_high when v(half_high)=0 fall=1
-meas tran release_low when v(half_low)=0 rise=1
-meas tran release_high when v(half_high)=0 rise=1
+
+* the edges of the dip, after the power-up release
+meas tran falling when v(vdd)=2.85 fall=1 td=$&begin
+meas tran rising when v(vdd)=2.55 rise=1 td=$&begin
+meas tran detect_low when v(half_low)=0 fall=1 td=$&begin
+meas tran detect_high when v(half_high)=0 fall=1 td=$&begin
+meas tran release_low when v(half_low)=0 rise=1 td=$&begin
+meas tran release_high when v(half_high)=0 rise=1 td=$&begin
 
 * the worse copy is the slower one
 let detect_us = 1e6 * (max(detect_low, detect_high) - falling)
 let release_us = 1e6 * (max(release_low, release_high) - rising)
-print detect_us release_us
+
+* the threshold cells' resistor nodes over the run
+let cell_low_v = min(vecmin(min(min(v(xlow.en), v(xlow.xn)), min(v(xlow.ep), v(xlow.xp)))),
++ vecmin(min(min(v(xhigh.en), v(xhigh.xn)), min(v(xhigh.ep), v(xhigh.xp)))))
+let cell_high_v = max(vecmax(max(max(v(xlow.en), v(xlow.xn)), max(v(xlow.ep), v(xlow.xp)))),
++ vecmax(max(max(v(xhigh.en), v(xhigh.xn)), max(v(xhigh.ep), v(xhigh.xp)))))
+print detect_us release_us cell_low_v cell_high_v
 .endc
 .end

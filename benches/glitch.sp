@@ -1,9 +1,11 @@
-* glitch: vdd from 3.3 V to 2.0 V with 10 ns edges, 300 ns low, then 3.3 V for 150 us
+* glitch: vdd from 0 V up to 3.3 V and settled, then to 2.0 V with 10 ns edges, 300 ns low, then 3.3 V for 150 us
 * rst_min_ratio is taken from the start of the dip until 100 us after vdd is back at 3.3 V, since a false reset
 * can come after the dip
 
-.param vdd=3.3 low=2.0 edge=10n dip=300n start=20u after=150u watch=100u
-vsup vdd 0 pwl(0 {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd} {start+2*edge+dip+after} {vdd})
+.param rise=100u settle=200u low=2.0 edge=10n dip=300n after=150u watch=100u
+.param start={rise+settle}
+vsup vdd 0 pwl(0 0 {rise} {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd}
++ {start+2*edge+dip+after} {vdd})
 
 * largest load on rst_n, to vss on one copy and to vdd on the other
 xlow vdd 0 rst_low por
@@ -21,6 +23,12 @@ run
 meas tran ratio_min_low min v(ratio_low)
 meas tran ratio_min_high min v(ratio_high)
 let rst_min_ratio = min(ratio_min_low, ratio_min_high)
-print rst_min_ratio
+
+* the threshold cells' resistor nodes over the run
+let cell_low_v = min(vecmin(min(min(v(xlow.en), v(xlow.xn)), min(v(xlow.ep), v(xlow.xp)))),
++ vecmin(min(min(v(xhigh.en), v(xhigh.xn)), min(v(xhigh.ep), v(xhigh.xp)))))
+let cell_high_v = max(vecmax(max(max(v(xlow.en), v(xlow.xn)), max(v(xlow.ep), v(xlow.xp)))),
++ vecmax(max(max(v(xhigh.en), v(xhigh.xn)), max(v(xhigh.ep), v(xhigh.xp)))))
+print rst_min_ratio cell_low_v cell_high_v
 .endc
 .end

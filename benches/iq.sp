@@ -1,6 +1,6 @@
 * iq: vdd from 0 V to 3.3 V in 100 us, then held at 3.3 V for 2 ms; supply current over the last 500 us
 
-.param vdd=3.3 rise=100u hold=2m
+.param rise=100u hold=2m
 vlow supply_low 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
 vhigh supply_high 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
 
@@ -26,6 +26,12 @@ meas tran level min v(supply_low) from=begin to=stop
 let idd_ua = 1e6 * max(abs(current_low), abs(current_high))
 let held = (released_low lt 0.9 * level) + (released_high lt 0.9 * level)
 let idd_ua = idd_ua * (1 - 2 * (held gt 0))
-print idd_ua released_low released_high
+
+* the threshold cells' resistor nodes over the run
+let cell_low_v = min(vecmin(min(min(v(xlow.en), v(xlow.xn)), min(v(xlow.ep), v(xlow.xp)))),
++ vecmin(min(min(v(xhigh.en), v(xhigh.xn)), min(v(xhigh.ep), v(xhigh.xp)))))
+let cell_high_v = max(vecmax(max(max(v(xlow.en), v(xlow.xn)), max(v(xlow.ep), v(xlow.xp)))),
++ vecmax(max(max(v(xhigh.en), v(xhigh.xn)), max(v(xhigh.ep), v(xhigh.xp)))))
+print idd_ua released_low released_high cell_low_v cell_high_v
 .endc
 .end

@@ -1,6 +1,6 @@
 * ramp_10ms: vdd from 0 V to 3.3 V in 10 ms, then held 2 ms
 
-.param vdd=3.3 rise=10m hold=2m
+.param rise=10m hold=2m
 vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
 
 * largest load on rst_n, to vss on one copy and to vdd on the other
@@ -33,6 +33,12 @@ meas tran low_to_2v55_high max v(rst_high) from=start to=supply
 let glitch_v = max(glitch_v_low, glitch_v_high)
 let low_to_2v55 = max(low_to_2v55_low, low_to_2v55_high)
 let release_v = min(release_v_low, release_v_high)
-print glitch_v release_v low_to_2v55
+
+* the threshold cells' resistor nodes over the run
+let cell_low_v = min(vecmin(min(min(v(xlow.en), v(xlow.xn)), min(v(xlow.ep), v(xlow.xp)))),
++ vecmin(min(min(v(xhigh.en), v(xhigh.xn)), min(v(xhigh.ep), v(xhigh.xp)))))
+let cell_high_v = max(vecmax(max(max(v(xlow.en), v(xlow.xn)), max(v(xlow.ep), v(xlow.xp)))),
++ vecmax(max(max(v(xhigh.en), v(xhigh.xn)), max(v(xhigh.ep), v(xhigh.xp)))))
+print glitch_v release_v low_to_2v55 cell_low_v cell_high_v
 .endc
 .end

@@ -207,7 +207,7 @@ The equations and the windowed sweep agree within 0.7 mV on every trip, and the 
 
 The falling trip's sigma at tt_27 is 28.4 mV by the equations and 26.4 mV over the 40 fixed-seed samples of the trip bench in ``odewear choose``. ``signoff run signoff/por.toml -j 5`` on the same netlist and bench read 26.4 mV over its 40 samples, and met every other row of the schematic at the fifteen corners. On the first sizing, with the same bench before its change to Gear integration, signoff read 43.6 mV against 45.7 mV by the equations.
 
-The three smaller candidates failed. Trial 721 (4567 um2) starts the trip bench at tt_27 from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block falls at 2.902 V. The windowed sweep starts from a DC solution and never sees it. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40. The sixteen least-area feasible trials were run once each in the brownout bench at ss_m40, with the offsets that the search set, by a script over the search's storage that is not kept. Of those, the fifteen with three gate capacitors on the comparator's output read 18.4 us to 24.2 us, and trial 794, with two, 14.1 us. The equations hold no term for the comparator's slew, and their delay put the slowest corner at ss_125. Both are listed misses, ``odewear:miss:searched_trip_state`` and ``odewear:miss:comparator_delay``.
+The three smaller candidates failed. Trial 721 (4567 um2) started the trip bench at tt_27, as it then was, from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block fell at 2.902 V. The benches now start from 0 V (Start from 0 V, below), and from there it falls at 2.685 V. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40. The sixteen least-area feasible trials were run once each in the brownout bench at ss_m40, with the offsets that the search set, by a script over the search's storage that is not kept. Of those, the fifteen with three gate capacitors on the comparator's output read 18.4 us to 24.2 us, and trial 794, with two, 14.1 us. The equations hold no term for the comparator's slew, and their delay put the slowest corner at ss_125. The slow detection is a listed miss, ``odewear:miss:comparator_delay``.
 
 The trip bench integrates with Gear's method. With the trapezoidal rule and 50 us steps, one of trial 794's 40 samples (seed 25) stepped at its falling trip into a solution with inner resistor nodes near -1e11 V and never released. Gear's method and a 10 us step both released it, in one ``ngspice -b`` run of that sample's deck each, which took 9.4 s and 36.7 s.
 
@@ -229,7 +229,7 @@ The speed of both codes, and of the equations against ngspice on 20 candidates, 
 Benches
 -------
 
-The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one copy of the block, so that each mismatch sample measures one block. Every other bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed.
+The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one copy of the block, so that each mismatch sample measures one block. Every other bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed. Every bench brings the block up from vdd = 0 V, takes its figures after the power-up release, and feeds the block from the corner's vdd, which signoff sets. Each also prints cell_low_v and cell_high_v, the lowest and highest voltage over the run of the threshold cells' resistor nodes en, xn, ep and xp.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one cop
      - stimulus
      - figures
    * - trip
-     - vdd 3.3 V down to 2.0 V in 50 ms and back in 50 ms
+     - vdd 0 V to 3.3 V in 100 us, 2 ms at 3.3 V, down to 2.0 V in 50 ms and back in 50 ms
      - fall_v, rise_v, hyst_mv (rst_n through vdd / 2)
    * - iq
      - 0 V to 3.3 V in 100 us, held 2 ms, current over the last 500 us
@@ -248,10 +248,10 @@ The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one cop
      - 0 V to 3.3 V in 10 us or 10 ms, held 200 us or 2 ms
      - glitch_v and release_v as locked, and low_to_2v55, the highest rst_n from vdd = 1.0 V until vdd reaches 2.55 V
    * - brownout
-     - 3.3 V to 2.0 V with 1 us edges, 100 us low, 300 us at 3.3 V
+     - 0 V to 3.3 V in 100 us, 200 us at 3.3 V, to 2.0 V with 1 us edges, 100 us low, 300 us at 3.3 V
      - detect_us from vdd falling through 2.85 V, release_us from vdd rising through 2.55 V
    * - glitch
-     - 3.3 V to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
+     - 0 V to 3.3 V in 100 us, 200 us at 3.3 V, to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
      - rst_min_ratio, the least rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V
 
 A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. At 50 ms each way the supply moves 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on this sizing moved the falling trip by 0.3 mV to 0.5 mV and the rising trip by 0.0 mV to 0.5 mV.
@@ -263,7 +263,41 @@ A sweep of 1 ms each way, as the plan had it, would count the slow node's delay 
    tt_27, 2.6811, 2.6815, 2.7613, 2.7608
    ss_m40, 2.7514, 2.7519, 2.8338, 2.8338
    ff_125, 2.6107, 2.6110, 2.6877, 2.6872
- ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
+
+``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
+
+Start from 0 V
+--------------
+
+The trip, brownout and glitch benches used to solve their operating point with vdd already at 3.3 V. The poly resistor's model has solutions far outside the rails there, where a unit's body resistance turns negative some 230 V across it, and an operating point can land in one. Trial 721 did at tt_27, with the NMOS cell's resistor nodes near 30 kV. So did sample 42420015 of ``signoff sim signoff/por.toml trip --schematic --samples 40 --corner tt_27,ss_m40,ff_125 --seed 4242 -j 4`` at ss_m40, with the PMOS cell's resistor chains between -785 V and +371 V, and rst_n held at 0 V for the whole run. All three benches now ramp vdd from 0 V to 3.3 V in 100 us, where the operating point is all nodes at 0 V, and let the block settle released before their event. Every measure starts after the ramp and the settling.
+
+Two checks read what the runs did. ``python -m odewear.design.figures``, which ``make figures`` and CI run on signoff's output, reads every run folder of every bench, corner and sample. A run fails, by name, when a node of its initial transient solution lies more than 1 V outside 0 V to the corner's vdd, or when cell_low_v or cell_high_v does, and a run it cannot read fails too. ``odewear choose`` applies the same check to every bench run it makes. It reads the cells' resistor nodes at their chain ends only, while the initial solution lists every node.
+
+A start from 0 V alone did not keep sample 42420015. From the ramp it released, then stepped near its falling trip into a solution with xn at 19 kV. The step there was 50 us, and with ngspice's default tolerances the trips also moved with the step history: at fs_125 the falling trip read 2.6882 V from the start at 3.3 V and 2.6900 V from 0 V. The trip bench therefore also sets ``reltol=1e-4`` and ``trtol=1``, which shorten the step where the loop regenerates at a trip and leave it long on the slow sweep. With them the trips at the fifteen corners agree within 1 uV with a run of the same deck at a 10 us bound, ``reltol=1e-5`` and ``trtol=1``, composed as signoff composes it, and the bench took 22.3 s a run against 14.5 s with the defaults, averaged over the fifteen corners, both decks run side by side with three runs each at a time on an 8-core machine that a mismatch run also loaded.
+
+The table gives signoff's CI figures before the change (``signoff run signoff/por.toml --only spec -j 6`` on 71348af) and after it (``signoff sim signoff/por.toml trip brownout glitch --schematic --samples 0 -j 6``), on trial 794. The brownout and glitch figures stay within 0.06 us and 1e-6 of ratio. The falling trip moved by -2.80 mV to -0.05 mV and the hysteresis by +0.6 mV to +4.0 mV, more than the 0.5 mV that the repair allowed. The figures before were not converged in the time step, and those after agree with the finer run, so the change is the earlier figures' error. It is a listed miss, ``odewear:miss:trip_moved``.
+
+With the benches as now, the seed-4242 run above gave a trip for every one of its 120 samples, and ``python -m odewear.design.figures`` found none of its 123 runs outside the rails. At ss_m40 the 40 samples fell at 2.7413 V to 2.8436 V with a sigma of 25.4 mV, at tt_27 at 2.6557 V to 2.7606 V (24.9 mV) and at ff_125 at 2.5723 V to 2.6804 V (25.1 mV). Sample 42420015 falls at 2.741327 V and rises at 2.840929 V, the lowest fall of the 40, and ``tests/test_search.py`` keeps it as a slow test of the trip bench on a copy of trial 794 in ``tests/cases``.
+
+.. csv-table::
+   :header: corner, fall_v before, fall_v after, hyst_mv before, hyst_mv after, detect_us before, detect_us after, release_us before, release_us after, rst_min_ratio before, rst_min_ratio after
+   :widths: 10, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9
+
+   tt_27, 2.7115, 2.7087, 94.1, 98.2, 6.43, 6.39, 4.67, 4.67, 0.740, 0.740
+   tt_m40, 2.7427, 2.7407, 96.7, 99.1, 10.62, 10.61, 4.58, 4.58, 0.758, 0.758
+   tt_125, 2.6674, 2.6674, 95.3, 96.3, 5.06, 5.07, 4.79, 4.79, 0.722, 0.722
+   ss_27, 2.7609, 2.7586, 98.0, 100.6, 7.59, 7.60, 5.58, 5.58, 0.730, 0.730
+   ss_m40, 2.7947, 2.7931, 99.3, 101.5, 14.14, 14.14, 5.67, 5.67, 0.747, 0.747
+   ss_125, 2.7131, 2.7129, 97.7, 98.6, 5.64, 5.66, 5.53, 5.53, 0.713, 0.713
+   ff_27, 2.6647, 2.6624, 92.8, 95.8, 5.44, 5.46, 3.87, 3.88, 0.750, 0.750
+   ff_m40, 2.6920, 2.6911, 94.1, 96.7, 8.14, 8.14, 3.73, 3.73, 0.769, 0.769
+   ff_125, 2.6270, 2.6267, 92.3, 94.0, 4.60, 4.59, 4.18, 4.18, 0.731, 0.731
+   sf_27, 2.6621, 2.6597, 94.1, 97.7, 7.78, 7.81, 4.17, 4.17, 0.732, 0.732
+   sf_m40, 2.6816, 2.6801, 96.7, 98.6, 12.58, 12.58, 4.05, 4.05, 0.749, 0.749
+   sf_125, 2.6270, 2.6265, 95.3, 95.9, 6.04, 6.04, 4.38, 4.38, 0.715, 0.715
+   fs_27, 2.7336, 2.7318, 94.1, 96.2, 5.54, 5.58, 5.08, 5.08, 0.747, 0.747
+   fs_m40, 2.7700, 2.7689, 92.8, 95.3, 8.94, 8.94, 5.08, 5.08, 0.767, 0.767
+   fs_125, 2.6882, 2.6879, 94.1, 95.2, 4.51, 4.46, 5.19, 5.19, 0.728, 0.728
 
 Brown-out and glitch figures from ``signoff sim signoff/por.toml brownout glitch --schematic --samples 0 -j 2``, with a largest step of 200 ns in both decks. The brown-out deck now bounds the step at 100 ns, and a sign-off run of the project's CI script with it read detection times of 4.31 us to 9.11 us and release times of 4.14 us to 6.10 us.
 

@@ -68,8 +68,9 @@ def plausible(trips, corners):
                for corner in corners)
 
 
-def drawn(base, count, seed, corners, workers, tables, reasons=None):
-    """count candidates round base, the first of them base itself, each with its equations' trips at every corner.
+def drawn(base, count, seed, corners, workers, tables, reasons=None, nodes=None):
+    """count candidates round base, the first of them base itself, each with its equations' trips at every corner,
+    and their nodes at the trips in nodes.
 
     A candidate whose equations fail or put a trip outside PLAUSIBLE is drawn again from the same generator. The
     committed sizing is never drawn again, so a failure of its equations stays a failed candidate-corner.
@@ -81,8 +82,8 @@ def drawn(base, count, seed, corners, workers, tables, reasons=None):
         if redrawn > DRAWS * count:
             raise BenchError(f"{redrawn} candidates drawn again and still {count - len(accepted)} short")
         pending += [draw(base, generator) for _ in range(count - len(accepted) - len(pending))]
-        found_reasons = {}
-        found, elapsed = equation_trips(pending, corners, workers, tables, found_reasons)
+        found_reasons, found_nodes = {}, {}
+        found, elapsed = equation_trips(pending, corners, workers, tables, found_reasons, found_nodes)
         seconds += elapsed
         evaluated += len(pending) * len(corners)
         say(f"equations of {len(pending)} candidates at {len(corners)} corners in {elapsed:.1f} core s")
@@ -100,6 +101,8 @@ def drawn(base, count, seed, corners, workers, tables, reasons=None):
                 trips[number, corner.name] = mine[corner.name]
                 if reasons is not None and (index, corner.name) in found_reasons:
                     reasons[number, corner.name] = found_reasons[index, corner.name]
+                if nodes is not None and (index, corner.name) in found_nodes:
+                    nodes[number, corner.name] = found_nodes[index, corner.name]
         pending = []
     return accepted, trips, seconds, evaluated, redrawn
 
@@ -196,12 +199,12 @@ def engine_of(tables):
     return _equations["engine"]
 
 
-def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None):
+def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None, nodes=None):
     """The fast equations' falling and rising trip of each sizing at each corner, by (candidate index, corner name),
     and the processor time they took for every figure that the search holds, solved together in this process.
 
     workers is not used, since the equations run on one core. A failed candidate-corner reads (nan, nan), and its
-    reason goes into reasons.
+    reason goes into reasons. The nodes at the trips go into nodes.
     """
     engine = engine_of(tables)
     start = time.process_time()
@@ -212,6 +215,8 @@ def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None):
         for corner in corners:
             figure = figures[corner.name]
             trips[index, corner.name] = (figure.fall_v, figure.rise_v)
+            if nodes is not None and figure.nodes:
+                nodes[index, corner.name] = figure.nodes
             if figure.failures and reasons is not None:
                 reasons[index, corner.name] = "; ".join(figure.failures)
     return trips, elapsed
@@ -219,37 +224,57 @@ def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None):
 
 # ngspice's side
 
-def spice_trips(netlist, settings, centres, corners, workers, folder, step=window.STEP):
+def spice_trips(netlist, settings, centres, corners, workers, folder, step=window.STEP, nodes=None):
     """ngspice's trips of each candidate at each corner, from windows round the centres, in batch sessions.
 
-    Each corner loads its models once and runs every candidate's request, each with its own windows. Returns the
-    trips, the failures with their reasons, and the seconds spent loading and solving, summed over the workers.
+    Each corner loads its models once and runs every candidate's request, each with its own windows and with the
+    equations' nodes at its trips as the initial guess. A candidate whose window shows no crossing is swept again in
+    wider windows. Returns the trips, the failures with their reasons, and the seconds spent loading and solving,
+    summed over the workers.
     """
+    nodes = nodes or {}
     trips, failures = {}, {}
-    requests, indices = {}, {}
+    widened = 0
+    waiting = []
     for corner in corners:
-        requests[corner.name], indices[corner.name] = [], []
-        for index, setting in enumerate(settings):
+        for index in range(len(settings)):
             fall, rise = centres.get((index, corner.name), (math.nan, math.nan))
             if not (math.isfinite(fall) and math.isfinite(rise)):
                 failures[index, corner.name] = "the equations gave no trip to centre the window on"
-                continue
-            requests[corner.name].append(window.request(setting, fall, rise, step=step))
-            indices[corner.name].append(index)
+            elif (index, corner.name) not in nodes:
+                failures[index, corner.name] = "the equations gave no node voltages to start the windows from"
+            else:
+                waiting.append((index, corner.name))
 
     with Pool(window.body(netlist), corners, kit=window.ConditionalKit(), workers=workers, folder=folder,
               title="odewear bench") as pool:
-        found = pool.run_each(requests, corners)
-        clock = {"loading": pool.loading, "solving": pool.solving, "loads": pool.loads}
-    for corner in corners:
-        for index, result in zip(indices[corner.name], found[corner.name]):
-            if not result.ok:
-                failures[index, corner.name] = f"{result.reason} ({result.log})"
-                continue
-            try:
-                trips[index, corner.name] = window.trips(result.values)
-            except window.WindowError as error:
-                failures[index, corner.name] = str(error)
+        for half_width in (window.HALF_WIDTH, window.WIDE_HALF_WIDTH):
+            requests = {corner.name: [] for corner in corners}
+            for index, name in waiting:
+                requests[name].append(window.request(settings[index], *centres[index, name], nodes[index, name],
+                                                     half_width=half_width, step=step))
+            found = pool.run_each(requests, corners)
+            missed = []
+            for corner in corners:
+                for (index, name), result in zip([key for key in waiting if key[1] == corner.name], found[corner.name]):
+                    if not result.ok:
+                        failures[index, name] = f"{result.reason} ({result.log})"
+                        continue
+                    try:
+                        trips[index, name] = window.trips(result.values)
+                    except window.NoCrossing as error:
+                        if half_width == window.WIDE_HALF_WIDTH:
+                            failures[index, name] = str(error)
+                        else:
+                            missed.append((index, name))
+                    except window.WindowError as error:
+                        failures[index, name] = str(error)
+            waiting = missed
+            if not waiting:
+                break
+            widened = len(waiting)
+            say(f"{widened} candidate-corners swept again in windows of {2000 * window.WIDE_HALF_WIDTH:g} mV")
+        clock = {"loading": pool.loading, "solving": pool.solving, "loads": pool.loads, "widened": widened}
     return trips, failures, clock
 
 
@@ -312,18 +337,19 @@ def trip(argv=None):
 
     folder = Path(arguments.folder)
     corners = read_corners(arguments.limits)
-    reasons = {}
+    reasons, nodes = {}, {}
     if arguments.candidates:
         base_path, candidates = read_candidates(arguments.candidates)
         candidates = checked(candidates, folder / "sizings")
         redrawn = 0
-        equations, seconds = equation_trips(candidates, corners, arguments.workers, arguments.tables, reasons)
+        equations, seconds = equation_trips(candidates, corners, arguments.workers, arguments.tables, reasons, nodes)
         evaluated = len(candidates) * len(corners)
     else:
         base_path = arguments.sizing
         base = checked([read_base(base_path)], folder / "sizings")[0]
         candidates, equations, seconds, evaluated, redrawn = drawn(base, arguments.count, arguments.seed, corners,
-                                                                   arguments.workers, arguments.tables, reasons)
+                                                                   arguments.workers, arguments.tables, reasons,
+                                                                   nodes)
         candidates = checked(candidates, folder / "sizings")
         command = f"python -m odewear.benchmark --count {arguments.count} --seed {arguments.seed} --sizing {base_path}"
         write_candidates(folder / "candidates.toml", candidates, base_path, arguments.seed, redrawn, command)
@@ -336,7 +362,7 @@ def trip(argv=None):
     settings = [parameters(candidate, SWEPT) for candidate in candidates]
     start = time.perf_counter()
     spice, failures, clock = spice_trips(netlist, settings, equations, corners, arguments.workers, folder / "ngspice",
-                                         arguments.step)
+                                         arguments.step, nodes)
     wall = time.perf_counter() - start
 
     keys = [(index, corner.name) for index in range(len(candidates)) for corner in corners]
@@ -354,7 +380,8 @@ def trip(argv=None):
     print(f"{'equations, every figure':28s} {seconds:8.1f} {evaluated:18d} {equation_each:12.3f}")
     print(f"{'ngspice with the model loads':28s} {wall:8.1f} {count:18d} {loaded_each:12.3f}")
     print(f"{'ngspice without the loads':28s} {'':8s} {count:18d} {solved_each:12.3f}")
-    print(f"{clock['loads']} model loads, {clock['loading']:.1f} core s")
+    print(f"{clock['loads']} model loads, {clock['loading']:.1f} core s; {clock.get('widened', 0)} candidate-corners "
+          f"swept again in windows of {2000 * window.WIDE_HALF_WIDTH:g} mV")
     print(f"equations: {seconds * len(corners) / evaluated:.2f} core s a candidate at {len(corners)} corners, "
           f"{evaluated // len(corners)} candidates solved together")
     print(f"ratio of the equations' time to ngspice's: {equation_each / loaded_each:.2f} with the loads, "

@@ -3,31 +3,49 @@ import re
 import numpy as np
 
 from .kit import Kit, cards
+from .design import rails
 from .spice import Request
 
-HALF_WIDTH = 0.035
+HALF_WIDTH = 0.003
+# a window with no crossing is swept again this wide, for trips that the equations place further off
+WIDE_HALF_WIDTH = 0.035
 # a step of 1 mV puts the crossing within 0.07 mV of one found in steps of 0.1 mV
 STEP = 1e-3
 VECTORS = ("v(vdd)", "v(select)", "v(half)")
+# the threshold cells' resistor nodes, which leave the rails in a solution of the poly resistor's model
+GUESSED = ("en", "xn", "ep", "xp")
+RAILS = tuple(f"v(xb.{name})" for name in GUESSED)
 REFERENCE = re.compile(r"(?<![\w.])([A-Za-z_]\w*)\b(?!\s*\()")
 DEFINED = re.compile(r"(\w+)\s*=")
 
 # The block's supply sweeps a window round the falling trip with rst_n forced high, then the same width round
-# the rising trip with rst_n forced low, as the outer sweep of select goes from 0 to 1.
+# the rising trip with rst_n forced low, as the outer sweep of select goes from 0 to 1. In the HSPICE-compatible
+# mode ngspice solves every point of a DC sweep afresh from its initial junction voltages, so each point starts
+# from nodesets on the threshold cells' resistor nodes, which hold the equations' voltages there.
 BODY = """
-.param fall_centre=2.7 rise_centre=2.8
+.param fall_centre=2.7 rise_centre=2.8 {guesses}
 vstep step 0 0
-vcentre centre step {fall_centre}
-eshift vdd centre select 0 {rise_centre-fall_centre}
+vcentre centre step {{fall_centre}}
+eshift vdd centre select 0 {{rise_centre-fall_centre}}
 vselect select 0 0
 brst rst 0 v=v(vdd)*(1-v(select))
 xb vdd 0 rst por
 bhalf half 0 v=v(xb.gain)-v(vdd)/2
-"""
+.nodeset {nodesets}
+""".format(guesses=" ".join(f"guess_{name}=0" for name in GUESSED),
+           nodesets=" ".join(f"v(xb.{name})={{guess_{name}}}" for name in GUESSED))
 
 
 class WindowError(RuntimeError):
     pass
+
+
+class NoCrossing(WindowError):
+    """A window in which the gain node crosses vdd / 2 a number of times other than once."""
+
+    def __init__(self, text, count):
+        super().__init__(text)
+        self.count = count
 
 
 class ConditionalKit(Kit):
@@ -79,10 +97,22 @@ def body(netlist):
     return netlist.rstrip() + "\n" + BODY
 
 
-def request(parameters, fall, rise, half_width=HALF_WIDTH, step=STEP):
-    """One candidate at one corner: its parameters, and windows centred on the predicted trips."""
-    return Request(parameters={**parameters, "fall_centre": float(fall), "rise_centre": float(rise)},
-                   analyses=(f"dc vstep {-half_width!r} {half_width!r} {step!r} vselect 0 1 1",), vectors=VECTORS)
+def guesses(nodes):
+    """The initial guess of each window's points: the mean of the equations' node voltages at the two trips, which
+    differ by about the hysteresis at the pmos cell and by little at the nmos cell."""
+    missing = [f"{which} {name}" for which in ("fall", "rise") for name in GUESSED if name not in nodes.get(which, {})]
+    if missing:
+        raise WindowError(f"the equations give no node voltage for {', '.join(missing)}")
+    return {name: (nodes["fall"][name] + nodes["rise"][name]) / 2 for name in GUESSED}
+
+
+def request(parameters, fall, rise, nodes, half_width=HALF_WIDTH, step=STEP):
+    """One candidate at one corner: its parameters, windows centred on the predicted trips, and the equations'
+    nodes at the trips as the initial guess of every point."""
+    start = {f"guess_{name}": float(value) for name, value in guesses(nodes).items()}
+    return Request(parameters={**parameters, "fall_centre": float(fall), "rise_centre": float(rise), **start},
+                   analyses=(f"dc vstep {-half_width!r} {half_width!r} {step!r} vselect 0 1 1",),
+                   vectors=(*VECTORS, *RAILS))
 
 
 def crossing(x, y):
@@ -93,23 +123,29 @@ def crossing(x, y):
     above = y > 0
     changes = np.nonzero(above[:-1] != above[1:])[0]
     if changes.size != 1:
-        raise WindowError(f"the gain node crosses vdd / 2 {changes.size} times between {x[0]:.4f} V and {x[-1]:.4f} V")
+        raise NoCrossing(f"the gain node crosses vdd / 2 {changes.size} times between {x[0]:.4f} V and {x[-1]:.4f} V",
+                         changes.size)
     index = changes[0]
     return float(x[index] + y[index] / (y[index] - y[index + 1]) * (x[index + 1] - x[index]))
 
 
 def trips(values):
-    """The falling and rising trip from the vectors of one request."""
-    if not all(name in values for name in VECTORS):
-        raise WindowError(f"the sweep returned {', '.join(sorted(values)) or 'no vectors'}, not {', '.join(VECTORS)}")
-    vdd, select, half = (np.atleast_1d(np.asarray(values[name], float)) for name in VECTORS)
-    if not vdd.shape == select.shape == half.shape:
+    """The falling and rising trip from the vectors of one request, once every point has kept the threshold cells'
+    resistor nodes within the rails."""
+    if not all(name in values for name in (*VECTORS, *RAILS)):
+        raise WindowError(f"the sweep returned {', '.join(sorted(values)) or 'no vectors'}, not "
+                          f"{', '.join((*VECTORS, *RAILS))}")
+    vdd, select, half, *nodes = (np.atleast_1d(np.asarray(values[name], float)) for name in (*VECTORS, *RAILS))
+    if not all(vector.shape == vdd.shape for vector in (select, half, *nodes)):
         raise WindowError("the sweep's vectors differ in length")
-    found = []
-    for level in (0.0, 1.0):
-        inside = np.isclose(select, level, atol=1e-9)
+    for name, node in zip(RAILS, nodes):
+        beyond = np.maximum(-node, node - vdd)
+        worst = int(np.argmax(beyond))
+        if beyond[worst] > rails.MARGIN:
+            raise WindowError(f"at vdd = {vdd[worst]:.4f} V the sweep has {name} at {node[worst]:.4g} V, outside the "
+                              f"rails")
+    windows = [np.isclose(select, level, atol=1e-9) for level in (0.0, 1.0)]
+    for level, inside in zip((0, 1), windows):
         if inside.sum() < 2:
-            raise WindowError(f"the sweep has {int(inside.sum())} points with select at {level:g}")
-        found.append(crossing(vdd[inside], half[inside]))
-    return tuple(found)
-
+            raise WindowError(f"the sweep has {int(inside.sum())} points with select at {level}")
+    return tuple(crossing(vdd[inside], half[inside]) for inside in windows)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from odewear.design import rails
+
 ROOT = Path(__file__).parent.parent
 STANDIN = Path(__file__).parent / "cases" / "standin_por.spice"
 VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
@@ -32,7 +34,7 @@ def run_bench(bench, low, high, folder):
     assert count_step == 1, f"benches/{bench}.sp has no .tran with a largest step"
     title, rest = text.split("\n", 1)
     deck = folder / f"{bench}.sp"
-    deck.write_text(f"{title}\n.include {STANDIN}\n{rest}")
+    deck.write_text(f"{title}\n.include {STANDIN}\n.param vdd=3.3\n{rest}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     return {name: float(value) for name, value in VALUE.findall(log) if _number(value)}, log
@@ -180,3 +182,18 @@ def test_iq_takes_the_larger_current_of_either_copy(low, high, tmp_path):
 def test_iq_of_a_block_still_in_reset_is_negative(tmp_path):
     found, log = run_bench("iq", "por_held", "por_draw3", tmp_path)
     assert found["idd_ua"] < 0, log
+
+
+# the threshold cells' resistor nodes
+
+@pytest.mark.parametrize("bench", list(STEP))
+def test_every_bench_reads_a_resistor_node_that_leaves_the_rails(bench, tmp_path):
+    (tmp_path / "clean").mkdir()
+    (tmp_path / "astray").mkdir()
+    found, log = run_bench(bench, "por_clean", "por_clean", tmp_path / "clean")
+    assert -0.01 < found["cell_low_v"] and found["cell_high_v"] < 3.31, log
+    assert rails.problem(log, 3.3) is None
+    low, high = ("por_astray", "por_astray") if bench in ONE_COPY else ("por_clean", "por_astray")
+    found, log = run_bench(bench, low, high, tmp_path / "astray")
+    assert found["cell_low_v"] == pytest.approx(-5.0, abs=0.01), log
+    assert "cell_low_v" in rails.problem(log, 3.3)

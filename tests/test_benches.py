@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 def run(bench, cell, folder):
     lines = (ROOT / "benches" / bench).read_text().split("\n")
-    deck = "\n".join([lines[0], f".include {CASES / cell}", *lines[1:]])
+    deck = "\n".join([lines[0], f".include {CASES / cell}", ".param vdd=3.3", *lines[1:]])
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

@@ -144,20 +144,51 @@ def test_a_garbled_window_fails(x, y):
         window.crossing(x, y)
 
 
-def test_trips_come_from_each_window():
+def swept(en=0.27, ep=2.4):
     vdd = np.concatenate([np.linspace(2.65, 2.72, 8), np.linspace(2.73, 2.80, 8)])
     select = np.repeat([0.0, 1.0], 8)
     half = np.where(select == 0, vdd - 2.6815, 2.7604 - vdd)
-    found = window.trips({"v(vdd)": vdd, "v(select)": select, "v(half)": half})
-    assert found == pytest.approx((2.6815, 2.7604), abs=1e-12)
+    nodes = {"v(xb.en)": np.full(16, 0.27), "v(xb.xn)": np.full(16, 0.37), "v(xb.ep)": np.full(16, 2.4),
+             "v(xb.xp)": np.full(16, 2.3)}
+    nodes["v(xb.en)"][3], nodes["v(xb.ep)"][11] = en, ep
+    return {"v(vdd)": vdd, "v(select)": select, "v(half)": half, **nodes}
+
+
+def test_trips_come_from_each_window():
+    assert window.trips(swept()) == pytest.approx((2.6815, 2.7604), abs=1e-12)
 
 
 def test_trips_without_a_vector_or_a_window_fail():
-    vdd = np.linspace(2.65, 2.72, 8)
+    values = swept()
+    del values["v(xb.xp)"]
     with pytest.raises(window.WindowError, match="not"):
-        window.trips({"v(vdd)": vdd, "v(half)": vdd - 2.68})
+        window.trips(values)
+    values = swept()
+    values["v(select)"] = np.zeros(16)
     with pytest.raises(window.WindowError, match="select at 1"):
-        window.trips({"v(vdd)": vdd, "v(select)": np.zeros(8), "v(half)": vdd - 2.68})
+        window.trips(values)
+
+
+@pytest.mark.parametrize("en, ep, outside", [(-0.999, 2.4, None), (-1.001, 2.4, "v(xb.en)"), (0.27, 3.731, None),
+                                             (0.27, 3.7631, "v(xb.ep)")])
+def test_a_point_just_past_the_rails_fails_the_windows(en, ep, outside):
+    # the point of ep sits at vdd = 2.7629 V, so 1 V above it is 3.7629 V
+    if outside is None:
+        assert window.trips(swept(en, ep)) == pytest.approx((2.6815, 2.7604), abs=1e-12)
+        return
+    with pytest.raises(window.WindowError, match=rf"{re.escape(outside)} at .* outside the rails"):
+        window.trips(swept(en, ep))
+
+
+def test_the_guess_is_the_mean_of_the_two_trips_and_every_node_is_needed():
+    fall = {"en": 0.27, "xn": 0.37, "ep": 2.38, "xp": 2.31}
+    rise = {"en": 0.29, "xn": 0.37, "ep": 2.48, "xp": 2.41}
+    assert window.guesses({"fall": fall, "rise": rise}) == pytest.approx({"en": 0.28, "xn": 0.37, "ep": 2.43, "xp": 2.36})
+    request = window.request({"ladder_bottom": 22}, 2.70, 2.80, {"fall": fall, "rise": rise})
+    assert request.parameters["guess_ep"] == pytest.approx(2.43)
+    assert request.parameters["fall_centre"] == 2.70 and request.parameters["ladder_bottom"] == 22
+    with pytest.raises(window.WindowError, match="rise xp"):
+        window.guesses({"fall": fall, "rise": {key: value for key, value in rise.items() if key != "xp"}})
 
 
 # the worst difference and the failed rows
@@ -223,7 +254,7 @@ def test_a_length_outside_the_tables_is_refused(base):
 
 def fake_equations(outside):
     """Equations whose trips read 3.5 V at ff_125 for the candidates whose bottom count is in outside."""
-    def trips(sizings, corners, workers, tables="build/lut", reasons=None):
+    def trips(sizings, corners, workers, tables="build/lut", reasons=None, nodes=None):
         found = {}
         for index, sizing in enumerate(sizings):
             for corner in corners:
@@ -299,7 +330,7 @@ def test_the_equations_without_tables_fail(base, tmp_path):
 # the run
 
 def run_bench(monkeypatch, tmp_path, spice_failures):
-    def spice(netlist, settings, centres, corners, workers, folder, step):
+    def spice(netlist, settings, centres, corners, workers, folder, step, nodes):
         assert "ladder_bottom" in netlist and len(settings) == 2
         trips = {key: (fall + 0.001, rise - 0.002) for key, (fall, rise) in centres.items() if key not in spice_failures}
         return trips, dict.fromkeys(spice_failures, "no crossing"), {"loading": 1.0, "solving": 4.0, "loads": 1}
@@ -342,10 +373,19 @@ def committed_trips(base, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def windowed_trips(committed_trips, tmp_path_factory):
+def trip_nodes(base):
+    """The equations' node voltages at the committed sizing's trips at tt_27, the windows' initial guess."""
+    from odewear.design import fast
+
+    return fast.evaluate(fast.Engine(ROOT / "build/lut"), [base], ["tt_27"], sigma=False, hold=False,
+                         timing=False)[0]["tt_27"].nodes
+
+
+@pytest.fixture(scope="module")
+def windowed_trips(committed_trips, trip_nodes, tmp_path_factory):
     netlist = (ROOT / "cells/por.spice").read_text()
     with Session(CORNERS["tt_27"], window.body(netlist), folder=tmp_path_factory.mktemp("plain")) as session:
-        result = session.run(window.request({}, *committed_trips))
+        result = session.run(window.request({}, *committed_trips, trip_nodes))
     assert result.ok, result.reason
     return window.trips(result.values)
 
@@ -357,7 +397,7 @@ def test_the_windowed_sweep_finds_the_block_sweeps_trips(committed_trips, window
 
 @pytest.mark.slow
 def test_the_swept_netlist_set_by_alterparam_trips_as_the_committed_netlist(base, committed_trips, windowed_trips,
-                                                                             tmp_path):
+                                                                             trip_nodes, tmp_path):
     # the netlist's own values differ from the committed sizing's, so only a re-evaluated .if gives its trips
     other = copy.deepcopy(base)
     for section, key, step in (("ladder", "bottom", 2), ("ladder", "top", -2), ("ncell", "units", 1), ("pcell", "ratio", 2)):
@@ -365,6 +405,6 @@ def test_the_swept_netlist_set_by_alterparam_trips_as_the_committed_netlist(base
     other["ncell"]["length"] = 10.0
     netlist = render(other, "swept", most_of([base, other]))
     with Session(CORNERS["tt_27"], window.body(netlist), folder=tmp_path, kit=window.ConditionalKit()) as session:
-        result = session.run(window.request(parameters(base, benchmark.SWEPT), *committed_trips))
+        result = session.run(window.request(parameters(base, benchmark.SWEPT), *committed_trips, trip_nodes))
     assert result.ok, result.reason
     assert window.trips(result.values) == pytest.approx(windowed_trips, abs=1e-4)

@@ -8,11 +8,25 @@ from odewear.design.study import StudyError
 LIMITS = {("ramp_10us", "low_to_2v55"): (float("-inf"), 0.3)}
 
 
-def runs(folder, values):
+# a run that kept to the rails, as ngspice logs it
+START = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                          0
+
+cell_low_v = -1.0e-25
+cell_high_v = 2.79
+"""
+
+
+def runs(folder, values, bench="ramp_10us"):
     for corner, value in values.items():
-        place = Path(folder) / "spec" / "ramp_10us" / corner
+        place = Path(folder) / "spec" / bench / corner
         place.mkdir(parents=True)
-        (place / "run.log").write_text(f"glitch_v = 1.0e-02\nlow_to_2v55 = {value}\n")
+        (place / "run.log").write_text(f"{START}glitch_v = 1.0e-02\nlow_to_2v55 = {value}\n")
+        (place / "run.sp").write_text("* ramp\n.param vdd=3.3\n")
 
 
 def test_just_past_the_limit_misses(tmp_path):
@@ -41,10 +55,8 @@ def test_missing_run_or_figure_or_garbled_value_fails(tmp_path):
         figures.check(tmp_path, LIMITS)
 
 
-def test_main_exits_non_zero_on_a_miss(tmp_path):
-    runs(tmp_path, {"tt_27": "0.31"})
-    for bench in ("ramp_10ms",):
-        place = tmp_path / "spec" / bench / "tt_27"
-        place.mkdir(parents=True)
-        (place / "run.log").write_text("low_to_2v55 = 0.01\n")
-    assert figures.main([str(tmp_path)]) == 1
+@pytest.mark.parametrize("value, code", [("0.31", 1), ("0.29", 0)])
+def test_main_exits_non_zero_on_a_miss(value, code, tmp_path):
+    runs(tmp_path, {"tt_27": value})
+    runs(tmp_path, {"tt_27": "0.01"}, "ramp_10ms")
+    assert figures.main([str(tmp_path)]) == code

@@ -332,48 +332,6 @@ def test_centring_gives_up_past_its_bracket(monkeypatch):
                              "unused")
 
 
-START = """Circuit: * trip
-Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                        3.3
-xdut.tap_n                             1.39658
-xdut.en                                {en}
-vsup#branch                       -6.46339e-07
-
- Reference value :  0.00000e+00
-"""
-
-
-def test_the_initial_solution_is_read_without_branches():
-    assert choose.initial_solution(START.format(en="0.35")) == {"vdd": 3.3, "xdut.tap_n": 1.39658, "xdut.en": 0.35}
-
-
-@pytest.mark.parametrize("log, message", [
-    ("Circuit: * trip\nNo. of Data Rows : 10\n", "no initial transient solution"),
-    ("Initial Transient Solution\n-----\n\n", "no node table"),
-    (START.format(en="high"), "unreadable line"),
-    (START.replace("xdut.tap_n                             1.39658", "xdut.tap_n 1.39 V"), "unreadable line"),
-    (START.split("vdd   ")[0] + "\n", "lists no node"),
-])
-def test_a_garbled_initial_solution_fails(log, message):
-    with pytest.raises(choose.ChooseError, match=message):
-        choose.initial_solution(log)
-
-
-@pytest.mark.parametrize("value, outside", [(4.29, False), (4.31, True), (-0.99, False), (-1.01, True), (15124, True)])
-def test_a_node_just_past_the_rails_is_caught(value, outside):
-    assert (choose.outside_rails({"vdd": 3.3, "xdut.en": value}, 3.3) is not None) == outside
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_node_furthest_outside_is_named_in_either_order(order):
-    solution = dict(list({"xdut.en": 15124.0, "xdut.xn": -29963.6, "xdut.dn": 2.66}.items())[::order])
-    assert choose.outside_rails(solution, 3.3) == ("xdut.xn", -29963.6)
-
-
 @pytest.mark.parametrize("fall, met", [(2.7049, True), (2.7051, False), (2.6951, True), (2.6949, False)])
 def test_a_closed_loop_trip_just_past_the_agreement_misses(fall, met, monkeypatch):
     corners = [corner for corner in read_corners(LIMITS) if corner.name == "tt_27"]
@@ -394,15 +352,19 @@ def test_a_closed_loop_run_that_cannot_be_judged_is_a_miss(monkeypatch):
 
 
 @pytest.mark.slow
-def test_the_trip_bench_of_trial_721_starts_outside_the_rails(tmp_path):
+def test_a_start_at_3v3_puts_trial_721_outside_the_rails(tmp_path):
+    from odewear.design import rails
+    from odewear.design.study import ngspice
+    from odewear.design.trip import compose
     from odewear.kit import Kit
     from odewear.netlist import render
 
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
     kit = Kit()
     sizing = search.read_sizing(CASES / "por_trial721.toml")
-    found, reason = choose.trip_bench(render(sizing, "tests/cases/por_trial721.toml"), kit, corner, tmp_path / "721")
-    assert found is None and reason.startswith("the transient starts with xdut.")
+    log = ngspice(compose(kit.header(corner), render(sizing, "tests/cases/por_trial721.toml"),
+                          (CASES / "trip_from_3v3.sp").read_text()), tmp_path / "721")
+    assert rails.problem(log, corner.vdd).startswith("the transient starts with xdut.")
     sizing = search.read_sizing(ROOT / "sizing/por_first.toml")
     found, reason = choose.trip_bench(render(sizing, "sizing/por_first.toml"), kit, corner, tmp_path / "first")
     assert reason is None and 2.55 <= found[0] <= 2.85
@@ -429,9 +391,6 @@ def test_the_ramp_is_held_again_with_half_the_hold_capacitors():
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:searched_trip_state: trial 721 "
-                   "starts its trip bench at tt_27 from a solution with the NMOS cell's resistors near 30 kV and falls "
-                   "at 2.902 V, against 2.686 V in the windowed sweep")
 def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
     from odewear.design.trip import run
     from odewear.kit import Kit
@@ -464,6 +423,19 @@ def test_a_sizing_within_the_delay_budget_detects_the_brownout_in_time(tmp_path)
     log = ngspice(compose(Kit().header(corner), render(sizing, "tests/cases/por_trial769.toml"),
                           (ROOT / "benches/brownout.sp").read_text()), tmp_path)
     assert values(log)["detect_us"] <= 20
+
+
+@pytest.mark.slow
+def test_the_seed_4242_sample_that_started_outside_the_rails_trips(tmp_path):
+    from odewear.kit import Kit
+    from odewear.netlist import render
+
+    # from the trip bench that solved its operating point at 3.3 V, this sample held rst_n at 0 V for the whole run
+    corner = next(corner for corner in read_corners(LIMITS) if corner.name == "ss_m40")
+    netlist = render(search.read_sizing(CASES / "por_trial794.toml"), "tests/cases/por_trial794.toml")
+    found, reason = choose.trip_bench(netlist, Kit(), corner, tmp_path, seed=42420015)
+    assert reason is None
+    assert found == pytest.approx((2.741327, 2.840929), abs=2e-4)
 
 
 @pytest.mark.slow

@@ -181,7 +181,7 @@ def test_sizing_of_candidate_arrays_is_read():
     assert timing.loads(sizing, OXIDE)["hold"] == pytest.approx([3e-15 * 132, 3e-15 * 322])
 
 
-def benches(folder, glitch=".param vdd=3.0 low=2.0 edge=10n dip=100n", ramp=".param vdd=3.0 rise=10u\nch rst vdd 1p",
+def benches(folder, glitch=".param low=2.0 edge=10n dip=100n", ramp=".param rise=10u\nch rst vdd 1p",
             brownout=".param edge=1u"):
     folder.mkdir(exist_ok=True)
     for name, text in (("glitch", glitch), ("ramp_10us", ramp), ("brownout", brownout)):
@@ -189,17 +189,24 @@ def benches(folder, glitch=".param vdd=3.0 low=2.0 edge=10n dip=100n", ramp=".pa
     return folder
 
 
-def test_stimuli_are_read_from_the_decks(tmp_path):
+def test_stimuli_are_read_from_the_decks_and_the_supply_from_the_corners(tmp_path):
     found = timing.read_stimuli(benches(tmp_path / "benches"), LIMITS)
-    assert (found.supply, found.dip_supply, found.dip, found.edge) == pytest.approx((3.0, 2.0, 100e-9, 10e-9))
-    assert found.coupled == pytest.approx(1e-12 * 3.0 / 10e-6)
+    assert (found.supply, found.dip_supply, found.dip, found.edge) == pytest.approx((3.3, 2.0, 100e-9, 10e-9))
+    assert found.coupled == pytest.approx(1e-12 * 3.3 / 10e-6)
+
+
+def test_corners_of_two_supplies_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(Path(LIMITS).read_text() + '\n[[corner]]\nname = "tt_27_low"\nprocess = "tt"\nvdd = 3.0\ntemp = 27\n')
+    with pytest.raises(EquationError, match="2 supplies"):
+        timing.read_stimuli(benches(tmp_path / "benches"), limits)
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"glitch": ".param vdd=3.0 edge=10n dip=100n"}, "sets no low"),
-    ({"glitch": ".param vdd=3.0 low=two edge=10n dip=100n"}, "parameter two"),
-    ({"ramp": ".param vdd=3.0 rise=10u"}, "0 capacitors to vdd"),
-    ({"ramp": ".param vdd=3.0 rise=10u\nch rst vdd 1p\nch2 rst2 vdd 1p"}, "2 capacitors to vdd"),
+    ({"glitch": ".param edge=10n dip=100n"}, "sets no low"),
+    ({"glitch": ".param low=two edge=10n dip=100n"}, "parameter two"),
+    ({"ramp": ".param rise=10u"}, "0 capacitors to vdd"),
+    ({"ramp": ".param rise=10u\nch rst vdd 1p\nch2 rst2 vdd 1p"}, "2 capacitors to vdd"),
 ])
 def test_garbled_decks_fail(tmp_path, change, words):
     with pytest.raises(EquationError, match=words):

@@ -16,7 +16,7 @@ from ..benchmark import sizing_text, spice_trips
 from ..kit import Kit, read_corners
 from ..netlist import parameters, render
 from ..spice import SessionError
-from . import fast, search
+from . import fast, rails, search
 from .area import area, footprint_table
 from .equations import SIGMA_CORNER, read_sizing
 from .figures import LIMITS as OWN_LIMITS
@@ -31,9 +31,6 @@ BENCHES = ("brownout", "glitch", "ramp_10us", "ramp_10ms", "iq")
 BRACKET_STEPS = 4
 SAMPLES = 40
 AGREEMENT_MV = 5.0
-# A node further than this outside the rails at the start of a transient is a solution of the models, not of
-# the circuit. The poly resistor's body resistance turns negative past about 230 V across a 20 um unit.
-RAIL_MARGIN = 1.0
 COMMENTS = {
     "nfet": "unit devices, as in sizing/units.toml",
     "ladder": "resistor units from vss to tap_n, tap_n to the group, the group (shorted while rst_n is high), "
@@ -92,13 +89,16 @@ def simulated_trips(sizings, engine, corners, workers, folder):
     found = fast.evaluate(engine, sizings, [corner.name for corner in corners], sigma=False, hold=False, timing=False)
     centres = {(index, name): (figures.fall_v, figures.rise_v) for index, row in enumerate(found)
                for name, figures in row.items()}
+    nodes = {(index, name): figures.nodes for index, row in enumerate(found) for name, figures in row.items()
+             if figures.nodes}
     swept = {(section, key): None for section, key in LENGTH_KEYS}
     swept.update({(section, key): max(sizing[section][key] for sizing in sizings) for section, key in COUNT_KEYS})
     netlist = render(sizings[0], "odewear choose", swept)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "por_swept.spice").write_text(netlist)
     settings = [parameters(sizing, swept) for sizing in sizings]
-    trips, failures, _ = spice_trips(netlist, settings, centres, corners, workers, Path(folder) / "ngspice")
+    trips, failures, _ = spice_trips(netlist, settings, centres, corners, workers, Path(folder) / "ngspice",
+                                     nodes=nodes)
     return trips, failures
 
 
@@ -188,9 +188,11 @@ def run_benches(netlist, benches, corners, bounds, workers, folder, kit=None):
         bench, corner = job
         text = (Path("benches") / f"{bench}.sp").read_text()
         try:
-            return job, values(ngspice(compose(kit.header(corner), netlist, text), Path(folder) / f"{bench}-{corner.name}")), None
+            log = ngspice(compose(kit.header(corner), netlist, text), Path(folder) / f"{bench}-{corner.name}")
+            reason = rails.problem(log, corner.vdd)
         except StudyError as error:
             return job, {}, str(error)
+        return job, values(log), reason
 
     rows, failures = [], []
     with ThreadPoolExecutor(workers) as pool:
@@ -212,58 +214,16 @@ def run_benches(netlist, benches, corners, bounds, workers, folder, kit=None):
     return rows, failures
 
 
-def initial_solution(log):
-    """{node: volts} of the table ngspice prints at the start of a transient."""
-    lines = log.splitlines()
-    starts = [number for number, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
-    if not starts:
-        raise ChooseError("the log holds no initial transient solution")
-    rows = iter(lines[starts[0] + 1:])
-    for line in rows:
-        if line.split()[:2] == ["Node", "Voltage"]:
-            break
-    else:
-        raise ChooseError("the initial transient solution has no node table")
-    next(rows, None)
-    found = {}
-    for line in rows:
-        words = line.split()
-        if not words:
-            break
-        if len(words) != 2:
-            raise ChooseError(f"unreadable line in the initial transient solution: {line.strip()}")
-        name, text = words
-        try:
-            value = float(text)
-        except ValueError:
-            raise ChooseError(f"unreadable line in the initial transient solution: {line.strip()}") from None
-        if "#branch" not in name:
-            found[name] = value
-    if not found:
-        raise ChooseError("the initial transient solution lists no node")
-    return found
-
-
-def outside_rails(solution, vdd, margin=RAIL_MARGIN):
-    """The node furthest outside 0 to vdd by more than margin, as (node, volts), or None."""
-    worst, distance = None, margin
-    for name, value in solution.items():
-        beyond = max(-value, value - vdd)
-        if beyond > distance:
-            worst, distance = (name, value), beyond
-    return worst
-
-
 def trip_bench(netlist, kit, corner, folder, seed=None):
     """One run of the specification's trip bench: (fall, rise) and a reason when the run can't be judged."""
     text = (Path("benches") / "trip.sp").read_text()
     try:
         log = ngspice(compose(kit.header(corner, seed=seed), netlist, text), folder)
-        node = outside_rails(initial_solution(log), corner.vdd)
-        if node:
-            return None, f"the transient starts with {node[0]} at {node[1]:.4g} V"
+        reason = rails.problem(log, corner.vdd)
+        if reason:
+            return None, reason
         printed = trip_figures(log, ("fall_v", "rise_v"))
-    except (StudyError, ChooseError) as error:
+    except StudyError as error:
         return None, str(error)
     return (printed["fall_v"], printed["rise_v"]), None
 

@@ -408,6 +408,15 @@ class Rows:
         memory.update(taps=ladder.point, n=ncell.point, p=pcell.point)
         return ncell.output + pcell.output, ladder, ncell, pcell
 
+    def nodes(self, vdd, closed):
+        """The ladder's and the cells' node voltages from vss, with cmp at the gain stage's switching point, as at
+        a trip."""
+        _, ladder, ncell, pcell = self.summed(vdd, closed)
+        cmp = self.gain_threshold(ladder.vdd)
+        return {"tap_n": ladder.tap_n, "group": ladder.group, "tap_p": ladder.tap_p, "en": ncell.source,
+                "xn": ncell.degenerated, "dn": ladder.vdd - ncell.diode, "ep": pcell.source, "xp": pcell.degenerated,
+                "dp": pcell.diode, "cmp": cmp}
+
     # figures
 
     def trip(self, closed, guess=TRIP_GUESS):
@@ -823,6 +832,7 @@ class Figures:
     hold: dict = field(default_factory=dict)
     timing: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
+    nodes: dict = field(default_factory=dict)
 
 
 def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
@@ -858,6 +868,19 @@ def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
         figures = found[number][name]
         figures.fall_v, figures.rise_v, figures.fall_restored_v = float(fall), float(rise), float(restored)
         figures.hyst_mv = 1000 * (figures.rise_v - figures.fall_v)
+
+    # the nodes at each plain trip, the initial guesses of ngspice's windowed sweeps
+    plain = np.array([index % 3 != 2 for index in range(len(keys))])
+    tripped = plain & np.isfinite(trips.reshape(-1)) & ~solved.failed
+    if np.any(tripped):
+        part = solved.subset(tripped)
+        nodes = part.nodes(trips.reshape(-1)[tripped], np.array(closed)[tripped])
+        for row, index in enumerate(np.nonzero(tripped)[0]):
+            if part.failed[row]:
+                continue
+            number, name = keys[index]
+            found[number][name].nodes["fall" if index % 3 == 0 else "rise"] = {
+                key: float(value[row]) for key, value in nodes.items()}
 
     # quiescent current, plain and restored, and the hold at a low supply, solved together
     keys, rows = [], []

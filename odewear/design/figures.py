@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import rails
 from .study import StudyError, values
 
 # figures of the project's own, printed by the benches beside the specification's
@@ -37,18 +38,49 @@ def check(folder, limits=LIMITS):
     return rows
 
 
+def rail_rows(folder):
+    """(bench, run, reason) for every run folder of every bench that signoff left, the reason None where the run
+    kept to the rails. A run that can't be read gives its reason too."""
+    place = Path(folder) / "spec"
+    benches = sorted(path for path in place.iterdir() if path.is_dir()) if place.is_dir() else []
+    if not benches:
+        raise StudyError(f"no bench runs under {place}")
+    rows = []
+    for bench in benches:
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise StudyError(f"bench {bench.name} left no run folder under {place}")
+        for run in runs:
+            try:
+                reason = rails.run_problem(run)
+            except StudyError as error:
+                reason = f"cannot be read: {error}"
+            rows.append((bench.name, run.name, reason))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m odewear.design.figures", description="the project's own bench figures")
     parser.add_argument("folder", nargs="?", default="build/signoff/por", help="what signoff sim or run left")
     arguments = parser.parse_args(argv)
     try:
         rows = check(arguments.folder)
+        kept = rail_rows(arguments.folder)
     except StudyError as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
     for bench, figure, corner, value, met in rows:
         print(f"{bench}.{figure:12s} {corner:8s} {value:9.4f} {'met' if met else 'miss'}")
-    return 0 if all(met for *_, met in rows) else 1
+
+    benches = sorted({bench for bench, _, _ in kept})
+    for bench in benches:
+        mine = [(run, reason) for name, run, reason in kept if name == bench]
+        left = [(run, reason) for run, reason in mine if reason]
+        print(f"rails {bench:10s} {len(mine) - len(left)} of {len(mine)} runs within {rails.MARGIN:g} V of the rails")
+        for run, reason in left:
+            print(f"rails {bench:10s} miss {run}: {reason}")
+    missed = any(not met for *_, met in rows) or any(reason for *_, reason in kept)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -117,9 +117,17 @@ def read_stimuli(benches="benches", limits="signoff/por.limits.toml"):
             raise EquationError(f"{benches / deck} sets no {name}")
         return table[name]
 
-    return Stimuli(supply=pick(glitch, "vdd", "glitch.sp"), dip_supply=pick(glitch, "low", "glitch.sp"),
+    # the benches run at each corner's supply, which signoff sets
+    try:
+        supplies = {corner.vdd for corner in read_corners(limits)}
+    except KitError as error:
+        raise EquationError(str(error)) from None
+    if len(supplies) != 1:
+        raise EquationError(f"{limits} gives the corners {len(supplies)} supplies, and the stimuli take one")
+    supply = supplies.pop()
+    return Stimuli(supply=supply, dip_supply=pick(glitch, "low", "glitch.sp"),
                    dip=pick(glitch, "dip", "glitch.sp"), edge=pick(glitch, "edge", "glitch.sp"),
-                   brownout_edge=pick(brownout, "edge", "brownout.sp"), ramp_supply=pick(ramp, "vdd", "ramp_10us.sp"),
+                   brownout_edge=pick(brownout, "edge", "brownout.sp"), ramp_supply=supply,
                    rise=pick(ramp, "rise", "ramp_10us.sp"), load=supply_load(benches / "ramp_10us.sp"),
                    **read_limits(limits))
 

@@ -27,7 +27,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
-| `make figures` | the project's own figures from the last sign-off run, such as `low_to_2v55` of the ramp benches |
+| `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
 | `make check-rings` | the guard ring check on the built layouts |
 | `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
 | `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
@@ -46,15 +46,18 @@ Both were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs load
 
 ## Batch simulation
 
-`make bench` draws 20 candidates round `sizing/por.toml` with a fixed seed, the committed sizing first, and compares the equations' trips with ngspice's at the fifteen corners. ngspice runs one batch session a corner, and each candidate is an `alterparam` of the counts and lengths of one swept netlist, with a DC sweep of vdd through a 70 mV window round each of the equations' trips.
+`make bench` draws 20 candidates round `sizing/por.toml` with a fixed seed, the committed sizing first, and compares the equations' trips with ngspice's at the fifteen corners. ngspice runs one batch session a corner, and each candidate is an `alterparam` of the counts and lengths of one swept netlist, with a DC sweep of vdd through a window of 6 mV in steps of 1 mV round each of the equations' trips. A window with no single crossing is swept again 70 mV wide.
 
-| `make bench JOBS=4`, 20 candidates at 15 corners | seconds | a candidate-corner |
+The sessions keep the HSPICE-compatible mode (`ngbehavior=hsa`) that signoff sets for sky130. In that mode ngspice's DC transfer-curve analysis solves every point afresh from the devices' initial junction voltages, so a sweep of the block keeps no state from one point to the next, restarts gmin stepping at some points and takes several times the Newton iterations. Without the mode each point continues from the last, but ngspice then picks another model bin for a unit whose length lies on a bin's edge. At 1, 2, 4 and 8 um a unit's current moved by up to 6.5 % at ff_125 (`tests/test_modes.py`, a listed miss), so the sessions stay in the mode and the windows are narrowed instead. Every point starts from nodesets on the threshold cells' resistor nodes at the equations' voltages there, the mean of the two trips, and a point whose resistor node lies more than 1 V outside the rails fails the candidate-corner.
+
+| `make bench JOBS=3`, 20 candidates at 15 corners | seconds | a candidate-corner |
 |---|---|---|
-| equations, every figure, 21 candidates solved together on one core | 23.2 | 0.074 s |
-| ngspice, 4 workers, with the 15 model loads | 601.8 | 7.50 s of a core |
-| ngspice without the loads | | 7.37 s of a core |
+| equations, every figure, 25 candidates solved together on one core | 37.1 | 0.099 s |
+| ngspice, 3 workers, with the 15 model loads | 136.3 | 1.33 s of a core |
+| ngspice without the loads | | 1.24 s of a core |
+| ngspice as before, 70 mV windows without nodesets, with the loads | 519.9 | 4.90 s of a core |
 
-The equations took 1.11 s of one core a candidate at the fifteen corners, a hundredth of ngspice's time. Their largest difference from ngspice's trips was +1.96 mV on the falling trip and +2.08 mV on the rising trip, both at candidate 13 at sf_125, and no candidate-corner failed. One drawn candidate had a trip below 2.2 V at sf_125 and was drawn again. The run took 13 minutes on the 8-core machine, 2.5 of them remaking the tables, while a CI run used two other cores. The candidates are written to `build/bench/candidates.toml`.
+Both ngspice rows come from `make bench JOBS=3` in two clones, the current one and the one before the narrow windows, started ten minutes apart on the same 8-core machine, so the earlier code ran beside the later for part of its run and alone for the rest. The narrow windows cut ngspice's time 3.7 times, and the equations take 0.07 of it. The two runs' trips agree within 1 uV at every candidate-corner, no window had to be swept again, and no candidate-corner failed. The equations' largest difference from ngspice was +1.37 mV on the falling trip and +1.28 mV on the rising trip, both at candidate 15 at sf_125. Five drawn candidates had a trip outside 2.2 V to 3.4 V and were drawn again. The candidates are written to `build/bench/candidates.toml`.
 
 `make bench-op` is the earlier comparison, the same 50 candidates at tt_27 both ways, an operating point of five transistor units and one resistor unit.
 
@@ -84,7 +87,7 @@ The session's one model load took 0.67 s in both runs. Both runs were made as `m
 
 The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
 
-`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep, and no node may start its transient more than 1 V outside the rails. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench at tt_27, seeds 1 to 40. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
+`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep. In every bench that the choice runs, no node may start the transient more than 1 V outside the rails, and no resistor node of the threshold cells may pass that bound during the run. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench at tt_27, seeds 1 to 40. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
 
 | last run | figure |
 |---|---|
@@ -94,7 +97,7 @@ The windows, limits and stimuli are read from `signoff/por.limits.toml` and the 
 | chosen | trial 794, 4640.3 um2 |
 | falling trip sigma at tt_27, 40 samples of the trip bench | 26.4 mV, equations 28.4 mV |
 
-The choice was run again on its own, after the trip bench was changed to Gear integration, so the two parts are given apart. Both were pinned to two cores of a shared 8-core machine. The choice rejected trial 721, which starts the trip bench at tt_27 from a solution of the poly resistor's model with the NMOS cell's resistor nodes near 30 kV and from there falls at 2.902 V. It rejected trials 769 and 775 for detecting the brownout in 20.2 us and 23.5 us at ss_m40, against 20 us. The equations do not bound that delay, since they hold no term for the comparator's slew, and both are listed misses. Trial 721 and trial 769 are kept in `tests/cases` for them.
+The choice was run again on its own, after the trip bench was changed to Gear integration, so the two parts are given apart. Both were pinned to two cores of a shared 8-core machine. The choice rejected trial 721, which started the trip bench at tt_27, as it then was, from a solution of the poly resistor's model with the NMOS cell's resistor nodes near 30 kV and from there fell at 2.902 V. The benches now bring the block up from vdd = 0 V, and from there trial 721 falls at 2.685 V. It rejected trials 769 and 775 for detecting the brownout in 20.2 us and 23.5 us at ss_m40, against 20 us. The equations do not bound that delay, since they hold no term for the comparator's slew, which is a listed miss. Trial 721 and trial 769 are kept in `tests/cases` as cases of both.
 
 ## Area
 
