@@ -2,7 +2,8 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 ODEWEAR := $(VENV)/bin/odewear
-JOBS ?= 2
+# the cores that the run may use
+JOBS ?= $(shell nproc)
 
 NETLISTS := pair por
 LAYOUTS := pair
@@ -36,7 +37,7 @@ layouts: $(VENV)/done
 build: netlists layouts
 
 signoff: build
-	signoff run signoff/por.toml
+	signoff run signoff/por.toml -j $(JOBS)
 	$(MAKE) figures
 
 # the project's own bench figures, read from the run that signoff just made
@@ -59,7 +60,7 @@ hand: $(VENV)/done
 
 # the tests read the device tables of every corner
 test: $(VENV)/done build/lut/stamp
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS)
 
 clean:
 	rm -rf build

@@ -2,8 +2,9 @@
 * rst_min_ratio is taken from the start of the dip until 100 us after vdd is back at 3.3 V, since a false reset
 * can come after the dip
 
-.param rise=100u settle=200u low=2.0 edge=10n dip=300n after=150u watch=100u
-.param start={rise+settle}
+.param rise=100u settle=200u low=2.0 edge=10n dip=300n after=150u watch=100u space=1u
+.param start={rise+settle} back={start+2*edge+dip}
+.csparam begin={rise+settle}
 vsup vdd 0 pwl(0 0 {rise} {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd}
 + {start+2*edge+dip+after} {vdd})
 
@@ -13,13 +14,35 @@ cl rst_low 0 2p
 xhigh vdd 0 rst_high por
 ch rst_high vdd 2p
 
+* The source only marks breakpoints, one every space from vdd's return to the end of the watch. They keep each step
+* there under about half of space, so that a false reset of 1 us cannot fall between two steps.
+vmarks marks 0 pulse(0 1 {back} {space} {space} {space} {3*space} {watch/(3*space)+1})
+rmarks marks 0 1k
+
 * rst_n / vdd inside the window, 1 outside it
 blow ratio_low 0 v=(time >= {start} && time <= {start+2*edge+dip+watch}) ? v(rst_low)/v(vdd) : 1
 bhigh ratio_high 0 v=(time >= {start} && time <= {start+2*edge+dip+watch}) ? v(rst_high)/v(vdd) : 1
 
-.tran 20n {start+2*edge+dip+after} 0 200n
+* ngspice drops a breakpoint that a step ends within minbreak of, by default 5e-5 of the largest step, 0.5 ns here.
+* Missing the end of vdd's return by 0.1 ns read the least ratio 0.002 high, so minbreak is set far below the edges.
+.option method=gear minbreak=10p
+* The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
+* junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
+.option reltol=1e-4 trtol=1 noopiter
+.tran 1u {start+2*edge+dip+after} 0 10u
 .control
+
+* The block comes up with Gear's method and a tighter reltol and trtol. With the trapezoidal rule and long steps the
+* ramp left the slow inverter's nmos stack nodes near 5 V at most corners, and at the default tolerances a copy can
+* come up in a state that no circuit reaches. The dip runs with the trapezoidal rule at the default tolerances: with
+* Gear's method the least ratio read 0.004 high, and the tighter tolerances stop ngspice with too small a step at an
+* ideal switch of the stand-in cells.
+stop when time > $&begin
 run
+delete all
+option method=trap reltol=1e-3 trtol=7
+resume
+
 meas tran ratio_min_low min v(ratio_low)
 meas tran ratio_min_high min v(ratio_high)
 let rst_min_ratio = min(ratio_min_low, ratio_min_high)

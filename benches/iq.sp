@@ -10,9 +10,19 @@ cl rst_low 0 2p
 xhigh supply_high 0 rst_high por
 ch rst_high supply_high 2p
 
-.tran 1u {rise+hold} 0 20u
+* The block comes up with a tighter reltol and trtol, since at the default tolerances a copy can come up in a state
+* that no circuit reaches, and the hold runs at the defaults.
+* The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
+* junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
+.option reltol=1e-4 trtol=1 noopiter
+.csparam settled={rise+100u}
+.tran 1u {rise+hold} 0 500u
 .control
+stop when time > $&settled
 run
+delete all
+option reltol=1e-3 trtol=7
+resume
 let stop = time[length(time) - 1]
 let begin = stop - 500u
 meas tran current_low avg i(vlow) from=begin to=stop

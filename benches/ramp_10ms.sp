@@ -13,7 +13,18 @@ ch rst_high vdd 2p
 blow half_low 0 v=v(rst_low)-v(vdd)/2
 bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 
-.tran 1u {rise+hold} 0 20u
+* breakpoints every 25 us while vdd passes 2.55 V to 3.05 V
+* The block releases there, and with steps of 12 us it released 6 mV early at ff_125. The step is free elsewhere.
+.param spacing=25u bottom=2.55 top=3.05
+vtick tick 0 pulse(0 1 {bottom*rise/vdd} {spacing} {spacing} {spacing} {3*spacing} {(top-bottom)*rise/vdd/(3*spacing)})
+rtick tick 0 1
+
+* trtol=1 shortens the step where the block moves, since with ngspice's default tolerances and steps up to 1 ms
+* a copy came up in a state that no circuit reaches and never released, in two of eight samples at ss_27.
+* The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
+* junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
+.option trtol=1 noopiter
+.tran 1u {rise+hold} 0 200u
 .control
 run
 meas tran start when v(vdd)=1.0 rise=1

@@ -1,10 +1,17 @@
-* trip: vdd from 0 V up to 3.3 V and settled, then down to 2.0 V and back, 50 ms each way
-* a slope this slow keeps the slow node's delay out of the hysteresis, and a run at half the slope shows it
+* trip: vdd from 0 V up to 3.3 V and settled, then down to 2.0 V and back, slowly through a window round each trip
+* The supply moves 1.3 V in each sweep's time through the windows, slow enough to keep the slow node's delay out of
+* the hysteresis, and ten times faster outside them. Each window holds the specification's range of its trip and
+* 50 mV more at each end, so that a trip outside the range is still read as outside it.
 
-.param rise=100u settle=2m sweep=50m low=2.0
+.param rise=100u settle=2m sweep=50m low=2.0 hold=1m quick=10
+.param fall_top=2.90 fall_bottom=2.50 rise_bottom=2.55 rise_top=3.05
+.param slow={(vdd-low)/sweep} fast={quick*(vdd-low)/sweep}
+.param at_fall_top={rise+settle+(vdd-fall_top)/fast} at_fall_bottom={at_fall_top+(fall_top-fall_bottom)/slow}
+.param at_low={at_fall_bottom+(fall_bottom-low)/fast} at_rise_bottom={at_low+hold+(rise_bottom-low)/fast}
+.param at_rise_top={at_rise_bottom+(rise_top-rise_bottom)/slow} at_end={at_rise_top+(vdd-rise_top)/fast}
 .csparam begin={rise+settle}
-vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+settle} {vdd} {rise+settle+sweep} {low} {rise+settle+sweep+1m} {low}
-+ {rise+settle+2*sweep+1m} {vdd} {rise+2*settle+2*sweep+1m} {vdd})
+vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+settle} {vdd} {at_fall_top} {fall_top} {at_fall_bottom} {fall_bottom}
++ {at_low} {low} {at_low+hold} {low} {at_rise_bottom} {rise_bottom} {at_rise_top} {rise_top} {at_end} {vdd})
 
 * both loads on one copy, so that each mismatch sample measures one block
 xdut vdd 0 rst por
@@ -18,8 +25,12 @@ bhalf half 0 v=v(rst)-v(vdd)/2
 * poly resistor's model far outside the rails at a falling trip, and the block never released. The tighter reltol
 * and trtol shorten the step where the loop regenerates at a trip: at the defaults the trips moved by up to 2.8 mV
 * with the step history, and a seed-4242 sample at ss_m40 stepped into the spurious solution near its falling trip.
-.option method=gear reltol=1e-4 trtol=1
-.tran 10u {rise+2*settle+2*sweep+1m} 0 50u
+* They hold for the power-up too, where the defaults left cmp at -0.38 V and the block in reset in two of 80 samples.
+* The operating point at vdd = 0 V goes straight to gmin stepping, because a Newton step from the devices' initial
+* junction voltages overflowed a poly resistor's model there in one sample (seed 34 at tt_27), and ngspice logged it
+* as an error.
+.option method=gear reltol=1e-4 trtol=1 noopiter
+.tran 10u {at_end} 0 50u
 .control
 run
 

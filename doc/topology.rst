@@ -239,7 +239,7 @@ The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one cop
      - stimulus
      - figures
    * - trip
-     - vdd 0 V to 3.3 V in 100 us, 2 ms at 3.3 V, down to 2.0 V in 50 ms and back in 50 ms
+     - vdd 0 V to 3.3 V in 100 us, 2 ms at 3.3 V, down to 2.0 V and back, at 26 mV/ms through 2.90 V to 2.50 V and 2.55 V to 3.05 V and ten times faster elsewhere
      - fall_v, rise_v, hyst_mv (rst_n through vdd / 2)
    * - iq
      - 0 V to 3.3 V in 100 us, held 2 ms, current over the last 500 us
@@ -254,15 +254,15 @@ The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one cop
      - 0 V to 3.3 V in 100 us, 200 us at 3.3 V, to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
      - rst_min_ratio, the least rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V
 
-A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. At 50 ms each way the supply moves 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on this sizing moved the falling trip by 0.3 mV to 0.5 mV and the rising trip by 0.0 mV to 0.5 mV.
+A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. The trip bench sweeps at 1.3 V in 50 ms, 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. It sweeps that slowly only through a window round each trip, 2.90 V to 2.50 V falling and 2.55 V to 3.05 V rising. Each window holds the specification's range of its trip and 50 mV more at each end, and outside them the supply moves ten times faster, where a trip would read further outside its range, not inside it. A whole run simulates 44 ms in place of 104 ms. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms for the 1.3 V at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on trial 794 (``make slope`` on 2 workers) moved the falling trip by +0.5 mV to +0.7 mV and the rising trip by -0.6 mV to -0.7 mV.
 
 .. csv-table::
    :header: corner, fall_v 50 ms, fall_v 100 ms, rise_v 50 ms, rise_v 100 ms
    :widths: 12, 12, 12, 12, 12
 
-   tt_27, 2.6811, 2.6815, 2.7613, 2.7608
-   ss_m40, 2.7514, 2.7519, 2.8338, 2.8338
-   ff_125, 2.6107, 2.6110, 2.6877, 2.6872
+   tt_27, 2.7087, 2.7093, 2.8069, 2.8062
+   ss_m40, 2.7931, 2.7938, 2.8946, 2.8939
+   ff_125, 2.6267, 2.6272, 2.7207, 2.7201
 
 ``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
 

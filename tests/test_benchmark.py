@@ -360,15 +360,14 @@ def test_a_run_with_a_failed_candidate_corner_fails(monkeypatch, tmp_path, capsy
 # ngspice
 
 @pytest.fixture(scope="module")
-def committed_trips(base, tmp_path_factory):
+def committed_trips(base, trip_nodes, tmp_path_factory):
     """The committed netlist's trips at tt_27 by the whole-block sweep of the reference decks, round the equations'."""
     kit, corner = Kit(), CORNERS["tt_27"]
     block = equations.block_at(base, Tables(ROOT / "build/lut"), corner, kit)
     fall = block.trip(True)
     rise = block.trip(False, guess=fall + 0.1)
-    deck = reference.block_deck(kit.header(corner), (ROOT / "cells/por.spice").read_text(), fall - 0.02, rise + 0.02,
-                                0.002, 2e-4)
-    found = reference.values(reference.run(deck, tmp_path_factory.mktemp("block")), ("fall_v", "rise_v"))
+    found = reference.centred_trip(kit, corner, (ROOT / "cells/por.spice").read_text(), tmp_path_factory.mktemp("block"),
+                                   fall, rise, trip_nodes, 0.002, 2e-4)
     return found["fall_v"], found["rise_v"]
 
 

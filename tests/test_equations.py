@@ -11,12 +11,12 @@ from odewear.design import equations, reference, size
 from odewear.design.ladder import EquationError, Expressions, chain, read_unit, taps
 from odewear.kit import Kit, read_corners
 from odewear.netlist import render
-from odewear.tables import TableError, Tables, build
+from odewear.tables import TableError, Tables
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff/por.limits.toml"
-UNITS = ROOT / "sizing/units.toml"
+TABLES = ROOT / "build/lut"
 # the committed sizing, which the template always renders, for every comparison with the template and ngspice
 SIZING = ROOT / "sizing/por_first.toml"
 CASE = CASES / "por_sizing.toml"
@@ -34,11 +34,11 @@ def sizing():
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory, sizing):
-    folder = tmp_path_factory.mktemp("lut")
-    lengths = sorted({length for _, length, _ in equations.devices(sizing).values()})
-    build(folder, LIMITS, UNITS, corners=["tt_27"], lengths=lengths, workers=1)
-    return Tables(folder)
+def tables():
+    # make test builds the tables first, so missing ones are a failure here, never a skip
+    if not (TABLES / "tt_27.npz").is_file():
+        pytest.fail(f"no device table of tt_27 in {TABLES}: run make tables")
+    return Tables(TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -262,34 +262,63 @@ def test_taps_match_an_operating_point(kit, block, netlist, tmp_path):
     assert opened.tap_p - opened.tap_n > 2 * (closed.tap_p - closed.tap_n)
 
 
+VDDS, CMP = (2.6, 2.7, 2.8), 1.3
+
+
+def around(balances, low=0.6, high=2.0, step=0.002, half_width=0.05):
+    """Bounds of reference.cell's sweep within half_width of the balance points, on the points of its whole sweep, so
+    that the crossings are the whole sweep's."""
+    first = low + step * math.floor((min(balances) - half_width - low) / step)
+    last = low + step * math.ceil((max(balances) + half_width - low) / step)
+    return max(first, low), min(last, high)
+
+
+@pytest.fixture(scope="module")
+def balances(kit, block, netlist, tmp_path_factory):
+    """Each cell's balance point at each supply from the equations and from a sweep of the cell alone, by side."""
+    found = {}
+    for side in ("n", "p"):
+        predicted = [block.balance(side, vdd, CMP) for vdd in VDDS]
+        found[side] = predicted, reference.cell(kit, CORNERS["tt_27"], netlist, side, VDDS, CMP,
+                                                tmp_path_factory.mktemp(f"{side}cell"), *around(predicted))
+    return found
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("side, slope_tolerance", [("n", 3e-3), ("p", 3e-4)])
-def test_cell_balance_matches_a_sweep_of_the_cell(kit, block, netlist, tmp_path, side, slope_tolerance):
-    vdds, cmp = (2.6, 2.7, 2.8), 1.3
-    found = reference.cell(kit, CORNERS["tt_27"], netlist, side, vdds, cmp, tmp_path)
-    predicted = [block.balance(side, vdd, cmp) for vdd in vdds]
+def test_cell_balance_matches_a_sweep_of_the_cell(balances, side, slope_tolerance):
+    predicted, found = balances[side]
     for one, other in zip(predicted, found):
         assert one == pytest.approx(other, abs=1e-3)
     assert (predicted[2] - predicted[0]) / 0.2 == pytest.approx((found[2] - found[0]) / 0.2, abs=slope_tolerance)
 
 
 @pytest.mark.slow
-def test_threshold_shift_moves_the_cell_as_in_ngspice(kit, block, netlist, tmp_path, sizing):
-    shift, cmp = 5e-3, 1.3
+def test_threshold_shift_moves_the_cell_as_in_ngspice(kit, block, netlist, tmp_path, sizing, balances):
+    shift = 5e-3
     model = sizing["nfet"]["model"]
     units = {(f"xmna{unit + 1}", model): shift for unit in range(sizing["ncell"]["units"])}
-    plain = reference.cell(kit, CORNERS["tt_27"], netlist, "n", (2.7,), cmp, tmp_path / "plain")[0]
-    moved = reference.cell(kit, CORNERS["tt_27"], netlist, "n", (2.7,), cmp, tmp_path / "moved", shifts=units)[0]
-    predicted = block.shifted(mna=shift).balance("n", 2.7, cmp) - block.balance("n", 2.7, cmp)
+    plain = balances["n"][1][VDDS.index(2.7)]
+    expected = block.shifted(mna=shift).balance("n", 2.7, CMP)
+    moved = reference.cell(kit, CORNERS["tt_27"], netlist, "n", (2.7,), CMP, tmp_path / "moved", *around([expected]),
+                           shifts=units)[0]
+    predicted = expected - block.balance("n", 2.7, CMP)
     assert moved - plain > 0
     assert predicted == pytest.approx(moved - plain, rel=0.1)
+
+
+def cell_nodes(block, vdd, closed):
+    """The threshold cells' resistor nodes at a supply, from vss."""
+    _, _, ncell, pcell = block.summed(vdd, closed)
+    return {"en": ncell.source, "xn": ncell.degenerated, "ep": pcell.source, "xp": pcell.degenerated}
 
 
 @pytest.mark.slow
 def test_trips_match_a_sweep_of_the_block(kit, block, netlist, tmp_path):
     fall = block.trip(True)
     rise = block.trip(False, guess=fall + 0.1)
-    found = reference.block_trip(kit, CORNERS["tt_27"], netlist, tmp_path, fall - 0.05, rise + 0.05)
+    nodes = {"fall": cell_nodes(block, fall, True), "rise": cell_nodes(block, rise, False)}
+    found = reference.centred_trip(kit, CORNERS["tt_27"], netlist, tmp_path, fall, rise, nodes)
     assert fall == pytest.approx(found["fall_v"], abs=2e-3)
     assert rise == pytest.approx(found["rise_v"], abs=2e-3)
 

@@ -83,15 +83,21 @@ def test_sigma_is_read_at_tt_27_and_hold_at_the_cold_slow_corners(figures):
 # rows of several sizings
 
 
+@pytest.fixture(scope="module")
+def alone(engine, sizing):
+    """The committed sizing and the other one, each solved in rows of its own."""
+    return [fast.evaluate(engine, [one], ["tt_27", "ff_125"], sigma=False, hold=False)[0]
+            for one in (sizing, other_sizing(sizing))]
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_rows_of_two_sizings_solve_as_each_alone(engine, sizing, order):
+def test_rows_of_two_sizings_solve_as_each_alone(engine, sizing, alone, order):
     sizings = [sizing, other_sizing(sizing)]
     together = fast.evaluate(engine, [sizings[index] for index in order], ["tt_27", "ff_125"], sigma=False, hold=False)
     for place, index in enumerate(order):
-        alone = fast.evaluate(engine, [sizings[index]], ["tt_27", "ff_125"], sigma=False, hold=False)[0]
         for name in ("tt_27", "ff_125"):
-            assert together[place][name].fall_v == pytest.approx(alone[name].fall_v, abs=1e-9)
-            assert together[place][name].idd_ua == pytest.approx(alone[name].idd_ua, abs=1e-9)
+            assert together[place][name].fall_v == pytest.approx(alone[index][name].fall_v, abs=1e-9)
+            assert together[place][name].idd_ua == pytest.approx(alone[index][name].idd_ua, abs=1e-9)
 
 
 def test_a_larger_bottom_section_lowers_the_trip(engine, sizing):

@@ -16,7 +16,7 @@ CORNER = {corner.name: corner for corner in read_corners(LIMITS)}["tt_27"]
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 GROUPS = ("mna", "mpl", "mpm", "mnl", "mnm")
 DELVTO = 1e-3
-STEP, FINE, MARGIN = 1e-3, 1e-4, 0.025
+STEP, FINE = 1e-3, 1e-4
 # the kit's delvto raises an nfet's threshold but lowers a pfet's threshold magnitude, and the equations shift magnitudes
 SENSE = {"nfet": 1.0, "pfet": -1.0}
 
@@ -134,16 +134,23 @@ def test_trip_shift_of_an_unknown_group_fails(engine, sizing):
 
 @pytest.fixture(scope="module")
 def simulated(kit, sizing, engine, netlist, tmp_path_factory):
-    """ngspice's falling trip of the plain block and with each group shifted, two runs at a time."""
+    """ngspice's falling trip of the plain block and with each group shifted, two runs at a time.
+
+    Each run sweeps a window round the equations' trips, moved by the equations' shift of the falling trip, and
+    starts from their node voltages.
+    """
     folder = tmp_path_factory.mktemp("shift")
     found = fast.evaluate(engine, [sizing], ["tt_27"], sigma=False, hold=False)[0]["tt_27"]
-    fall, rise = found.fall_v, found.rise_v
+    fall, rise, nodes = found.fall_v, found.rise_v, found.nodes
+    moved = {name: fast.trip_shift(engine, sizing, "tt_27", name, SENSE[equations.devices(sizing)[name][0]] * DELVTO)
+             for name in GROUPS}
 
     def work(name):
         shifts = {} if name == "plain" else units(sizing, name)
+        centre = moved.get(name, 0.0)
         try:
-            found = reference.block_trip(kit, CORNER, netlist, folder / name, fall - MARGIN, rise + MARGIN, STEP, shifts,
-                                         FINE)
+            found = reference.centred_trip(kit, CORNER, netlist, folder / name, fall + centre, rise + centre, nodes,
+                                           STEP, FINE, shifts)
             return name, found["fall_v"]
         except EquationError as error:
             return name, error

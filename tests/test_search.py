@@ -214,9 +214,9 @@ def complete(path):
         return 0
 
 
-def run_search(storage, *extra):
+def run_search(storage, tables, *extra):
     command = [sys.executable, "-m", "odewear.cli", "search", "--space", str(SMALL), "--storage", str(storage),
-               "--tables", str(TABLES), "--limits", str(LIMITS), "--workers", "1"]
+               "--tables", str(tables), "--limits", str(LIMITS), "--workers", "1"]
     return command + [item for name in SMALL_CORNERS for item in ("--corner", name)] + list(extra)
 
 
@@ -229,12 +229,18 @@ def trial_record(storage):
 def test_a_killed_search_resumes_with_no_trial_lost(tmp_path):
     if not all((TABLES / f"{name}.npz").is_file() for name in SMALL_CORNERS):
         pytest.fail(f"the device tables are not in {TABLES}: run make tables")
+    # the search loads every table in its folder, so it gets a folder of its own corners' tables
+    tables = tmp_path / "lut"
+    tables.mkdir()
+    for name in SMALL_CORNERS:
+        (tables / f"{name}.npz").symlink_to(TABLES / f"{name}.npz")
     whole, broken = tmp_path / "whole.db", tmp_path / "broken.db"
-    done = subprocess.run(run_search(whole), cwd=ROOT, capture_output=True, text=True, timeout=900)
+    done = subprocess.run(run_search(whole, tables), cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode in (0, 1), done.stderr
     assert "8 trials" in done.stdout, done.stdout + done.stderr
 
-    process = subprocess.Popen(run_search(broken), cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    process = subprocess.Popen(run_search(broken, tables), cwd=ROOT, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL)
     try:
         for _ in range(1800):
             if complete(broken) >= 3 or process.poll() is not None:
@@ -249,7 +255,8 @@ def test_a_killed_search_resumes_with_no_trial_lost(tmp_path):
     kept = complete(broken)
     assert 3 <= kept < 8
 
-    resumed = subprocess.run(run_search(broken, "--resume"), cwd=ROOT, capture_output=True, text=True, timeout=900)
+    resumed = subprocess.run(run_search(broken, tables, "--resume"), cwd=ROOT, capture_output=True, text=True,
+                             timeout=900)
     assert "8 trials" in resumed.stdout, resumed.stdout + resumed.stderr
     found = trial_record(broken)
     assert len(found) == 8
@@ -362,8 +369,9 @@ def test_a_start_at_3v3_puts_trial_721_outside_the_rails(tmp_path):
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
     kit = Kit()
     sizing = search.read_sizing(CASES / "por_trial721.toml")
+    # only the start of the run is read, so the sweeps are ten times as fast and the supply settles a tenth as long
     log = ngspice(compose(kit.header(corner), render(sizing, "tests/cases/por_trial721.toml"),
-                          (CASES / "trip_from_3v3.sp").read_text()), tmp_path / "721")
+                          (CASES / "trip_from_3v3.sp").read_text(), {"sweep": "5m", "settle": "0.2m"}), tmp_path / "721")
     assert rails.problem(log, corner.vdd).startswith("the transient starts with xdut.")
     sizing = search.read_sizing(ROOT / "sizing/por_first.toml")
     found, reason = choose.trip_bench(render(sizing, "sizing/por_first.toml"), kit, corner, tmp_path / "first")

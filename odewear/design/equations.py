@@ -146,6 +146,13 @@ class Block:
         block._last = dict(self._last)
         return block
 
+    def laddered(self, counts):
+        """The block with other unit counts of the ladder, its cells solved first from this block's last solutions."""
+        sizing = dict(self.sizing, ladder=dict(self.sizing["ladder"], **counts))
+        block = Block(sizing, self.tables, self.corner, self.unit, self.restored, self.shifts)
+        block._last = dict(self._last)
+        return block
+
     # transistors
 
     def fet(self, name, vgs, vds, vsb=0.0, terminal="drain"):

@@ -21,6 +21,16 @@ GAIN = ("mgn", "mgp")
 COPIES = ("xfall", "xrise")
 TIMEOUT = 900
 FINE = 5e-5
+# the threshold cells' resistor nodes, which start every point of a block sweep from the equations' voltages
+GUESSED = ("en", "xn", "ep", "xp")
+# each copy's coarse window round its expected trip, and the width of the sweep again when it holds no crossing
+HALF_WIDTH = 0.006
+WIDE_HALF_WIDTH = 0.035
+MISSED = re.compile(r"(?i)meas dc (fall|rise)_coarse .* failed")
+
+
+class NoCrossing(EquationError):
+    """A coarse window of a block sweep in which a copy's gain node never crosses vdd / 2."""
 
 
 def block(sizing_path):
@@ -190,27 +200,58 @@ def cell_deck(header, netlist, side, vdds, cmp, low, high, step, shifts=None):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def block_deck(header, netlist, low, high, step, fine=None, shifts=None):
+def block_deck(header, netlist, low, high, step, fine=None, shifts=None, nodes=None):
     """DC sweep of the whole block with rst_n forced high (falling trip) and low (rising trip).
 
-    shifts adds to the delvto of instances of the block, by instance name and transistor model, in both copies.
+    low and high bound one coarse sweep of both copies, or are (falling, rising) pairs that give each copy a coarse
+    sweep of its own. shifts adds to the delvto of instances of the block, by instance name and transistor model, in
+    both copies. nodes holds the equations' node voltages at each trip, by "fall" and "rise", and every point of the
+    sweeps starts from them.
     """
+    if isinstance(low, tuple) != isinstance(high, tuple):
+        raise EquationError("low and high are both numbers or both (falling, rising) pairs")
+    fine = fine or FINE
+    windows = list(zip(low, high)) if isinstance(low, tuple) else [(low, high)]
+    coarse = []
+    for number, (start, stop) in enumerate(windows):
+        measured = ("fall", "rise")[number:number + 1] if len(windows) == 2 else ("fall", "rise")
+        coarse.append(f"dc vsup {start:g} {stop:g} {step:g}")
+        coarse += [f"meas dc {name}_coarse find v(vdd) when v({name}_half)=0 cross=1" for name in measured]
+        # A second sweep of each copy round its coarse crossing, fine enough that interpolation adds under 0.05 mV.
+        # It takes the fine points of a window that starts a coarse step below the coarse crossing, but only those
+        # between the coarse points either side of the crossing and one more at each end, because points near a
+        # crossing take the longest to solve. The crossing is found between the same two fine points as in the
+        # whole window. A measure is a vector of its sweep's plot, so the bounds are taken before the next sweep.
+        for name in measured:
+            below, origin = f"{name}_below", f"{name}_origin"
+            coarse += [f"let {below} = {start:g} + {step:g} * floor(({name}_coarse - {start:g}) / {step:g})",
+                       f"let {origin} = {name}_coarse - {step:g}",
+                       f"let {name}_low = {origin} + {fine:g} * (floor(({below} - {origin}) / {fine:g}) - 1)",
+                       f"let {name}_high = {origin} + {fine:g} * (ceil(({below} + {step:g} - {origin}) / {fine:g}) + 1)",
+                       f"set {name}_low = $&{name}_low", f"set {name}_high = $&{name}_high"]
     return "\n".join([
         "* whole block, dc sweep of vdd with rst_n forced", header.rstrip(), netlist.rstrip(),
         "vsup vdd 0 3.3", "erst high 0 vdd 0 1",
         "xfall vdd 0 high por", "xrise vdd 0 0 por",
         "bfall fall_half 0 v=v(xfall.gain)-v(vdd)/2", "brise rise_half 0 v=v(xrise.gain)-v(vdd)/2",
-        ".control", *altered(netlist, "por", COPIES, shifts or {}), f"dc vsup {low:g} {high:g} {step:g}",
-        "meas dc fall_coarse find v(vdd) when v(fall_half)=0 cross=1",
-        "meas dc rise_coarse find v(vdd) when v(rise_half)=0 cross=1",
-        # a second sweep of each copy around its coarse crossing, fine enough that interpolation adds under 0.05 mV
+        *nodesets(nodes),
+        ".control", *altered(netlist, "por", COPIES, shifts or {}), *coarse,
         *[line for name in ("fall", "rise") for line in (
-            f"let {name}_low = {name}_coarse - {2 * step:g}", f"let {name}_high = {name}_coarse + {2 * step:g}",
-            f"set {name}_low = $&{name}_low", f"set {name}_high = $&{name}_high")],
-        *[line for name in ("fall", "rise") for line in (
-            f"dc vsup ${name}_low ${name}_high {fine or FINE:g}",
+            f"dc vsup ${name}_low ${name}_high {fine:g}",
             f"meas dc {name}_v find v(vdd) when v({name}_half)=0 cross=1")],
         ".endc", ".end"]) + "\n"
+
+
+def nodesets(nodes):
+    """A .nodeset line that starts each copy's threshold cells at the equations' node voltages at its trip.
+
+    In ngspice's HSPICE-compatible mode a DC sweep solves every point afresh from its initial junction voltages, and
+    from there the block needs gmin stepping at most points. From these voltages a coarse window took under half the
+    time.
+    """
+    settings = [f"v({copy}.{name})={nodes[which][name]:.6f}" for copy, which in (("xfall", "fall"), ("xrise", "rise"))
+                for name in GUESSED if name in (nodes or {}).get(which, {})]
+    return [".nodeset " + " ".join(settings)] if settings else []
 
 
 def quiescent_deck(header, netlist, vdd):
@@ -227,16 +268,22 @@ def quiescent_deck(header, netlist, vdd):
         "print supply idd_ua rst_v", ".endc", ".end"]) + "\n"
 
 
-def hold_deck(header, netlist, vdd, model, width, length, vds):
-    """The whole block at a low supply, and a sweep of one unit of the hold device at a small drain voltage."""
+def hold_deck(header, netlist, vdd):
+    """The whole block at a low supply."""
     return "\n".join([
-        "* whole block at a low supply, and one hold unit swept", header.rstrip(), netlist.rstrip(),
+        "* whole block at a low supply", header.rstrip(), netlist.rstrip(),
         f"vsup vdd 0 {vdd:g}", "xq vdd 0 rst por",
         f".nodeset v(xq.cmp)=0 v(xq.gain)={vdd:g} v(xq.slow)=0 v(xq.hold)={vdd:g} v(rst)=0",
+        ".control", "op", "let gate = v(xq.hold)", "let rst_v = v(rst)", "print gate rst_v", ".endc", ".end"]) + "\n"
+
+
+def unit_deck(header, model, width, length, vds):
+    """A sweep of one unit of the hold device at a small drain voltage."""
+    return "\n".join([
+        "* one hold unit swept", header.rstrip(),
         "vgate unit_gate 0 0", f"vdrain unit_drain 0 {vds:g}",
         f"xunit unit_drain unit_gate 0 0 {model} w={width:g} l={length:g}",
-        ".control", "op", "let gate = v(xq.hold)", "let rst_v = v(rst)", "print gate rst_v",
-        "dc vgate 0.2 2.5 0.005", "wrdata unit.txt -i(vdrain)", ".endc", ".end"]) + "\n"
+        ".control", "dc vgate 0.2 2.5 0.005", "wrdata unit.txt -i(vdrain)", ".endc", ".end"]) + "\n"
 
 
 # runs
@@ -256,10 +303,29 @@ def cell(kit, corner, netlist, side, vdds, cmp, folder, low=0.6, high=2.0, step=
     return found
 
 
-def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001, shifts=None, fine=None):
-    log = run(block_deck(kit.header(corner), netlist, low, high, step, fine, shifts), folder)
+def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001, shifts=None, fine=None, nodes=None):
+    try:
+        log = run(block_deck(kit.header(corner), netlist, low, high, step, fine, shifts, nodes), folder)
+    except EquationError as error:
+        written = Path(folder) / "run.log"
+        if written.is_file() and MISSED.search(written.read_text()):
+            raise NoCrossing(str(error)) from None
+        raise
     applied(log, COPIES, shifts or {})
     return values(log, ("fall_v", "rise_v"))
+
+
+def centred_trip(kit, corner, netlist, folder, fall, rise, nodes=None, step=0.001, fine=None, shifts=None,
+                 half_width=HALF_WIDTH):
+    """The block's DC trips from a window of each copy round its expected trip, and from wider windows when one
+    holds no crossing."""
+    try:
+        return block_trip(kit, corner, netlist, folder, (fall - half_width, rise - half_width),
+                          (fall + half_width, rise + half_width), step, shifts, fine, nodes)
+    except NoCrossing:
+        width = max(half_width, WIDE_HALF_WIDTH)
+        return block_trip(kit, corner, netlist, Path(folder) / "wide", (fall - width, rise - width),
+                          (fall + width, rise + width), step, shifts, fine, nodes)
 
 
 def quiescent(kit, corner, netlist, folder, vdd=3.3):
@@ -273,10 +339,12 @@ def hold(kit, corner, netlist, sizing, folder, vdd=1.0, vds=0.05):
     """Gate of the hold device and rst_n at a low supply, and the hold unit's threshold by the largest-slope
     extrapolation of a sweep, as the equations take it from the tables."""
     kind = sizing["nfet"]
-    log = run(hold_deck(kit.header(corner), netlist, vdd, kind["model"], kind["width"], sizing["output"]["length"], vds),
-              folder)
-    found = values(log, ("gate", "rst_v"))
-    (current,), gate = read_columns(Path(folder) / "unit.txt", 1)
+    found = values(run(hold_deck(kit.header(corner), netlist, vdd), Path(folder) / "block"), ("gate", "rst_v"))
+
+    # The unit is swept in a deck of its own. ngspice solves every point of a DC sweep afresh, the whole circuit
+    # with it, and beside the block the sweep took forty times as long.
+    run(unit_deck(kit.header(corner), kind["model"], kind["width"], sizing["output"]["length"], vds), Path(folder) / "unit")
+    (current,), gate = read_columns(Path(folder) / "unit" / "unit.txt", 1)
     slopes = np.gradient(current, gate)
     best = int(np.argmax(slopes))
     found["threshold"] = float(gate[best] - current[best] / slopes[best] - vds / 2)
@@ -323,7 +391,8 @@ def simulate(sizing_path, predictions, folder="build/predict", limits="signoff/p
     def work(found):
         place = Path(folder) / found.corner
         try:
-            trip = block_trip(kit, corners[found.corner], netlist, place / "trip", found.fall_v - 0.06, found.rise_v + 0.06)
+            trip = block_trip(kit, corners[found.corner], netlist, place / "trip", found.fall_v - 0.06, found.rise_v + 0.06,
+                              nodes=getattr(found, "nodes", None))
             return found.corner, {**trip, **quiescent(kit, corners[found.corner], netlist, place / "iq")}
         except EquationError as error:
             return found.corner, error

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tables import TableError
-from .equations import Block, block_at, read_sizing, setting
+from .equations import block_at, read_sizing, setting
 from .ladder import EquationError
 
 TARGET = 2.70
@@ -130,8 +130,10 @@ def size(sizing_path, tables="build/lut", limits="signoff/por.limits.toml", targ
     start = block_at(sizing, found, typical, kit)
     unit = start.unit
 
+    # Each candidate's cells start from the first sizing's solutions near its falling trip. A cell solved from nothing
+    # is bracketed step by step, which took over half the time of the first two stages.
     def block(counts):
-        return Block(dict(sizing, ladder=dict(sizing["ladder"], **counts)), found, typical, unit)
+        return start.laddered(counts)
 
     # the first-order ratio, since the trip falls as the tap ratio rises
     fall = start.trip(True)
