@@ -18,15 +18,15 @@ bhigh half_high 0 v=v(rst_high)-v(vdd)/2
 
 * The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
 * junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
-.option method=gear reltol=1e-4 trtol=1 noopiter
+.option method=gear trtol=1 noopiter
 .tran 1u {start+2*edge+dip+after} 0 10u
 .control
 
-* The block comes up with Gear's method and the dip runs with the trapezoidal rule, both with a tighter reltol and
-* trtol, which shorten the step where the block switches. With the trapezoidal rule and long steps the ramp left the
-* slow inverter's nmos stack nodes near 5 V at most corners, and with the default tolerances on the ramp one copy came
-* up at ss_125 with a mirror node at -0.74 V and never released. At the default tolerances the detection at ss_m40
-* read 0.4 us early.
+* The block comes up with Gear's method and trtol=1, and the dip runs with the trapezoidal rule and a tighter reltol
+* and trtol, which shorten the step where the block switches. With the trapezoidal rule and long steps the ramp left
+* the slow inverter's nmos stack nodes near 5 V at most corners, and with the default tolerances on the ramp one copy
+* came up at ss_125 with a mirror node at -0.74 V and never released. At the default tolerances the detection at
+* ss_m40 read 0.4 us early.
 stop when time > $&begin
 run
 delete all

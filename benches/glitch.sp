@@ -28,15 +28,15 @@ bhigh ratio_high 0 v=(time >= {start} && time <= {start+2*edge+dip+watch}) ? v(r
 .option method=gear minbreak=10p
 * The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
 * junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
-.option reltol=1e-4 trtol=1 noopiter
+.option trtol=1 noopiter
 .tran 1u {start+2*edge+dip+after} 0 10u
 .control
 
-* The block comes up with Gear's method and a tighter reltol and trtol. With the trapezoidal rule and long steps the
-* ramp left the slow inverter's nmos stack nodes near 5 V at most corners, and at the default tolerances a copy can
-* come up in a state that no circuit reaches. The dip runs with the trapezoidal rule at the default tolerances: with
-* Gear's method the least ratio read 0.004 high, and the tighter tolerances stop ngspice with too small a step at an
-* ideal switch of the stand-in cells.
+* The block comes up with Gear's method and trtol=1. With the trapezoidal rule and long steps the ramp left the slow
+* inverter's nmos stack nodes near 5 V at most corners, and at the default tolerances a copy can come up in a state
+* that no circuit reaches. The dip runs with the trapezoidal rule at the default tolerances: with Gear's method the
+* least ratio read 0.004 high, and tighter tolerances stop ngspice with too small a step at an ideal switch of the
+* stand-in cells.
 stop when time > $&begin
 run
 delete all

@@ -10,11 +10,11 @@ cl rst_low 0 2p
 xhigh supply_high 0 rst_high por
 ch rst_high supply_high 2p
 
-* The block comes up with a tighter reltol and trtol, since at the default tolerances a copy can come up in a state
-* that no circuit reaches, and the hold runs at the defaults.
+* The block comes up with trtol=1, since at the default tolerances a copy can come up in a state that no circuit
+* reaches, and the hold runs at the defaults.
 * The operating point at vdd = 0 V goes straight to gmin stepping, since a Newton step from the devices' initial
 * junction voltages can overflow a poly resistor's model there, which ngspice logs as an error.
-.option reltol=1e-4 trtol=1 noopiter
+.option trtol=1 noopiter
 .csparam settled={rise+100u}
 .tran 1u {rise+hold} 0 500u
 .control

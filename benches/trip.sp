@@ -22,17 +22,23 @@ ch rst vdd 2p
 bhalf half 0 v=v(rst)-v(vdd)/2
 
 * Gear integration, because with the trapezoidal rule and 50 us steps ngspice once stepped into a solution of the
-* poly resistor's model far outside the rails at a falling trip, and the block never released. The tighter reltol
-* and trtol shorten the step where the loop regenerates at a trip: at the defaults the trips moved by up to 2.8 mV
-* with the step history, and a seed-4242 sample at ss_m40 stepped into the spurious solution near its falling trip.
-* They hold for the power-up too, where the defaults left cmp at -0.38 V and the block in reset in two of 80 samples.
+* poly resistor's model far outside the rails at a falling trip, and the block never released. trtol=1 holds from
+* the start, since at the defaults the power-up left cmp at -0.38 V and the block in reset in two of 80 samples.
 * The operating point at vdd = 0 V goes straight to gmin stepping, because a Newton step from the devices' initial
 * junction voltages overflowed a poly resistor's model there in one sample (seed 34 at tt_27), and ngspice logged it
 * as an error.
-.option method=gear reltol=1e-4 trtol=1 noopiter
+.option method=gear trtol=1 noopiter
 .tran 10u {at_end} 0 50u
 .control
+
+* The sweeps run with a tighter reltol as well, which shortens the step where the loop regenerates at a trip. At the
+* defaults the trips moved by up to 2.8 mV with the step history, and a seed-4242 sample at ss_m40 stepped into the
+* spurious solution near its falling trip.
+stop when time > $&begin
 run
+delete all
+option reltol=1e-4
+resume
 
 * the trips after the power-up release
 meas tran fall_v find v(vdd) when v(half)=0 fall=1 td=$&begin

@@ -279,6 +279,8 @@ The table gives signoff's CI figures before the change (``signoff run signoff/po
 
 With the benches as now, the seed-4242 run above gave a trip for every one of its 120 samples, and ``python -m odewear.design.figures`` found none of its 123 runs outside the rails. At ss_m40 the 40 samples fell at 2.7413 V to 2.8436 V with a sigma of 25.4 mV, at tt_27 at 2.6557 V to 2.7606 V (24.9 mV) and at ff_125 at 2.5723 V to 2.6804 V (25.1 mV). Sample 42420015 falls at 2.741327 V and rises at 2.840929 V, the lowest fall of the 40, and ``tests/test_search.py`` keeps it as a slow test of the trip bench on a copy of trial 794 in ``tests/cases``.
 
+That run did not hold signoff's own 40 samples at tt_27, seeds 1 to 40. In sample 34 the first Newton step of the operating point at vdd = 0 V, from the devices' initial junction voltages, overflowed a poly resistor's model. ngspice logged an error, recovered by gmin stepping, and signoff voided the run, so the trip sigma was not measured. Every bench now sets ``noopiter``, which goes straight to gmin stepping for that operating point. With it, sample 34 falls at 2.653198 V as the recovered run did.
+
 .. csv-table::
    :header: corner, fall_v before, fall_v after, hyst_mv before, hyst_mv after, detect_us before, detect_us after, release_us before, release_us after, rst_min_ratio before, rst_min_ratio after
    :widths: 10, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9
@@ -347,6 +349,48 @@ Ramp figures from ``signoff sim signoff/por.toml ramp_10us ramp_10ms --schematic
 
 On the 10 us ramp the block releases after vdd has reached 3.3 V at most corners, since the slow node and the cells take several microseconds. The highest rst_n before release, 0.12 V at ff_125, is the same on both copies. At ss_m40 and fs_m40 the copy with 2 pF to vdd reads 0.075 V and 0.096 V, the other one 2 mV or less. With a largest step of 10 ns, an earlier run of the same netlist read 0.132 V and 0.160 V there.
 
+
+Time steps
+----------
+
+Each bench bounds its time step only round the edges that it measures, by the supply's own corners, by breakpoints of a pulse source in a window, or by tighter truncation tolerances that shorten the step where the block moves. Elsewhere the step is free up to the largest step in the table. Every bench sets ``noopiter`` and brings the block up with ``trtol=1``, the 10 us ramp bench with ``reltol=1e-4`` as well. At ngspice's defaults the power-up left the block in states that no circuit reaches: cmp at -0.38 V and the block in reset in two of 80 trip-bench samples, a mirror node at -0.74 V in one brownout copy at ss_125, and a copy of the 10 ms ramp that never released in two of eight samples at ss_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 15 15
+
+   * - bench
+     - where the step is bounded
+     - largest step
+     - corner held finer
+   * - trip
+     - the two slow windows, by the 50 us bound, and the trips by ``reltol=1e-4`` and ``trtol=1`` after the power-up
+     - 50 us
+     - ss_m40, ff_125
+   * - brownout
+     - the power-up with Gear's method and ``trtol=1``, and the dip with the trapezoidal rule at ``reltol=1e-4`` and ``trtol=1``
+     - 10 us
+     - ss_m40
+   * - glitch
+     - the power-up with Gear's method and ``trtol=1``, and a breakpoint every 1 us from vdd's return to the end of the 100 us watch, so that a 1 us false reset cannot fall between two steps
+     - 10 us
+     - ss_125
+   * - ramp_10us
+     - the whole run at ``reltol=1e-4`` and ``trtol=1``, a breakpoint at vdd = 1.0 V, and one every 50 ns while vdd passes 2.55 V to 3.05 V
+     - 10 us
+     - fs_m40
+   * - ramp_10ms
+     - ``trtol=1``, and a breakpoint every 25 us while vdd passes 2.55 V to 3.05 V, where the block releases
+     - 200 us
+     - ff_125
+   * - iq
+     - the power-up at ``trtol=1``, and the hold at the defaults
+     - 500 us
+     - fs_125
+
+``tests/test_trip_steps.py``, ``tests/test_bench_dips.py`` and ``tests/test_bench_steps.py`` run each bench at the corner that bounds its row and again with every bound ten times finer, on a copy of trial 794, and fail where a figure moves by more than its stand-in test reads to: 2 mV on a trip, 0.02 us on a delay, 0.005 on the least ratio, 0.02 V on rst_n while held, 0.01 V on a release and 1 % on the current. The 10 us ramp's glitch_v ends where the release edge rises through 0.15 V, so on a clean release it reads whichever point the step puts on that edge, up to 0.16 V as the stand-in test allows.
+
+Against signoff's runs before the change, on trial 794 at the fifteen corners, the trips and the least ratio moved by 1 uV or less, the supply current by 1e-5 of itself, and the 10 ms ramp's release by 3.6 mV (tt_27). The brownout delays moved by up to +0.060 us (detect_us, ss_m40) and +0.028 us (release_us, ff_m40), past the 0.02 us of their stand-in test. A run of the brownout bench with a 1 us bound and ``reltol=1e-5`` agrees with the new delays within 0.0035 us at the nine corners where they moved more than 0.02 us or nearly so, and the old 100 ns bound was the error. That is a listed miss, ``odewear:miss:brownout_moved``. The 10 us ramp's low_to_2v55 rose from 0.052 V to 0.116 V at fs_m40 and from 0.058 V to 0.117 V at ss_m40, which mends its step miss: a run ten times finer reads 0.115 V. Its glitch_v moved by up to 0.15 V where it reads a point on the release edge.
 
 Mismatch
 --------

@@ -11,9 +11,25 @@ make setup all
 make test
 ```
 
-The first command installs what the project needs (Debian's `python3-venv`, `patch` and `rsync`, and the Python packages of `pyproject.toml` from PyPI into `.venv`), writes every netlist in `cells/` and every layout in `build/gds/` from source, and runs `signoff run signoff/por.toml`. The second builds the device tables of the fifteen corners in `build/lut` if they are missing (about 4 minutes on 2 cores), then runs the test suite with pytest.
+The first command installs what the project needs (Debian's `python3-venv`, `patch` and `rsync`, and the Python packages of `pyproject.toml` from PyPI into `.venv`), writes every netlist in `cells/` and every layout in `build/gds/` from source, and runs `signoff run signoff/por.toml`. The second builds the device tables of the fifteen corners in `build/lut` if they are missing (about 3.5 minutes on 2 cores), then runs the test suite with pytest and pytest-xdist. Every run uses `JOBS` cores, by default as many as `nproc` gives the run, so a run pinned to 2 cores uses 2 and a larger machine uses all of its own.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## CI
+
+`.ci/run` installs what it uses, builds the tables, runs the README's test command, builds every netlist and layout from source, runs `signoff run signoff/por.toml` whole, then `make figures` and `make slope`, and prints each stage's time and `signoff/pending`. CI must end within 60 minutes on 2 cores, and the schematic's run is held to 25 minutes so that extraction can take the rest.
+
+| stage | budget on 2 cores | clean clone pinned to 2 cores |
+|---|---|---|
+| setup | 4 min with the tables | STAGE_SETUP |
+| tables | | STAGE_TABLES |
+| tests | 6 min | STAGE_TESTS |
+| build | | STAGE_BUILD |
+| signoff | 12 min | STAGE_SIGNOFF |
+| figures and slope | 2 min | STAGE_FIGURES |
+| whole run | 25 min | STAGE_WHOLE |
+
+STAGE_NOTE
 
 ## Other runs
 
