@@ -392,6 +392,8 @@ Each bench bounds its time step only round the edges that it measures, by the su
 
 Against signoff's runs before the change, on trial 794 at the fifteen corners, the trips and the least ratio moved by 1 uV or less, the supply current by 1e-5 of itself, and the 10 ms ramp's release by 3.6 mV (tt_27). The brownout delays moved by up to +0.060 us (detect_us, ss_m40) and +0.028 us (release_us, ff_m40), past the 0.02 us of their stand-in test. A run of the brownout bench with a 1 us bound and ``reltol=1e-5`` agrees with the new delays within 0.0035 us at the nine corners where they moved more than 0.02 us or nearly so, and the old 100 ns bound was the error. That is a listed miss, ``odewear:miss:brownout_moved``. The 10 us ramp's low_to_2v55 rose from 0.052 V to 0.116 V at fs_m40 and from 0.058 V to 0.117 V at ss_m40, which mends its step miss: a run ten times finer reads 0.115 V. Its glitch_v moved by up to 0.15 V where it reads a point on the release edge.
 
+In the CI run given in the README, the runs of each bench took on average 9.8 s (trip), 16.5 s (brownout), 11.9 s (glitch), 8.3 s (ramp_10us), 6.5 s (ramp_10ms) and 5.8 s (iq) of a core, against 18 s, 84 s, 19 s, 81 s, 23 s and 9 s in the clean-clone run of 71348af on 2 cores that the README also gives.
+
 Mismatch
 --------
 

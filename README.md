@@ -21,15 +21,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 
 | stage | budget on 2 cores | clean clone pinned to 2 cores |
 |---|---|---|
-| setup | 4 min with the tables | STAGE_SETUP |
-| tables | | STAGE_TABLES |
-| tests | 6 min | STAGE_TESTS |
-| build | | STAGE_BUILD |
-| signoff | 12 min | STAGE_SIGNOFF |
-| figures and slope | 2 min | STAGE_FIGURES |
-| whole run | 25 min | STAGE_WHOLE |
+| setup | 4 min with the tables | 17 s |
+| tables | | 199 s |
+| tests | 6 min | 346 s |
+| build | | 0 s |
+| signoff | 12 min | 651 s |
+| figures and slope | 2 min | 46 s |
+| whole run | 25 min | 1259 s, 21 min |
 
-STAGE_NOTE
+The times are of one run of `.ci/run` on a clean clone of the commit that brought the windowed trip bench, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while other jobs used the other six. Before it, the same kind of run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. Summed over signoff's run folders, the benches took 541 s (trip, 55 runs), 248 s (brownout), 179 s (glitch), 124 s (ramp_10us), 98 s (ramp_10ms) and 87 s (iq) of a core, against 1000 s, 1266 s, 278 s, 1208 s, 347 s and 133 s then. How each bench bounds its step is in the design notes, Time steps.
 
 ## Other runs
 
