@@ -3,7 +3,11 @@
 .param rise=100u settle=200u low=2.0 edge=1u dip=100u after=300u
 .param start={rise+settle}
 .csparam begin={rise+settle}
-vsup vdd 0 pwl(0 0 {rise} {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd}
+* vdd steps to 50 mV in the first 100 ns and ramps from there. Near 0 V at 125 C ngspice's Newton steps
+* stalled at the units whose drain and source sit at one voltage, and a run of trial 779 at fs_125 took 420 s
+* there where the other corners took 50 s or less. No device conducts below 50 mV.
+.param lift=50m lift_time=100n
+vsup vdd 0 pwl(0 0 {lift_time} {lift} {rise} {vdd} {start} {vdd} {start+edge} {low} {start+edge+dip} {low} {start+2*edge+dip} {vdd}
 + {start+2*edge+dip+after} {vdd})
 
 * largest load on rst_n, to vss on one copy and to vdd on the other

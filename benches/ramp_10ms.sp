@@ -1,7 +1,11 @@
 * ramp_10ms: vdd from 0 V to 3.3 V in 10 ms, then held 2 ms
 
 .param rise=10m hold=2m
-vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+hold} {vdd})
+* vdd steps to 50 mV in the first 100 ns and ramps from there. Near 0 V at 125 C ngspice's Newton steps
+* stalled at the units whose drain and source sit at one voltage, and a run of trial 779 at fs_125 took 420 s
+* there where the other corners took 50 s or less. No device conducts below 50 mV.
+.param lift=50m lift_time=100n
+vsup vdd 0 pwl(0 0 {lift_time} {lift} {rise} {vdd} {rise+hold} {vdd})
 
 * largest load on rst_n, to vss on one copy and to vdd on the other
 xlow vdd 0 rst_low por

@@ -10,7 +10,11 @@
 .param at_low={at_fall_bottom+(fall_bottom-low)/fast} at_rise_bottom={at_low+hold+(rise_bottom-low)/fast}
 .param at_rise_top={at_rise_bottom+(rise_top-rise_bottom)/slow} at_end={at_rise_top+(vdd-rise_top)/fast}
 .csparam begin={rise+settle}
-vsup vdd 0 pwl(0 0 {rise} {vdd} {rise+settle} {vdd} {at_fall_top} {fall_top} {at_fall_bottom} {fall_bottom}
+* vdd steps to 50 mV in the first 100 ns and ramps from there. Near 0 V at 125 C ngspice's Newton steps
+* stalled at the units whose drain and source sit at one voltage, and a run of trial 779 at fs_125 took 420 s
+* there where the other corners took 50 s or less. No device conducts below 50 mV.
+.param lift=50m lift_time=100n
+vsup vdd 0 pwl(0 0 {lift_time} {lift} {rise} {vdd} {rise+settle} {vdd} {at_fall_top} {fall_top} {at_fall_bottom} {fall_bottom}
 + {at_low} {low} {at_low+hold} {low} {at_rise_bottom} {rise_bottom} {at_rise_top} {rise_top} {at_end} {vdd})
 
 * both loads on one copy, so that each mismatch sample measures one block

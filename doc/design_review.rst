@@ -132,7 +132,7 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T3
      - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
      - Delay and charge equations of the slow node, the hold gate and the hold device.
-     - ``tests/test_timing.py``, with the slow node's delay and the ramp at ss_m40 kept as the listed misses ``odewear:miss:slow_node_delay`` and ``odewear:miss:ramp_hold_ss_m40``. The search holds the timing and charge equations with margins, and the ramp again with half the hold capacitors, since its first least-area candidates read 0.40 V at ss_m40 in the 10 us ramp bench. ``odewear choose`` runs the trip, brownout, glitch, ramp and iq benches on its candidates at every corner.
+     - ``tests/test_timing.py``, with the slow node's delay kept as the listed miss ``odewear:miss:slow_node_delay``. The search holds the timing and charge equations with margins at every corner (fourth review, F1 and F2). ``odewear choose`` runs the trip, brownout, glitch, ramp and iq benches on its candidates at every corner.
    * - T4
      - A track grid alone does not hold met1 spacing at vias.
      - Pads lie along their track and the router takes the neighbouring tracks.
@@ -140,4 +140,44 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T5
      - The CI budget does not close once the oxide bench, the trip faults and extraction are added.
      - The trip bench sweeps slowly only round the trips, carries both loads on one copy, and the oxide deck repeats only the short stimuli.
-     - The trip bench carries both loads on one copy. It still sweeps 50 ms each way, and the oxide bench is pending as ``por:spec:oxide_voltage``. The CI time is in each closing note.
+     - The trip bench carries both loads on one copy and sweeps slowly only through a window round each trip, held to 2 mV at half the slope by ``make slope`` in CI, and every bench bounds its step only round its measured edges. CI of the schematic took 21 minutes on 2 cores (README, CI). The oxide bench is pending as ``por:spec:oxide_voltage``.
+
+Fourth review
+-------------
+
+The plan was revised after the searched sizing. Every bench starts from vdd = 0 V, the search holds each corner's trip with three sigma of mismatch inside the window, the detection delay gains the comparator's slew, and CI of the schematic is held to 25 minutes on 2 cores. One reviewer read the requirements and the revised plan and worked cases through it by reading. The table gives each finding with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The power-up hold was sized by current. On the 10 us ramp with 2 pF from rst_n to vdd at ss_m40, the hold device must remove 1.4 pC before vdd reaches 1.0 V for rst_n to sit at 0.3 V, and a device that only sinks 0.66 uA at 1.0 V leaves rst_n near vdd. The ramp equation took the hold capacitors at their oxide capacitance and read 2.4 mV against 141 mV in the bench.
+     - major
+     - The tables hold each unit's gate capacitance against its bias, with drain, source and body tied. The ramp equation takes the hold capacitors and the hold device's gate at that capacitance, and the search holds the charge that the hold device removes from rst_n on the ramp against what the load brings, with rst_n at the limit over the equation's tolerance of 1.5.
+     - The gate capacitance against a transient of a unit driven by a current, in ``tests/test_tables.py`` and ``tests/test_timing.py``. The ramp equation against the 10 us ramp bench at ss_m40 and fs_m40 within a factor of 1.5, in ``tests/test_timing.py``. ``ramp_10us_low`` at every corner in CI.
+   * - F2
+     - The hold was checked at ss_m40 and fs_m40 only, while the corner with the highest NMOS threshold rests on the kit's corner files, and 80 mV of threshold is a factor of about 17 in subthreshold current at -40 C.
+     - minor
+     - The charge row is evaluated at every corner and the least margin taken.
+     - A charge just past the margin, and the least of two unequal corners in both orders, in ``tests/test_search.py`` and ``tests/test_timing.py``.
+   * - F3
+     - The per-corner sigma left no room for the margin. The window less trial 794's 168 mV spread of corner trips leaves 66 mV a side, and the 30 mV design target gave 348 mV for the spread and six sigma.
+     - major
+     - The equations give the falling trip's sigma at every corner. The search holds each corner's falling trip, plain and restored, with three sigma of that corner inside the window less a margin of 4.2 mV, twice the largest difference that ``make bench`` has measured. The 30 mV target is gone and the sigma at tt_27 is held to the specification's limit. The equations' sigma is scaled by the samples' sigma over its own where that exceeds one, and it stays below one at the three corners sampled on trial 794.
+     - The trip with three sigma just past the margin at each end, each corner with its own sigma, and the widest spread in both orders, in ``tests/test_search.py``. The sigma at ss_m40 against 40 samples of trial 794 within 0.7 to 1.4, in ``tests/test_fast.py``. ``odewear choose`` states the sampling error of each 40-sample sigma.
+   * - F4
+     - The Monte Carlo check ran at the corners of the extreme nominal trips, while a mirror's share of the sigma is larger in the cold, and restoring the resistor's coefficient moves the extremes.
+     - minor
+     - ``odewear choose`` ranks the corners by the equations' trip plus and minus three sigma, plain and restored, runs 40 samples at tt_27 and at the worst on each side, and accepts a candidate only when each of them, with three sigma of its samples, lies inside the window.
+     - The ranking in both orders and a sampled spread just past the window, in ``tests/test_choose.py``, and the choice's record in ``sizing/por.toml``.
+   * - F5
+     - The windowed DC sweep of the search and the choice still solved its first point from nothing near 2.7 V, where the poly resistor's spurious solution can be reached.
+     - minor
+     - The windowed sweep starts from the equations' node voltages, the rail check reads its start, and a mismatch run fails on any failed sample.
+     - The rail check's tests, the seed-4242 sample that started outside the rails, and a failed sample failing the sigma, in ``tests/test_search.py``.

@@ -152,7 +152,7 @@ In the trip bench the restored coefficient moves the chosen block by +47 mV to +
 Sized block
 -----------
 
-This section and the timing and mismatch figures below are of the first sizing, picked by hand and kept as ``sizing/por_first.toml``, with the trip bench as it was then. The searched sizing that replaced it is in Searched sizing.
+This section and the timing and mismatch figures below are of the first sizing, picked by hand and kept as ``sizing/por_first.toml``, with the trip bench as it was then. The searched sizings that replaced it are in Searched sizing and Search with the mismatch spread.
 
 The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2``, stopped once the trip and iq benches had finished, on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. That run, the restored run and the slope run below used the bench before its largest step was set to 50 us, when ngspice bounded it at 10 us. With 50 us the trips at tt_27 and ff_125 moved by 0.8 mV or less. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
 
@@ -181,7 +181,7 @@ The falling trip spans 2.6107 V (ff_125) to 2.7514 V (ss_m40), 141 mV, and 2.638
 Searched sizing
 ---------------
 
-The committed sizing is trial 794 of the search's 800, chosen by ``odewear choose --workers 2`` on the storage of ``make size JOBS=2``. It has 22 units below tap_n, 3 in the offset, 2 in the switched group and 27 above tap_p, and its mirrors are single units of L = 20 um, whose lower gm/I brings their share of the sigma down where the first sizing's L = 8 um mirrors did not. Its area estimate is 4640 um2, against 5408 um2 for the first sizing. The table gives the equations' trips, ngspice's windowed sweep from the released state and the specification's trip bench, all three from that run.
+Trial 794 of the first search's 800 was the committed sizing until the search held the mismatch spread (below). It was chosen by ``odewear choose --workers 2`` on the storage of ``make size JOBS=2``. It has 22 units below tap_n, 3 in the offset, 2 in the switched group and 27 above tap_p, and its mirrors are single units of L = 20 um, whose lower gm/I brings their share of the sigma down where the first sizing's L = 8 um mirrors did not. Its area estimate is 4640 um2, against 5408 um2 for the first sizing. The table gives the equations' trips, ngspice's windowed sweep from the released state and the specification's trip bench, all three from that run.
 
 .. csv-table::
    :header: corner, fall_v equations, fall_v window, fall_v bench, rise_v equations, rise_v window, rise_v bench
@@ -207,9 +207,53 @@ The equations and the windowed sweep agree within 0.7 mV on every trip, and the 
 
 The falling trip's sigma at tt_27 is 28.4 mV by the equations and 26.4 mV over the 40 fixed-seed samples of the trip bench in ``odewear choose``. ``signoff run signoff/por.toml -j 5`` on the same netlist and bench read 26.4 mV over its 40 samples, and met every other row of the schematic at the fifteen corners. On the first sizing, with the same bench before its change to Gear integration, signoff read 43.6 mV against 45.7 mV by the equations.
 
-The three smaller candidates failed. Trial 721 (4567 um2) started the trip bench at tt_27, as it then was, from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block fell at 2.902 V. The benches now start from 0 V (Start from 0 V, below), and from there it falls at 2.685 V. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40. The sixteen least-area feasible trials were run once each in the brownout bench at ss_m40, with the offsets that the search set, by a script over the search's storage that is not kept. Of those, the fifteen with three gate capacitors on the comparator's output read 18.4 us to 24.2 us, and trial 794, with two, 14.1 us. The equations hold no term for the comparator's slew, and their delay put the slowest corner at ss_125. The slow detection is a listed miss, ``odewear:miss:comparator_delay``.
+The three smaller candidates failed. Trial 721 (4567 um2) started the trip bench at tt_27, as it then was, from a solution of the kit's models, not of the circuit, with the NMOS cell's resistor nodes near 30 kV. The poly resistor's body resistance turns negative there, and the block fell at 2.902 V. The benches now start from 0 V (Start from 0 V, below), and from there it falls at 2.685 V. Trials 769 and 775 detect the brownout in 20.2 us and 23.5 us at ss_m40. The sixteen least-area feasible trials were run once each in the brownout bench at ss_m40, with the offsets that the search set, by a script over the search's storage that is not kept. Of those, the fifteen with three gate capacitors on the comparator's output read 18.4 us to 24.2 us, and trial 794, with two, 14.1 us. The equations then held no term for the comparator's slew, and their delay put the slowest corner at ss_125. They now hold it (Search with the mismatch spread, below), and put trial 769's detection at 19.1 us and trial 794's at 13.3 us at ss_m40.
 
 The trip bench integrates with Gear's method. With the trapezoidal rule and 50 us steps, one of trial 794's 40 samples (seed 25) stepped at its falling trip into a solution with inner resistor nodes near -1e11 V and never released. Gear's method and a 10 us step both released it, in one ``ngspice -b`` run of that sample's deck each, which took 9.4 s and 36.7 s.
+
+Search with the mismatch spread
+-------------------------------
+
+The committed sizing is trial 779 of a search that holds each corner's falling trip with three sigma of its mismatch inside the window (the README, Search). ``odewear search --workers 6`` ran its 800 trials in 515 s and found 81 feasible, and ``odewear choose --workers 6`` on that storage took 1409 s, together the two steps of ``make size JOBS=6``. Trial 779 passed every bench at every corner and its sampled spread, and its area estimate is 5400 um2 against trial 794's 4640 um2. Its threshold cells are longer, L = 8 um in the NMOS cell and L = 10 um in the PMOS cell against 4 um in both, which lowers the sigma and narrows the spread of the corner trips from 168 mV to 112 mV. Its ladder has 25 units below tap_n, 1 in the offset, 2 in the switched group and 31 above tap_p.
+
+The table gives the falling trip of the trip bench at each corner, trial 794's from signoff's run in Searched sizing and trial 779's from the choice, with trial 779's equations and windowed sweep.
+
+.. csv-table::
+   :header: corner, trial 794 bench, trial 779 equations, trial 779 window, trial 779 bench
+   :widths: 10, 10, 10, 10, 10
+
+   tt_27, 2.7115, 2.6877, 2.6875, 2.6867
+   tt_m40, 2.7427, 2.7058, 2.7058, 2.7048
+   tt_125, 2.6674, 2.6651, 2.6649, 2.6642
+   ss_27, 2.7609, 2.7286, 2.7286, 2.7275
+   ss_m40, 2.7947, 2.7505, 2.7506, 2.7495
+   ss_125, 2.7131, 2.6992, 2.6991, 2.6983
+   ff_27, 2.6647, 2.6523, 2.6521, 2.6514
+   ff_m40, 2.6920, 2.6653, 2.6652, 2.6644
+   ff_125, 2.6270, 2.6386, 2.6383, 2.6377
+   sf_27, 2.6621, 2.6671, 2.6667, 2.6660
+   sf_m40, 2.6816, 2.6762, 2.6760, 2.6751
+   sf_125, 2.6270, 2.6514, 2.6508, 2.6504
+   fs_27, 2.7336, 2.6877, 2.6878, 2.6868
+   fs_m40, 2.7700, 2.7094, 2.7095, 2.7085
+   fs_125, 2.6882, 2.6624, 2.6626, 2.6617
+
+The sigmas below are of 40 samples of the trip bench and of the equations. Trial 794's samples at tt_27 are seeds 1 to 40 of its choice, and those at ss_m40 and ff_125 are the seed-4242 run in Start from 0 V, kept in ``tests/fixtures``. Trial 779's are seeds 1 to 40 of its choice, at tt_27 and at the two corners that the equations rank highest and lowest, ss_125 with the resistor's coefficient restored and ff_125. A sigma of 40 samples is within about 11 % of the true one at one standard error.
+
+.. csv-table::
+   :header: sizing, corner, trip (V), samples' sigma (mV), equations' sigma (mV), trip less 3 sigma (V), trip plus 3 sigma (V)
+   :widths: 10, 14, 10, 10, 10, 10, 10
+
+   trial 794, tt_27, 2.7115, 26.4, 28.4, 2.6323, 2.7907
+   trial 794, ss_m40, 2.7947, 25.4, 29.1, 2.7185, 2.8709
+   trial 794, ff_125, 2.6270, 25.1, 27.9, 2.5517, 2.7023
+   trial 779, tt_27, 2.6867, 20.9, 23.8, 2.6241, 2.7493
+   trial 779, ss_125 restored, 2.7657, 21.2, 24.1, 2.7020, 2.8295
+   trial 779, ff_125, 2.6377, 20.8, 23.4, 2.5753, 2.7002
+
+Trial 794's trip plus three sigma at ss_m40 lies 21 mV above the window, and trial 779's spread lies inside it at each sampled corner, 25.3 mV from the lower limit at ff_125 and 20.5 mV from the upper one at ss_125 restored. The equations' sigma is 8 % to 15 % above the samples' at all six points.
+
+``signoff run signoff/por.toml -j 6`` on trial 779 met every schematic row of the specification. Its brownout is detected in 11.54 us at ss_m40, against 11.43 us by the equations with the comparator's slew, and its supply current is at most 3.98 uA (fs_125).
 
 Hand equations
 --------------
@@ -280,6 +324,8 @@ The table gives signoff's CI figures before the change (``signoff run signoff/po
 With the benches as now, the seed-4242 run above gave a trip for every one of its 120 samples, and ``python -m odewear.design.figures`` found none of its 123 runs outside the rails. At ss_m40 the 40 samples fell at 2.7413 V to 2.8436 V with a sigma of 25.4 mV, at tt_27 at 2.6557 V to 2.7606 V (24.9 mV) and at ff_125 at 2.5723 V to 2.6804 V (25.1 mV). Sample 42420015 falls at 2.741327 V and rises at 2.840929 V, the lowest fall of the 40, and ``tests/test_search.py`` keeps it as a slow test of the trip bench on a copy of trial 794 in ``tests/cases``.
 
 That run did not hold signoff's own 40 samples at tt_27, seeds 1 to 40. In sample 34 the first Newton step of the operating point at vdd = 0 V, from the devices' initial junction voltages, overflowed a poly resistor's model. ngspice logged an error, recovered by gmin stepping, and signoff voided the run, so the trip sigma was not measured. Every bench now sets ``noopiter``, which goes straight to gmin stepping for that operating point. With it, sample 34 falls at 2.653198 V as the recovered run did.
+
+Near 0 V the hot corners are slow to solve. In ``signoff run signoff/por.toml -j 6`` on trial 779, the brownout run at fs_125 took 421 s and the glitch run there 332 s, against at most 50 s and 64 s at the other corners. Most of that went on vdd below 4 mV in the first 100 ns, with steps of a few picoseconds and about 25 Newton iterations a step, where the internal body nodes of the units whose drain and source sit at vss swung by tens of nanovolts. Which corner and bench stall moves with the step history: starting without an operating point (``uic``) or with backward Euler steps below 0.1 V each mended some runs and slowed others. The trip, iq, brownout, glitch and 10 ms ramp benches therefore step vdd to 50 mV in the first 100 ns and ramp from there, where no device conducts. The five decks at the fifteen corners on trial 779, run eight at a time by a script that is not kept, then took at most 49 s a run, and their figures moved from signoff's run by at most 0.001 us, 1e-6 uA and nothing on the trips and the least ratio. The 10 ms ramp's glitch_v moved by +0.052 V at ss_27, a point on the release edge as in Time steps. The 10 us ramp passes 50 mV after 150 ns anyway and keeps its plain ramp, since with the step its runs at fs_125 and ff_125 took 51 s and 53 s against 21 s.
 
 .. csv-table::
    :header: corner, fall_v before, fall_v after, hyst_mv before, hyst_mv after, detect_us before, detect_us after, release_us before, release_us after, rst_min_ratio before, rst_min_ratio after

@@ -90,15 +90,30 @@ def deck(units, lengths, coefficients):
     for name in COEFFICIENTS:
         part, key = name.split("_")
         lines.append(f"v{name} {name} 0 {{{coefficients[part][key]}}}")
+
+    # Saving the units' gate capacitance in every sweep costs no time that could be measured, and a second
+    # circuit for it would load each corner again.
+    lines.append(".save all " + " ".join(gate_vectors(units, lengths)))
     return "\n".join(lines) + "\n"
 
 
+def gate_vectors(units, lengths):
+    # the kit's subcircuits name their transistor after the model, with an m before it
+    return tuple(f"@m.x{number}.m{units.models[kind]}[cgg]".lower()
+                 for number, (kind, _, _) in enumerate(devices(units, lengths)))
+
+
 def fet_requests(units, lengths):
+    """The current sweeps at each vds, then the gate sweep with drain, source and body at 0 V, where each unit is a
+    gate capacitor."""
     count = len(devices(units, lengths))
     vectors = ("v(g)", "v(b)") + tuple(f"v{side}{number}#branch" for number in range(count) for side in "ds")
     analysis = f"dc vg {sweep(VGS)} vb {sweep(-VSB)}"
-    return [Request(alters={"@vd[dc]": float(vds)}, analyses=(analysis,), vectors=vectors, reset=False,
-                    steps=2 * len(VGS) * len(VSB)) for vds in VDS]
+    currents = [Request(alters={"@vd[dc]": float(vds)}, analyses=(analysis,), vectors=vectors, reset=False,
+                        steps=2 * len(VGS) * len(VSB)) for vds in VDS]
+    gates = Request(alters={"@vd[dc]": 0.0, "@vb[dc]": 0.0}, analyses=(f"dc vg {sweep(VGS)}",),
+                    vectors=("v(g)",) + gate_vectors(units, lengths), reset=False, steps=2 * len(VGS))
+    return currents + [gates]
 
 
 def resistor_requests():
@@ -113,7 +128,7 @@ def failed(results, corner):
             raise TableError(f"table sweep failed at {corner}: {result[corner].reason}; see {result[corner].log}")
 
 
-def gather(corner, units, lengths, fets, resistors, origin):
+def gather(corner, units, lengths, fets, resistors, origin, gates):
     shape = (len(VSB), len(VGS))
     table = {"generator": GENERATOR, "corner": corner.name, "process": corner.process, "temp": corner.temp,
              "vdd": corner.vdd, "res": corner.res, "cap": corner.cap, "vgs": VGS, "vds": VDS, "vsb": VSB}
@@ -137,6 +152,17 @@ def gather(corner, units, lengths, fets, resistors, origin):
                 source[place][:, column, :] = sign * result.values[f"vs{number}#branch"].reshape(shape).T
         table |= {f"{kind}_model": units.models[kind], f"{kind}_widths": np.array(widths),
                   f"{kind}_lengths": np.array(lengths), f"{kind}_drain": drain, f"{kind}_source": source}
+
+    # gate capacitance, drain, source and body tied
+    if not np.allclose(gates.values["v(g)"], VGS, atol=1e-9):
+        raise TableError(f"the gate sweep at {corner.name} did not step the table's gate axis")
+    for kind in KINDS:
+        widths = units.widths[kind]
+        capacitance = np.zeros((len(widths), len(lengths), len(VGS)))
+        for device, vector in zip(devices(units, lengths), gate_vectors(units, lengths)):
+            if device[0] == kind:
+                capacitance[widths.index(device[1]), lengths.index(device[2])] = gates.values[vector]
+        table[f"{kind}_gate"] = capacitance
 
     total, body = np.zeros((len(RESISTOR_DROP), len(RESISTOR_VOLTAGE))), np.zeros((len(RESISTOR_DROP), len(RESISTOR_VOLTAGE)))
     for row, result in enumerate(resistors):
@@ -190,9 +216,10 @@ def build(folder="build/lut", limits="signoff/por.limits.toml", units="sizing/un
     for corner in chosen:
         failed(results, corner.name)
         fets = [result[corner.name] for result in results[:len(VDS)]]
-        resistors = [result[corner.name] for result in results[len(VDS):]]
+        gates = results[len(VDS)][corner.name]
+        resistors = [result[corner.name] for result in results[len(VDS) + 1:]]
         source = coefficients["file"].relative_to(kit.folder).as_posix()
-        table = gather(corner, units, lengths, fets, resistors, source)
+        table = gather(corner, units, lengths, fets, resistors, source, gates)
         path = folder / f"{corner.name}.npz"
         np.savez_compressed(path, **table)
         written.append(path)
@@ -218,6 +245,18 @@ class Tables:
             if str(self._data[corner]["generator"]) != GENERATOR:
                 raise TableError(f"{self.folder / corner}.npz was not written by {GENERATOR}")
         return self._data[corner]
+
+    def gate(self, corner, kind, width, length):
+        """Gate capacitance of one unit with its drain, source and body tied, in farads, at each vgs of the table.
+
+        It is the kit model's intrinsic capacitance, without the overlap terms. Near zero bias they add 2 % to a
+        unit of 20 um and more than the intrinsic part to one of 0.5 um.
+        """
+        data = self.data(corner)
+        place = self._place(data, kind, width, length)
+        if f"{kind}_gate" not in data:
+            raise TableError(f"{self.folder / corner}.npz holds no gate capacitance: run make tables")
+        return data[f"{kind}_gate"][place]
 
     def _place(self, data, kind, width, length):
         if kind not in KINDS:

@@ -1,11 +1,13 @@
+import csv
 import math
+import statistics
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from odewear.design import equations, fast
+from odewear.design import equations, fast, search
 from odewear.design.ladder import EquationError
 from odewear.kit import read_corners
 
@@ -16,6 +18,7 @@ SIZING = ROOT / "sizing/por_first.toml"
 TABLES = ROOT / "build/lut"
 # today's figures of the scalar equations on the committed sizing, which the fast equations reproduce
 PREDICTED = CASES / "por_predicted.toml"
+SAMPLES = Path(__file__).parent / "fixtures/trip_samples_trial794.csv"
 CORNERS = [corner.name for corner in read_corners(LIMITS)]
 
 
@@ -67,7 +70,7 @@ def test_figures_match_the_scalar_equations(figures, corner):
     if "sigma_mv" in expected:
         assert found.sigma_mv == pytest.approx(expected["sigma_mv"], abs=1.0)
     else:
-        assert math.isnan(found.sigma_mv)
+        assert math.isfinite(found.sigma_mv)
     if "hold_margin" in expected:
         for name in ("gate", "threshold", "margin"):
             assert found.hold[name] == pytest.approx(expected[f"hold_{name}"], abs=1e-3), name
@@ -75,9 +78,53 @@ def test_figures_match_the_scalar_equations(figures, corner):
         assert not found.hold
 
 
-def test_sigma_is_read_at_tt_27_and_hold_at_the_cold_slow_corners(figures):
-    assert [name for name, found in figures.items() if math.isfinite(found.sigma_mv)] == [equations.SIGMA_CORNER]
+def test_sigma_is_read_at_every_corner_and_hold_at_the_cold_slow_corners(figures):
+    assert [name for name, found in figures.items() if math.isfinite(found.sigma_mv)] == CORNERS
     assert [name for name, found in figures.items() if found.hold] == list(equations.HOLD_CORNERS)
+
+
+def test_sigma_at_tt_27_is_the_same_among_every_corner_as_alone(engine, sizing, figures):
+    alone = fast.evaluate(engine, [sizing], [equations.SIGMA_CORNER], hold=False, timing=False)[0]
+    assert figures[equations.SIGMA_CORNER].sigma_mv == pytest.approx(alone[equations.SIGMA_CORNER].sigma_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["ss_m40", "sf_125"])
+def test_sigma_at_another_corner_matches_the_scalar_equations(engine, sizing, figures, corner):
+    block = equations.block_at(sizing, engine.tables, engine.corners[corner], engine.kit)
+    mismatch = equations.read_mismatch(engine.kit, engine.corners[corner], sizing, block.unit)
+    sigma, parts = equations.trip_sigma(block, block.trip(True), equations.sigmas(sizing, mismatch))
+    found = figures[corner]
+    assert found.sigma_mv == pytest.approx(1000 * sigma, abs=0.01)
+    assert found.sigma_parts_mv == pytest.approx({name: 1000 * value for name, value in parts.items()}, abs=0.01)
+
+
+# the sigma against mismatch samples of the trip bench
+
+
+def sample_sigmas():
+    """The sigma of each corner's samples in the fixture, in mV."""
+    with SAMPLES.open() as file:
+        assert file.readline().startswith("# from signoff sim signoff/por.toml trip")
+        falls = {}
+        for row in csv.DictReader(file):
+            falls.setdefault(row["corner"], []).append(float(row["fall_v"]))
+    assert {name: len(values) for name, values in falls.items()} == {"ss_m40": 40, "ff_125": 40}
+    return {name: 1000 * statistics.stdev(values) for name, values in falls.items()}
+
+
+@pytest.fixture(scope="module")
+def trial794(engine):
+    sizing = equations.read_sizing(CASES / "por_trial794.toml")
+    return fast.evaluate(engine, [sizing], ["ss_m40", "ff_125"], hold=False, timing=False)[0]
+
+
+def test_sigma_at_ss_m40_holds_to_its_samples(trial794):
+    assert 0.7 <= sample_sigmas()["ss_m40"] / trial794["ss_m40"].sigma_mv <= 1.4
+
+
+@pytest.mark.parametrize("corner", ["ss_m40", "ff_125"])
+def test_the_sigma_scale_covers_the_samples(trial794, corner):
+    assert search.SIGMA_SCALE >= max(1.0, sample_sigmas()[corner] / trial794[corner].sigma_mv)
 
 
 # rows of several sizings

@@ -22,8 +22,8 @@ SPACE = ROOT / "sizing/search.toml"
 TABLES = ROOT / "build/lut"
 SMALL = CASES / "search_small.toml"
 SMALL_CORNERS = ("tt_27", "ss_m40", "fs_m40")
-STIMULI = Stimuli(supply=3.3, dip_supply=2.0, dip=300e-9, edge=10e-9, brownout_edge=1e-6, ramp_supply=3.3, rise=10e-6,
-                  load=2e-12, detect=20e-6, ramp_low=0.3)
+STIMULI = Stimuli(supply=3.3, dip_supply=2.0, dip=300e-9, edge=10e-9, brownout_edge=1e-6, brownout_supply=2.0,
+                  ramp_supply=3.3, rise=10e-6, load=2e-12, detect=20e-6, ramp_low=0.3, window=2.85)
 
 
 @pytest.fixture(scope="module")
@@ -80,17 +80,29 @@ def test_space_outside_the_base_sizing_fails(space):
 # the budgets come from the specification
 
 def test_budgets_follow_the_specification(budgets):
-    assert budgets.fall == pytest.approx((2.55 + 0.02, 2.85 - 0.02))
+    assert budgets.fall == pytest.approx((2.55 + search.TRIP_MARGIN, 2.85 - search.TRIP_MARGIN))
     assert budgets.hyst == (50, 150)
     assert budgets.quiescent_ua == pytest.approx(4.5)
-    assert budgets.sigma_mv == 30 and budgets.sigma_limit_mv == pytest.approx(40)
+    assert budgets.sigma_limit_mv == pytest.approx(40)
+    assert not hasattr(budgets, "sigma_mv")
+
+
+def test_the_trip_margin_is_at_least_twice_the_latest_bench_difference():
+    assert search.TRIP_MARGIN >= 2 * 1.37e-3
+
+
+def moved_limits(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
 
 
 def test_budgets_move_with_the_rows(tmp_path):
-    text = LIMITS.read_text().replace("min = 2.55\nmax = 2.85", "min = 2.45\nmax = 2.95", 1)
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    assert search.read_budgets(path, STIMULI).fall == pytest.approx((2.47, 2.93))
+    path = moved_limits(tmp_path, "min = 2.55\nmax = 2.85", "min = 2.45\nmax = 2.95")
+    assert search.read_budgets(path, STIMULI).fall == pytest.approx((2.45 + search.TRIP_MARGIN,
+                                                                     2.95 - search.TRIP_MARGIN))
 
 
 @pytest.mark.parametrize("case, message", [
@@ -113,7 +125,7 @@ def test_bad_specification_fails_naming_it(case, message, tmp_path):
 def corner_figures(name, fall=2.70, hyst=80.0, idd=1.0, sigma=25.0):
     return Figures(name, fall_v=fall, rise_v=fall + hyst / 1000, hyst_mv=hyst, idd_ua=idd, idd_restored_ua=idd,
                    fall_restored_v=fall, parts_ua={"ladder": 0.8}, parts_restored_ua={"ladder": 1.0}, sigma_mv=sigma,
-                   timing={"fall": 500e-9, "peak": 0.3, "threshold": 0.6, "ramp_rst": 0.05, "sink": 10e-6})
+                   timing={"fall": 500e-9, "detect": 10e-6, "peak": 0.3, "threshold": 0.6, "charge": 1.9e-12})
 
 
 def figure_set(changes=None):
@@ -133,24 +145,92 @@ def test_a_good_candidate_meets_every_constraint(budgets):
 
 
 @pytest.mark.parametrize("name, key, inside, outside, constraint", [
-    ("ss_m40", "fall_v", 2.571, 2.569, "fall_low"),
-    ("fs_m40", "fall_v", 2.829, 2.831, "fall_high"),
-    ("fs_m40", "fall_restored_v", 2.571, 2.569, "fall_low"),
     ("ss_m40", "hyst_mv", 50.1, 49.9, "hyst_low"),
     ("tt_27", "hyst_mv", 149.9, 150.1, "hyst_high"),
     ("ss_m40", "idd_restored_ua", 4.49, 4.51, "quiescent"),
-    ("tt_27", "sigma_mv", 29.9, 30.1, "sigma"),
+    ("tt_27", "sigma_mv", 39.9 / search.SIGMA_SCALE, 40.1 / search.SIGMA_SCALE, "sigma"),
 ])
 def test_a_figure_just_past_its_budget_fails(budgets, name, key, inside, outside, constraint):
     assert search.violations(figure_set({(name, key): inside}), SIZING, budgets, 0.01)[constraint] <= 0
     assert search.violations(figure_set({(name, key): outside}), SIZING, budgets, 0.01)[constraint] > 0
 
 
+# the falling trip with three sigma of its own corner
+
+def spread(sigma_mv):
+    return 3 * search.SIGMA_SCALE * sigma_mv / 1000
+
+
+def edge(side, sigma_mv, past):
+    """The falling trip whose three sigma lies 0.1 mV past the window's bottom (side -1) or top (+1) less the margin,
+    or 0.1 mV inside it."""
+    bound = 2.85 - search.TRIP_MARGIN if side > 0 else 2.55 + search.TRIP_MARGIN
+    return bound - side * spread(sigma_mv) + side * (1e-4 if past else -1e-4)
+
+
+@pytest.mark.parametrize("name, key", [("ss_m40", "fall_v"), ("fs_m40", "fall_restored_v")])
+@pytest.mark.parametrize("side, constraint", [(-1, "fall_low"), (1, "fall_high")])
+def test_the_trip_with_three_sigma_just_past_the_margin_fails(budgets, name, key, side, constraint):
+    inside = search.violations(figure_set({(name, key): edge(side, 25.0, False)}), SIZING, budgets, 0.01)
+    outside = search.violations(figure_set({(name, key): edge(side, 25.0, True)}), SIZING, budgets, 0.01)
+    assert inside[constraint] <= 0 < outside[constraint]
+
+
+@pytest.mark.parametrize("key", ["fall_v", "fall_restored_v"])
+@pytest.mark.parametrize("side, constraint", [(-1, "fall_low"), (1, "fall_high")])
+def test_each_corner_takes_its_own_sigma(budgets, key, side, constraint):
+    # the trip sits at the edge for 25 mV, and only its own corner's sigma moves it past
+    changes = {("fs_m40", key): edge(side, 25.0, False), ("tt_27", "sigma_mv"): 26.0, ("ss_m40", "sigma_mv"): 26.0}
+    assert search.violations(figure_set(changes), SIZING, budgets, 0.01)[constraint] <= 0
+    changes["fs_m40", "sigma_mv"] = 25.1
+    assert search.violations(figure_set(changes), SIZING, budgets, 0.01)[constraint] > 0
+
+
 @pytest.mark.parametrize("first, second", [(2.60, 2.58), (2.58, 2.60)])
 def test_the_worst_corner_counts_in_either_order(budgets, first, second):
     found = search.violations(figure_set({("ss_m40", "fall_v"): first, ("fs_m40", "fall_v"): second}), SIZING,
                               budgets, 0.01)
-    assert found["fall_low"] == pytest.approx((2.57 - 2.58) / 2.57)
+    low = budgets.fall[0]
+    assert found["fall_low"] == pytest.approx((low - (2.58 - spread(25.0))) / low)
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
+def test_the_widest_spread_counts_in_either_order(budgets, first, second):
+    changes = {("ss_m40", "fall_v"): 2.78, ("fs_m40", "fall_v"): 2.78, ("ss_m40", "sigma_mv"): first,
+               ("fs_m40", "sigma_mv"): second}
+    found = search.violations(figure_set(changes), SIZING, budgets, 0.01)
+    high = budgets.fall[1]
+    assert found["fall_high"] == pytest.approx((2.78 + spread(30.0) - high) / high)
+
+
+@pytest.mark.parametrize("sigma_mv, met", [(20.5, True), (20.7, False)])
+def test_trial_794s_spread_centred_leaves_about_20_mV_of_sigma(budgets, sigma_mv, met):
+    # 2.627 V to 2.795 V centred in the window leaves 66 mV a side, so (66 mV - 4.2 mV) / 3 = 20.6 mV
+    changes = {("ss_m40", "fall_v"): 2.70 + 0.084, ("fs_m40", "fall_v"): 2.70 - 0.084}
+    changes.update({(name, "sigma_mv"): sigma_mv / search.SIGMA_SCALE for name in ("tt_27", "ss_m40", "fs_m40")})
+    found = search.violations(figure_set(changes), SIZING, budgets, 0.01)
+    assert (found["fall_low"] <= 0 and found["fall_high"] <= 0) == met
+    assert (found["fall_low"] > 0 and found["fall_high"] > 0) == (not met)
+
+
+@pytest.mark.parametrize("name", ["ss_m40", "fs_m40"])
+def test_a_corner_without_its_sigma_fails_the_trip(budgets, name):
+    found = search.violations(figure_set({(name, "sigma_mv"): math.nan}), SIZING, budgets, 0.01)
+    assert found["fall_low"] == search.FAILED and found["fall_high"] == search.FAILED
+
+
+def test_another_window_in_the_limits_moves_the_trip_budget(budgets, tmp_path):
+    moved = search.read_budgets(moved_limits(tmp_path, "min = 2.55\nmax = 2.85", "min = 2.45\nmax = 2.95"), STIMULI)
+    changes = {("ss_m40", "fall_v"): 2.80}
+    assert search.violations(figure_set(changes), SIZING, budgets, 0.01)["fall_high"] > 0
+    assert search.violations(figure_set(changes), SIZING, moved, 0.01)["fall_high"] <= 0
+
+
+def test_another_sigma_limit_moves_the_sigma_budget(budgets, tmp_path):
+    moved = search.read_budgets(moved_limits(tmp_path, "max = 0.040", "max = 0.030"), STIMULI)
+    changes = {("tt_27", "sigma_mv"): 35.0 / search.SIGMA_SCALE}
+    assert search.violations(figure_set(changes), SIZING, budgets, 0.01)["sigma"] <= 0
+    assert search.violations(figure_set(changes), SIZING, moved, 0.01)["sigma"] > 0
 
 
 def test_the_ladder_current_restored_has_its_own_budget(budgets):
@@ -391,11 +471,45 @@ def test_the_report_gives_each_figure_from_least_to_greatest_in_either_order(ord
     assert "brownout.detect_us at 3 corners: 5.9 (ff_125) to 20.2 (ss_m40), 1 MISSED" in text
 
 
-def test_the_ramp_is_held_again_with_half_the_hold_capacitors():
-    sizing = {"output": {"hold_caps": 41, "cap_length": 4.0}}
-    assert search.halved(sizing)["output"] == {"hold_caps": 20, "cap_length": 4.0}
-    assert sizing["output"]["hold_caps"] == 41
-    assert "ramp_halved" in search.SCORED
+# the detection and the charge on the ramp
+
+def timed(changes):
+    found = figure_set()
+    for (name, key), value in changes.items():
+        found[name].timing = {**found[name].timing, key: value}
+    return found
+
+
+@pytest.mark.parametrize("name", ["ss_m40", "tt_27"])
+@pytest.mark.parametrize("charge, met", [(1.6e-12 * (1 + 1e-6), True), (1.6e-12 * (1 - 1e-6), False)])
+def test_a_charge_just_past_its_margin_fails(budgets, name, charge, met):
+    # 2 pF from rst_n at 0.3 V over the ramp's tolerance of 1.5 to vdd at 1.0 V
+    assert (search.violations(timed({(name, "charge"): charge}), SIZING, budgets, 0.01)["charge"] <= 0) == met
+
+
+@pytest.mark.parametrize("first, second", [(1.55e-12, 1.58e-12), (1.58e-12, 1.55e-12)])
+def test_the_least_charge_counts_in_either_order(budgets, first, second):
+    found = search.violations(timed({("ss_m40", "charge"): first, ("fs_m40", "charge"): second}), SIZING, budgets,
+                              0.01)
+    assert found["charge"] == pytest.approx((1.6e-12 - 1.55e-12) / 1.6e-12)
+
+
+@pytest.mark.parametrize("detect, met", [(16e-6 * (1 - 1e-6), True), (16e-6 * (1 + 1e-6), False)])
+def test_a_detection_just_past_its_margin_fails(budgets, detect, met):
+    # 20 us over the brownout bench's tolerance of 1.25
+    assert (search.violations(timed({("fs_m40", "detect"): detect}), SIZING, budgets, 0.01)["delay_slow"] <= 0) == met
+
+
+@pytest.mark.parametrize("first, second", [(17e-6, 10e-6), (10e-6, 17e-6)])
+def test_the_slowest_detection_counts_in_either_order(budgets, first, second):
+    found = search.violations(timed({("ss_m40", "detect"): first, ("fs_m40", "detect"): second}), SIZING, budgets,
+                              0.01)
+    assert found["delay_slow"] == pytest.approx((1.25 * 17e-6 - 20e-6) / 20e-6)
+
+
+@pytest.mark.parametrize("key, constraint", [("charge", "charge"), ("detect", "delay_slow")])
+def test_a_missing_timing_figure_fails_its_row(budgets, key, constraint):
+    assert search.violations(timed({("tt_27", key): math.nan}), SIZING, budgets, 0.01)[constraint] == search.FAILED
 
 
 @pytest.mark.slow
@@ -411,26 +525,50 @@ def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
     assert 2.55 <= found["fall_v"] <= 2.85, found
 
 
-@pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:comparator_delay: the equations "
-                   "hold no term for the comparator's slew, and trial 769 detects the brownout in 20.2 us at ss_m40")
-def test_a_sizing_within_the_delay_budget_detects_the_brownout_in_time(tmp_path):
+@pytest.fixture(scope="module")
+def brownout_trials(tmp_path_factory):
+    """The delay row and the equations' detection at ss_m40 of trials 769 and 794, least-area feasible trials of an
+    earlier search, and the brownout bench's detection there, one run of each."""
     from odewear.design import fast
-    from odewear.design.study import ngspice, values
-    from odewear.design.trip import compose
+    from odewear.design.timing import brownout_detection
     from odewear.kit import Kit
     from odewear.netlist import render
 
-    sizing = search.read_sizing(CASES / "por_trial769.toml")
+    if not all((TABLES / f"{corner.name}.npz").is_file() for corner in read_corners(LIMITS)):
+        pytest.fail(f"the device tables are not in {TABLES}: run make tables")
     corners = read_corners(LIMITS)
+    slowest = next(corner for corner in corners if corner.name == "ss_m40")
     engine = fast.Engine(TABLES, LIMITS)
-    figures = fast.evaluate(engine, [sizing], [corner.name for corner in corners])[0]
     budgets = search.read_budgets(LIMITS, engine.stimuli())
-    assert search.violations(figures, sizing, budgets, 0.01)["delay_slow"] <= 0
-    corner = next(corner for corner in corners if corner.name == "ss_m40")
-    log = ngspice(compose(Kit().header(corner), render(sizing, "tests/cases/por_trial769.toml"),
-                          (ROOT / "benches/brownout.sp").read_text()), tmp_path)
-    assert values(log)["detect_us"] <= 20
+    found = {}
+    for trial in (769, 794):
+        case = f"tests/cases/por_trial{trial}.toml"
+        sizing = search.read_sizing(ROOT / case)
+        # the delay row reads the timing figures alone
+        figures = fast.evaluate(engine, [sizing], [corner.name for corner in corners], sigma=False, hold=False)[0]
+        bench = brownout_detection(Kit().header(slowest), render(sizing, case),
+                                   tmp_path_factory.mktemp(f"brownout_{trial}"), ROOT / "benches")
+        found[trial] = (search.violations(figures, sizing, budgets, 0.01)["delay_slow"],
+                        figures["ss_m40"].timing["detect"], bench)
+    return found
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("trial", [769, 794])
+def test_the_detection_agrees_with_the_brownout_bench(brownout_trials, trial):
+    from odewear.design.timing import DETECT_TOLERANCE, Point
+
+    _, equation, bench = brownout_trials[trial]
+    point = Point("detection", "ss_m40", 1e6 * equation, 1e6 * bench, "us", DETECT_TOLERANCE)
+    assert point.agrees, f"trial {trial}: {point.equation:.2f} us against {point.bench:.2f} us"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("trial", [769, 794])
+def test_a_sizing_within_the_delay_budget_detects_the_brownout_in_time(brownout_trials, trial):
+    # trial 769 reads 20.2 us in the bench and trial 794 14.1 us
+    violation, _, bench = brownout_trials[trial]
+    assert (violation <= 0) == (bench <= 20e-6), f"trial {trial}: {1e6 * bench:.2f} us, delay row {violation:.3f}"
 
 
 @pytest.mark.slow
@@ -449,8 +587,11 @@ def test_the_seed_4242_sample_that_started_outside_the_rails_trips(tmp_path):
 @pytest.mark.slow
 def test_the_sample_that_stuck_with_the_trapezoidal_rule_releases(tmp_path):
     from odewear.kit import Kit
+    from odewear.netlist import render
 
+    # sample 25 of trial 794 at tt_27
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
-    found, reason = choose.trip_bench((ROOT / "cells/por.spice").read_text(), Kit(), corner, tmp_path, seed=25)
+    netlist = render(search.read_sizing(CASES / "por_trial794.toml"), "tests/cases/por_trial794.toml")
+    found, reason = choose.trip_bench(netlist, Kit(), corner, tmp_path, seed=25)
     assert reason is None
     assert 2.55 <= found[0] <= 2.85 and found[1] > found[0]

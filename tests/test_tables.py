@@ -68,6 +68,7 @@ def test_tables_hold_their_axes_and_corner(tables):
     assert (str(data["corner"]), float(data["temp"]), float(data["vdd"])) == ("tt_125", 125.0, 3.3)
     assert np.array_equal(data["vgs"], VGS) and np.array_equal(data["vds"], VDS) and np.array_equal(data["vsb"], VSB)
     assert data["nfet_drain"].shape == (1, len(LENGTHS), len(VGS), len(VDS), len(VSB))
+    assert data["pfet_gate"].shape == (1, len(LENGTHS), len(VGS))
     assert list(data["pfet_widths"]) == [2.0] and str(data["pfet_model"]) == "sky130_fd_pr__pfet_g5v0d10v5"
     assert str(data["resistor_coefficients_file"]) == "libs.tech/combined/continuous/models_resistors.spice"
 
@@ -110,6 +111,35 @@ def test_gate_voltage_of_a_diode_stack_matches_an_operating_point(tables, sessio
     single = tables.vgs("tt_27", "nfet", 2.0, 20.0, 0.173e-6, 1.3)
     assert found == pytest.approx(result["v(dg)"], abs=1e-3)
     assert found - single > 0.005
+
+
+@pytest.mark.slow
+def test_gate_capacitance_near_zero_bias_matches_a_transient(tables, tmp_path):
+    from odewear.design.study import ngspice, values
+    from odewear.kit import Kit
+
+    # 1 uA into each unit's gate, its drain, source and body on vss, from 0 V to 0.3 V across, where the kit's model
+    # gives about half the oxide's capacitance; the overlap, which the table leaves out, is 2 % of it
+    deck = "\n".join(["* gate charge of a unit driven by a current", Kit().header(CORNERS["tt_27"]).rstrip(),
+                      "in 0 gn 1u", "xn 0 gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20",
+                      "ip gp 0 1u", "xp 0 gp 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20",
+                      ".tran 0.1n 60n uic", ".control", "run", "meas tran nfet_s when v(gn)=0.3",
+                      "meas tran pfet_s when v(gp)=-0.3", "print nfet_s pfet_s", ".endc", ".end"]) + "\n"
+    found = values(ngspice(deck, tmp_path))
+    below = VGS <= 0.3 + 1e-9
+    for kind, oxide in (("nfet", 2.977e-3), ("pfet", 2.939e-3)):
+        capacitance = tables.gate("tt_27", kind, 2.0, 20.0)[below]
+        charge = np.sum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(VGS[below]))
+        assert charge == pytest.approx(1e-6 * found[f"{kind}_s"], rel=0.05)
+        assert charge < 0.7 * oxide * 2e-6 * 20e-6 * 0.3
+
+
+@pytest.mark.slow
+def test_gate_capacitance_of_tables_without_it_fails(tables, tmp_path):
+    data = {key: value for key, value in tables.data("tt_27").items() if not key.endswith("_gate")}
+    np.savez(tmp_path / "tt_27.npz", **data)
+    with pytest.raises(TableError, match="no gate capacitance: run make tables"):
+        Tables(tmp_path).gate("tt_27", "nfet", 2.0, 20.0)
 
 
 @pytest.mark.slow

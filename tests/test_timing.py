@@ -7,6 +7,7 @@ import pytest
 
 from odewear.design import equations, timing
 from odewear.design.ladder import EquationError
+from odewear.design.timing import Gates
 from odewear.kit import Kit, read_corners
 from odewear.tables import Tables
 
@@ -23,6 +24,7 @@ OXIDE = {"nfet": 3e-3, "pfet": 3e-3}
 
 def parts():
     return {"nfet": {"model": "n", "width": 2.0}, "pfet": {"model": "p", "width": 2.0}, "logic": {"length": 1.0},
+            "gain": {"length": 0.5, "cap_length": 15.0, "caps": 2},
             "filter": {"length": 20.0, "nfets": 4, "pfets": 4, "cap_length": 10.0, "caps": 10},
             "output": {"length": 0.5, "nfets": 16, "pfets": 2, "hold_pfets": 8, "cap_length": 4.0, "hold_caps": 40}}
 
@@ -44,8 +46,8 @@ class Devices:
 
 def stimuli(**changed):
     # made-up stimuli and limits, so that the checks are held to values of the test's own
-    values = dict(supply=3.0, dip_supply=2.0, dip=100e-9, edge=10e-9, brownout_edge=1e-6, ramp_supply=3.0, rise=10e-6,
-                  load=1e-12, detect=10e-6, ramp_low=0.2)
+    values = dict(supply=3.0, dip_supply=2.0, dip=100e-9, edge=10e-9, brownout_edge=1e-6, brownout_supply=2.0,
+                  ramp_supply=3.0, rise=10e-6, load=1e-12, detect=10e-6, ramp_low=0.2, window=2.8)
     return timing.Stimuli(**{**values, **changed})
 
 
@@ -102,15 +104,73 @@ def test_ramp_by_hand():
     assert float(rst) == pytest.approx(settled + (0.5 - settled) * math.exp(-0.5 / settled), rel=1e-3)
 
 
-def test_sink_level_by_hand():
-    devices = Devices(fets={"mo2n": lambda gate, drain: 1e-5 * drain})
-    assert float(timing.sink_level(devices, 1.0, 1.0, 0.66e-6)) == pytest.approx(0.066, rel=1e-6)
+def test_sink_by_hand():
+    devices = Devices(fets={"mo2n": lambda gate, drain: 1e-5 * drain, "mo2p": lambda gate, drain: 1e-6 * gate * drain})
     assert float(timing.sink(devices, 1.0, 1.0, 0.3)) == pytest.approx(3e-6)
+    assert float(timing.sink(devices, 1.0, 0.5, 0.3)) == pytest.approx(3e-6 - 0.35e-6)
 
 
-def test_sink_level_of_a_device_too_weak_is_vdd():
-    devices = Devices(fets={"mo2n": lambda gate, drain: 1e-7 * drain})
-    assert float(timing.sink_level(devices, 1.0, 1.0, 0.66e-6)) == pytest.approx(1.0, abs=1e-6)
+def at_bias(scale):
+    """The capacitors of parts() at `scale` times their oxide capacitance, with no drain overlap."""
+    found = {name: Gates.flat(scale * unit.capacitance[..., 0])
+             for name, (_, unit) in timing.capacitors(parts(), OXIDE).items()}
+    return {**found, "drains": 0.0}
+
+
+def test_ramp_takes_the_capacitors_at_bias():
+    # half the hold capacitors and half the hold device's gate: 480 fF and 6 fF of output pmos against 24 fF
+    gate, rst = timing.ramp_hold(Devices(), parts(), OXIDE, 3.3, 10e-6, 2e-12, gates=at_bias(0.5))
+    assert float(gate) == pytest.approx((480 + 6) / (480 + 6 + 24), rel=1e-6)
+    assert float(rst) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_charge_of_a_capacitor_at_bias_by_hand():
+    # 1 fF at 0 V rising to 3 fF at 1 V, then flat
+    gates = Gates([0.0, 1.0], [1e-15, 3e-15])
+    capacitance, charge = gates.at(np.array([-0.5, 0.0, 0.5, 1.0, 2.0]))
+    assert capacitance == pytest.approx([1e-15, 1e-15, 2e-15, 3e-15, 3e-15])
+    assert charge == pytest.approx([-0.5e-15, 0.0, 0.75e-15, 2e-15, 5e-15])
+
+
+def test_charge_of_capacitors_of_many_rows():
+    gates = Gates([0.0, 1.0, 2.0], [[1e-15, 1e-15, 1e-15], [2e-15, 4e-15, 4e-15]])
+    assert gates.at(np.array([2.0, 1.5]))[1] == pytest.approx([2e-15, 5e-15])
+    assert gates.at(np.array([[0.5, 0.5], [1.0, 1.0]]))[1] == pytest.approx(np.array([[0.5e-15, 1.25e-15],
+                                                                                       [1e-15, 3e-15]]))
+
+
+class Cells(Devices):
+    """Devices whose cells put a fixed current into cmp, with the ladder's taps anywhere."""
+
+    def __init__(self, current, fets=None):
+        super().__init__(fets)
+        self.current = current
+
+    def taps(self, vdd, closed):
+        return SimpleNamespace(tap_n=0 * np.asarray(vdd), tap_p=0 * np.asarray(vdd))
+
+    def cell(self, side, gate, vdd, cmp):
+        return SimpleNamespace(output=self.current / 2 + 0 * np.asarray(cmp, float))
+
+
+def test_comparator_slew_by_hand():
+    # 1 nA out of 180 fF of gain capacitors and 6 fF of gain gates, down from 2.0 V to 1.0 V, where the gain
+    # stage's pmos switches on at 1 mA
+    devices = Cells(-1e-9, {"mgp": lambda gate, drain: np.where(gate > 1.0 + 1e-9, 1e-3, 0.0)})
+    found = timing.comparator_slew(devices, parts(), OXIDE, np.array([2.0]))
+    assert float(found[0]) == pytest.approx(186e-15 * 1.0 / 1e-9, rel=1e-3)
+
+
+def test_comparator_slew_follows_the_capacitors_at_bias():
+    devices = Cells(-1e-9, {"mgp": lambda gate, drain: np.where(gate > 1.0 + 1e-9, 1e-3, 0.0)})
+    found = timing.comparator_slew(devices, parts(), OXIDE, np.array([2.0]), gates=at_bias(0.5))
+    assert float(found[0]) == pytest.approx(96e-15 * 1.0 / 1e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("current, gain", [(1e-9, 1e-3), (-1e-9, 0.0)])
+def test_cells_that_never_switch_the_gain_stage_have_no_slew(current, gain):
+    devices = Cells(current, {"mgp": lambda gate, drain: gain + 0 * gate})
+    assert np.isnan(timing.comparator_slew(devices, parts(), OXIDE, np.array([2.0]))[0])
 
 
 def test_switching_point_by_hand():
@@ -131,6 +191,27 @@ def test_gate_oxide_of_the_kit():
     kit = Kit()
     assert timing.oxide(kit, CORNERS["tt_27"], "sky130_fd_pr__nfet_g5v0d10v5") == pytest.approx(2.977e-3, rel=1e-3)
     assert timing.oxide(kit, CORNERS["tt_27"], "sky130_fd_pr__pfet_g5v0d10v5") == pytest.approx(2.939e-3, rel=1e-3)
+
+
+def test_gate_overlap_of_the_kit():
+    # cgso and cgdo of the thick-oxide cards at tt, where their oxide ratio is 1
+    kit = Kit()
+    assert timing.overlap(kit, CORNERS["tt_27"], "sky130_fd_pr__nfet_g5v0d10v5") == pytest.approx(2 * 2.754679e-10)
+    assert timing.overlap(kit, CORNERS["tt_27"], "sky130_fd_pr__pfet_g5v0d10v5", ("cgdo",)) \
+        == pytest.approx(1.94171e-10)
+
+
+@pytest.mark.parametrize("cards, words", [
+    ({"a.1": {"cgso": "1e-10", "cgdo": "1e-10"}, "a.2": {"cgso": "2e-10", "cgdo": "1e-10"}}, "give overlaps"),
+    ({"a.1": {"cgso": "1e-10"}}, "gives no cgso or cgdo"),
+    ({}, "has no model cards"),
+])
+def test_gate_overlap_fails_on_unusable_cards(monkeypatch, cards, words):
+    circuit = SimpleNamespace(models=cards, path=Path("models.spice"))
+    monkeypatch.setattr(timing, "subcircuit", lambda kit, corner, model: circuit)
+    monkeypatch.setattr(timing, "corner_parameters", lambda kit, corner: {})
+    with pytest.raises(EquationError, match=words):
+        timing.overlap(object(), CORNERS["tt_27"], "a")
 
 
 @pytest.mark.parametrize("cards, words", [
@@ -182,7 +263,7 @@ def test_sizing_of_candidate_arrays_is_read():
 
 
 def benches(folder, glitch=".param low=2.0 edge=10n dip=100n", ramp=".param rise=10u\nch rst vdd 1p",
-            brownout=".param edge=1u"):
+            brownout=".param low=1.9 edge=1u"):
     folder.mkdir(exist_ok=True)
     for name, text in (("glitch", glitch), ("ramp_10us", ramp), ("brownout", brownout)):
         (folder / f"{name}.sp").write_text(f"* {name}\n{text}\n.end\n")
@@ -192,7 +273,9 @@ def benches(folder, glitch=".param low=2.0 edge=10n dip=100n", ramp=".param rise
 def test_stimuli_are_read_from_the_decks_and_the_supply_from_the_corners(tmp_path):
     found = timing.read_stimuli(benches(tmp_path / "benches"), LIMITS)
     assert (found.supply, found.dip_supply, found.dip, found.edge) == pytest.approx((3.3, 2.0, 100e-9, 10e-9))
-    assert found.coupled == pytest.approx(1e-12 * 3.3 / 10e-6)
+    assert (found.brownout_supply, found.brownout_edge, found.window) == pytest.approx((1.9, 1e-6, 2.85))
+    # 1 pF from rst_n at 0.3 V to vdd at 1.0 V, and with rst_n at 0.2 V
+    assert (found.charge(), found.charge(1.5)) == pytest.approx((0.7e-12, 0.8e-12))
 
 
 def test_corners_of_two_supplies_fail(tmp_path):
@@ -205,6 +288,7 @@ def test_corners_of_two_supplies_fail(tmp_path):
 @pytest.mark.parametrize("change, words", [
     ({"glitch": ".param edge=10n dip=100n"}, "sets no low"),
     ({"glitch": ".param low=two edge=10n dip=100n"}, "parameter two"),
+    ({"brownout": ".param edge=1u"}, "brownout.sp sets no low"),
     ({"ramp": ".param rise=10u"}, "0 capacitors to vdd"),
     ({"ramp": ".param rise=10u\nch rst vdd 1p\nch2 rst2 vdd 1p"}, "2 capacitors to vdd"),
 ])
@@ -272,9 +356,10 @@ def test_greatest(values, index):
     assert timing.greatest(values) == index
 
 
-def figures(fall=(200e-9, 1e-6), peak=(0.3, 0.4), threshold=(0.8, 0.8), ramp=(0.1, 0.05), names=("ss_m40", "fs_m40")):
-    return {"corner": list(names), "fall": np.array(fall), "peak": np.array(peak), "threshold": np.array(threshold),
-            "ramp_rst": np.array(ramp)}
+def figures(fall=(200e-9, 1e-6), detect=(5e-6, 8e-6), peak=(0.3, 0.4), threshold=(0.8, 0.8), charge=(0.9e-12, 1e-12),
+            names=("ss_m40", "fs_m40")):
+    return {"corner": list(names), "fall": np.array(fall), "detect": np.array(detect), "peak": np.array(peak),
+            "threshold": np.array(threshold), "charge": np.array(charge)}
 
 
 def met(found, stimuli_=None):
@@ -282,28 +367,30 @@ def met(found, stimuli_=None):
 
 
 def test_checks_just_inside_every_limit_are_met():
-    assert met(figures(fall=(100e-9 * (1 + 1e-6), 10e-6 * (1 - 1e-6)), peak=(0.8 - 1e-6, 0.1), ramp=(0.2, 0.1))) \
-        == [True] * 4
+    # 1 pF from rst_n at 0.2 V to vdd at 1.0 V is 0.8 pC
+    assert met(figures(fall=(100e-9 * (1 + 1e-6), 1e-6), detect=(10e-6 * (1 - 1e-6), 1e-6), peak=(0.8 - 1e-6, 0.1),
+                       charge=(0.8e-12, 1e-12))) == [True] * 4
 
 
 @pytest.mark.parametrize("changes, missed", [
     ({"fall": (100e-9 * (1 - 1e-6), 1e-6)}, [0]),
-    ({"fall": (200e-9, 10e-6 * (1 + 1e-6))}, [1]),
+    ({"detect": (5e-6, 10e-6 * (1 + 1e-6))}, [1]),
     ({"peak": (0.3, 0.8 + 1e-6)}, [2]),
-    ({"ramp": (0.2 + 1e-6, 0.1)}, [3]),
-    ({"fall": (math.nan, 1e-6)}, [0, 1]),
+    ({"charge": (0.8e-12 * (1 - 1e-6), 1e-12)}, [3]),
+    ({"fall": (math.nan, 1e-6)}, [0]),
+    ({"detect": (math.nan, 1e-6)}, [1]),
     ({"peak": (math.nan, 0.4)}, [2]),
-    ({"ramp": (0.1, math.nan)}, [3]),
+    ({"charge": (1e-12, math.nan)}, [3]),
 ])
 def test_checks_just_past_a_limit_are_missed(changes, missed):
     found = met(figures(**changes))
     assert [number for number, value in enumerate(found) if not value] == missed
 
 
-@pytest.mark.parametrize("fall, fastest, slowest", [((200e-9, 1e-6), "ss_m40", "fs_m40"),
-                                                     ((1e-6, 200e-9), "fs_m40", "ss_m40")])
-def test_checks_pick_the_fastest_and_slowest_corner(fall, fastest, slowest):
-    rows = timing.verdicts(figures(fall=fall), stimuli())
+@pytest.mark.parametrize("fall, detect, fastest, slowest", [((200e-9, 1e-6), (5e-6, 8e-6), "ss_m40", "fs_m40"),
+                                                             ((1e-6, 200e-9), (8e-6, 5e-6), "fs_m40", "ss_m40")])
+def test_checks_pick_the_fastest_and_slowest_corner(fall, detect, fastest, slowest):
+    rows = timing.verdicts(figures(fall=fall, detect=detect), stimuli())
     assert (rows[0][1], rows[1][1]) == (fastest, slowest)
 
 
@@ -312,16 +399,11 @@ def test_checks_pick_the_least_hold_margin(peak, threshold, worst):
     assert timing.verdicts(figures(peak=peak, threshold=threshold), stimuli())[2][1] == worst
 
 
-@pytest.mark.parametrize("ramp, highest", [((0.1, 0.05), "ss_m40"), ((0.05, 0.1), "fs_m40")])
-def test_checks_pick_the_highest_rst_n_of_the_hold_corners(ramp, highest):
-    found = figures(ramp=ramp + (0.25,), names=("ss_m40", "fs_m40", "tt_27"), fall=(200e-9, 1e-6, 1e-6),
-                    peak=(0.3, 0.4, 0.4), threshold=(0.8, 0.8, 0.8))
-    assert timing.verdicts(found, stimuli())[3][1] == highest
-
-
-def test_checks_without_a_hold_corner_fail():
-    with pytest.raises(EquationError, match="none of the hold corners"):
-        timing.verdicts(figures(names=("tt_27", "ff_27")), stimuli())
+@pytest.mark.parametrize("charge, lowest", [((0.9e-12, 1e-12, 2e-12), "ss_m40"), ((1e-12, 0.9e-12, 2e-12), "fs_m40")])
+def test_checks_pick_the_least_charge_of_every_corner(charge, lowest):
+    found = figures(charge=charge, names=("ss_m40", "fs_m40", "tt_27"), fall=(200e-9, 1e-6, 1e-6),
+                    detect=(5e-6, 8e-6, 8e-6), peak=(0.3, 0.4, 0.4), threshold=(0.8, 0.8, 0.8))
+    assert timing.verdicts(found, stimuli())[3][1] == lowest
 
 
 @pytest.mark.parametrize("equation, bench, agrees", [
@@ -330,6 +412,13 @@ def test_checks_without_a_hold_corner_fail():
 ])
 def test_agreement_within_the_tolerance(equation, bench, agrees):
     assert timing.Point("point", "tt_27", equation, bench, "V").agrees is agrees
+
+
+@pytest.mark.parametrize("equation, bench, agrees", [
+    (1.0, 1.25 * (1 + 1e-6), False), (1.25 * (1 + 1e-6), 1.0, False), (1.0, 1.249, True), (1.249, 1.0, True),
+])
+def test_the_detection_agrees_within_its_own_tolerance(equation, bench, agrees):
+    assert timing.Point("detection", "ss_m40", equation, bench, "us", timing.DETECT_TOLERANCE).agrees is agrees
 
 
 # against the benches on the committed block
@@ -374,16 +463,29 @@ def test_hold_peak_agrees_with_the_glitch_bench(setting, tmp_path):
 
 
 @pytest.mark.slow
-def test_ramp_agrees_with_the_bench(setting, tmp_path):
-    sizing, tables, kit, found, netlist = setting
-    point, _ = timing.ramp_point(sizing, tables, CORNERS[timing.RAMP_CORNER], kit, found, netlist, tmp_path)
-    assert point.agrees, f"{point.equation:.3f} V against {point.bench:.3f} V"
+def test_gates_at_bias_match_a_transient(setting, tmp_path):
+    from odewear.design.study import ngspice, values
+
+    # 1 uA into each unit's gate from 0 V to 0.3 V across: a hold capacitor and a unit of the hold device, whose
+    # overlap is most of its capacitance there
+    sizing, tables, kit, _, _ = setting
+    corner = CORNERS["ss_m40"]
+    output = sizing["output"]
+    deck = "\n".join(["* gate charge of a unit driven by a current", kit.header(corner).rstrip(),
+                      "ip hold 0 1u", f"xp 0 hold 0 0 {sizing['pfet']['model']} w=2 l={output['cap_length']:g}",
+                      "in 0 ground 1u", f"xn 0 ground 0 0 {sizing['nfet']['model']} w=2 l={output['length']:g}",
+                      ".tran 0.01n 20n uic", ".control", "run", "meas tran hold_s when v(hold)=-0.3",
+                      "meas tran ground_s when v(ground)=0.3", "print hold_s ground_s", ".endc", ".end"]) + "\n"
+    found = values(ngspice(deck, tmp_path))
+    gates = timing.unit_gates(tables, kit, [(corner, sizing)])
+    for name in ("hold", "hold_ground"):
+        charge = float(gates[name].at(np.array([0.3]))[1][0])
+        assert charge == pytest.approx(1e-6 * found[f"{name.split('_')[-1]}_s"], rel=0.1), name
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss odewear:miss:ramp_hold_ss_m40: the hold capacitors are taken at their "
-                   "oxide capacitance, which the kit's model about halves near zero bias")
-def test_ramp_agrees_with_the_bench_at_ss_m40(setting, tmp_path):
+@pytest.mark.parametrize("corner", ["ss_m40", "fs_m40"])
+def test_ramp_agrees_with_the_bench(setting, tmp_path, corner):
     sizing, tables, kit, found, netlist = setting
-    point, _ = timing.ramp_point(sizing, tables, CORNERS["ss_m40"], kit, found, netlist, tmp_path)
+    point, _ = timing.ramp_point(sizing, tables, CORNERS[corner], kit, found, netlist, tmp_path)
     assert point.agrees, f"{point.equation:.3f} V against {point.bench:.3f} V"

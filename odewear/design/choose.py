@@ -21,7 +21,7 @@ from .area import area, footprint_table
 from .equations import SIGMA_CORNER, read_sizing
 from .figures import LIMITS as OWN_LIMITS
 from .ladder import EquationError
-from .study import StudyError, ngspice, values
+from .study import StudyError, body_coefficients, length_scale, ngspice, restore, values
 from .trip import compose, figures as trip_figures
 
 CANDIDATES = 4
@@ -78,6 +78,7 @@ class Simulated:
     benches: list = field(default_factory=list)
     closed: dict = field(default_factory=dict)
     samples: list = field(default_factory=list)
+    spread: list = field(default_factory=list)
 
     @property
     def passed(self):
@@ -258,6 +259,32 @@ def mismatch_trips(netlist, corner, samples, workers, folder, first_seed=1, kit=
         return list(pool.map(work, range(first_seed, first_seed + samples)))
 
 
+def sampled_spread(netlist, figures, found, corners, arguments, folder):
+    """40 samples of the trip bench at the corners where the equations put the trip plus three sigma highest and less
+    three sigma lowest, restored where the ranking is, each with its nominal trip: (corner, restored, trip, sigma,
+    samples) entries, with tt_27's from the samples already run and its closed-loop trip."""
+    kit, coefficients = Kit(), body_coefficients()
+    entries = [(SIGMA_CORNER, False, found.closed[SIGMA_CORNER][0], sample_sigma(found.samples)[1], found.samples)]
+    for name, restored in dict.fromkeys(ranked(figures, search.SIGMA_SCALE)):
+        if (name, restored) == (SIGMA_CORNER, False):
+            continue
+        corner = next(item for item in corners if item.name == name)
+        cells = restore(netlist, length_scale(corner, coefficients)) if restored else netlist
+        place = Path(folder) / f"samples-{name}{'-restored' if restored else ''}"
+        if restored:
+            nominal, reason = trip_bench(cells, kit, corner, place / "nominal")
+            if reason:
+                raise ChooseError(f"the restored trip bench at {name}: {reason}")
+            trip = nominal[0]
+        else:
+            trip = found.closed[name][0]
+        samples = mismatch_trips(cells, corner, arguments.samples, arguments.workers, place, kit=kit)
+        entries.append((name, restored, trip, sample_sigma(samples)[1], samples))
+        say(f"{arguments.samples} samples at {name}{' restored' if restored else ''}: trip {trip:.4f} V, sigma "
+            f"{1000 * entries[-1][3]:.1f} mV")
+    return entries
+
+
 def sample_sigma(found):
     failed = [f"sample {seed}: {reason}" for seed, _, reason in found if reason]
     if failed:
@@ -266,6 +293,38 @@ def sample_sigma(found):
     if falls.size < 2:
         raise ChooseError("fewer than two mismatch samples")
     return float(falls.mean()), float(falls.std(ddof=1)), float(falls.min()), float(falls.max())
+
+
+def ranked(figures, scale=1.0):
+    """The (corner, restored) pairs where the equations put the falling trip plus three sigma highest and the trip less
+    three sigma lowest, plain and with the resistor's coefficient restored (design review F4)."""
+    rows = []
+    for name, item in figures.items():
+        sigma = scale * item.sigma_mv / 1000
+        for restored, fall in ((False, item.fall_v), (True, item.fall_restored_v)):
+            if not (math.isfinite(sigma) and math.isfinite(fall)):
+                raise ChooseError(f"the equations give no falling trip and sigma at {name}"
+                                  + (" restored" if restored else ""))
+            rows.append(((name, restored), fall + 3 * sigma, fall - 3 * sigma))
+    if not rows:
+        raise ChooseError("the equations give no corner to rank")
+    highest = max(rows, key=lambda row: row[1])[0]
+    lowest = min(rows, key=lambda row: row[2])[0]
+    return highest, lowest
+
+
+def spread_misses(found, bounds):
+    """Where a sampled corner's trip plus or minus three sigma of its samples leaves the falling trip's window, as
+    (corner, restored, trip, sigma) entries of found."""
+    low, high = bounds["trip", "fall_v"]
+    return [f"{name}{' restored' if restored else ''}: {trip:.4f} V and 3 x {1000 * sigma:.1f} mV leave "
+            f"{low:g} V to {high:g} V" for name, restored, trip, sigma in found
+            if not low <= trip - 3 * sigma or not trip + 3 * sigma <= high]
+
+
+def sampling_error(samples):
+    """The relative standard error of a sigma taken from this many samples."""
+    return 1 / math.sqrt(2 * (samples - 1))
 
 
 # the sizing file
@@ -368,6 +427,7 @@ def choose(arguments, started):
                                        folder / f"trial-{found.number}" / "samples")
         try:
             mean, sigma, lowest, highest = sample_sigma(found.samples)
+            spread = sampled_spread(netlist, figures, found, corners, arguments, folder / f"trial-{found.number}")
         except ChooseError as error:
             found.failures.append(str(error))
             say(f"trial {found.number}: {error}")
@@ -376,6 +436,12 @@ def choose(arguments, started):
         if 1000 * sigma > budgets.sigma_limit_mv:
             found.failures.append(f"sigma {1000 * sigma:.1f} mV over {arguments.samples} samples, above "
                                   f"{budgets.sigma_limit_mv:g} mV")
+            continue
+        found.spread = spread
+        found.failures += spread_misses([(name, restored, trip, spread_sigma) for name, restored, trip, spread_sigma, _
+                                         in spread], bounds)
+        if found.failures:
+            say(f"trial {found.number}: {found.failures[0]}")
             continue
         chosen = (found, figures, (mean, sigma, lowest, highest))
         break
@@ -388,7 +454,10 @@ def choose(arguments, started):
     header = [f"# generated by odewear choose from the search in {arguments.storage} ({arguments.run})",
               f"# seed {space.seed}, {trials} trials, trial {found.number} centred by its simulated trips",
               f"# equations' sigma {figures[SIGMA_CORNER].sigma_mv:.1f} mV; {arguments.samples} mismatch samples "
-              f"of the trip bench {1000 * sigma:.1f} mV"]
+              f"of the trip bench {1000 * sigma:.1f} mV",
+              "# samples' sigma, each within about " f"{100 * sampling_error(arguments.samples):.0f} %: " + ", ".join(
+                  f"{name}{' restored' if restored else ''} {1000 * spread:.1f} mV"
+                  for name, restored, _, spread, _ in found.spread)]
     Path(arguments.output).write_text(written(found.sizing, header))
     read_sizing(arguments.output)
     Path(arguments.netlist).write_text(render(read_sizing(arguments.output), Path(arguments.output).as_posix()))
@@ -415,4 +484,9 @@ def report(found, figures, statistics, samples):
                      f"({most_corner}), {'met' if not missed else f'{missed} MISSED'}")
     lines.append(f"{samples} mismatch samples of the trip bench at {SIGMA_CORNER}: mean {mean:.4f} V, sigma {1000 * sigma:.1f} mV, "
                  f"lowest {lowest:.4f} V, highest {highest:.4f} V; equations {figures[SIGMA_CORNER].sigma_mv:.1f} mV")
+    error = 100 * sampling_error(samples)
+    for name, restored, trip, spread, _ in found.spread:
+        lines.append(f"{name}{' restored' if restored else '':9s} trip {trip:.4f} V, {samples} samples' sigma "
+                     f"{1000 * spread:.1f} mV within about {error:.0f} %, equations {figures[name].sigma_mv:.1f} mV; "
+                     f"trip less and plus 3 sigma {trip - 3 * spread:.4f} V to {trip + 3 * spread:.4f} V")
     return "\n".join(lines)

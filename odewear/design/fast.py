@@ -6,8 +6,8 @@ import numpy as np
 
 from ..tables import Surfaces, TableError
 from .equations import (CHAINS, HOLD_CORNERS, HOLD_SUPPLY, LINEAR_DRAIN, OFF_GATE, QUIESCENT_SUPPLY, SEARCH, SIDES,
-                        SIGMA_CORNER, STACKS, THRESHOLD_VDS, VDD_STEP, Mismatch, devices, read_mismatch, setting,
-                        sigma_and_hold, sigmas, threshold_sigma)
+                        STACKS, THRESHOLD_VDS, VDD_STEP, Mismatch, devices, read_mismatch, setting, sigma_and_hold,
+                        sigmas, threshold_sigma)
 from .ladder import EquationError, read_unit
 
 NEWTON_STEP = 0.1
@@ -21,6 +21,8 @@ TRIP_GUESS = 2.7
 STACK_THRESHOLD = 0.9
 THERMAL_GUESS = 0.026
 THRESHOLD_GATES = np.linspace(0.2, 2.5, 461)
+# the mismatch sources that move the ladder's taps
+LADDER_SOURCES = {"rl", "ro", "rg", "rt", "mh"}
 
 
 class Rows:
@@ -720,7 +722,7 @@ class Engine:
 
     def read_kit(self, path):
         """Reads once what every candidate of the unit list needs from the kit: the resistor unit at every corner,
-        the gate capacitance of both kinds, and the mismatch of every length at the sigma corner."""
+        the gate capacitance of both kinds, and the mismatch of every length at every corner."""
         from ..tables import read_units
 
         listed = read_units(path)
@@ -730,15 +732,23 @@ class Engine:
                 self.unit(corner, resistor)
                 for kind in ("nfet", "pfet"):
                     self.oxide(corner, listed.models[kind])
-        if SIGMA_CORNER in self.corners and SIGMA_CORNER in self.tables.corners:
-            corner = self.corners[SIGMA_CORNER]
-            found = Mismatch(resistor=self.unit(corner, resistor)[0].sigma())
-            for kind in ("nfet", "pfet"):
-                table = getattr(found, kind)
-                for length in self.tables.data(SIGMA_CORNER)[f"{kind}_lengths"]:
-                    table[float(length)] = threshold_sigma(self.kit, corner, listed.models[kind], listed.widths[kind][0],
-                                                           float(length))
-            self._listed = (listed, found)
+
+        # The threshold's mismatch depends on the corner's model section alone, which the three temperatures of a
+        # process share, so it is read once a section.
+        found, sections = {}, {}
+        for corner in self.corners.values():
+            if corner.name not in self.tables.corners:
+                continue
+            section = (tuple(self.kit.models(corner)), tuple(self.kit.models(corner, True)))
+            if section not in sections:
+                sections[section] = {kind: {float(length): threshold_sigma(self.kit, corner, listed.models[kind],
+                                                                           listed.widths[kind][0], float(length))
+                                            for length in self.tables.data(corner.name)[f"{kind}_lengths"]}
+                                     for kind in ("nfet", "pfet")}
+            read = sections[section]
+            found[corner.name] = Mismatch(nfet=dict(read["nfet"]), pfet=dict(read["pfet"]),
+                                          resistor=self.unit(corner, resistor)[0].sigma())
+        self._listed = (listed, found)
         self.stimuli()
 
     def table(self, corner, kind, length):
@@ -783,12 +793,12 @@ class Engine:
         """One-sigma mismatch of every group and chain of a sizing at a corner, from the kit's _mm sections."""
         unit = self.unit(corner, sizing["resistor"])[0]
         listed = getattr(self, "_listed", None)
-        if listed and corner.name == SIGMA_CORNER and all(
+        if listed and corner.name in listed[1] and all(
                 sizing[kind]["model"] == listed[0].models[kind] and sizing[kind]["width"] == listed[0].widths[kind][0]
                 for kind in ("nfet", "pfet")) and sizing["resistor"]["model"] == listed[0].resistor \
                 and (sizing["resistor"]["width"], sizing["resistor"]["length"]) == (listed[0].resistor_width,
                                                                                    listed[0].resistor_length):
-            return sigmas(sizing, listed[1])
+            return sigmas(sizing, listed[1][corner.name])
         key = (corner.name, tuple((kind, sizing[kind]["model"], length) for kind, length, _ in devices(sizing).values()))
         if key not in self._mismatch:
             self._mismatch[key] = read_mismatch(self.kit, corner, sizing, unit)
@@ -913,7 +923,7 @@ def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
             number, name = keys[row]
             found[number][name].hold = {key: float(value[row]) for key, value in holding.items()}
 
-    if sigma and SIGMA_CORNER in names:
+    if sigma:
         trip_sigmas(engine, sizings, found, solved_trips, keys_trips)
     if timing:
         timing_figures(engine, sizings, chosen, found, note)
@@ -921,8 +931,8 @@ def evaluate(engine, sizings, corners=None, sigma=True, hold=True, timing=True):
 
 
 def timing_figures(engine, sizings, chosen, found, note):
-    """The slow node's delay, the hold gate's peak on the glitch's return edge and the hold on the 10 us ramp, from
-    the timing equations, for each sizing at each corner."""
+    """The slow node's delay, the detection on a brown-out, the hold gate's peak on the glitch's return edge and the
+    hold on the 10 us ramp, from the timing equations, for each sizing at each corner."""
     from . import timing
 
     keys = [(number, corner.name) for number in range(len(sizings)) for corner in chosen]
@@ -932,7 +942,9 @@ def timing_figures(engine, sizings, chosen, found, note):
     solved = Rows(engine, rows)
     sizing = row_sizing([row.sizing for row in rows])
     oxides = {kind: np.array([engine.oxide(row.corner, row.sizing[kind]["model"]) for row in rows]) for kind in ("nfet", "pfet")}
-    figures = timing.figures_of(solved, sizing, oxides, solved.threshold("msp"), solved.threshold("mo2n"), engine.stimuli())
+    gates = timing.unit_gates(engine.tables, engine.kit, [(row.corner, row.sizing) for row in rows])
+    figures = timing.figures_of(solved, sizing, oxides, solved.threshold("msp"), solved.threshold("mo2n"), engine.stimuli(),
+                                gates)
     note(solved, keys, "timing")
     for row, (number, name) in enumerate(keys):
         found[number][name].timing = {key: float(value[row]) for key, value in figures.items()}
@@ -954,33 +966,55 @@ def row_sizing(sizings):
 
 
 def trip_sigmas(engine, sizings, found, tripped, keys):
-    """The falling trip's sigma at the sigma corner, as equations.trip_sigma: the change of the current into cmp for
-    each source at plus and minus half its sigma, over the current's slope with vdd, all rows solved together.
+    """The falling trip's sigma at every corner of found, as equations.trip_sigma: the change of the current into
+    cmp for each source at plus and minus half its sigma, over the current's slope with vdd, all rows of every
+    sizing and corner solved together.
 
-    The cells start from their states at the solved trips of `tripped`, whose rows `keys` names.
+    The cells start from their states at the solved trips of `tripped`, whose rows `keys` names, the falling trip
+    first of each sizing and corner.
     """
-    corner = engine.corners[SIGMA_CORNER]
+    falling = {}
+    for index, key in enumerate(keys):
+        falling.setdefault(key, index)
     rows, trips, layout, origins = [], [], [], []
     for number, sizing in enumerate(sizings):
-        figures = found[number][SIGMA_CORNER]
-        if not math.isfinite(figures.fall_v):
-            continue
-        sources = engine.sources(sizing, corner)
-        start = len(rows)
-        origins += [keys.index((number, SIGMA_CORNER))] * (2 + 2 * len(sources))
-        rows += [Row(sizing, corner), Row(sizing, corner)]
-        trips += [figures.fall_v + VDD_STEP, figures.fall_v - VDD_STEP]
-        for name, value in sources.items():
-            rows += [Row(sizing, corner, shifts={name: value / 2}), Row(sizing, corner, shifts={name: -value / 2})]
-            trips += [figures.fall_v, figures.fall_v]
-        layout.append((number, start, list(sources)))
+        for name, figures in found[number].items():
+            if not math.isfinite(figures.fall_v):
+                continue
+            corner = engine.corners[name]
+            sources = engine.sources(sizing, corner)
+            start = len(rows)
+            origins += [falling[number, name]] * (2 + 2 * len(sources))
+            rows += [Row(sizing, corner), Row(sizing, corner)]
+            trips += [figures.fall_v + VDD_STEP, figures.fall_v - VDD_STEP]
+            for source, value in sources.items():
+                rows += [Row(sizing, corner, shifts={source: value / 2}), Row(sizing, corner, shifts={source: -value / 2})]
+                trips += [figures.fall_v, figures.fall_v]
+            layout.append((figures, start, list(sources)))
     if not rows:
         return
+
     solved = Rows(engine, rows)
     solved.last = {side: tripped.last[side][origins] for side in "np" if side in tripped.last}
-    current = solved.summed(np.array(trips), True)[0]
-    for number, start, names in layout:
-        figures = found[number][SIGMA_CORNER]
+    vdd = np.array(trips)
+
+    # The current into cmp as Rows.summed gives it, but the taps took most of the batch's time there, so only the
+    # rows whose taps move solve them, from the unshifted taps at the trip, and the rest take those.
+    sizes = [2 + 2 * len(names) for _, _, names in layout]
+    centre = Rows(engine, [rows[start] for _, start, _ in layout])
+    unshifted = centre.taps(np.array([figures.fall_v for figures, _, _ in layout]), True)
+    solved.fail(np.repeat(centre.failed, sizes), "the ladder's taps did not converge")
+    solved.outside |= np.repeat(centre.outside, sizes)
+    moving = np.array([not row.shifts or bool(set(row.shifts) & LADDER_SOURCES) for row in rows])
+    part = solved.subset(moving)
+    moved = part.taps(vdd[moving], True, np.repeat(unshifted.point, sizes, axis=0)[moving])
+    part.merge()
+    tap_n, tap_p = np.repeat(unshifted.tap_n, sizes), np.repeat(unshifted.tap_p, sizes)
+    tap_n[moving], tap_p[moving] = moved.tap_n, moved.tap_p
+
+    cmp = solved.gain_threshold(vdd)
+    current = solved.cell("n", tap_n, vdd, cmp).output + solved.cell("p", vdd - tap_p, vdd, cmp).output
+    for figures, start, names in layout:
         span = slice(start, start + 2 + 2 * len(names))
         if np.any(solved.failed[span]) or np.any(solved.outside[span]):
             figures.failures.append("sigma: " + (next((text for text in solved.reasons[span] if text), "")

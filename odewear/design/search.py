@@ -12,17 +12,23 @@ import numpy as np
 from ..tables import TableError
 from . import fast
 from .area import area, footprint_table
-from .equations import HOLD_CORNERS, SIGMA_CORNER, read_sizing
+from .equations import SIGMA_CORNER, read_sizing
 from .ladder import EquationError
 from .size import ratio_sigma
+from .timing import DETECT_TOLERANCE, TOLERANCE
 
 SPACE = "sizing/search.toml"
 STORAGE = "build/search/por.db"
 STUDY = "por"
 
 # budgets of the plan, on top of the specification's limits
-TRIP_MARGIN = 0.020
-SIGMA_DESIGN_MV = 30.0
+# The falling trip with three sigma keeps this margin for the equations' error inside the window. It is the plan's
+# twice make bench's largest difference of 2.1 mV in an earlier run, more than twice the latest run's +1.37 mV.
+TRIP_MARGIN = 0.0042
+# The equations' sigma is scaled by the samples' sigma over its own where that exceeds one. On trial 794 in 40
+# samples of the trip bench, tt_27 (seeds 1 to 40) read 26.4 mV against 28.4 mV, ss_m40 (seeds 42420001 to
+# 42420040) 25.4 mV against 29.1 mV and ff_125 (the same seeds) 25.1 mV against 27.9 mV, all below one.
+SIGMA_SCALE = 1.0
 QUIESCENT_MARGIN_UA = 0.5
 LADDER_UA = 1.0
 LADDER_RESTORED_UA = 1.3
@@ -31,9 +37,11 @@ RATIO_SIGMA = 3e-3
 # margins on the timing and charge equations
 DELAY_MARGIN = 1.2
 PEAK_MARGIN = 0.1
-RAMP_MARGIN = 0.1
-SINK_MARGIN = 2.0
-HOLD_CAPACITANCE = 0.5
+# The tests hold the brownout bench's detection and the ramp bench's rst_n at vdd = 1.0 V within these factors of
+# the equations, so the search takes them as its margins. The detection times its factor stays below the limit, and
+# the hold device removes the charge that leaves rst_n at the limit over its factor.
+DETECT_MARGIN = DETECT_TOLERANCE
+RAMP_MARGIN = TOLERANCE
 
 # a candidate whose equations fail reads this on every constraint
 FAILED = 10.0
@@ -113,12 +121,11 @@ class Budgets:
     fall: tuple
     hyst: tuple
     quiescent_ua: float
-    sigma_mv: float
     sigma_limit_mv: float
     dip: float
     detect: float
     ramp_low: float
-    coupled: float
+    charge: float
 
 
 def binding_row(rows, figure, path, statistic=None):
@@ -158,8 +165,9 @@ def read_budgets(limits, stimuli):
     return Budgets(fall=(bound(fall, "min", limits) + TRIP_MARGIN, bound(fall, "max", limits) - TRIP_MARGIN),
                    hyst=(bound(hyst, "min", limits), bound(hyst, "max", limits)),
                    quiescent_ua=bound(quiescent, "max", limits) - QUIESCENT_MARGIN_UA,
-                   sigma_mv=SIGMA_DESIGN_MV, sigma_limit_mv=1000 * bound(sigma, "max", limits),
-                   dip=stimuli.dip, detect=stimuli.detect, ramp_low=stimuli.ramp_low, coupled=stimuli.coupled)
+                   sigma_limit_mv=1000 * bound(sigma, "max", limits),
+                   dip=stimuli.dip, detect=stimuli.detect, ramp_low=stimuli.ramp_low,
+                   charge=stimuli.charge(RAMP_MARGIN))
 
 
 # candidates
@@ -233,17 +241,18 @@ def violations(figures, sizing, budgets, unit_sigma):
     if any(item.failures for item in found):
         return {name: FAILED for name in NAMES}
     low, high = budgets.fall
-    falls = [item.fall_v for item in found] + [item.fall_restored_v for item in found]
+    spreads = [3 * SIGMA_SCALE * item.sigma_mv / 1000 for item in found]
+    falls = [(item.fall_v, spread) for item, spread in zip(found, spreads)] \
+        + [(item.fall_restored_v, spread) for item, spread in zip(found, spreads)]
     hyst_low, hyst_high = budgets.hyst
     found_sigma = figures[SIGMA_CORNER].sigma_mv if SIGMA_CORNER in figures else math.nan
     timing = {key: np.array([item.timing.get(key, math.nan) for item in found]) for key in
-              ("fall", "peak", "threshold")}
-    held = [figures[name] for name in HOLD_CORNERS if name in figures]
+              ("fall", "detect", "peak", "threshold", "charge")}
     ladder = sizing["ladder"]
     counts = {key: ladder[key] for key in ("bottom", "offset", "group", "top")}
     result = {
-        "fall_low": worst([(low - value) / low for value in falls]),
-        "fall_high": worst([(value - high) / high for value in falls]),
+        "fall_low": worst([(low - (fall - spread)) / low for fall, spread in falls]),
+        "fall_high": worst([(fall + spread - high) / high for fall, spread in falls]),
         "hyst_low": worst([(hyst_low - item.hyst_mv) / hyst_low for item in found]),
         "hyst_high": worst([(item.hyst_mv - hyst_high) / hyst_high for item in found]),
         "quiescent": worst([(max(item.idd_ua, item.idd_restored_ua) - budgets.quiescent_ua) / budgets.quiescent_ua
@@ -252,21 +261,18 @@ def violations(figures, sizing, budgets, unit_sigma):
                              (item.parts_restored_ua["ladder"] - LADDER_RESTORED_UA) / LADDER_RESTORED_UA)
                          for item in found]),
         "ratio": (ratio_sigma(unit_sigma, counts) - RATIO_SIGMA) / RATIO_SIGMA,
-        "sigma": (found_sigma - budgets.sigma_mv) / budgets.sigma_mv if math.isfinite(found_sigma) else FAILED,
+        "sigma": worst([(SIGMA_SCALE * found_sigma - budgets.sigma_limit_mv) / budgets.sigma_limit_mv]),
         "delay_fast": worst([(DELAY_MARGIN * budgets.dip - timing["fall"].min()) / budgets.dip]),
-        "delay_slow": worst([(DELAY_MARGIN * timing["fall"].max() - budgets.detect) / budgets.detect]),
+        "delay_slow": worst([(DETECT_MARGIN * timing["detect"].max() - budgets.detect) / budgets.detect]),
         "peak": worst(list((timing["peak"] - timing["threshold"] + PEAK_MARGIN) / PEAK_MARGIN)),
-        "ramp": worst([(item.timing.get("ramp_rst", math.nan) - (budgets.ramp_low - RAMP_MARGIN)) / budgets.ramp_low
-                       for item in held]) if held else FAILED,
-        "sink": worst([(SINK_MARGIN * budgets.coupled - item.timing.get("sink", math.nan)) / budgets.coupled
-                       for item in held]) if held else FAILED,
+        "charge": worst(list((budgets.charge - timing["charge"]) / budgets.charge)),
     }
     return {name: float(value) for name, value in result.items()}
 
 
 NAMES = ("fall_low", "fall_high", "hyst_low", "hyst_high", "quiescent", "ladder", "ratio", "sigma", "delay_fast",
-         "delay_slow", "peak", "ramp", "sink")
-SCORED = (*NAMES, "ramp_halved")
+         "delay_slow", "peak", "charge")
+SCORED = NAMES
 
 
 @dataclass
@@ -278,35 +284,12 @@ class Scored:
 
 
 
-def halved(sizing):
-    found = copy.deepcopy(sizing)
-    found["output"]["hold_caps"] = max(1, round(sizing["output"]["hold_caps"] * HOLD_CAPACITANCE))
-    return found
-
-
 def score(engine, sizings, corners, budgets, footprints, unit_sigma):
-    """The area and the constraints of each sizing, its ladder centred first, solved together.
-
-    The ramp equation takes the hold capacitors at their oxide capacitance, which the kit's model about halves near
-    zero bias, and it read 2 mV against 141 mV in a bench at ss_m40. So the ramp is held a second time with half the
-    hold capacitors, to the ramp's limit itself.
-    """
+    """The area and the constraints of each sizing, its ladder centred first, solved together."""
     sizings = centred(engine, sizings, corners, budgets)
     found = fast.evaluate(engine, sizings, corners)
-    held = [name for name in HOLD_CORNERS if name in corners]
-    weak = fast.evaluate(engine, [halved(sizing) for sizing in sizings], held, sigma=False, hold=False) if held else None
-    scored = []
-    for number, (sizing, figures) in enumerate(zip(sizings, found)):
-        violated = violations(figures, sizing, budgets, unit_sigma)
-        if weak is not None:
-            lost = any(weak[number][name].failures for name in held)
-            excess = [(weak[number][name].timing.get("ramp_rst", math.nan) - budgets.ramp_low) / budgets.ramp_low
-                      for name in held]
-            violated["ramp_halved"] = FAILED if lost else worst(excess)
-        else:
-            violated["ramp_halved"] = FAILED
-        scored.append(Scored(sizing, area(sizing, footprints).estimate, violated, figures))
-    return scored
+    return [Scored(sizing, area(sizing, footprints).estimate, violations(figures, sizing, budgets, unit_sigma), figures)
+            for sizing, figures in zip(sizings, found)]
 
 
 # the study

@@ -6,6 +6,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache, partial
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +23,12 @@ PARTS = {
     "nfet": {"model": "name", "width": "size"},
     "pfet": {"model": "name", "width": "size"},
     "logic": {"length": "size"},
+    "gain": {"length": "size", "cap_length": "size", "caps": "count"},
     "filter": {"length": "size", "nfets": "count", "pfets": "count", "cap_length": "size", "caps": "count"},
     "output": {"length": "size", "nfets": "count", "pfets": "count", "hold_pfets": "count", "cap_length": "size",
                "hold_caps": "count"},
 }
-LIMITS = {"detect": "brownout_detect", "ramp_low": "ramp_10us_low"}
+LIMITS = {"detect": "brownout_detect", "ramp_low": "ramp_10us_low", "window": "trip_fall"}
 UNITS = {"us": 1e-6, "ns": 1e-9, "V": 1.0}
 NODES = 4
 EDGE_STEPS = 100
@@ -35,8 +37,16 @@ BISECTIONS = 32
 # below half the hold supply no device of the output stage conducts at any corner, so rst_n follows vdd there
 RAMP_START = 0.5
 TOLERANCE = 1.5
+# the brownout bench is held within this factor of the detection, and the search takes it as its margin
+DETECT_TOLERANCE = 1.25
+# gates taken at their capacitance at bias: unit kind, and the section and keys of their length and count
+CAPACITORS = {"hold": ("pfet", "output", "cap_length", "hold_caps"), "gain": ("nfet", "gain", "cap_length", "caps"),
+              "slow": ("nfet", "filter", "cap_length", "caps"), "hold_ground": ("nfet", "output", "length", "nfets")}
+SLEW_POINTS = 80
+SLEW_CURRENTS = 9
+# the gain stage has switched when its output is this fraction of vdd, as the dip deck reads it
+SWITCHED = 0.9
 GLITCH_CORNER = "ff_27"
-RAMP_CORNER = "fs_m40"
 NETLIST = "cells/por.spice"
 
 
@@ -49,16 +59,18 @@ class Stimuli:
     dip: float
     edge: float
     brownout_edge: float
+    brownout_supply: float
     ramp_supply: float
     rise: float
     load: float
     detect: float
     ramp_low: float
+    window: float
 
-    @property
-    def coupled(self):
-        """Current that the load to vdd couples into rst_n on the ramp."""
-        return self.load * self.ramp_supply / self.rise
+    def charge(self, tolerance=1.0):
+        """Charge that the hold device must remove from rst_n on the ramp for rst_n to be at its limit over
+        `tolerance` when vdd reaches the hold supply, against what the load to vdd brings."""
+        return self.load * (HOLD_SUPPLY - self.ramp_low / tolerance)
 
 
 def deck_parameters(path):
@@ -127,7 +139,8 @@ def read_stimuli(benches="benches", limits="signoff/por.limits.toml"):
     supply = supplies.pop()
     return Stimuli(supply=supply, dip_supply=pick(glitch, "low", "glitch.sp"),
                    dip=pick(glitch, "dip", "glitch.sp"), edge=pick(glitch, "edge", "glitch.sp"),
-                   brownout_edge=pick(brownout, "edge", "brownout.sp"), ramp_supply=supply,
+                   brownout_edge=pick(brownout, "edge", "brownout.sp"),
+                   brownout_supply=pick(brownout, "low", "brownout.sp"), ramp_supply=supply,
                    rise=pick(ramp, "rise", "ramp_10us.sp"), load=supply_load(benches / "ramp_10us.sp"),
                    **read_limits(limits))
 
@@ -183,25 +196,121 @@ def oxide(kit, corner, model):
     return next(iter(found.values()))
 
 
+@lru_cache(maxsize=None)
+def overlap(kit, corner, model, sides=("cgso", "cgdo")):
+    """Gate overlap capacitance per width of the source and drain sides, from every bin of the kit's model, which must
+    agree.
+
+    The bias-dependent cgsl and cgdl terms are left out, a sixth of the overlap for the nfet and a twentieth for the
+    pfet at most.
+    """
+    circuit = subcircuit(kit, corner, model)
+    if not circuit.models:
+        raise EquationError(f"{model} in {circuit.path.name} has no model cards")
+    expressions = Expressions(corner_parameters(kit, corner))
+    found = {}
+    for name, card in circuit.models.items():
+        if not all(side in card for side in sides):
+            raise EquationError(f"model {name} of {model} in {circuit.path.name} gives no {' or '.join(sides)}")
+        found[name] = sum(float(expressions.evaluate(card[side])) for side in sides)
+    if max(found.values()) - min(found.values()) > 1e-9 * max(abs(value) for value in found.values()):
+        raise EquationError(f"the bins of {model} in {circuit.path.name} give overlaps from "
+                            f"{min(found.values()):.4g} to {max(found.values()):.4g} F/m")
+    return next(iter(found.values()))
+
+
 def loads(sizing, oxides):
     """Gate capacitances of the output chain from the drawn gate areas, in farads.
 
-    Overlap and fringe terms (2 % to 4 % of a capacitor unit's gate, a third of a short output unit's), the junctions
-    of the drains, and the shorter effective length of the kit's models are left out.
+    slow_gates is the slow node's gates other than its capacitors, hold_gates the output pmos's gates on the hold
+    gate, cmp the gain stage's gates and gain the slow stacks' gates. Overlap and fringe terms (2 % to 4 % of a capacitor unit's gate, a third of a short output
+    unit's), the junctions of the drains, and the shorter effective length of the kit's models are left out.
     """
     def area(kind, length, count):
         return (np.asarray(oxides[kind], float) * np.asarray(sizing[kind]["width"], float) * np.asarray(length, float)
                 * np.asarray(count, float) * SQUARE_MICRON)
 
-    slow, output = sizing["filter"], sizing["output"]
+    slow, output, gain = sizing["filter"], sizing["output"], sizing["gain"]
+    slow_gates = area("nfet", sizing["logic"]["length"], 1) + area("pfet", output["length"], output["hold_pfets"])
+    hold_gates = area("pfet", output["length"], output["pfets"])
     return {
-        "slow": area("nfet", slow["cap_length"], slow["caps"]) + area("nfet", sizing["logic"]["length"], 1)
-        + area("pfet", output["length"], output["hold_pfets"]),
+        "slow": area("nfet", slow["cap_length"], slow["caps"]) + slow_gates,
+        "slow_gates": slow_gates,
         "stack": area("pfet", slow["length"], slow["pfets"]),
+        "gain": area("nfet", slow["length"], slow["nfets"]) + area("pfet", slow["length"], slow["pfets"]),
+        "cmp": area("nfet", gain["length"], 1) + area("pfet", gain["length"], 1),
         "hold_inverter": area("pfet", output["length"], output["hold_pfets"]),
-        "hold": area("pfet", output["cap_length"], output["hold_caps"]) + area("pfet", output["length"], output["pfets"]),
+        "hold": area("pfet", output["cap_length"], output["hold_caps"]) + hold_gates,
+        "hold_gates": hold_gates,
         "hold_ground": area("nfet", output["length"], output["nfets"]),
     }
+
+
+class Gates:
+    """Gate capacitance of one capacitor unit against the voltage across it, one curve a row, and its charge from
+    0 V. The capacitance is linear between the points, the charge its exact integral, and past the ends both go on
+    at the nearer end's capacitance."""
+
+    def __init__(self, voltages, capacitance):
+        self.voltages = np.asarray(voltages, float)
+        self.capacitance = np.asarray(capacitance, float)
+        areas = (self.capacitance[..., 1:] + self.capacitance[..., :-1]) / 2 * np.diff(self.voltages)
+        self.charges = np.concatenate([np.zeros(self.capacitance.shape[:-1] + (1,)), np.cumsum(areas, axis=-1)],
+                                      axis=-1)
+
+    @classmethod
+    def flat(cls, capacitance):
+        capacitance = np.asarray(capacitance, float)[..., None]
+        return cls([0.0, 1.0], np.concatenate([capacitance, capacitance], axis=-1))
+
+    def at(self, voltage):
+        """The capacitance and the charge from 0 V at each voltage; the rows are the voltages' last axis."""
+        voltage = np.asarray(voltage, float)
+        shape = np.broadcast_shapes(voltage.shape, self.capacitance.shape[:-1])
+        voltage = np.broadcast_to(voltage, shape)
+        inside = np.clip(voltage, self.voltages[0], self.voltages[-1])
+        index = np.clip(np.searchsorted(self.voltages, inside, side="right") - 1, 0, len(self.voltages) - 2)
+
+        def pick(table, offset):
+            table = np.broadcast_to(table, shape + self.voltages.shape)
+            return np.take_along_axis(table, (index + offset)[..., None], axis=-1)[..., 0]
+
+        low, span = self.voltages[index], np.diff(self.voltages)[index]
+        first = pick(self.capacitance, 0)
+        slope = (pick(self.capacitance, 1) - first) / span
+        offset = inside - low
+        capacitance = first + slope * offset
+        charge = pick(self.charges, 0) + first * offset + slope * offset ** 2 / 2 + capacitance * (voltage - inside)
+        return capacitance, charge
+
+
+def capacitors(sizing, oxides, gates=None):
+    """The count and the unit's Gates of each group of gate capacitors; at the oxide's capacitance without gates."""
+    found = {}
+    for name, (kind, section, length, count) in CAPACITORS.items():
+        unit = gates[name] if gates is not None else Gates.flat(
+            np.asarray(oxides[kind], float) * np.asarray(sizing[kind]["width"], float)
+            * np.asarray(sizing[section][length], float) * SQUARE_MICRON)
+        found[name] = (np.asarray(sizing[section][count], float), unit)
+    return found
+
+
+def unit_gates(tables, kit, rows):
+    """The Gates of each group taken at bias for rows of (corner, sizing): the device tables' intrinsic capacitance
+    of the unit with its drain, source and body tied, and its overlap from the kit's cards. drains is the hold
+    inverter's drain overlap on the hold gate, in farads."""
+    def side(corner, sizing, kind, sides=("cgso", "cgdo")):
+        return overlap(kit, corner, sizing[kind]["model"], sides) * sizing[kind]["width"] * 1e-6
+
+    found = {}
+    for name, (kind, section, length, _) in CAPACITORS.items():
+        curves = [tables.gate(corner.name, kind, sizing[kind]["width"], sizing[section][length])
+                  + side(corner, sizing, kind) for corner, sizing in rows]
+        found[name] = Gates(tables.data(rows[0][0].name)["vgs"], np.array(curves))
+    found["drains"] = np.array([side(corner, sizing, "nfet", ("cgdo",))
+                                + sizing["output"]["hold_pfets"] * side(corner, sizing, "pfet", ("cgdo",))
+                                for corner, sizing in rows])
+    return found
 
 
 # solvers
@@ -248,24 +357,83 @@ def switching_point(devices, vdd, low="mo1n", high="mo1p"):
     return bisect(lambda vin: devices.fet(low, vin, vin) - devices.fet(high, vdd - vin, vdd - vin), 0 * vdd, vdd)
 
 
-def slow_fall(devices, sizing, oxides, vdd, switching, threshold, nodes=NODES):
+def slow_fall(devices, sizing, oxides, vdd, switching, threshold, nodes=NODES, gates=None):
     """Delay of the slow node from the supply to the hold inverter's switching point, once the gain stage has switched.
 
-    The gain stage is taken to switch at once. The pmos stack's channel charge, its gate capacitance times its drive
-    beyond threshold, then goes half to each end, so the slow node starts above the supply. The integral of C dV / I
-    over the stacks' net current is taken by Gauss-Legendre quadrature.
+    The pmos stack's channel charge, its gate capacitance times its drive beyond threshold, goes half to each end
+    as the gain stage switches, so the slow node starts above the supply. The integral of C dV / I over the stacks'
+    net current, with the slow node's capacitors at their capacitance at bias, is taken by Gauss-Legendre quadrature.
     """
     load = loads(sizing, oxides)
-    vdd, switching, threshold, slow, stack = batch(vdd, switching, threshold, load["slow"], load["stack"])
-    start = vdd + stack / 2 * np.maximum(vdd - threshold, 0.0) / slow
+    count, unit = capacitors(sizing, oxides, gates)["slow"]
+    vdd, switching, threshold, other, stack = batch(vdd, switching, threshold, load["slow_gates"], load["stack"])
+
+    def capacitance(node):
+        return count * unit.at(node)[0] + other
+
+    start = vdd + stack / 2 * np.maximum(vdd - threshold, 0.0) / capacitance(vdd)
     points, weights = np.polynomial.legendre.leggauss(nodes)
     half = (start - switching) / 2
     total = 0 * vdd
     for point, weight in zip(points, weights):
         node = switching + half * (point + 1)
         net = devices.stack("msn", vdd, node) - devices.stack("msp", 0 * vdd, np.maximum(vdd - node, 0.0))
-        total = total + weight / np.where(net > 0, net, np.nan)
-    return slow * half * total
+        total = total + weight * capacitance(node) / np.where(net > 0, net, np.nan)
+    return half * total
+
+
+def comparator_slew(devices, sizing, oxides, low, gates=None, points=SLEW_POINTS, currents=SLEW_CURRENTS):
+    """Time that cmp takes from the low supply of a brown-out down to where the gain stage has switched.
+
+    cmp is taken to start at the low supply, which it follows down the edge. The cells' net current, with rst_n
+    still high, then discharges the gain capacitors at their capacitance at bias and the gain stage's gates. Below
+    the gain stage's switching point its pmos charges the slow stacks' gates, and the gain stage has switched when
+    that charge has brought them to SWITCHED of vdd. cmp steps down from the supply to 0 V on a grid, and the cells
+    are solved at a few of its points and taken as linear between them. A row whose cells never switch the gain
+    stage reads nan.
+    """
+    load = loads(sizing, oxides)
+    count, unit = capacitors(sizing, oxides, gates)["gain"]
+    low, fixed, gain = batch(low, load["cmp"], load["gain"])
+    fractions = np.linspace(1.0, 0.0, points + 1)
+    grid = low[..., None] * fractions
+
+    # cells at a few points
+    taps = devices.taps(low, True)
+    sampled = np.linspace(1.0, 0.0, currents)
+    into = np.stack([devices.cell("n", taps.tap_n, low, low * fraction).output
+                     + devices.cell("p", low - taps.tap_p, low, low * fraction).output for fraction in sampled], axis=-1)
+    weights = np.stack([np.interp(fractions[::-1], sampled[::-1], column[::-1])[::-1]
+                        for column in np.eye(currents)])
+    into = into @ weights
+
+    # time and the gain node's charge down the grid
+    capacitance = count[..., None] * unit.at(grid.T)[0].T + fixed[..., None]
+    half = low[..., None] / 2 + 0 * grid
+    charging = np.maximum(devices.fet("mgp", low[..., None] - grid, half) - devices.fet("mgn", grid, half), 0.0)
+    pace = np.where(into < 0, capacitance / np.where(into < 0, -into, 1.0), np.inf)
+    gaining = charging * np.where(charging > 0, pace, 0.0)
+    step = low[..., None] * (fractions[:-1] - fractions[1:])
+
+    def cumulative(rate):
+        return np.concatenate([0 * low[..., None], np.cumsum((rate[..., 1:] + rate[..., :-1]) / 2 * step, axis=-1)],
+                              axis=-1)
+
+    times, gathered = cumulative(pace), cumulative(gaining)
+    needed = SWITCHED * gain * low
+    reached = gathered >= needed[..., None]
+    after = np.argmax(reached, axis=-1)[..., None]
+    before = np.maximum(after - 1, 0)
+
+    def at(values, place):
+        return np.take_along_axis(values, place, axis=-1)[..., 0]
+
+    span = at(gathered, after) - at(gathered, before)
+    share = np.clip((needed - at(gathered, before)) / np.where(span > 0, span, 1.0), 0.0, 1.0)
+    start, stop = at(times, before), at(times, after)
+    finite = np.isfinite(start) & np.isfinite(stop)
+    start, stop = np.where(finite, start, 0.0), np.where(finite, stop, 0.0)
+    return np.where(np.any(reached, axis=-1) & finite, start + share * (stop - start), np.nan)
 
 
 def hold_peak(devices, sizing, oxides, low, high, edge, slow, steps=EDGE_STEPS):
@@ -334,33 +502,46 @@ def slow_after_dip(devices, sizing, oxides, low, high, dip, points=4, steps=60):
     return node
 
 
-def ramp_hold(devices, sizing, oxides, supply, rise, load, end=HOLD_SUPPLY, start=RAMP_START, steps=RAMP_STEPS):
+def ramp_hold(devices, sizing, oxides, supply, rise, load, end=HOLD_SUPPLY, start=RAMP_START, steps=RAMP_STEPS,
+              gates=None):
     """The hold gate and rst_n when a ramp of vdd from 0 V to `supply` in `rise` seconds reaches `end`.
 
     The gate follows vdd through the hold capacitors, against the hold device's own gate to vss, and the hold
     inverter's pmos pulls it up. The slow node on that pmos's gate follows vdd through the same gate, since the gain
-    node sits midway between the rails at this supply and drives neither stack. rst_n follows vdd through the load
-    until the hold device sinks what the load couples. Both nodes take trapezoidal steps, each solved by bisection.
-    The hold capacitors are taken at their oxide capacitance, which near zero bias the kit's model halves.
+    node sits midway between the rails at this supply and drives neither stack. The hold capacitors and the hold
+    device's gate take their capacitance at bias, and each step balances the gate's charge. Near zero bias both
+    are about half the oxide's, so the gate's lag rests on both. The drain overlaps of the hold device and of the
+    hold inverter count to vss, where rst_n ends and near which the slow node stays. rst_n follows vdd through the
+    load until the hold device sinks what the load couples. Both nodes take trapezoidal steps, each solved by
+    bisection.
     """
     capacitance = loads(sizing, oxides)
-    supply, rise, load, end, up, down, coupling, node = batch(
-        supply, rise, load, end, capacitance["hold"], capacitance["hold_ground"], capacitance["hold_inverter"],
-        capacitance["slow"])
-    rate = supply / rise
-    step = (end - start) / steps
-    gate = start * up / (up + down)
-    rst = start + 0 * gate
+    units = capacitors(sizing, oxides, gates)
+    (caps, unit), (count, ground) = units["hold"], units["hold_ground"]
+    drains = 0.0 if gates is None else gates["drains"]
+    supply, rise, load, end, other, coupling, node = batch(
+        supply, rise, load, end, capacitance["hold_gates"], capacitance["hold_inverter"], capacitance["slow"])
+
+    def coupled(across):
+        return caps * unit.at(across)[1] + other * across
+
+    def grounded(gate):
+        return count * ground.at(gate)[1] + drains * gate
 
     def lift(vdd, hold):
         slow = vdd * coupling / node
         return devices.fet("mo1p", vdd - slow, vdd - hold) - devices.fet("mo1n", slow, hold)
 
+    rate = supply / rise
+    step = (end - start) / steps
+    first = start + 0 * step
+    gate = bisect(lambda hold: grounded(hold) - coupled(first - hold), 0 * first, first)
+    rst = first
     for number in range(1, steps + 1):
         before, vdd = start + (number - 1) * step, start + number * step
         held, previous = gate, rst
-        pulled = lift(before, held)
-        gate = bisect(lambda hold: (up + down) * (hold - held) - up * step
+        pulled, stored = lift(before, held), grounded(held) - coupled(before - held)
+        gate = bisect(lambda hold: grounded(hold) - coupled(vdd - hold) - stored
                       - step / rate * (lift(vdd, hold) + pulled) / 2, 0 * vdd, vdd)
         sunk = sink(devices, before, held, previous)
         rst = bisect(lambda output: load * (output - previous - step)
@@ -373,12 +554,6 @@ def sink(devices, vdd, gate, rst):
     vdd, gate, rst = batch(vdd, gate, rst)
     return (devices.fet("mo2n", gate, rst)
             - devices.fet("mo2p", np.maximum(vdd - gate, 0.0), np.maximum(vdd - rst, 0.0)))
-
-
-def sink_level(devices, vdd, gate, current):
-    """rst_n at which the output stage sinks `current`; vdd where it cannot."""
-    vdd, gate, current = batch(vdd, gate, current)
-    return bisect(lambda rst: sink(devices, vdd, gate, rst) - current, 0 * vdd, vdd)
 
 
 # the scalar equations behind the interface
@@ -401,35 +576,44 @@ class Blocks:
 
 # figures at every corner
 
-FIGURES = (("switching", "switch_v", "8.3f", 1), ("fall", "fall_ns", "8.0f", 1e9), ("dip_slow", "slow_v", "7.3f", 1),
-           ("peak", "peak_v", "7.3f", 1), ("bound", "bound_v", "7.3f", 1), ("threshold", "vth_v", "7.3f", 1),
-           ("ramp_gate", "gate_v", "7.4f", 1), ("ramp_rst", "rst_v", "7.3f", 1), ("sink", "sink_ua", "8.2f", 1e6),
-           ("level", "level_mv", "8.1f", 1e3))
+FIGURES = (("switching", "switch_v", "8.3f", 1), ("fall", "fall_ns", "8.0f", 1e9), ("slew", "slew_us", "8.2f", 1e6),
+           ("detect", "detect_us", "9.2f", 1e6), ("dip_slow", "slow_v", "7.3f", 1), ("peak", "peak_v", "7.3f", 1),
+           ("bound", "bound_v", "7.3f", 1), ("threshold", "vth_v", "7.3f", 1), ("ramp_gate", "gate_v", "7.4f", 1),
+           ("ramp_rst", "rst_v", "7.3f", 1), ("charge", "charge_pc", "9.3f", 1e12))
 
 
-def figures_of(devices, sizing, oxides, stack_threshold, hold_threshold, stimuli):
-    """The timing and charge figures of each row of devices, from the rows' sizing, gate capacitances per area and
-    the thresholds of the slow node's pmos stack and of the hold device.
+def figures_of(devices, sizing, oxides, stack_threshold, hold_threshold, stimuli, gates=None):
+    """The timing and charge figures of each row of devices, from the rows' sizing, gate capacitances per area, the
+    thresholds of the slow node's pmos stack and of the hold device, and the capacitor units' Gates.
 
     The hold gate's peak is taken after the glitch's dip, and as a bound with the slow node at the dip's supply when
     vdd returns, the most that any dip shorter than the detection gives, since the slow node cannot fall below vdd
-    while the gain stage is low.
+    while the gain stage is low. The detection is counted from vdd falling through the window's top, as the
+    brownout bench counts it: the rest of the edge, cmp's slew and the slow node's fall. The charge is what the hold
+    device removes from rst_n on the 10 us ramp, the load times vdd less rst_n at the hold supply.
     """
-    low, high = stimuli.dip_supply, stimuli.supply
+    low, high, brownout = stimuli.dip_supply, stimuli.supply, stimuli.brownout_supply
     switching = switching_point(devices, low + 0 * stack_threshold)
-    gate, rst = ramp_hold(devices, sizing, oxides, stimuli.ramp_supply, stimuli.rise, stimuli.load)
+    fall = slow_fall(devices, sizing, oxides, low, switching, stack_threshold, gates=gates)
+    falling = fall if brownout == low else slow_fall(
+        devices, sizing, oxides, brownout, switching_point(devices, brownout + 0 * stack_threshold), stack_threshold,
+        gates=gates)
+    slew = comparator_slew(devices, sizing, oxides, brownout + 0 * stack_threshold, gates)
+    edge = stimuli.brownout_edge * (stimuli.window - brownout) / (high - brownout)
+    gate, rst = ramp_hold(devices, sizing, oxides, stimuli.ramp_supply, stimuli.rise, stimuli.load, gates=gates)
     dip_slow = slow_after_dip(devices, sizing, oxides, low, high, stimuli.dip)
     return {
         "switching": switching,
-        "fall": slow_fall(devices, sizing, oxides, low, switching, stack_threshold),
+        "fall": fall,
+        "slew": slew,
+        "detect": edge + slew + falling,
         "dip_slow": dip_slow,
         "peak": hold_peak(devices, sizing, oxides, low, high, stimuli.edge, dip_slow),
         "bound": hold_peak(devices, sizing, oxides, low, high, stimuli.edge, low),
         "threshold": np.asarray(hold_threshold, float),
         "ramp_gate": gate,
         "ramp_rst": rst,
-        "sink": sink(devices, HOLD_SUPPLY, gate, stimuli.ramp_low),
-        "level": sink_level(devices, HOLD_SUPPLY, gate, stimuli.coupled),
+        "charge": stimuli.load * (HOLD_SUPPLY - rst),
     }
 
 
@@ -469,25 +653,22 @@ def greatest(values):
     return int(missing[0]) if missing.size else int(np.argmax(values))
 
 
-def verdicts(found, stimuli, hold_corners=HOLD_CORNERS):
-    """Each check as (what, corner, value, bound, met); a missing figure is never met."""
+def verdicts(found, stimuli):
+    """Each check as (what, corner, value, bound, met), at the equations' face value; a missing figure is never met."""
     names = found["corner"]
     rows = []
-    fastest, slowest = least(found["fall"]), greatest(found["fall"])
+    fastest, slowest = least(found["fall"]), greatest(found["detect"])
     rows.append(("slow node delay at the fastest corner against the glitch's dip", names[fastest],
                  found["fall"][fastest], stimuli.dip, found["fall"][fastest] > stimuli.dip))
-    rows.append(("slow node delay at the slowest corner against the detection limit", names[slowest],
-                 found["fall"][slowest], stimuli.detect, found["fall"][slowest] < stimuli.detect))
+    rows.append(("detection at the slowest corner against its limit", names[slowest],
+                 found["detect"][slowest], stimuli.detect, found["detect"][slowest] < stimuli.detect))
     margins = np.asarray(found["threshold"], float) - np.asarray(found["peak"], float)
     worst = least(margins)
     rows.append(("hold gate's peak on the return edge against the hold device's threshold", names[worst],
                  found["peak"][worst], found["threshold"][worst], bool(margins[worst] > 0)))
-    held = [number for number, name in enumerate(names) if name in hold_corners]
-    if not held:
-        raise EquationError(f"none of the hold corners {', '.join(hold_corners)} was evaluated")
-    highest = held[greatest([found["ramp_rst"][number] for number in held])]
-    rows.append(("rst_n at the hold supply on the 10 us ramp against its limit", names[highest],
-                 found["ramp_rst"][highest], stimuli.ramp_low, found["ramp_rst"][highest] <= stimuli.ramp_low))
+    lowest = least(found["charge"])
+    rows.append(("charge removed from rst_n on the 10 us ramp against what the load brings", names[lowest],
+                 found["charge"][lowest], stimuli.charge(), found["charge"][lowest] >= stimuli.charge()))
     return rows
 
 
@@ -572,6 +753,7 @@ class Point:
     equation: float
     bench: float
     unit: str
+    tolerance: float = TOLERANCE
 
     @property
     def ratio(self):
@@ -579,26 +761,27 @@ class Point:
 
     @property
     def agrees(self):
-        return bool(1 / TOLERANCE <= self.ratio <= TOLERANCE)
+        return bool(1 / self.tolerance <= self.ratio <= self.tolerance)
 
 
 def single(sizing, tables, corner, kit):
-    return Blocks([block_at(sizing, tables, corner, kit)]), {
-        kind: np.array([oxide(kit, corner, sizing[kind]["model"])]) for kind in ("nfet", "pfet")}
+    return (Blocks([block_at(sizing, tables, corner, kit)]),
+            {kind: np.array([oxide(kit, corner, sizing[kind]["model"])]) for kind in ("nfet", "pfet")},
+            unit_gates(tables, kit, [(corner, sizing)]))
 
 
 def slow_point(sizing, tables, corner, kit, stimuli, netlist, folder):
-    devices, oxides = single(sizing, tables, corner, kit)
+    devices, oxides, gates = single(sizing, tables, corner, kit)
     threshold = np.array([devices.blocks[0].threshold("msp")])
     switching = switching_point(devices, stimuli.dip_supply + 0 * threshold)
-    equation = slow_fall(devices, sizing, oxides, stimuli.dip_supply, switching, threshold)
+    equation = slow_fall(devices, sizing, oxides, stimuli.dip_supply, switching, threshold, gates=gates)
     found = values(run(dip_deck(kit.header(corner), netlist, stimuli, float(switching[0])), folder),
                    ("delay_ns", "from_gain_high_ns", "slow_top_v"))
     return Point("slow node delay", corner.name, 1e9 * float(equation[0]), found["delay_ns"], "ns"), found
 
 
 def glitch_point(sizing, tables, corner, kit, stimuli, netlist, folder):
-    devices, oxides = single(sizing, tables, corner, kit)
+    devices, oxides, _ = single(sizing, tables, corner, kit)
     found = values(run(glitch_deck(kit.header(corner), netlist, stimuli), folder), ("slow_v", "peak_v"))
     slow = slow_after_dip(devices, sizing, oxides, stimuli.dip_supply, stimuli.supply, stimuli.dip)
     equation = hold_peak(devices, sizing, oxides, stimuli.dip_supply, stimuli.supply, stimuli.edge, slow)
@@ -607,30 +790,53 @@ def glitch_point(sizing, tables, corner, kit, stimuli, netlist, folder):
 
 
 def ramp_point(sizing, tables, corner, kit, stimuli, netlist, folder):
-    devices, oxides = single(sizing, tables, corner, kit)
-    gate, rst = ramp_hold(devices, sizing, oxides, stimuli.ramp_supply, stimuli.rise, stimuli.load)
+    devices, oxides, gates = single(sizing, tables, corner, kit)
+    gate, rst = ramp_hold(devices, sizing, oxides, stimuli.ramp_supply, stimuli.rise, stimuli.load, gates=gates)
     found = values(run(ramp_deck(kit.header(corner), netlist, stimuli), folder), ("rst_v", "gate_v"))
     found["equation_gate_v"] = float(gate[0])
-    found["level_v"] = float(sink_level(devices, HOLD_SUPPLY, gate, stimuli.coupled)[0])
+    found["equation_charge_pc"] = 1e12 * stimuli.load * (HOLD_SUPPLY - float(rst[0]))
+    found["bench_charge_pc"] = 1e12 * stimuli.load * (HOLD_SUPPLY - found["rst_v"])
     return Point("rst_n at vdd = 1.0 V on the ramp", corner.name, float(rst[0]), found["rst_v"], "V"), found
 
 
-def compare(sizing_path, fastest, tables="build/lut", limits="signoff/por.limits.toml", benches="benches",
+def brownout_detection(header, netlist, folder, benches="benches"):
+    """The brownout bench's detection, in seconds, for a corner's header and a netlist of the block."""
+    from .study import StudyError, ngspice
+    from .trip import compose, figures
+
+    try:
+        log = ngspice(compose(header, netlist, (Path(benches) / "brownout.sp").read_text()), folder)
+        return 1e-6 * figures(log, ("detect_us",))["detect_us"]
+    except StudyError as error:
+        raise EquationError(f"the brownout bench: {error}") from None
+
+
+def detection_point(sizing, tables, corner, kit, stimuli, netlist, folder, equation, benches="benches"):
+    """The brownout bench against the fast equations' detection, which the caller gives, as the search reads it."""
+    bench = brownout_detection(kit.header(corner), netlist, folder, benches)
+    return Point("detection on the brownout", corner.name, 1e6 * equation, 1e6 * bench, "us", DETECT_TOLERANCE), {}
+
+
+def compare(sizing_path, found, tables="build/lut", limits="signoff/por.limits.toml", benches="benches",
             netlist=NETLIST, folder="build/timing", workers=2):
-    """The bench points on the committed block, two ngspice runs at a time: the slow node at the fastest corner, the
-    hold gate at the glitch corner, and the ramp at each hold corner, of which the ramp corner is the one held."""
+    """The bench points on the committed block, two ngspice runs at a time: the slow node at the fastest corner of
+    the predicted figures `found`, the hold gate at the glitch corner, the ramp at each hold corner, and the
+    detection at the slowest corner."""
     sizing = read_sizing(sizing_path)
     check_sizing(sizing)
     stimuli = read_stimuli(benches, limits)
     text = block_netlist(netlist)
     kit, tables = Kit(), Tables(tables)
     corners = {corner.name: corner for corner in read_corners(limits)}
+    fastest, slowest = found["corner"][least(found["fall"])], greatest(found["detect"])
     for name in (fastest, GLITCH_CORNER, *HOLD_CORNERS):
         if name not in corners:
             raise EquationError(f"no corner {name} in {limits}")
     folder = Path(folder)
-    jobs = [(slow_point, fastest, "slow"), (glitch_point, GLITCH_CORNER, "glitch")]
-    jobs += [(ramp_point, name, "ramp") for name in sorted(HOLD_CORNERS, key=lambda name: name != RAMP_CORNER)]
+    detection = partial(detection_point, equation=float(found["detect"][slowest]), benches=benches)
+    jobs = [(detection, found["corner"][slowest], "brownout"), (slow_point, fastest, "slow"),
+            (glitch_point, GLITCH_CORNER, "glitch")]
+    jobs += [(ramp_point, name, "ramp") for name in HOLD_CORNERS]
 
     def work(job):
         point, name, kind = job
@@ -646,7 +852,8 @@ def comparison_report(points):
         scale = 1000 if point.unit == "V" else 1
         unit = "mV" if point.unit == "V" else point.unit
         lines.append(f"{point.name:34s} {point.corner:8s} {point.equation * scale:9.1f} {point.bench * scale:9.1f} "
-                     f"{point.ratio:6.2f} {unit}{'' if point.agrees else '  outside a factor of ' + str(TOLERANCE)}")
+                     f"{point.ratio:6.2f} {unit}"
+                     f"{'' if point.agrees else '  outside a factor of ' + str(point.tolerance)}")
         extra = ", ".join(f"{key} {value:.4g}" for key, value in found.items()
                           if key not in ("delay_ns", "peak_v", "rst_v"))
         if extra:
@@ -677,8 +884,7 @@ def main(argv=None):
         failed = not all(row[-1] for row in rows)
         if arguments.compare:
             started = time.perf_counter()
-            fastest = found["corner"][least(found["fall"])]
-            points = compare(arguments.sizing, fastest, arguments.tables, arguments.limits, arguments.benches,
+            points = compare(arguments.sizing, found, arguments.tables, arguments.limits, arguments.benches,
                              arguments.netlist, arguments.folder, arguments.workers)
             print(comparison_report(points))
             print(f"benches: {time.perf_counter() - started:.1f} s")

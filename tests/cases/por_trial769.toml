@@ -1,4 +1,4 @@
-# the sizing that make size chose as trial 769 of 800 before choose ran the brownout bench at every corner, kept for its listed miss odewear:miss:comparator_delay
+# the sizing that make size chose as trial 769 of 800 before choose ran the brownout bench at every corner, kept as a case of the comparator's slew, which makes its detection 20.2 us at ss_m40
 cell = "por"
 kit = "sky130A"
 

@@ -58,7 +58,7 @@ The hand equations are the search's fast model. `odewear/design/fast.py` solves 
 | `odewear predict sizing/por.toml --scalar --workers 1` | 169 s |
 | `odewear predict sizing/por.toml`, after 9 s to 10 s loading the tables and the kit | 2.3 s and 2.8 s in two runs |
 
-Both were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs loaded the same 8-core machine. A lone candidate took more than 2 s there. Candidates solved together take about half as long each, since every step of the solvers serves all rows, and `make bench` below gives that time for 21 candidates. The fast runs cover every figure that the search holds: both trips, hysteresis, supply current, the trip and current with the resistor's temperature coefficient restored, the sigma at tt_27, the hold at ss_m40 and fs_m40, and the timing and charge figures.
+Both were pinned to one core with `OPENBLAS_NUM_THREADS=1` while other jobs loaded the same 8-core machine. A lone candidate took more than 2 s there. Candidates solved together take about half as long each, since every step of the solvers serves all rows, and `make bench` below gives that time for 21 candidates. The fast runs cover every figure that the search holds: both trips, hysteresis, supply current, the trip and current with the resistor's temperature coefficient restored, the sigma at every corner, the hold at ss_m40 and fs_m40, and the timing and charge figures.
 
 ## Batch simulation
 
@@ -90,34 +90,36 @@ The session's one model load took 0.67 s in both runs. Both runs were made as `m
 
 | row | held to |
 |---|---|
-| falling trip, plain and with the resistor's coefficient restored | the specification's window less 20 mV at each end |
+| falling trip, plain and with the resistor's coefficient restored, plus and minus three times the equations' sigma at its own corner | the specification's window less 4.2 mV at each end |
 | hysteresis | the specification's window |
 | supply current, plain and restored | the specification's limit less 0.5 uA |
 | ladder current | 1.0 uA, or 1.3 uA restored |
 | sigma of the two tap ratios | 0.3 % |
-| sigma of the falling trip at tt_27 | 30 mV |
-| slow node's delay | above 1.2 times the glitch's dip at the fastest corner, below the detection limit over 1.2 at the slowest |
+| sigma of the falling trip at tt_27 | the specification's limit |
+| slow node's delay at the fastest corner | above 1.2 times the glitch's dip |
+| detection at the slowest corner: the rest of the brownout's edge below 2.85 V, the comparator's slew into the gain stage and the slow node's fall | below the detection limit over 1.25 |
 | hold gate's peak on the glitch's return edge | 0.1 V below the hold device's threshold |
-| rst_n at vdd = 1.0 V on the 10 us ramp, ss_m40 and fs_m40 | 0.1 V below the ramp's limit |
-| hold device's sink at vdd = 1.0 V, ss_m40 and fs_m40 | twice the current that the 2 pF load to vdd couples on the 10 us ramp |
+| charge that the hold device removes from rst_n while the 10 us ramp brings vdd to 1.0 V, at every corner | the 2 pF load times 1.0 V less the ramp's limit over 1.5, 1.6 pC |
 
-The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
+The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. The trip's margin is twice the largest difference between the equations and the windowed sweep that `make bench` has measured, 2.1 mV. The factors 1.25 and 1.5 are the tolerances within which `tests/test_search.py` and `tests/test_timing.py` hold the detection to the brownout bench at ss_m40 and the ramp equation to the 10 us ramp bench at ss_m40 and fs_m40. The capacitors of the slow node, the gain stage and the output stage are taken at their capacitance at bias, which the tables hold for each unit with drain, source and body tied. The equations' sigma would be scaled by the samples' sigma over its own where that exceeds one. On trial 794 it is below one at tt_27, ss_m40 and ff_125, so the scale is 1. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
 
-`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep. In every bench that the choice runs, no node may start the transient more than 1 V outside the rails, and no resistor node of the threshold cells may pass that bound during the run. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench at tt_27, seeds 1 to 40. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
+`odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep. In every bench that the choice runs, no node may start the transient more than 1 V outside the rails, and no resistor node of the threshold cells may pass that bound during the run. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench, seeds 1 to 40, at tt_27 and at the two corners where the equations put the falling trip plus three sigma highest and less three sigma lowest, each plain or with the resistor's coefficient restored as the ranking finds it. Each of these corners' trip, plus and minus three sigma of its samples, must lie inside the window, and the choice states the sampling error of a 40-sample sigma, about 11 %, beside each. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
 
 | last run | figure |
 |---|---|
-| search, 800 trials on two worker processes (`make size JOBS=2`) | 941 s, 342 feasible |
-| best area estimate | 4566.6 um2, trial 721 |
-| choice in ngspice on two workers (`odewear choose --workers 2` on that storage) | 3082 s |
-| chosen | trial 794, 4640.3 um2 |
-| falling trip sigma at tt_27, 40 samples of the trip bench | 26.4 mV, equations 28.4 mV |
+| search, 800 trials on six worker processes (`odewear search --workers 6`) | 515 s, 81 feasible |
+| best area estimate | 5399.9 um2, trial 779 |
+| choice in ngspice on six workers (`odewear choose --workers 6` on that storage) | 1409 s |
+| chosen | trial 779, 5399.9 um2 |
+| falling trip sigma, 40 samples of the trip bench | 20.9 mV at tt_27, 21.2 mV at ss_125 restored, 20.8 mV at ff_125; equations 23.8 mV, 24.1 mV and 23.4 mV |
+| falling trip less and plus three sigma of the samples | 2.6241 V to 2.7493 V at tt_27, 2.7020 V to 2.8295 V at ss_125 restored, 2.5753 V to 2.7002 V at ff_125 |
+| brownout detection at ss_m40 | 11.54 us in the bench, 11.43 us by the equations |
 
-The choice was run again on its own, after the trip bench was changed to Gear integration, so the two parts are given apart. Both were pinned to two cores of a shared 8-core machine. The choice rejected trial 721, which started the trip bench at tt_27, as it then was, from a solution of the poly resistor's model with the NMOS cell's resistor nodes near 30 kV and from there fell at 2.902 V. The benches now bring the block up from vdd = 0 V, and from there trial 721 falls at 2.685 V. It rejected trials 769 and 775 for detecting the brownout in 20.2 us and 23.5 us at ss_m40, against 20 us. The equations do not bound that delay, since they hold no term for the comparator's slew, which is a listed miss. Trial 721 and trial 769 are kept in `tests/cases` as cases of both.
+The two commands are the two steps of `make size JOBS=6`, run on an 8-core machine. The first choice of this search failed when one of its ngspice runs was killed from outside it, and the run above is a second one, from the start. The earlier search, whose choice was trial 794 (4640.3 um2), held the trip sigma at tt_27 to a 30 mV design target and no spread over the corners, and trial 794's trip plus three sigma at ss_m40 read 2.871 V. Its record and trial 721's, 769's and 794's cases in `tests/cases` are kept, and the design notes compare it with trial 779.
 
 ## Area
 
-A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 3966 um2 of footprints and an estimate of 4640 um2 for the committed sizing, trial 794 of the search, against 4622 um2 and 5408 um2 for the first sizing.
+A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 4615 um2 of footprints and an estimate of 5400 um2 for the committed sizing, trial 779 of the search, against 4622 um2 and 5408 um2 for the first sizing.
 
 ## Tools the project needs
 
