@@ -60,6 +60,7 @@ class Request:
     analyses: tuple = ("run",)
     vectors: tuple = ()
     reset: bool = True
+    saves: tuple = ()
     steps: int | None = None
 
 
@@ -225,6 +226,9 @@ def handle(spice, request, steps):
             if not math.isclose(readback[path], value, rel_tol=1e-9, abs_tol=1e-15):
                 raise Failure(f"{path} reads {readback[path]!r} after alter to {value!r}")
 
+        # ngspice keeps these from here on, with every node, for the later requests of the session as well
+        if request.saves:
+            spice.command("save all " + " ".join(request.saves))
         for analysis in request.analyses:
             counted += spice.analyse(analysis, request.steps or steps)
         for name in request.vectors:
@@ -291,6 +295,9 @@ def check(request):
             raise ValueError(f"{path!r} is not an instance parameter")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{path} = {value!r} is not a finite number")
+    for path in request.saves:
+        if not isinstance(path, str) or not PATH.fullmatch(path):
+            raise ValueError(f"{path!r} is not a vector to save")
     for analysis in request.analyses:
         if not isinstance(analysis, str) or not analysis.strip() or any(mark in analysis for mark in "\n;"):
             raise ValueError(f"{analysis!r} is not one ngspice command")

@@ -90,10 +90,6 @@ def deck(units, lengths, coefficients):
     for name in COEFFICIENTS:
         part, key = name.split("_")
         lines.append(f"v{name} {name} 0 {{{coefficients[part][key]}}}")
-
-    # Saving the units' gate capacitance in every sweep costs no time that could be measured, and a second
-    # circuit for it would load each corner again.
-    lines.append(".save all " + " ".join(gate_vectors(units, lengths)))
     return "\n".join(lines) + "\n"
 
 
@@ -111,8 +107,10 @@ def fet_requests(units, lengths):
     analysis = f"dc vg {sweep(VGS)} vb {sweep(-VSB)}"
     currents = [Request(alters={"@vd[dc]": float(vds)}, analyses=(analysis,), vectors=vectors, reset=False,
                         steps=2 * len(VGS) * len(VSB)) for vds in VDS]
+    # The gate capacitance is saved from this sweep on. Saved in every current sweep it made a corner 12 % slower.
     gates = Request(alters={"@vd[dc]": 0.0, "@vb[dc]": 0.0}, analyses=(f"dc vg {sweep(VGS)}",),
-                    vectors=("v(g)",) + gate_vectors(units, lengths), reset=False, steps=2 * len(VGS))
+                    vectors=("v(g)",) + gate_vectors(units, lengths), reset=False, steps=2 * len(VGS),
+                    saves=gate_vectors(units, lengths))
     return currents + [gates]
 
 
@@ -221,7 +219,8 @@ def build(folder="build/lut", limits="signoff/por.limits.toml", units="sizing/un
         source = coefficients["file"].relative_to(kit.folder).as_posix()
         table = gather(corner, units, lengths, fets, resistors, source, gates)
         path = folder / f"{corner.name}.npz"
-        np.savez_compressed(path, **table)
+        # uncompressed, since compressing took 2.3 s a corner in the build's one process and saved a fifth of the size
+        np.savez(path, **table)
         written.append(path)
     return written
 

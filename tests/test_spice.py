@@ -178,6 +178,7 @@ def test_worker_that_dies_fails_its_candidate(room):
     (Request(alters={DEVICE: 0.1}, shifts={DEVICE: 0.1}), "both"),
     (Request(analyses=("op; quit",)), "one ngspice command"),
     (Request(analyses=("op\nquit",)), "one ngspice command"),
+    (Request(saves=("@m1[cgg] ; quit",)), "not a vector to save"),
 ])
 def test_bad_request_is_refused(hot, request_, words):
     with pytest.raises(ValueError, match=words):

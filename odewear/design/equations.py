@@ -1,3 +1,4 @@
+import functools
 import math
 import multiprocessing
 import tomllib
@@ -419,6 +420,18 @@ class Mismatch:
 
 def threshold_sigma(kit, corner, model, width, length):
     """The one-sigma delvto of one unit, from the AGAUSS term of the kit's subcircuit as its _mm section switches it on."""
+    circuit, expression, plain, shifted = delvto(kit, corner, model)
+    instance = {"w": width, "l": length, "mult": 1.0}
+    return float(shifted.evaluate(expression, local_values(shifted, circuit, instance))
+                 - plain.evaluate(expression, local_values(plain, circuit, instance)))
+
+
+# Every length of a model at a corner reads the same subcircuit and parameters, and reading them took most of the
+# fast equations' start once the sigma was needed at every corner.
+@functools.lru_cache(maxsize=64)
+def delvto(kit, corner, model):
+    """The subcircuit of a model, its delvto expression, and the corner's parameters without and with the mismatch
+    drawn at one sigma."""
     circuit = subcircuit(kit, corner, model)
     cards = [values for name, (words, values) in circuit.instances.items() if name.startswith("m") and "delvto" in values]
     if len(cards) != 1:
@@ -427,10 +440,7 @@ def threshold_sigma(kit, corner, model, width, length):
     if "agauss" not in expression.lower():
         raise EquationError(f"{model} in {circuit.path.name}: delvto has no mismatch term")
     plain = Expressions(corner_parameters(kit, corner, mismatch=True))
-    instance = {"w": width, "l": length, "mult": 1.0}
-    shifted = plain.drawn(1.0)
-    return float(shifted.evaluate(expression, local_values(shifted, circuit, instance))
-                 - plain.evaluate(expression, local_values(plain, circuit, instance)))
+    return circuit, expression, plain, plain.drawn(1.0)
 
 
 def read_mismatch(kit, corner, sizing, unit):
