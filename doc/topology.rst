@@ -273,7 +273,7 @@ The speed of both codes, and of the equations against ngspice on 20 candidates, 
 Benches
 -------
 
-The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one copy of the block, so that each mismatch sample measures one block. Every other bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed. Every bench brings the block up from vdd = 0 V, takes its figures after the power-up release, and feeds the block from the corner's vdd, which signoff sets. Each also prints cell_low_v and cell_high_v, the lowest and highest voltage over the run of the threshold cells' resistor nodes en, xn, ep and xp.
+The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one copy of the block, so that each mismatch sample measures one block. Every other bench instantiates the block twice, with 2 pF from rst_n to vss on one copy and to vdd on the other, the largest load the project states, and prints the worse copy under each figure. The bench is not the block, so its capacitors and behavioural sources are allowed. Every bench brings the block up from vdd = 0 V, all but the 10 us ramp through a step to 50 mV in the first 100 ns (Start from 0 V), takes its figures after the power-up release, and feeds the block from the corner's vdd, which signoff sets. Each also prints cell_low_v and cell_high_v, the lowest and highest voltage over the run of the threshold cells' resistor nodes en, xn, ep and xp.
 
 .. list-table::
    :header-rows: 1

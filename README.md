@@ -21,15 +21,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 
 | stage | budget on 2 cores | clean clone pinned to 2 cores |
 |---|---|---|
-| setup | 4 min with the tables | 17 s |
-| tables | | 199 s |
-| tests | 6 min | 346 s |
+| setup | 4 min with the tables | 26 s |
+| tables | | 224 s |
+| tests | 6 min | 347 s |
 | build | | 0 s |
-| signoff | 12 min | 651 s |
+| signoff | 12 min | 826 s |
 | figures and slope | 2 min | 46 s |
-| whole run | 25 min | 1259 s, 21 min |
+| whole run | 25 min | 1469 s, 24.5 min |
 
-The times are of one run of `.ci/run` on a clean clone of the commit that brought the windowed trip bench, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while other jobs used the other six. Before it, the same kind of run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. Summed over signoff's run folders, the benches took 541 s (trip, 55 runs), 248 s (brownout), 179 s (glitch), 124 s (ramp_10us), 98 s (ramp_10ms) and 87 s (iq) of a core, against 1000 s, 1266 s, 278 s, 1208 s, 347 s and 133 s then. How each bench bounds its step is in the design notes, Time steps.
+The times are of one run of `.ci/run` on a clean clone of f438fda, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while the other cores were nearly idle. The whole run meets its 25 minutes, but setup with the tables takes 250 s against 240 s and signoff 826 s against 720 s, a listed miss. Trial 779, the sizing that the search now chooses, takes longer to simulate than trial 794 in every bench. Summed over signoff's run folders, the benches took 624 s (trip, 55 runs), 352 s (brownout), 209 s (glitch), 179 s (ramp_10us), 135 s (ramp_10ms) and 127 s (iq) of a core, against 541 s, 248 s, 179 s, 124 s, 98 s and 87 s for trial 794 in the same kind of run of 3a58752, which took 1259 s in all. Before either, a run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. About 6 s of a brownout, glitch or iq run at tt_27 is the power-up, most of it round the release. How each bench bounds its step is in the design notes, Time steps.
 
 ## Other runs
 
@@ -115,7 +115,7 @@ The windows, limits and stimuli are read from `signoff/por.limits.toml` and the 
 | falling trip less and plus three sigma of the samples | 2.6241 V to 2.7493 V at tt_27, 2.7020 V to 2.8295 V at ss_125 restored, 2.5753 V to 2.7002 V at ff_125 |
 | brownout detection at ss_m40 | 11.54 us in the bench, 11.43 us by the equations |
 
-The two commands are the two steps of `make size JOBS=6`, run on an 8-core machine. The first choice of this search failed when one of its ngspice runs was killed from outside it, and the run above is a second one, from the start. The earlier search, whose choice was trial 794 (4640.3 um2), held the trip sigma at tt_27 to a 30 mV design target and no spread over the corners, and trial 794's trip plus three sigma at ss_m40 read 2.871 V. Its record and trial 721's, 769's and 794's cases in `tests/cases` are kept, and the design notes compare it with trial 779.
+The two commands are the two steps of `make size JOBS=6`, run on an 8-core machine. The first choice of this search failed when one of its ngspice runs was killed from outside it, and the run above is a second one, from the start. The earlier search, whose choice was trial 794 (4640.3 um2), held the trip sigma at tt_27 to a 30 mV design target and no spread over the corners, and trial 794's trip plus three sigma at ss_m40 read 2.871 V. Its trials 721, 769 and 794 are kept as cases in `tests/cases`, and the design notes compare trial 794 with trial 779.
 
 ## Area
 
