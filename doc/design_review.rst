@@ -140,7 +140,7 @@ The revised plan was read once more, against the budgets and at limits and mode 
    * - T5
      - The CI budget does not close once the oxide bench, the trip faults and extraction are added.
      - The trip bench sweeps slowly only round the trips, carries both loads on one copy, and the oxide deck repeats only the short stimuli.
-     - The trip bench carries both loads on one copy and sweeps slowly only through a window round each trip, held to 2 mV at half the slope by ``make slope`` in CI, and every bench bounds its step only round its measured edges. CI of the schematic took 24.5 minutes on 2 cores on trial 779, with the signoff stage over its 12 minutes (README, CI, and ``odewear:miss:ci_stages``). The oxide bench is pending as ``por:spec:oxide_voltage``.
+     - The trip bench carries both loads on one copy and sweeps slowly only through a window round each trip, held to 2 mV at half the slope by ``make slope`` in CI, and every bench bounds its step only round its measured edges. CI of the schematic took 21.4 minutes on 2 cores on trial 779, with the signoff stage 21 s over its 12 minutes (README, CI, and ``odewear:miss:ci_stages``). The oxide bench is pending as ``por:spec:oxide_voltage``.
 
 Fourth review
 -------------
