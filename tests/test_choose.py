@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from odewear.design import choose
+from odewear.design import choose, search
 from odewear.design.fast import Figures
 
 BOUNDS = {("trip", "fall_v"): (2.55, 2.85)}
@@ -28,11 +28,13 @@ def test_a_restored_trip_and_a_larger_sigma_can_bound_the_spread(order):
     assert choose.ranked(figures) == (("tt_125", True), ("ff_m40", True))
 
 
-def test_the_scale_widens_each_sigma():
+def test_the_scale_widens_each_sigma(monkeypatch):
     # ss_m40 reaches 2.830 V and tt_125 2.815 V at a scale of 1, and 2.890 V against 2.905 V at 3
     figures = {"ss_m40": corner("ss_m40", 2.80, 2.80, 10.0), "tt_125": corner("tt_125", 2.77, 2.77, 15.0)}
-    assert choose.ranked(figures, scale=1.0)[0] == ("ss_m40", False)
-    assert choose.ranked(figures, scale=3.0)[0] == ("tt_125", False)
+    monkeypatch.setattr(search, "SIGMA_SCALE", 1.0)
+    assert choose.ranked(figures)[0] == ("ss_m40", False)
+    monkeypatch.setattr(search, "SIGMA_SCALE", 3.0)
+    assert choose.ranked(figures)[0] == ("tt_125", False)
 
 
 def test_a_corner_without_a_sigma_fails():

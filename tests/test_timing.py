@@ -207,9 +207,7 @@ def test_gate_overlap_of_the_kit():
     ({}, "has no model cards"),
 ])
 def test_gate_overlap_fails_on_unusable_cards(monkeypatch, cards, words):
-    circuit = SimpleNamespace(models=cards, path=Path("models.spice"))
-    monkeypatch.setattr(timing, "subcircuit", lambda kit, corner, model: circuit)
-    monkeypatch.setattr(timing, "corner_parameters", lambda kit, corner: {})
+    with_cards(monkeypatch, cards)
     with pytest.raises(EquationError, match=words):
         timing.overlap(object(), CORNERS["tt_27"], "a")
 
@@ -217,14 +215,20 @@ def test_gate_overlap_fails_on_unusable_cards(monkeypatch, cards, words):
 @pytest.mark.parametrize("cards, words", [
     ({"a.1": {"toxe": "1e-8", "epsrox": "3.9"}, "a.2": {"toxe": "1.1e-8", "epsrox": "3.9"}}, "give gate capacitances"),
     ({"a.1": {"epsrox": "3.9"}}, "gives no toxe"),
+    ({"a.1": {"toxe": "-1e-8", "epsrox": "3.9"}}, "gate capacitance of -"),
     ({}, "has no model cards"),
 ])
 def test_gate_oxide_fails_on_unusable_cards(monkeypatch, cards, words):
+    with_cards(monkeypatch, cards)
+    with pytest.raises(EquationError, match=words):
+        timing.oxide(None, CORNERS["tt_27"], "a")
+
+
+def with_cards(monkeypatch, cards):
+    """The kit's subcircuit of any model as these model cards, with no corner parameters."""
     circuit = SimpleNamespace(models=cards, path=Path("models.spice"))
     monkeypatch.setattr(timing, "subcircuit", lambda kit, corner, model: circuit)
     monkeypatch.setattr(timing, "corner_parameters", lambda kit, corner: {})
-    with pytest.raises(EquationError, match=words):
-        timing.oxide(None, CORNERS["tt_27"], "a")
 
 
 # inputs

@@ -265,7 +265,7 @@ def sampled_spread(netlist, figures, found, corners, arguments, folder):
     samples) entries, with tt_27's from the samples already run and its closed-loop trip."""
     kit, coefficients = Kit(), body_coefficients()
     entries = [(SIGMA_CORNER, False, found.closed[SIGMA_CORNER][0], sample_sigma(found.samples)[1], found.samples)]
-    for name, restored in dict.fromkeys(ranked(figures, search.SIGMA_SCALE)):
+    for name, restored in dict.fromkeys(ranked(figures)):
         if (name, restored) == (SIGMA_CORNER, False):
             continue
         corner = next(item for item in corners if item.name == name)
@@ -295,17 +295,17 @@ def sample_sigma(found):
     return float(falls.mean()), float(falls.std(ddof=1)), float(falls.min()), float(falls.max())
 
 
-def ranked(figures, scale=1.0):
+def ranked(figures):
     """The (corner, restored) pairs where the equations put the falling trip plus three sigma highest and the trip less
     three sigma lowest, plain and with the resistor's coefficient restored (design review F4)."""
     rows = []
     for name, item in figures.items():
-        sigma = scale * item.sigma_mv / 1000
+        spread = search.three_sigma(item)
         for restored, fall in ((False, item.fall_v), (True, item.fall_restored_v)):
-            if not (math.isfinite(sigma) and math.isfinite(fall)):
+            if not (math.isfinite(spread) and math.isfinite(fall)):
                 raise ChooseError(f"the equations give no falling trip and sigma at {name}"
                                   + (" restored" if restored else ""))
-            rows.append(((name, restored), fall + 3 * sigma, fall - 3 * sigma))
+            rows.append(((name, restored), fall + spread, fall - spread))
     if not rows:
         raise ChooseError("the equations give no corner to rank")
     highest = max(rows, key=lambda row: row[1])[0]

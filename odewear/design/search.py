@@ -227,6 +227,11 @@ def centred(engine, sizings, corners, budgets):
     return [sizing for _, sizing in best]
 
 
+def three_sigma(figures):
+    """Three times the equations' sigma of the falling trip at one corner, scaled, in volts."""
+    return 3 * SIGMA_SCALE * figures.sigma_mv / 1000
+
+
 def worst(values):
     values = [value for value in values if value is not None]
     if not values or not all(math.isfinite(value) for value in values):
@@ -241,7 +246,7 @@ def violations(figures, sizing, budgets, unit_sigma):
     if any(item.failures for item in found):
         return {name: FAILED for name in NAMES}
     low, high = budgets.fall
-    spreads = [3 * SIGMA_SCALE * item.sigma_mv / 1000 for item in found]
+    spreads = [three_sigma(item) for item in found]
     falls = [(item.fall_v, spread) for item, spread in zip(found, spreads)] \
         + [(item.fall_restored_v, spread) for item, spread in zip(found, spreads)]
     hyst_low, hyst_high = budgets.hyst
@@ -272,7 +277,6 @@ def violations(figures, sizing, budgets, unit_sigma):
 
 NAMES = ("fall_low", "fall_high", "hyst_low", "hyst_high", "quiescent", "ladder", "ratio", "sigma", "delay_fast",
          "delay_slow", "peak", "charge")
-SCORED = NAMES
 
 
 @dataclass
@@ -358,7 +362,7 @@ def values_of(params):
 
 
 def record(trial, scored):
-    for name in SCORED:
+    for name in NAMES:
         trial.set_constraint(name, scored.violations[name])
     trial.set_user_attr("violations", scored.violations)
     trial.set_user_attr("area_um2", scored.area_um2)

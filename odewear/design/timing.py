@@ -179,21 +179,16 @@ def oxide(kit, corner, model):
 
     The bins of one model must agree, since a unit's capacitance is then one number whatever bin its size selects.
     """
-    circuit = subcircuit(kit, corner, model)
-    if not circuit.models:
-        raise EquationError(f"{model} in {circuit.path.name} has no model cards")
-    expressions = Expressions(corner_parameters(kit, corner))
-    found = {}
-    for name, card in circuit.models.items():
+    def read(name, card, expressions):
         thickness = card.get("toxe", card.get("tox"))
         if thickness is None or "epsrox" not in card:
-            raise EquationError(f"model {name} of {model} in {circuit.path.name} gives no toxe or epsrox")
-        found[name] = float(expressions.evaluate(card["epsrox"])) * PERMITTIVITY / float(expressions.evaluate(thickness))
-    spread = max(found.values()) / min(found.values()) - 1
-    if not all(value > 0 for value in found.values()) or spread > 1e-9:
-        raise EquationError(f"the bins of {model} in {circuit.path.name} give gate capacitances from "
-                            f"{min(found.values()):.4g} to {max(found.values()):.4g} F/m2")
-    return next(iter(found.values()))
+            raise EquationError(f"model {name} of {model} gives no toxe or epsrox")
+        value = float(expressions.evaluate(card["epsrox"])) * PERMITTIVITY / float(expressions.evaluate(thickness))
+        if not value > 0:
+            raise EquationError(f"model {name} of {model} gives a gate capacitance of {value:.4g} F/m2")
+        return value
+
+    return every_bin(kit, corner, model, read, "gate capacitances", "F/m2")
 
 
 @lru_cache(maxsize=None)
@@ -204,18 +199,27 @@ def overlap(kit, corner, model, sides=("cgso", "cgdo")):
     The bias-dependent cgsl and cgdl terms are left out, a sixth of the overlap for the nfet and a twentieth for the
     pfet at most.
     """
+    def read(name, card, expressions):
+        if not all(side in card for side in sides):
+            raise EquationError(f"model {name} of {model} gives no {' or '.join(sides)}")
+        return sum(float(expressions.evaluate(card[side])) for side in sides)
+
+    return every_bin(kit, corner, model, read, "overlaps", "F/m")
+
+
+def every_bin(kit, corner, model, read, what, unit):
+    """One value that read(name, card, expressions) gives alike for every bin of the kit's model at a corner."""
     circuit = subcircuit(kit, corner, model)
     if not circuit.models:
         raise EquationError(f"{model} in {circuit.path.name} has no model cards")
     expressions = Expressions(corner_parameters(kit, corner))
-    found = {}
-    for name, card in circuit.models.items():
-        if not all(side in card for side in sides):
-            raise EquationError(f"model {name} of {model} in {circuit.path.name} gives no {' or '.join(sides)}")
-        found[name] = sum(float(expressions.evaluate(card[side])) for side in sides)
+    try:
+        found = {name: read(name, card, expressions) for name, card in circuit.models.items()}
+    except EquationError as error:
+        raise EquationError(f"{error} in {circuit.path.name}") from None
     if max(found.values()) - min(found.values()) > 1e-9 * max(abs(value) for value in found.values()):
-        raise EquationError(f"the bins of {model} in {circuit.path.name} give overlaps from "
-                            f"{min(found.values()):.4g} to {max(found.values()):.4g} F/m")
+        raise EquationError(f"the bins of {model} in {circuit.path.name} give {what} from "
+                            f"{min(found.values()):.4g} to {max(found.values()):.4g} {unit}")
     return next(iter(found.values()))
 
 
