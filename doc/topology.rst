@@ -541,3 +541,5 @@ Each equation was held to a short bench of one copy of the first sizing's block 
 The delay misses the factor, on the safe side for the dip. At ff_m40 the gain node takes about 0.6 us to rise, as the cells slew cmp through its threshold, and counted from the gain node at 0.9 vdd the bench reads 412 ns. The ramp at ss_m40 misses as well, optimistically. There the hold gate lags vdd by 64 mV in the bench against 36 mV in the equation, since the hold capacitors near zero bias have less than their oxide capacitance, and rst_n at 1.0 V lies on a steep edge where that lag moves it by two orders of magnitude. The slow node after the dip reads 2.75 V in the equation against 2.43 V in the bench, because the stack's drain junction is left out.
 
 The same command without ``--compare`` gives, over the fifteen corners, the least delay at ff_m40 (414 ns), the largest at ss_125 (785 ns), the least hold margin at sf_125 (a peak of 0.428 V against a threshold of 0.589 V) and the highest rst_n at 1.0 V at fs_m40 (0.160 V). It also prints the peak with the slow node at the low supply when vdd returns, the most that a dip shorter than the detection can give, which exceeds the hold device's threshold at the five 125 C corners and at ff_27 and fs_27. No bench holds that figure. The release direction (brownout_release) and the extracted netlist were not run.
+
+The ramp equation now takes the hold capacitors and the hold device's gate at their capacitance at bias, and the detection adds the comparator's slew (Search with the mismatch spread). ``python -m odewear.design.timing sizing/por.toml --compare --workers 6`` on trial 779 reads rst_n at vdd = 1.0 V as 97.6 mV against 69.7 mV in the bench at ss_m40 and 112.2 mV against 134.5 mV at fs_m40, the detection as 11.4 us against 11.5 us at ss_m40, and the slow node's delay as 391 ns against 662 ns at ff_m40, still the listed miss.

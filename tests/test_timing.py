@@ -451,7 +451,7 @@ def test_committed_block_meets_the_timing_checks(predicted):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="listed miss odewear:miss:slow_node_delay: the equation takes the gain stage as "
-                   "switching at once, and at ff_m40 it takes about 0.6 us")
+                   "switching at once, and at ff_m40 its node takes about 0.24 us from half of vdd to 0.9 of it")
 def test_slow_node_delay_agrees_with_the_bench_at_the_fastest_corner(predicted, setting, tmp_path):
     sizing, tables, kit, found, netlist = setting
     fastest = predicted["corner"][timing.least(predicted["fall"])]
