@@ -102,3 +102,12 @@ size: build/lut/stamp
 .PHONY: predict
 predict: build/lut/stamp
 	$(ODEWEAR) predict sizing/por.toml --workers $(JOBS)
+
+# the equations' trips against ngspice's on the five sizings of tests/cases/proof.toml
+.PHONY: proof mc
+proof: build/lut/stamp
+	$(PY) -m odewear.design.proof --workers $(JOBS)
+
+# 500 fixed-seed mismatch samples of the trip bench at tt_27 on the schematic, with a histogram in build/mc
+mc: $(VENV)/done
+	$(PY) -m odewear.design.mc --workers $(JOBS)

@@ -51,7 +51,7 @@ One round of review was held on the first plan, before any design work, by three
      - The halved input device planted on the sizing changes nothing that signoff reads.
      - major
      - The fault is a patch on the template and the generator, and its build remakes the netlist and the layout. Every fault patch is tried with ``patch --dry-run``.
-     - The fault entry, pending as ``odewear:fault:halved_input``.
+     - The ``[[fault]]`` entry of ``tests/faults/halved_input.patch`` on the template, whose build remakes the netlist and which signoff's CI run must see fail ``trip_fall``, and the dry-run test. The block has no layout yet, so the patch reaches no generator (``odewear:layout:top``).
    * - L4
      - The hot-carrier exponent diverges in triode and at Vds = Vdsat, and the oxide time is infinite at zero gate voltage.
      - major
@@ -115,30 +115,36 @@ The revised plan was read once more, against the budgets and at limits and mode 
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 30 8 28 28
 
    * - finding
      - failing case
+     - severity
      - fix
      - covered by
    * - T1
      - A weak pull-down on the hold gate lets the glitch's 130 V/us return edge lift it and reset the block.
+     - major, a blocker for the plan as written, which did not say what pulls the hold gate down
      - A full-strength inverter holds the hold gate low once the block has released, and the equations hold the gate's peak on the edge below the hold device's threshold.
      - The hold gate's peak in ``odewear/design/timing.py`` against a bench at ff_27 in ``tests/test_timing.py``, and the glitch bench at every corner.
    * - T2
      - A mirror's offset reaches the cell's input with nearly twice the pair's gain, so a sigma with the pair's factor is 1.6 times low.
+     - major
      - The equations shift each group through the full cell equations.
-     - The trip shift for 1 mV on the single side and each mirror against ngspice within 20 %, in ``tests/test_mismatch_shift.py``, and the searched sizing's sigma from the equations against 40 mismatch samples of ``odewear choose`` and signoff's 40 samples, in the topology notes.
+     - The trip shift for 1 mV on the single side and each mirror against ngspice within 20 %, in ``tests/test_mismatch_shift.py``, and the searched sizing's sigma from the equations against 40 mismatch samples of ``odewear choose``, signoff's 40 samples and the 500 of ``make mc``, in the topology notes.
    * - T3
      - A least-area search shrinks the slow node and the output stage, since no equation judges the timing rows.
+     - major
      - Delay and charge equations of the slow node, the hold gate and the hold device.
      - ``tests/test_timing.py``, with the slow node's delay kept as the listed miss ``odewear:miss:slow_node_delay``. The search holds the timing and charge equations with margins at every corner (fourth review, F1 and F2). ``odewear choose`` runs the trip, brownout, glitch, ramp and iq benches on its candidates at every corner.
    * - T4
      - A track grid alone does not hold met1 spacing at vias.
+     - major
      - Pads lie along their track and the router takes the neighbouring tracks.
      - The router, pending as ``odewear:layout:router``.
    * - T5
      - The CI budget does not close once the oxide bench, the trip faults and extraction are added.
+     - major
      - The trip bench sweeps slowly only round the trips, carries both loads on one copy, and the oxide deck repeats only the short stimuli.
      - The trip bench carries both loads on one copy and sweeps slowly only through a window round each trip, held to 2 mV at half the slope by ``make slope`` in CI, and every bench bounds its step only round its measured edges. CI of the schematic took 21.4 minutes on 2 cores on trial 779, with the signoff stage 21 s over its 12 minutes (README, CI, and ``odewear:miss:ci_stages``). The oxide bench is pending as ``por:spec:oxide_voltage``.
 

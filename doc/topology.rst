@@ -255,6 +255,24 @@ Trial 794's trip plus three sigma at ss_m40 lies 21 mV above the window, and tri
 
 ``signoff run signoff/por.toml -j 6`` on trial 779 met every schematic row of the specification. Its brownout is detected in 11.54 us at ss_m40, against 11.43 us by the equations with the comparator's slew, and its supply current is at most 3.98 uA (fs_125).
 
+``make mc JOBS=3`` ran 500 samples of the trip bench at tt_27 on trial 779's schematic, seeds 1 to 500. They fell at 2.6062 V to 2.7659 V, with a mean of 2.6873 V and a sigma of 24.7 mV, and rose with a sigma of 25.6 mV. A sigma of 500 samples is within about 3 % of the true one. The 40 samples of the choice read 20.9 mV and the equations 23.8 mV, so the first 40 seeds drew low, and the samples' sigma exceeds the equations' by a ratio of 1.04. The search now scales the equations' sigma by 1.04, as the plan asks where that ratio exceeds one. Trial 779 stays feasible with it, its highest falling trip plus three sigma reading 2.8414 V at ss_125 restored against 2.8458 V allowed.
+
+Halved input device
+-------------------
+
+The fault ``tests/faults/halved_input.patch`` halves the NMOS cell's single side in the template, so that trial 779's cell has one unit against twenty. The cell then balances at a tap voltage higher by about n U_T ln 2, and the ladder scales that to the supply. The equations, with ``[ncell]`` set to one unit and a ratio of 20 (``odewear predict``), put the falling trip at 2.9018 V at tt_27, 52 mV above the window, and outside it at every corner but ff_m40. The specification's trip bench on the faulted schematic (``signoff sim signoff/por.toml trip --schematic --samples 0 -j 3`` on a patched copy) agrees within 11 mV.
+
+.. csv-table::
+   :header: corner, equations (V), trip bench (V)
+   :widths: 10, 10, 10
+
+   tt_27, 2.9018, 2.8986
+   ss_125, 2.9782, 2.9671
+   ff_m40, 2.8375, 2.8366
+   fs_m40, 2.8611, 2.8603
+
+Fourteen of the fifteen corners fall above 2.85 V, from 2.8603 V (fs_m40) to 2.9671 V (ss_125), and signoff's ``[[fault]]`` entry must see ``trip_fall`` fail. The PMOS cell's single side has three units, which do not halve into whole units. Taking it to one unit against eighteen puts the falling trip at 2.99 V to 3.31 V by the equations, and the rising trip above 3.3 V at six corners, where the bench never releases.
+
 Hand equations
 --------------
 

@@ -223,6 +223,12 @@ class Kit:
         return coefficients
 
 
+def temperature_factor(temp, tc1, tc2, tnom):
+    """1 + tc1 dT + tc2 dT^2 of a resistor, dT from the model's tnom."""
+    rise = temp - tnom
+    return 1 + tc1 * rise + tc2 * rise ** 2
+
+
 def spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

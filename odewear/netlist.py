@@ -1,9 +1,10 @@
 import copy
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+
+from .design.equations import read_sizing
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -24,17 +25,6 @@ class Parameter:
 
     def __str__(self):
         return "{" + self.expression + "}"
-
-
-def read_sizing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no sizing file {path}")
-    with path.open("rb") as file:
-        sizing = tomllib.load(file)
-    if "cell" not in sizing:
-        raise ValueError(f"{path} names no cell")
-    return sizing
 
 
 def parameter_name(section, key):
@@ -73,7 +63,7 @@ def render(sizing, source, swept=None):
 
 
 def write_netlist(sizing_path, output):
-    sizing = read_sizing(sizing_path)
+    sizing = read_sizing(sizing_path, cell=None)
     text = render(sizing, Path(sizing_path).as_posix())
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

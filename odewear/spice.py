@@ -4,6 +4,7 @@ import math
 import multiprocessing
 import os
 import re
+import subprocess
 import threading
 import time
 from collections import deque
@@ -15,6 +16,7 @@ import numpy as np
 from .kit import Kit, spiceinit
 
 STEPS = 100_000
+TIMEOUT = 600
 NAME = re.compile(r"[A-Za-z_]\w*")
 PATH = re.compile(r"@?[\w.#]+(\[\w+\])?")
 
@@ -43,6 +45,10 @@ class SessionError(RuntimeError):
 
 
 class Failure(Exception):
+    pass
+
+
+class BatchError(RuntimeError):
     pass
 
 
@@ -78,6 +84,53 @@ class Result:
         if not self.ok:
             raise SessionError(f"failed candidate at {self.corner}: {self.reason}; see {self.log}")
         return self.values[name]
+
+
+# one deck by ngspice -b
+
+VOIDING = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed|no convergence"
+                     r"|no such vector|singular matrix")
+# warnings of a solver that another method may still bring to a solution
+RECOVERABLE = re.compile(r"(?i)^\s*warning:.*(stepping failed|singular matrix)")
+
+
+def voiding(log):
+    """The lines of a log that void its run.
+
+    A failed stepping method or a singular matrix on the way, after which a later stepping method completes, ends in a
+    converged point, so it is passed over; one that no later method completes is kept. ngspice's "run simulation
+    interrupted" is a bench's own stop and is not a failure.
+    """
+    lines = log.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if not VOIDING.search(line):
+            continue
+        if RECOVERABLE.search(line) and any(COMPLETED.fullmatch(later.strip()) for later in lines[number + 1:]):
+            continue
+        found.append(line)
+    return found
+
+
+def batch(deck, folder, timeout=TIMEOUT):
+    """Runs a deck by ngspice -b in the folder and returns its log. A failed or voided run, a time-out or a missing
+    ngspice is an error, never a log."""
+    folder = spiceinit(Path(folder).resolve())
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment,
+                              timeout=timeout)
+    except FileNotFoundError:
+        raise BatchError("ngspice is not on this machine") from None
+    except subprocess.TimeoutExpired:
+        raise BatchError(f"ngspice ran out of time in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = voiding(log)
+    if done.returncode != 0 or bad:
+        raise BatchError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+    return log
 
 
 # worker side: one ngspice shared library in its own process

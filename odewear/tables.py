@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import NdBSpline, RegularGridInterpolator, make_interp_spline
 from scipy.optimize import brentq
 
-from .kit import Kit, read_corners
+from .kit import Kit, read_corners, temperature_factor
 from .spice import Pool, Request
 
 GENERATOR = "odewear tables"
@@ -188,8 +188,7 @@ def restore(body, heads, temp, coefficients):
 
 def body_factor(temp, coefficients):
     """1 + tc1 dT + tc2 dT^2 of the body, from the model's tnom: the factor on every unit's body, or its length."""
-    rise = temp - coefficients["body_tnom"]
-    return 1 + coefficients["body_tc1"] * rise + coefficients["body_tc2"] * rise ** 2
+    return temperature_factor(temp, coefficients["body_tc1"], coefficients["body_tc2"], coefficients["body_tnom"])
 
 
 def build(folder="build/lut", limits="signoff/por.limits.toml", units="sizing/units.toml", *, kit=None, corners=None,

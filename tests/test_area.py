@@ -14,7 +14,7 @@ from odewear.design.ladder import EquationError
 from odewear.layout.cells import write_layout
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
-from odewear.netlist import read_sizing as read_cell, render
+from odewear.netlist import render
 from odewear.tables import LENGTHS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,7 +52,7 @@ def test_pair_units_take_their_footprints_by_hand(drawn_pair, table):
     pitch, the offset between neighbouring units in the drawn cell, by its n+ implant's width plus the implant
     spacing to a neighbouring column (n/psd.2), the widest of the row rules across a unit."""
     layout, units = drawn_pair
-    nfet = read_cell(PAIR)["nfet"]
+    nfet = read_sizing(PAIR, cell="pair")["nfet"]
     assert len(units) == 2 * nfet["units"] + 2
 
     rows = sorted(inst.dcplx_trans.disp.y for inst in units)
@@ -67,7 +67,7 @@ def test_pair_units_take_their_footprints_by_hand(drawn_pair, table):
 
 def test_routing_factor_is_what_the_pair_shows(drawn_pair, table):
     layout, units = drawn_pair
-    nfet = read_cell(PAIR)["nfet"]
+    nfet = read_sizing(PAIR, cell="pair")["nfet"]
     drawn = layout.cell("pair").dbbox().area()
     placed = sum((inst.dbbox() for inst in units), db.DBox()).area()
     footprints = len(units) * table.of("nfet", nfet["width"], nfet["length"], "pair")

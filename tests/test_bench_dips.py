@@ -4,8 +4,9 @@ import pytest
 
 from odewear.design import study, trip
 from odewear.design.timing import deck_parameters
+from odewear.design.equations import read_sizing
 from odewear.kit import Kit, read_corners
-from odewear.netlist import read_sizing, render
+from odewear.netlist import render
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from odewear.design import study, trip
+from odewear.design.equations import read_sizing
 from odewear.kit import Kit, read_corners
-from odewear.netlist import read_sizing, render
+from odewear.netlist import render
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "por_trial794.toml"

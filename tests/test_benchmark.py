@@ -10,7 +10,7 @@ from odewear import benchmark, window
 from odewear.benchmark import BenchError
 from odewear.design import equations, reference
 from odewear.kit import Corner, Kit, read_corners
-from odewear.netlist import parameters, read_sizing, render
+from odewear.netlist import parameters, render
 from odewear.spice import Session
 from odewear.tables import LENGTHS, TableError, Tables
 
@@ -62,7 +62,7 @@ def instances(netlist):
 # the netlist
 
 def test_the_plain_render_is_the_committed_netlist():
-    assert render(read_sizing(SIZING), "sizing/por.toml") == (ROOT / "cells/por.spice").read_text()
+    assert render(equations.read_sizing(SIZING), "sizing/por.toml") == (ROOT / "cells/por.spice").read_text()
 
 
 def test_a_swept_netlist_holds_no_multiplier(base):

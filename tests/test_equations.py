@@ -7,6 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from odewear import spice
+from odewear.cli import main
 from odewear.design import equations, reference, size
 from odewear.design.ladder import EquationError, Expressions, chain, read_unit, taps
 from odewear.kit import Kit, read_corners
@@ -76,6 +78,20 @@ def test_garbled_sizing_fails(case, words):
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(EquationError, match="no sizing file"):
         equations.read_sizing(tmp_path / "por.toml")
+
+
+def test_a_sizing_of_another_cell_or_of_none_fails(tmp_path):
+    with pytest.raises(EquationError, match="sizes the cell pair, not por"):
+        equations.read_sizing(ROOT / "sizing/pair.toml")
+    assert equations.read_sizing(ROOT / "sizing/pair.toml", cell=None)["cell"] == "pair"
+    (tmp_path / "por.toml").write_text(CASE.read_text().replace('cell = "por"', ""))
+    with pytest.raises(EquationError, match="names no cell"):
+        equations.read_sizing(tmp_path / "por.toml", cell=None)
+
+
+def test_the_netlist_command_reads_a_garbled_sizing_as_the_equations_do(tmp_path, capsys):
+    assert main(["netlist", str(CASES / "por_garbled.toml"), "-o", str(tmp_path / "por.spice")]) == 1
+    assert "por_garbled.toml cannot be read" in capsys.readouterr().err
 
 
 def test_every_instance_of_the_template_is_in_the_equations(sizing):
@@ -463,7 +479,7 @@ fall_v = 2.7
 
 
 def test_a_recovered_gmin_step_keeps_the_run():
-    assert reference.troubles(RECOVERED) == []
+    assert spice.voiding(RECOVERED) == []
 
 
 @pytest.mark.parametrize("log", [
@@ -473,4 +489,4 @@ def test_a_recovered_gmin_step_keeps_the_run():
     RECOVERED + "Warning: singular matrix:  check node xq.rnd4\n",
 ])
 def test_an_unrecovered_step_or_an_error_voids_the_run(log):
-    assert reference.troubles(log)
+    assert spice.voiding(log)

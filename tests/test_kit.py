@@ -4,8 +4,11 @@ from pathlib import Path
 import pytest
 
 from odewear.cli import main
-from odewear.kit import SPICEINIT, Corner, Kit, KitError, read_corners
+from odewear.design import study
+from odewear.design.ladder import read_unit
+from odewear.kit import SPICEINIT, Corner, Kit, KitError, read_corners, temperature_factor
 from odewear.spice import Pool, Request
+from odewear.tables import Tables, body_factor
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -176,3 +179,13 @@ def test_corners_command_fails_on_a_bad_list(capsys):
 def test_tables_command_fails_without_a_unit_list(capsys, tmp_path):
     assert main(["tables", "-o", str(tmp_path), "--limits", str(LIMITS), "--units", str(tmp_path / "units.toml")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_one_temperature_factor_gives_what_the_three_old_places_gave():
+    kit, corner = Kit(), {corner.name: corner for corner in read_corners(LIMITS)}["tt_125"]
+    tc1, tc2, tnom = -1.47e-3 - 5e-7 * 2000, 2.7e-6, 25.0
+    hand = 1 + tc1 * (125 - tnom) + tc2 * (125 - tnom) ** 2
+    assert temperature_factor(125.0, tc1, tc2, tnom) == pytest.approx(hand, rel=1e-12)
+    assert study.length_scale(corner, study.body_coefficients(kit)) == pytest.approx(hand, rel=1e-12)
+    assert body_factor(125.0, Tables(ROOT / "build/lut").coefficients("tt_125")) == pytest.approx(hand, rel=1e-9)
+    assert read_unit(kit, corner, 0.35, 20.0).temperature_factor("body", 125.0) == pytest.approx(hand, rel=1e-12)

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from odewear import cli
+from odewear.design.equations import read_sizing
 from odewear.layout.cells import common_centroid, pair, write_layout
 from odewear.layout.check import check_layout, report_rings
 from odewear.layout.draw import DBU, new_layout
@@ -12,7 +13,7 @@ from odewear.layout.resistor import resistor
 from odewear.layout.ring import ring
 from odewear.layout.rules import rule
 from odewear.layout.technology import KitError, layer
-from odewear.netlist import read_sizing, render
+from odewear.netlist import render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -210,7 +211,7 @@ def gate_nets(layout):
 
 def test_pair_halves_have_equal_gate_area_and_one_centroid(drawn_pair):
     _, layout = drawn_pair
-    sizing = read_sizing(SIZING)["nfet"]
+    sizing = read_sizing(SIZING, cell="pair")["nfet"]
     found = gate_nets(layout)
     assert set(found) == {"ga", "gb", "vss"}
     assert len(found["vss"]) == 2
@@ -267,7 +268,7 @@ def test_short_gate_is_refused_for_the_pair():
 # the schematic
 
 def test_committed_schematic_is_rendered_from_the_sizing():
-    sizing = read_sizing(SIZING)
+    sizing = read_sizing(SIZING, cell="pair")
     text = (ROOT / "cells" / "pair.spice").read_text()
     assert text == render(sizing, "sizing/pair.toml")
     instances = [line for line in text.splitlines() if line.startswith("x")]

@@ -4,6 +4,9 @@ from pathlib import Path
 import pytest
 
 from odewear import spice
+from odewear.design import reference, study
+from odewear.design.ladder import EquationError
+from odewear.design.study import StudyError
 from odewear.kit import read_corners
 from odewear.spice import Pool, Request, Session, SessionError
 
@@ -239,3 +242,42 @@ def test_pool_without_requests_for_a_corner_fails(tmp_path):
 def test_pool_needs_a_worker(tmp_path):
     with pytest.raises(ValueError, match="one worker"):
         Pool(BODY, [CORNERS["tt_27"]], folder=tmp_path, workers=0)
+
+
+# one deck by ngspice -b
+
+DIVIDER = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+print v(b)
+{extra}
+.endc
+.end
+"""
+NEVER = "dc v1 0 1 0.1\nmeas dc never when v(b)=5"
+
+
+def test_batch_returns_the_log_of_a_deck_that_runs(tmp_path):
+    log = spice.batch(DIVIDER.format(extra=""), tmp_path / "new" / "folder")
+    assert "v(b) = 5.0000000000e-01" in log
+    assert (tmp_path / "new" / "folder" / "run.log").read_text() == log
+
+
+def test_batch_fails_on_a_voiding_line(tmp_path):
+    with pytest.raises(spice.BatchError, match="failed"):
+        spice.batch(DIVIDER.format(extra=NEVER), tmp_path)
+
+
+@pytest.mark.parametrize("runner, error", [(study.ngspice, StudyError), (reference.run, EquationError)])
+def test_each_module_keeps_its_own_error(runner, error, tmp_path):
+    with pytest.raises(error, match="ngspice failed in"):
+        runner(DIVIDER.format(extra=NEVER), tmp_path)
+
+
+def test_batch_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.BatchError, match="not on this machine"):
+        spice.batch(DIVIDER.format(extra=""), tmp_path / "run")

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from odewear.design import study, trip
+from odewear import spice
 from odewear.kit import Corner
 
 CASES = Path(__file__).parent / "cases"
@@ -197,8 +198,10 @@ def test_table_of_the_wrong_shape_fails(tmp_path):
 
 
 def test_ngspice_warnings_that_recover_are_not_failures_but_errors_are():
-    assert not study.FATAL.search("Warning: Dynamic gmin stepping failed")
-    assert not study.FATAL.search("Warning: singular matrix:  check node rb6")
-    assert study.FATAL.search("Error: measure  trip  when(WHEN) : out of interval")
-    assert study.FATAL.search(" meas dc trip when out=0 failed!")
-    assert study.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-06")
+    recovered = "Warning: singular matrix:  check node rb6\nWarning: Dynamic gmin stepping failed\n" \
+                "Note: Source stepping completed\n"
+    assert spice.voiding(recovered) == []
+    assert spice.voiding("run simulation interrupted") == []
+    for line in ("Error: measure  trip  when(WHEN) : out of interval", " meas dc trip when out=0 failed!",
+                 "doAnalyses: TRAN:  Timestep too small; time = 1e-06"):
+        assert spice.voiding(recovered + line) == [line]

@@ -43,8 +43,9 @@ LINEAR_DRAIN = 1e-3
 
 # sizing
 
-def read_sizing(path):
-    """The unit counts and lengths of a sizing file, checked against what the equations read."""
+def read_sizing(path, cell="por"):
+    """The unit counts and lengths of a sizing file of the cell, or of any cell when cell is None. A sizing of the por
+    cell is checked against what the equations read."""
     path = Path(path)
     if not path.is_file():
         raise EquationError(f"no sizing file {path}")
@@ -53,6 +54,13 @@ def read_sizing(path):
             sizing = tomllib.load(file)
     except tomllib.TOMLDecodeError as error:
         raise EquationError(f"{path} cannot be read: {error}") from None
+    if not isinstance(sizing.get("cell"), str) or not sizing["cell"]:
+        raise EquationError(f"{path} names no cell")
+    if cell is not None and sizing["cell"] != cell:
+        raise EquationError(f"{path} sizes the cell {sizing['cell']}, not {cell}")
+    if sizing["cell"] != "por":
+        return sizing
+
     for section, keys in SIZING.items():
         entry = sizing.get(section)
         if not isinstance(entry, dict):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import Corner
+from ..kit import Corner, temperature_factor
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -245,8 +245,7 @@ class Unit:
 
     def temperature_factor(self, part, temp):
         coefficients = self.body_coefficients if part == "body" else self.head_coefficients
-        rise = temp - coefficients["tnom"]
-        return 1 + coefficients["tc1"] * rise + coefficients["tc2"] * rise ** 2
+        return temperature_factor(temp, coefficients["tc1"], coefficients["tc2"], coefficients["tnom"])
 
     def resistance(self, upper, drop, restored=False, temp=None):
         """One unit with its r1 end `upper` volts above the substrate and `drop` across it.

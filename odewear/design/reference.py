@@ -1,19 +1,16 @@
 import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ..kit import spiceinit
-from ..netlist import read_sizing, render
+from ..netlist import render
+from ..spice import BatchError, batch
+from .equations import read_sizing
 from .ladder import EquationError
 
 VALUE = re.compile(r"(?m)^\s*(\w+)\s+=\s+(\S+)")
-BAD = re.compile(r"(?i)^\s*error|failed|singular matrix|timestep too small|no convergence|simulation interrupted")
-STEPPING = re.compile(r"(?i)warning: dynamic gmin stepping failed")
 LADDER = ("rl", "ro", "rg", "rt", "mh")
 NCELL = ("mna", "mnb", "rnd", "rnc", "mpl", "mpm")
 PCELL = ("mpa", "mpb", "rpd", "rpc", "mnl", "mnm")
@@ -50,41 +47,10 @@ def part(netlist, prefixes, ports):
 
 def run(deck, folder):
     """Runs a deck in ngspice batch mode and returns its log; a failed run is an error, never a figure."""
-    folder = spiceinit(Path(folder).resolve())
-    (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment,
-                              timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise EquationError("ngspice is not on this machine") from None
-    except subprocess.TimeoutExpired:
-        raise EquationError(f"ngspice ran out of time in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    bad = troubles(log)
-    if done.returncode != 0 or bad:
-        raise EquationError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-    return log
-
-
-def troubles(log):
-    """The lines of a log that void its run.
-
-    A failed dynamic gmin step that ngspice's next method (true gmin or source stepping) completes is a converged
-    point, so it is passed over; one that no later method completes is kept.
-    """
-    lines = log.splitlines()
-    found = []
-    for number, line in enumerate(lines):
-        if not BAD.search(line):
-            continue
-        if STEPPING.search(line):
-            following = [later for later in lines[number + 1:] if re.search(r"(?i)stepping (completed|failed)", later)]
-            if following and re.search(r"(?i)stepping completed", following[0]):
-                continue
-        found.append(line)
-    return found
+        return batch(deck, folder, TIMEOUT)
+    except BatchError as error:
+        raise EquationError(str(error)) from None
 
 
 def values(log, names):

@@ -25,10 +25,9 @@ STUDY = "por"
 # The falling trip with three sigma keeps this margin for the equations' error inside the window. It is the plan's
 # twice make bench's largest difference of 2.1 mV in an earlier run, more than twice the latest run's +1.37 mV.
 TRIP_MARGIN = 0.0042
-# The equations' sigma is scaled by the samples' sigma over its own where that exceeds one. On trial 794 in 40
-# samples of the trip bench, tt_27 (seeds 1 to 40) read 26.4 mV against 28.4 mV, ss_m40 (seeds 42420001 to
-# 42420040) 25.4 mV against 29.1 mV and ff_125 (the same seeds) 25.1 mV against 27.9 mV, all below one.
-SIGMA_SCALE = 1.0
+# The equations' sigma is scaled by the samples' sigma over its own where that exceeds one. On trial 779 the 500
+# samples of make mc at tt_27 read 24.7 mV against the equations' 23.8 mV.
+SIGMA_SCALE = 1.04
 QUIESCENT_MARGIN_UA = 0.5
 LADDER_UA = 1.0
 LADDER_RESTORED_UA = 1.3

@@ -1,10 +1,7 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +9,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import Kit, KitError, read_corners, spiceinit
+from ..kit import Kit, KitError, read_corners, temperature_factor
+from ..spice import BatchError, batch
+from .equations import read_sizing
+from .ladder import EquationError
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -24,7 +24,6 @@ LOW_SUPPLY = 2.55
 TAP_OFFSET = 0.01
 VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
 # ngspice's own warnings (gmin stepping, a singular matrix on the way) are not failures when the run recovers
-FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector")
 
 
 class StudyError(RuntimeError):
@@ -54,8 +53,7 @@ def length_scale(corner, coefficients):
         raise StudyError(f"corner {corner.name}: no sheet resistance for res = {corner.res!r}")
     sheet = SHEET[corner.res]
     tc1, tc2, tnom = (evaluate(coefficients[key], sheet) for key in ("tc1", "tc2", "tnom"))
-    delta = corner.temp - tnom
-    return 1 + tc1 * delta + tc2 * delta ** 2
+    return temperature_factor(corner.temp, tc1, tc2, tnom)
 
 
 def restore(netlist, scale):
@@ -174,21 +172,10 @@ def deck(candidate, header, tap):
 # runs
 
 def ngspice(text, folder):
-    folder = spiceinit(Path(folder).resolve())
-    (folder / "deck.sp").write_text(text)
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=600)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on this machine") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice ran out of time in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise StudyError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-    return log
+        return batch(text, folder)
+    except BatchError as error:
+        raise StudyError(str(error)) from None
 
 
 def values(log):
@@ -276,8 +263,7 @@ def study(root=".", folder="build/study", workers=2, names=None):
     root = Path(root)
     kit = Kit()
     corners = read_corners(root / "signoff/por.limits.toml")
-    with (root / "sizing/por.toml").open("rb") as file:
-        sizing = tomllib.load(file)
+    sizing = read_sizing(root / "sizing/por.toml")
     coefficients = body_coefficients(kit)
     chosen = [candidate for candidate in candidates(sizing) if not names or candidate.name in names]
     typical = next(corner for corner in corners if corner.name == "tt_27")
@@ -399,8 +385,7 @@ def hand_trip(tables, sizing, rising=False):
 def hand(root=".", folder="build/hand", workers=2):
     root, kit = Path(root), Kit()
     corners = read_corners(root / "signoff/por.limits.toml")
-    with (root / "sizing/por.toml").open("rb") as file:
-        sizing = tomllib.load(file)
+    sizing = read_sizing(root / "sizing/por.toml")
 
     def work(corner):
         place = Path(folder) / corner.name
@@ -424,7 +409,7 @@ def main(argv=None):
     if arguments.hand:
         try:
             rows = hand(folder=arguments.folder, workers=arguments.workers)
-        except (StudyError, KitError, FileNotFoundError, KeyError, ValueError) as error:
+        except (StudyError, EquationError, KitError, FileNotFoundError, KeyError, ValueError) as error:
             print(f"study: {error}", file=sys.stderr)
             return 1
         print(f"{'corner':8s} {'fall V':>7s} {'rise V':>7s} {'unit kohm':>9s}")
@@ -433,7 +418,7 @@ def main(argv=None):
         return 0
     try:
         results = study(folder=arguments.folder, workers=arguments.workers, names=arguments.only)
-    except (StudyError, KitError, FileNotFoundError, KeyError) as error:
+    except (StudyError, EquationError, KitError, FileNotFoundError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     text = report(results)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..netlist import read_sizing
+from ..design.equations import read_sizing
 from .draw import DBU, Sketch, new_layout, word
 from .mos import KINDS, mos
 from .ring import clear_box, ring
@@ -109,7 +109,7 @@ def pair(width, length, units, *, name=None, layout=None, kit=DEFAULT_KIT):
 
 def write_layout(sizing_path, output):
     """Draw the sizing's cell into a GDS file and return its area in um2, that of its bounding box."""
-    sizing = read_sizing(sizing_path)
+    sizing = read_sizing(sizing_path, cell=None)
     kit = sizing.get("kit", DEFAULT_KIT)
     if sizing["cell"] != "pair":
         raise ValueError(f"no layout generator for the cell {sizing['cell']}")

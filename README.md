@@ -48,6 +48,8 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
 | `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
 | `make size` | the least-area search and the choice of its best candidate in ngspice, which writes `sizing/por.toml` and `cells/por.spice` |
+| `make proof` | the equations' falling and rising trips against ngspice's windowed sweep on the five sizings of `tests/cases/proof.toml` at the fifteen corners |
+| `make mc` | 500 fixed-seed mismatch samples of the trip bench at tt_27 on `cells/por.spice`, with a histogram of the falling trip in `build/mc` |
 
 ## Hand equations
 
@@ -101,7 +103,7 @@ The session's one model load took 0.67 s in both runs. Both runs were made as `m
 | hold gate's peak on the glitch's return edge | 0.1 V below the hold device's threshold |
 | charge that the hold device removes from rst_n while the 10 us ramp brings vdd to 1.0 V, at every corner | the 2 pF load times 1.0 V less the ramp's limit over 1.5, 1.6 pC |
 
-The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. The trip's margin is twice the largest difference between the equations and the windowed sweep that `make bench` has measured, 2.1 mV. The factors 1.25 and 1.5 are the tolerances within which `tests/test_search.py` and `tests/test_timing.py` hold the detection to the brownout bench at ss_m40 and the ramp equation to the 10 us ramp bench at ss_m40 and fs_m40. The capacitors of the slow node, the gain stage and the output stage are taken at their capacitance at bias, which the tables hold for each unit with drain, source and body tied. The equations' sigma would be scaled by the samples' sigma over its own where that exceeds one. On trial 794 it is below one at tt_27, ss_m40 and ff_125, so the scale is 1. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
+The windows, limits and stimuli are read from `signoff/por.limits.toml` and the benches. The margins are the plan's budgets. The trip's margin is twice the largest difference between the equations and the windowed sweep that `make bench` has measured, 2.1 mV. The factors 1.25 and 1.5 are the tolerances within which `tests/test_search.py` and `tests/test_timing.py` hold the detection to the brownout bench at ss_m40 and the ramp equation to the 10 us ramp bench at ss_m40 and fs_m40. The capacitors of the slow node, the gain stage and the output stage are taken at their capacitance at bias, which the tables hold for each unit with drain, source and body tied. The equations' sigma is scaled by the samples' sigma over its own where that exceeds one. On trial 779 the 500 samples of `make mc` read 1.04 times the equations' sigma at tt_27, so the scale is 1.04. It was 1 when the search below ran, and trial 779, the best feasible trial of that search, stays feasible with 1.04. The search was not run again. A search that is killed is resumed by running it again on the same storage. Trials left running are solved again from their stored values, and a batch that the kill left half drawn is marked failed and drawn again, which its own seed repeats.
 
 `odewear choose` runs the best four feasible trials in ngspice at the fifteen corners, with the windowed trip sweep of the batch sessions. The smallest whose trips are met has its offset centred on the simulated trips by SciPy's `brentq`, the middle of the falling trips over the corners interpolated between whole counts, each count simulated once. The specification's trip bench then runs at every corner. Its trips must lie in their windows and within 5 mV of the windowed sweep. In every bench that the choice runs, no node may start the transient more than 1 V outside the rails, and no resistor node of the threshold cells may pass that bound during the run. The brownout, glitch, both ramp and iq benches follow at every corner, in that order, and a candidate stops at its first miss. Last come 40 mismatch samples of the trip bench, seeds 1 to 40, at tt_27 and at the two corners where the equations put the falling trip plus three sigma highest and less three sigma lowest, each plain or with the resistor's coefficient restored as the ranking finds it. Each of these corners' trip, plus and minus three sigma of its samples, must lie inside the window, and the choice states the sampling error of a 40-sample sigma, about 11 %, beside each. The first candidate that passes all of these is written to `sizing/por.toml`, with the seed, the trial count and the run in its first lines, and `cells/por.spice` from it. That sizing is signed off only by `signoff run`.
 
@@ -116,6 +118,32 @@ The windows, limits and stimuli are read from `signoff/por.limits.toml` and the 
 | brownout detection at ss_m40 | 11.54 us in the bench, 11.43 us by the equations |
 
 The two commands are the two steps of `make size JOBS=6`, run on an 8-core machine. The first choice of this search failed when one of its ngspice runs was killed from outside it, and the run above is a second one, from the start. The earlier search, whose choice was trial 794 (4640.3 um2), held the trip sigma at tt_27 to a 30 mV design target and no spread over the corners, and trial 794's trip plus three sigma at ss_m40 read 2.871 V. Its trials 721, 769 and 794 are kept as cases in `tests/cases`, and the design notes compare trial 794 with trial 779.
+
+## Trip proof
+
+`make proof` compares the equations' falling and rising trips with ngspice's on five sizings at the fifteen corners, and fails on a difference past 20 mV, a failed simulation on either side, or a sizing that is missing or cannot be read. CI runs it after the tests. The five are the chosen sizing, `sizing/por.toml`, and four in `tests/cases`, written by `python -m odewear.design.proof draw` from `sizing/search.toml` and the search's storage: every count and length at its lowest, every one at its highest, and the two of 20000 points drawn with seed 1 that lie farthest from the 800 trials of the search, each with its ladder's offset centred as the search centres it. ngspice's trips come from the windowed sweep of `make bench`, on one netlist that every sizing sets by its parameters.
+
+| sizing | largest difference, equations less ngspice |
+|---|---|
+| chosen | +0.64 mV, sf_125, rising |
+| fewest units | +1.07 mV, sf_125, falling |
+| most units | -1.99 mV, ss_125, rising |
+| far 1 | -3.36 mV, ss_m40, rising |
+| far 2 | -0.76 mV, ss_m40, falling |
+
+The figures are of one run of `python -m odewear.design.proof --workers 3`, which took 90 s on an 8-core machine that other runs loaded. One sizing-corner was swept again in a 70 mV window.
+
+## Mismatch
+
+`make mc` runs 500 samples of the trip bench at tt_27 on the committed schematic, seeds 1 to 500, one ngspice a sample on `JOBS` cores. It prints the mean, the sigma and the lowest and highest trip, writes the samples to `build/mc/samples.csv` and a histogram of the falling trip to `build/mc/trip_fall.png`, and fails if any sample fails. `tests/cases/mc_tt_27.csv` keeps the run below.
+
+| falling trip at tt_27, trial 779 | sigma | lowest | highest | run |
+|---|---|---|---|---|
+| 500 samples of the trip bench | 24.7 mV | 2.6062 V | 2.7659 V | `make mc JOBS=3`, 30.6 minutes |
+| 40 samples of the trip bench | 20.9 mV | 2.6241 V less three sigma | 2.7493 V plus three sigma | `odewear choose`, seeds 1 to 40 |
+| equations | 23.8 mV | | | `make predict` |
+
+The mean of the 500 is 2.6873 V, and the rising trip's sigma is 25.6 mV. Signoff's own 40 samples at tt_27 are in its report of each CI run.
 
 ## Area
 
