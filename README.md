@@ -139,7 +139,7 @@ The figures are of one run of `python -m odewear.design.proof --workers 3`, whic
 
 | falling trip at tt_27, trial 779 | sigma | lowest | highest | run |
 |---|---|---|---|---|
-| 500 samples of the trip bench | 24.7 mV | 2.6062 V | 2.7659 V | `make mc JOBS=3`, 30.6 minutes |
+| 500 samples of the trip bench | 24.7 mV | 2.6062 V | 2.7659 V | `make mc JOBS=3`, 30.6 and 32.2 minutes in two runs that gave the same figures, while other runs loaded the 8-core machine |
 | 40 samples of the trip bench | 20.9 mV | 2.6241 V less three sigma | 2.7493 V plus three sigma | `odewear choose`, seeds 1 to 40 |
 | equations | 23.8 mV | | | `make predict` |
 
