@@ -255,7 +255,7 @@ Trial 794's trip plus three sigma at ss_m40 lies 21 mV above the window, and tri
 
 ``signoff run signoff/por.toml -j 6`` on trial 779 met every schematic row of the specification. Its brownout is detected in 11.54 us at ss_m40, against 11.43 us by the equations with the comparator's slew, and its supply current is at most 3.98 uA (fs_125).
 
-``make mc JOBS=3`` ran 500 samples of the trip bench at tt_27 on trial 779's schematic, seeds 1 to 500. They fell at 2.6062 V to 2.7659 V, with a mean of 2.6873 V and a sigma of 24.7 mV, and rose with a sigma of 25.6 mV. A sigma of 500 samples is within about 3 % of the true one. The 40 samples of the choice read 20.9 mV and the equations 23.8 mV, so the first 40 seeds drew low, and the samples' sigma exceeds the equations' by a ratio of 1.04. The search now scales the equations' sigma by 1.04, as the plan asks where that ratio exceeds one. Trial 779 stays feasible with it, its highest falling trip plus three sigma reading 2.8414 V at ss_125 restored against 2.8458 V allowed.
+``make mc JOBS=3`` ran 500 samples of the trip bench at tt_27 on trial 779's schematic, seeds 1 to 500. They fell at 2.6062 V to 2.7659 V, with a mean of 2.6873 V and a sigma of 24.7 mV, and rose with a sigma of 25.6 mV. A sigma of 500 samples is within about 3 % of the true one. The 40 samples of the choice read 20.9 mV and the equations 23.8 mV, so the first 40 seeds drew low, and the samples' sigma exceeds the equations' by a ratio of 1.04. The search now scales the equations' sigma by 1.04, as the plan asks where that ratio exceeds one. Trial 779 stays feasible with it. By the figures of ``make predict``, its highest falling trip plus three sigma reads 2.8414 V, at ss_125 restored (2.7663 V and 24.1 mV), against 2.8458 V allowed.
 
 Halved input device
 -------------------

@@ -1,5 +1,4 @@
 import argparse
-import copy
 import math
 import os
 import sys

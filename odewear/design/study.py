@@ -23,7 +23,6 @@ TARGET = 2.70
 LOW_SUPPLY = 2.55
 TAP_OFFSET = 0.01
 VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
-# ngspice's own warnings (gmin stepping, a singular matrix on the way) are not failures when the run recovers
 
 
 class StudyError(RuntimeError):

@@ -133,7 +133,7 @@ The two commands are the two steps of `make size JOBS=6`, run on an 8-core machi
 | far 1 | -3.36 mV, ss_m40, rising |
 | far 2 | -0.76 mV, ss_m40, falling |
 
-The figures are of one run of `python -m odewear.design.proof --workers 3`, which took 90 s on an 8-core machine that other runs loaded. One sizing-corner was swept again in a 70 mV window.
+The figures are of one run of `python -m odewear.design.proof --workers 3`, which took 90 s on an 8-core machine that other runs loaded. One sizing-corner was swept again in a 70 mV window. The proof stage of the CI run of 352ba6e gave the same largest difference.
 
 ## Mismatch
 
