@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | figures and slope | 2 min | 45 s |
 | whole run | 25 min | 1283 s, 21.4 min |
 
-A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. It is over the 25 minutes, a listed miss.
+A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. A clean clone of ee20125 took 1700 s, 28.3 min, the same way with no other long run: setup 26 s, tables 188 s, tests 315 s, proof 129 s, build 2 s, signoff 998 s and figures 41 s. Both are over the 25 minutes, a listed miss.
 
 The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while the other cores were nearly idle. The whole run meets its 25 minutes, but signoff took 741 s against 720 s, a listed miss. A run of f438fda, the same but for the documents, took 1469 s, with 250 s of setup and tables and 826 s of signoff, while short jobs ran on the other cores, and one of c3a26db took 1241 s, with 691 s of signoff. Trial 779, the sizing that the search now chooses, takes longer to simulate than trial 794 in every bench. Summed over signoff's run folders, the benches took 573 s (trip, 55 runs), 302 s (brownout), 224 s (glitch), 140 s (ramp_10us), 111 s (ramp_10ms) and 110 s (iq) of a core, against 541 s, 248 s, 179 s, 124 s, 98 s and 87 s for trial 794 in the same kind of run of 3a58752, which took 1259 s in all. Before either, a run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. About 6 s of a brownout, glitch or iq run at tt_27 is the power-up, most of it round the release. How each bench bounds its step is in the design notes, Time steps.
 
