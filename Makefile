@@ -42,21 +42,21 @@ signoff: build
 
 # the project's own bench figures, read from the run that signoff just made
 figures: $(VENV)/done
-	$(PY) -m odewear.design.figures build/signoff/por
+	$(ODEWEAR) figures build/signoff/por
 
 # trip with the resistor's temperature coefficient restored, and at half the sweep slope
 restored: $(VENV)/done
-	$(PY) -m odewear.design.trip restored --workers $(JOBS)
+	$(ODEWEAR) restored --workers $(JOBS)
 
 slope: $(VENV)/done
-	$(PY) -m odewear.design.trip slope --workers $(JOBS)
+	$(ODEWEAR) slope --workers $(JOBS)
 
 # threshold study of the candidate topologies, and the chosen block's hand estimate
 study: $(VENV)/done
-	$(PY) -m odewear.design.study
+	$(ODEWEAR) study
 
 hand: $(VENV)/done
-	$(PY) -m odewear.design.study --hand
+	$(ODEWEAR) study --hand
 
 # the tests read the device tables of every corner
 test: $(VENV)/done build/lut/stamp
@@ -78,17 +78,17 @@ KIT_MODELS := $(wildcard $(addprefix $(PDK_ROOT)/$(PDK)/libs.tech/combined/,sky1
 
 tables: build/lut/stamp
 
-build/lut/stamp: signoff/por.limits.toml sizing/units.toml $(KIT_MODELS) odewear/kit.py odewear/spice.py odewear/tables.py | $(VENV)/done
+build/lut/stamp: signoff/por.limits.toml sizing/units.toml $(KIT_MODELS) odewear/kit.py $(addprefix odewear/spice/,runner.py log.py rails.py) odewear/tables.py | $(VENV)/done
 	$(ODEWEAR) tables -o build/lut --workers $(JOBS)
 	touch $@
 
 # the equations against ngspice's windowed trip sweep in batch sessions, and the operating point of one batch
 # session against one ngspice process a candidate
 bench: build/lut/stamp
-	$(PY) -m odewear.benchmark --workers $(JOBS)
+	$(ODEWEAR) bench --workers $(JOBS)
 
 bench-op: $(VENV)/done
-	$(PY) -m odewear.benchmark op
+	$(ODEWEAR) bench op
 
 # the least-area search on the equations, then its best candidates in ngspice, the chosen one written to
 # sizing/por.toml and cells/por.spice
@@ -106,8 +106,8 @@ predict: build/lut/stamp
 # the equations' trips against ngspice's on the five sizings of tests/cases/proof.toml
 .PHONY: proof mc
 proof: build/lut/stamp
-	$(PY) -m odewear.design.proof --workers $(JOBS)
+	$(ODEWEAR) proof --workers $(JOBS)
 
 # 500 fixed-seed mismatch samples of the trip bench at tt_27 on the schematic, with a histogram in build/mc
 mc: $(VENV)/done
-	$(PY) -m odewear.design.mc --workers $(JOBS)
+	$(ODEWEAR) mc --workers $(JOBS)

@@ -66,7 +66,7 @@ One round of review was held on the first plan, before any design work, by three
      - A reference fed from vdd through xhigh_po tracks vdd (dVref/dvdd of 0.57), so the trip moves 3.5 times any reference error.
      - blocker
      - The reference is fed by a current that does not come from vdd through a resistor, with dVref/dvdd of 0.1 or less at the trip.
-     - The threshold study in ``doc/topology.rst``, and the supply sensitivity of the hand equations, pending as ``odewear:sizer:equations``.
+     - The threshold study in the topology notes, and the supply sensitivity of the hand equations, pending as ``odewear:sizer:equations``.
    * - O2
      - A reference whose current an xhigh_po resistor sets trips at 2.597 V and 2.835 V with the resistor 15 % high and low, which the kit's own sections would miss.
      - blocker
@@ -126,7 +126,7 @@ The revised plan was read once more, against the budgets and at limits and mode 
      - A weak pull-down on the hold gate lets the glitch's 130 V/us return edge lift it and reset the block.
      - major, a blocker for the plan as written, which did not say what pulls the hold gate down
      - A full-strength inverter holds the hold gate low once the block has released, and the equations hold the gate's peak on the edge below the hold device's threshold.
-     - The hold gate's peak in ``odewear/design/timing.py`` against a bench at ff_27 in ``tests/test_timing.py``, and the glitch bench at every corner.
+     - The hold gate's peak in ``odewear/model/timing.py`` against a bench at ff_27 in ``tests/test_timing.py``, and the glitch bench at every corner.
    * - T2
      - A mirror's offset reaches the cell's input with nearly twice the pair's gain, so a sigma with the pair's factor is 1.6 times low.
      - major
@@ -187,3 +187,43 @@ The plan was revised after the searched sizing. Every bench starts from vdd = 0 
      - minor
      - The windowed sweep starts from the equations' node voltages, the rail check reads its start, and a mismatch run fails on any failed sample.
      - The rail check's tests, the seed-4242 sample that started outside the rails, and a failed sample failing the sigma, in ``tests/test_search.py``.
+
+Fifth review
+------------
+
+The plan was revised after trial 779. The package is split into one folder a step under import contracts, with one ngspice runner and one command line, and the crossings study gains sf and fs, a 3.0 V supply and the dips between the glitch and the brownout. One reviewer read the requirements, the plan and the draft of the package repair, and worked cases through them by reading. No requirement and no limit was eased. The package repair builds G1 and G2, and G3 but for the ageing stress, which waits for the ageing models. The crossings study of G4 and G5 is not built, and both stay pending as ``odewear:study:crossings``. The table gives each finding with the test that covers it now, or the row that holds it pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A window of a few millivolts round the equations' trip finds no crossing for a trip 25 mV away, so a mismatch sample or an equations error larger than half the window would be a failed run, and ``make bench`` and the proof could not say how large the error was.
+     - minor
+     - The plan states what the built sweep already did. A window with no crossing is swept again 35 mV either side, a trip beyond that is a failed run and never a figure, and mismatch samples never come from a window.
+     - A window whose centre lies 25 mV off the trip reads the same trip, in ``tests/test_runner.py``. ``odewear/spice/window.py`` fails a run whose trip lies beyond the retry, and mismatch samples run the transient trip bench, one deck and seed each.
+   * - G2
+     - ``reset`` keeps a draw when the seed is in the deck text. Had the repair moved the samples of ``odewear mc`` and the choice into a batch session that moves between runs with ``reset``, samples 2 to 40 would repeat sample 1 and the sigma would read 0 mV, which passes any sizing. None of the repair's own checks reads a Monte Carlo figure of the project.
+     - major
+     - Each sample is its own deck with its own seed, loaded as a new circuit, and the runner refuses a second seed in one circuit.
+     - Three seeds run in one worker read three different operating points and one seed run twice reads the same one, and a session refuses a second seed, in ``tests/test_runner.py``.
+   * - G3
+     - The first layer order put the rail check with the runs at the top, above the windowed sweep that it guards (fourth review, F5), so the contract could be kept only by dropping the check, and a start outside the rails would pass as a trip. ``netlist.py`` read the sizing file from the model layer above it, the area estimate measured the generators' unit footprints from ``layout/`` above the model, and the ageing stress came from an operating point at 3.3 V with no rail check within reach of its layer.
+     - major
+     - The rail check lives inside the runner with no switch, the sizing reader sits beside ``kit.py``, and ``layout/`` and ``aging/`` sit below the model, ``aging/`` importing nothing from it. The ageing stress is to be taken from the settled end of a ramp from 0 V through the runner.
+     - The import contracts in ``pyproject.toml``, each broken by a reversed import planted on a copy, in ``tests/test_layers.py``. A resistor node outside the rails fails a single run and a batch session, in ``tests/test_runner.py``. The seed-4242 sample now trips inside the rails from 0 V, in ``tests/test_search.py``, so trial 721 started at 3.3 V is the case that leaves them, and it fails its run through the runner in the same file. The ageing stress, pending as ``odewear:aging:hci`` and ``odewear:aging:tddb``.
+   * - G4
+     - ngspice drops the resistor's body temperature coefficient, so the crossings ran the resistor at its 27 C value. Restored, the block moves by +53 mV at 125 C and -19 mV at -40 C, and the crossings already use about 230 mV of the 300 mV window on trial 779. A crossing read at 2.84 V at 125 C would be about 2.89 V restored.
+     - major
+     - The crossings at -40 C and 125 C run as simulated and restored, and the choice holds both inside the window.
+     - The crossings study, restored and not, pending as ``odewear:study:crossings``.
+   * - G5
+     - The dip study used only the brownout bench's 1 us edges. There a 300 ns dip keeps vdd below a 2.70 V trip for about 1.4 us, against 0.31 us in the glitch bench, and returns at 1.3 V/us instead of 130 V/us, so the hold gate takes a hundredth of the current that the glitch bench's return couples into it. The study's rule passed a runt to 0.3 vdd followed by a clean 1.2 us pulse.
+     - major
+     - Dips of 300 ns to 20 us run with both 10 ns and 1 us edges, and the study fails if it never brackets the dip length at which resets begin. rst_n / vdd must stay at or above 0.5 throughout the dip, or cross 0.5 once down and once up with at least 1 us below 0.1 vdd between.
+     - The dips at both edge rates with the project's rule for a dip, in the crossings study, pending as ``odewear:study:crossings``.

@@ -34,22 +34,22 @@ The netlist is written from ``sizing/por.toml`` by ``odewear/templates/por.spice
      - sizing
    * - ladder
      - units from vss to tap_n, an offset between the taps, a group that an NMOS switch shorts while rst_n is high, and units from tap_p to vdd
-     - 28, 1, 2 and 36 units, 9.9 MOhm
+     - 25, 1, 2 and 31 units, 8.7 MOhm, switch of 1 unit at L = 0.5 um
    * - NMOS cell
-     - 4 units against 32, their sources joined through a degeneration resistor and then a common resistor to vss, with a PMOS mirror load
-     - L = 8 um, 10 and 18 resistor units
+     - 2 units against 20, their sources joined through a degeneration resistor and then a common resistor to vss, with a PMOS mirror load of 1 unit a side
+     - L = 8 um, 10 and 14 resistor units, mirror L = 20 um
    * - PMOS cell
-     - the same with PMOS devices, the common resistor to vdd and an NMOS mirror load
-     - L = 4 um, 2 units against 16, 10 and 24 resistor units
+     - the same with PMOS devices, the common resistor to vdd and an NMOS mirror load of the same size
+     - L = 10 um, 3 units against 18, 7 and 17 resistor units
    * - gain
-     - inverter on the summing node cmp, with two gate capacitors that hold cmp low while vdd ramps
-     - L = 1 um
+     - inverter on the summing node cmp, with 2 gate capacitors that hold cmp low while vdd ramps
+     - L = 0.5 um, caps L = 15 um
    * - slow node
-     - inverter of four L = 20 um units in series on each side, loaded by ten gate capacitors
-     - L = 20 um, caps L = 10 um
+     - inverter of 6 NMOS and 6 PMOS units in series, loaded by 7 gate capacitors
+     - L = 15 um, caps L = 10 um
    * - output
-     - inverter with eight PMOS units, then the output inverter with 16 NMOS units (the hold device) and 2 PMOS units, and 40 PMOS capacitors of L = 4 um from the hold gate to vdd
-     - L = 0.5 um
+     - inverter with 11 PMOS units, then the output inverter with 18 NMOS units (the hold device) and 1 PMOS unit, and 26 PMOS capacitors from the hold gate to vdd
+     - L = 0.5 um, caps L = 8 um
 
 Normal operation
 ----------------
@@ -60,7 +60,7 @@ Each cell balances when its two halves carry the same current. In weak inversion
 
    I = \frac{n V_T \ln N}{R_d}, \qquad V_{ref} = V_{GS1}(I) + 2 \frac{R_c}{R_d} n V_T \ln N
 
-where R_c is the common resistor. The second term rises with temperature and cancels the fall of V_GS1. It depends on a resistor ratio only. The first term depends on R_d through the logarithm of I alone, since both halves stay in weak inversion (4 and 2 units in parallel on the single side for this reason).
+where R_c is the common resistor. The second term rises with temperature and cancels the fall of V_GS1. It depends on a resistor ratio only. The first term depends on R_d through the logarithm of I alone, since both halves stay in weak inversion (2 and 3 units in parallel on the single side for this reason).
 
 The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip both cells sink more than they source on cmp, which stays low. With a ladder of a units below tap_n, d units of offset, s units in the group and b units above tap_p, and a : b equal to V_ref,n : V_ref,p, the trip on a falling supply (group shorted) and on a rising supply (group open) is
 
@@ -68,14 +68,14 @@ The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip b
 
    V_{fall} = (V_{ref,n} + V_{ref,p}) \frac{a + d + b}{a + b}, \qquad V_{rise} = V_{fall} \frac{a + d + s + b}{a + d + b}
 
-so the hysteresis is V_fall s / (a + d + b), 82 mV for 2 of 65 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew. At ss and ff both thresholds move the same way, and the trip moves by about 48 mV, which sets most of the corner spread.
+so the hysteresis is V_fall s / (a + d + b), 94 mV for 2 of 57 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew. At ss and ff both thresholds move the same way, and the trip moves by about 48 mV, which sets most of the corner spread.
 
 Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds, most of the 4 us to 9 us that the brown-out bench reads. A supply dip of 300 ns moves it by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
 
 Power-up
 --------
 
-The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 20 times the hold device's gate area, and through the eight PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.1 V from vdd = 1.0 V at ss_m40 and fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
+The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 23 times the hold device's gate area, and through the 11 PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.1 V from vdd = 1.0 V at ss_m40 and fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
 
 Threshold study
 ---------------
@@ -120,7 +120,7 @@ The reference candidates are compared with an ideal tap k vdd, the cells with id
    fs_125, 2.764, 2.970, 2.458, 2.564, 2.754, 2.800, 2.627, 2.677
    spread (mV), 385, 435, 577, 433, 302, 242, 143, 101
 
-The run was ``python -m odewear.design.study`` on ``sizing/por.toml`` as committed with this note. It also prints, for each corner, dVref/dvdd at the trip, the tap gain and the smallest drain-source margin above saturation at vdd = 2.55 V. Those figures at tt_27 decide the comparison.
+The run was ``python -m odewear.design.study``, now ``odewear study``, on ``sizing/por.toml`` as committed with this note. It also prints, for each corner, dVref/dvdd at the trip, the tap gain and the smallest drain-source margin above saturation at vdd = 2.55 V. Those figures at tt_27 decide the comparison.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ Sized block
 
 This section and the timing and mismatch figures below are of the first sizing, picked by hand and kept as ``sizing/por_first.toml``, with the trip bench as it was then. The searched sizings that replaced it are in Searched sizing and Search with the mismatch spread.
 
-The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2``, stopped once the trip and iq benches had finished, on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. That run, the restored run and the slope run below used the bench before its largest step was set to 50 us, when ngspice bounded it at 10 us. With 50 us the trips at tt_27 and ff_125 moved by 0.8 mV or less. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
+The sized block's falling trip, rising trip and hysteresis come from ``signoff sim signoff/por.toml trip iq ramp_10us ramp_10ms brownout glitch --schematic --samples 0 -j 2``, stopped once the trip and iq benches had finished, on ``cells/por.spice`` as committed with this note, with ``benches/trip.sp`` (50 ms each way, 2 pF on rst_n to vss on one copy and to vdd on the other, the worse copy printed). The two copies gave the same trips to 0.1 mV at every corner. That run, the restored run and the slope run below used the bench before its largest step was set to 50 us, when ngspice bounded it at 10 us. With 50 us the trips at tt_27 and ff_125 moved by 0.8 mV or less. The hand estimate is the chosen topology's cell equations, below, solved with unit-device tables of the same corner (``python -m odewear.design.study --hand``, now ``odewear study --hand``). The restored columns come from ``python -m odewear.design.trip restored``, now ``odewear restored``, which runs the same bench with every resistor unit's length scaled, on the same ladder and cells with an earlier output stage (32 hold units, 16 hold capacitors). Its unscaled figures agree with the signoff run to 0.1 mV. The supply current is the iq bench's.
 
 .. csv-table::
    :header: corner, fall_v, rise_v, hyst_mv, hand fall, hand less sim (mV), restored fall_v, restored hyst_mv, idd_ua
@@ -284,7 +284,7 @@ For each cell, with f(V_GS, V_SB) the drain current of one unit device at V_DS =
 
 The cell's share of the summed current is I_1 - I_2, and the trip is the vdd at which the NMOS cell's share at V = vdd a / T and the PMOS cell's share at V = vdd b / T add to zero, with T = a + d + b falling and T = a + d + s + b rising. The mirrors are taken as exact, and the hysteresis switch as a short. The estimate is 0 mV to 8 mV above the simulated trip at every corner. The largest difference, at the sf corners, is in the mirrors: the summing node sits near the gain inverter's threshold rather than at vdd / 2, so the PMOS mirror of the NMOS cell copies a little less than its input.
 
-The search solves these equations for thousands of candidates, so ``odewear/design/fast.py`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por_first.toml --scalar --toml``, keeps the scalar code's figures of the first sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 49 pA on the supply current, 20 nV on the hold margin and under 1 nV on the sigma, read by comparing ``odewear predict sizing/por.toml --toml`` with that file while the first sizing was the committed one.
+The search solves these equations for thousands of candidates, so ``odewear/model/fast`` solves them for many rows at once, a row being one sizing at one corner, plain or with the coefficient restored, with its own mismatch shifts. The tables of every corner and length become one spline with a fourth, piecewise constant axis that picks the table, so one call evaluates every row. Each cell's three node voltages and the ladder's two taps are found by Newton steps on all rows together, the trips by bracketed steps on all rows, and the equations themselves are those of the scalar code, unchanged. ``tests/cases/por_predicted.toml``, written by ``odewear predict sizing/por_first.toml --scalar --toml``, keeps the scalar code's figures of the first sizing, and ``tests/test_fast.py`` holds the fast code to it within 1 mV and 0.01 uA at every corner. Its largest differences are 34 nV on the falling trip, 49 pA on the supply current, 20 nV on the hold margin and under 1 nV on the sigma, read by comparing ``odewear predict sizing/por.toml --toml`` with that file while the first sizing was the committed one.
 
 The speed of both codes, and of the equations against ngspice on 20 candidates, is in the README with the runs that measured it.
 
@@ -316,7 +316,7 @@ The trip bench carries both 2 pF loads, from rst_n to vss and to vdd, on one cop
      - 0 V to 3.3 V in 100 us, 200 us at 3.3 V, to 2.0 V with 10 ns edges, 300 ns low, 150 us at 3.3 V
      - rst_min_ratio, the least rst_n / vdd from the start of the dip until 100 us after vdd is back at 3.3 V
 
-A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. The trip bench sweeps at 1.3 V in 50 ms, 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. It sweeps that slowly only through a window round each trip, 2.90 V to 2.50 V falling and 2.55 V to 3.05 V rising. Each window holds the specification's range of its trip and 50 mV more at each end, and outside them the supply moves ten times faster, where a trip would read further outside its range, not inside it. A whole run simulates 44 ms in place of 104 ms. ``python -m odewear.design.trip slope`` runs the trip bench at 50 ms and 100 ms for the 1.3 V at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on trial 794 (``make slope`` on 2 workers) moved the falling trip by +0.5 mV to +0.7 mV and the rising trip by -0.6 mV to -0.7 mV.
+A sweep of 1 ms each way, as the plan had it, would count the slow node's delay as hysteresis. The trip bench sweeps at 1.3 V in 50 ms, 26 uV per microsecond, so the few microseconds of the slow node move a trip by well under 1 mV. It sweeps that slowly only through a window round each trip, 2.90 V to 2.50 V falling and 2.55 V to 3.05 V rising. Each window holds the specification's range of its trip and 50 mV more at each end, and outside them the supply moves ten times faster, where a trip would read further outside its range, not inside it. A whole run simulates 44 ms in place of 104 ms. ``odewear slope`` runs the trip bench at 50 ms and 100 ms for the 1.3 V at tt_27, ss_m40 and ff_125 and fails if either trip moves by more than 2 mV. Its run on trial 794 (``make slope`` on 2 workers) moved the falling trip by +0.5 mV to +0.7 mV and the rising trip by -0.6 mV to -0.7 mV.
 
 .. csv-table::
    :header: corner, fall_v 50 ms, fall_v 100 ms, rise_v 50 ms, rise_v 100 ms
@@ -326,14 +326,14 @@ A sweep of 1 ms each way, as the plan had it, would count the slow node's delay 
    ss_m40, 2.7931, 2.7938, 2.8946, 2.8939
    ff_125, 2.6267, 2.6272, 2.7207, 2.7201
 
-``python -m odewear.design.figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
+``odewear figures`` reads the ramp benches' logs that signoff leaves and fails where low_to_2v55 exceeds 0.3 V, since that figure is the project's own and has no row in the specification.
 
 Start from 0 V
 --------------
 
 The trip, brownout and glitch benches used to solve their operating point with vdd already at 3.3 V. The poly resistor's model has solutions far outside the rails there, where a unit's body resistance turns negative some 230 V across it, and an operating point can land in one. Trial 721 did at tt_27, with the NMOS cell's resistor nodes near 30 kV. So did sample 42420015 of ``signoff sim signoff/por.toml trip --schematic --samples 40 --corner tt_27,ss_m40,ff_125 --seed 4242 -j 4`` at ss_m40, with the PMOS cell's resistor chains between -785 V and +371 V, and rst_n held at 0 V for the whole run. All three benches now ramp vdd from 0 V to 3.3 V in 100 us, where the operating point is all nodes at 0 V, and let the block settle released before their event. Every measure starts after the ramp and the settling.
 
-Two checks read what the runs did. ``python -m odewear.design.figures``, which ``make figures`` and CI run on signoff's output, reads every run folder of every bench, corner and sample. A run fails, by name, when a node of its initial transient solution lies more than 1 V outside 0 V to the corner's vdd, or when cell_low_v or cell_high_v does, and a run it cannot read fails too. ``odewear choose`` applies the same check to every bench run it makes. It reads the cells' resistor nodes at their chain ends only, while the initial solution lists every node.
+Two checks read what the runs did. ``odewear figures``, which ``make figures`` and CI run on signoff's output, reads every run folder of every bench, corner and sample. A run fails, by name, when a node of its initial transient solution lies more than 1 V outside 0 V to the corner's vdd, or when cell_low_v or cell_high_v does, and a run it cannot read fails too. ``odewear choose`` applies the same check to every bench run it makes. It reads the cells' resistor nodes at their chain ends only, while the initial solution lists every node.
 
 A start from 0 V alone did not keep sample 42420015. From the ramp it released, then stepped near its falling trip into a solution with xn at 19 kV. The step there was 50 us, and with ngspice's default tolerances the trips also moved with the step history: at fs_125 the falling trip read 2.6882 V from the start at 3.3 V and 2.6900 V from 0 V. The trip bench therefore also sets ``reltol=1e-4`` and ``trtol=1``, which shorten the step where the loop regenerates at a trip and leave it long on the slow sweep. With them the trips at the fifteen corners agree within 1 uV with a run of the same deck at a 10 us bound, ``reltol=1e-5`` and ``trtol=1``, composed as signoff composes it, and the bench took 22.3 s a run against 14.5 s with the defaults, averaged over the fifteen corners, both decks run side by side with three runs each at a time on an 8-core machine that a mismatch run also loaded.
 
@@ -389,7 +389,7 @@ Brown-out and glitch figures from ``signoff sim signoff/por.toml brownout glitch
 
 The least rst_n / vdd comes from the copy with 2 pF to vss, whose rst_n lags vdd's 10 ns return to 3.3 V through the two PMOS output units. It does not come from a reset.
 
-Ramp figures from ``signoff sim signoff/por.toml ramp_10us ramp_10ms --schematic --samples 0 -j 2``, with the decks as committed with this note (largest step 50 ns and 20 us). ``python -m odewear.design.figures`` on that run finds low_to_2v55 met at every corner.
+Ramp figures from ``signoff sim signoff/por.toml ramp_10us ramp_10ms --schematic --samples 0 -j 2``, with the decks as committed with this note (largest step 50 ns and 20 us). ``python -m odewear.design.figures``, now ``odewear figures``, on that run found low_to_2v55 met at every corner.
 
 .. csv-table::
    :header: corner, 10 us glitch_v, 10 us low_to_2v55, 10 us release_v, 10 ms glitch_v, 10 ms low_to_2v55, 10 ms release_v
@@ -519,7 +519,7 @@ with C_h the hold capacitors and the output PMOS gates (946 fF), C_g the hold de
 
 On the 10 us ramp the same gate equation gives the hold gate, with the slow node at the few percent of vdd that the hold inverter's PMOS gate couples into it, and rst_n follows vdd through its 2 pF until the hold device sinks the 0.66 uA that the load couples, C_L dV_rst/dt = C_L dV_dd/dt - I_o2n(V_h, V_rst). rst_n at vdd = 1.0 V is held at or below 0.3 V at ss_m40 and fs_m40. The static sink at that gate, 10.3 uA at rst_n = 0.3 V and 0.66 uA at rst_n = 3.6 mV at fs_m40, says little about the ramp, where rst_n is still coming down from vdd at 1.0 V.
 
-Each equation was held to a short bench of one copy of the first sizing's block at one point, and the ramp at ss_m40 as well. A factor of 1.5 either way is allowed, which fails a factor of 2 and leaves room for the terms left out. Figures from ``python -m odewear.design.timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note (equations 7.9 s for fifteen corners with the tables' loading, benches 30.2 s with two ngspice runs at a time, on a shared machine).
+Each equation was held to a short bench of one copy of the first sizing's block at one point, and the ramp at ss_m40 as well. A factor of 1.5 either way is allowed, which fails a factor of 2 and leaves room for the terms left out. Figures from ``python -m odewear.design.timing sizing/por.toml --compare``, now ``odewear timing``, on ``cells/por.spice`` as committed with this note (equations 7.9 s for fifteen corners with the tables' loading, benches 30.2 s with two ngspice runs at a time, on a shared machine).
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,28 @@
 import argparse
 import sys
 
-# commands with parsers of their own
-OWN = {"search": "odewear.design.search", "choose": "odewear.design.choose"}
+# Commands whose modules parse their own arguments, each with its module and the run that its main is given. They
+# follow the commands of cli's own parser in the order of the flow. A module is imported only when its command runs,
+# so that odewear --help stays quick.
+OWN = {
+    "timing": ("odewear.runs.timing", None,
+               "print the timing and charge figures at every corner, with --compare beside their bench points"),
+    "search": ("odewear.search.least_area", None, "run the least-area search of the sizing on the hand equations"),
+    "choose": ("odewear.search.choose", None,
+               "run the search's best candidates in ngspice and write the chosen sizing and its netlist"),
+    "proof": ("odewear.runs.proof", None,
+              "compare the equations' trips with ngspice's on five sizings, or draw four of them (proof draw)"),
+    "mc": ("odewear.runs.mc", None, "run fixed-seed mismatch samples of the trip bench on the schematic"),
+    "bench": ("odewear.runs.bench", None,
+              "compare the equations with ngspice's windowed trip sweep in batch sessions, or time one operating "
+              "point (bench op)"),
+    "study": ("odewear.runs.study", None,
+              "run the threshold study of the candidate topologies, or the chosen block's hand estimate (--hand)"),
+    "slope": ("odewear.runs.trip", "slope", "run the trip bench at half the sweep slope"),
+    "restored": ("odewear.runs.trip", "restored",
+                 "run the trip bench with the resistor's temperature coefficient restored"),
+    "figures": ("odewear.runs.figures", None, "check the project's own figures and the rails on signoff's runs"),
+}
 
 
 def main(argv=None):
@@ -10,54 +30,10 @@ def main(argv=None):
     if argv and argv[0] in OWN:
         import importlib
 
-        return importlib.import_module(OWN[argv[0]]).main(argv[1:])
-    parser = argparse.ArgumentParser(prog="odewear", epilog="odewear search and odewear choose take --help of their own")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    netlist = commands.add_parser("netlist", help="write a cell's schematic from its sizing")
-    netlist.add_argument("sizing")
-    netlist.add_argument("-o", "--output", required=True)
-
-    layout = commands.add_parser("layout", help="draw a cell's layout from its sizing")
-    layout.add_argument("sizing")
-    layout.add_argument("-o", "--output", required=True)
-
-    corners = commands.add_parser("corners", help="print the corners and their model sections as signoff composes them")
-    corners.add_argument("--limits", default="signoff/por.limits.toml")
-
-    tables = commands.add_parser("tables", help="sweep the unit devices at every corner into device tables")
-    tables.add_argument("-o", "--output", default="build/lut")
-    tables.add_argument("--limits", default="signoff/por.limits.toml")
-    tables.add_argument("--units", default="sizing/units.toml")
-    tables.add_argument("--workers", type=int, default=2)
-    tables.add_argument("--corner", action="append", help="only this corner (repeatable)")
-
-    predict = commands.add_parser("predict", help="print a sizing's figures at every corner from the hand equations")
-    predict.add_argument("sizing")
-    predict.add_argument("--tables", default="build/lut")
-    predict.add_argument("--limits", default="signoff/por.limits.toml")
-    predict.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    predict.add_argument("--workers", type=int, default=2, help="processes a corner at a time, with --scalar")
-    predict.add_argument("--scalar", action="store_true",
-                         help="solve the equations corner by corner with scalar root finding, as before the fast ones")
-    predict.add_argument("--toml", action="store_true", help="print the figures as TOML at full precision")
-    predict.add_argument("--simulate", action="store_true",
-                         help="also sweep the block in ngspice at each corner and print both")
-    predict.add_argument("--folder", default="build/predict", help="where the ngspice runs of --simulate go")
-
-    size = commands.add_parser("size", help="pick the ladder's unit counts from the hand equations and print the sizing")
-    size.add_argument("sizing")
-    size.add_argument("--tables", default="build/lut")
-    size.add_argument("--limits", default="signoff/por.limits.toml")
-    size.add_argument("--target", type=float, default=2.70, help="falling trip at tt_27, V")
-    size.add_argument("--most", type=int, default=100, help="most ladder units")
-    size.add_argument("--workers", type=int, default=2)
-
-    rings = commands.add_parser("check-rings", help="confirm that every pair and ladder sits in a closed guard ring")
-    rings.add_argument("layouts", nargs="+",
-                       help="GDS files, or folders in which every GDS file that holds a pair or a ladder is checked")
-    rings.add_argument("--kit", default="sky130A")
-
+        module, run, _ = OWN[argv[0]]
+        command = importlib.import_module(module).main
+        return command(argv[1:]) if run is None else command(run, argv[1:])
+    parser = parser_of_commands()
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -73,8 +49,8 @@ def main(argv=None):
             build_tables(arguments)
         elif arguments.command == "predict":
             return predict_figures(arguments)
-        elif arguments.command == "size":
-            return size_ladder(arguments)
+        elif arguments.command == "area":
+            return print_area(arguments)
         elif arguments.command == "check-rings":
             from .layout.check import report_rings
             if not report_rings(arguments.layouts, arguments.kit):
@@ -83,6 +59,60 @@ def main(argv=None):
         print(f"odewear: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def parser_of_commands():
+    parser = argparse.ArgumentParser(prog="odewear", description="sizing, layout and runs of the block on SKY130",
+                                     epilog="every command takes --help of its own")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
+
+    def command(name, line):
+        return commands.add_parser(name, help=line, description=line)
+
+    corners = command("corners", "print the corners and their model sections as signoff composes them")
+    corners.add_argument("--limits", default="signoff/por.limits.toml")
+
+    tables = command("tables", "sweep the unit devices at every corner into device tables")
+    tables.add_argument("-o", "--output", default="build/lut")
+    tables.add_argument("--limits", default="signoff/por.limits.toml")
+    tables.add_argument("--units", default="sizing/units.toml")
+    tables.add_argument("--workers", type=int, default=2)
+    tables.add_argument("--corner", action="append", help="only this corner (repeatable)")
+
+    netlist = command("netlist", "write a cell's schematic from its sizing")
+    netlist.add_argument("sizing")
+    netlist.add_argument("-o", "--output", required=True)
+
+    layout = command("layout", "draw a cell's layout from its sizing")
+    layout.add_argument("sizing")
+    layout.add_argument("-o", "--output", required=True)
+
+    rings = command("check-rings", "confirm that every pair and ladder sits in a closed guard ring")
+    rings.add_argument("layouts", nargs="+",
+                       help="GDS files, or folders in which every GDS file that holds a pair or a ladder is checked")
+    rings.add_argument("--kit", default="sky130A")
+
+    predict = command("predict", "print a sizing's figures at every corner from the hand equations")
+    predict.add_argument("sizing")
+    predict.add_argument("--tables", default="build/lut")
+    predict.add_argument("--limits", default="signoff/por.limits.toml")
+    predict.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    predict.add_argument("--workers", type=int, default=2, help="processes a corner at a time, with --scalar")
+    predict.add_argument("--scalar", action="store_true",
+                         help="solve the equations corner by corner with scalar root finding, as before the fast ones")
+    predict.add_argument("--toml", action="store_true", help="print the figures as TOML at full precision")
+    predict.add_argument("--simulate", action="store_true",
+                         help="also sweep the block in ngspice at each corner and print both")
+    predict.add_argument("--folder", default="build/predict", help="where the ngspice runs of --simulate go")
+
+    area = command("area", "print a sizing's area from the footprints of its groups' drawn units")
+    area.add_argument("sizing")
+    area.add_argument("--units", default="sizing/units.toml")
+
+    # listed for the help only, since main hands these to their modules before parsing
+    for name, (_, _, line) in OWN.items():
+        commands.add_parser(name, help=line, add_help=False)
+    return parser
 
 
 def print_corners(limits):
@@ -100,7 +130,7 @@ def print_corners(limits):
 
 
 def predict_figures(arguments):
-    from .design import equations, fast
+    from .model import equations, fast
 
     if arguments.scalar:
         predictions = equations.predict(arguments.sizing, arguments.tables, arguments.limits, arguments.corner,
@@ -122,7 +152,7 @@ def predict_figures(arguments):
     print(text, flush=True)
     if not arguments.simulate:
         return 0
-    from .design.reference import comparison, simulate
+    from .runs.reference import comparison, simulate
 
     text, _, failed = comparison(predictions, simulate(arguments.sizing, predictions, arguments.folder, arguments.limits,
                                                        arguments.workers))
@@ -130,19 +160,18 @@ def predict_figures(arguments):
     return 1 if failed else 0
 
 
-def size_ladder(arguments):
-    from .design.size import size, summary, written
+def print_area(arguments):
+    from .layout.footprint import FootprintError, footprint_table
+    from .model.area import area, report
+    from .model.ladder import EquationError
+    from .sizing import SizingError, read_sizing
 
-    def say(text):
-        print(text, file=sys.stderr, flush=True)
-
-    chosen, choices = size(arguments.sizing, arguments.tables, arguments.limits, arguments.target, arguments.most,
-                           arguments.workers, say)
-    if chosen is None:
-        say(f"no ladder of the {len(choices)} candidates passes every corner")
+    try:
+        found = area(read_sizing(arguments.sizing), footprint_table(arguments.units))
+    except (EquationError, FootprintError, SizingError) as error:
+        print(f"odewear area: {error}", file=sys.stderr)
         return 1
-    say(summary(chosen))
-    print(written(arguments.sizing, chosen.counts), end="")
+    print(report(found))
     return 0
 
 

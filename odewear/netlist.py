@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design.equations import read_sizing
+from .sizing import read_sizing
 
 TEMPLATES = Path(__file__).parent / "templates"
 

@@ -8,7 +8,7 @@ from scipy.interpolate import NdBSpline, RegularGridInterpolator, make_interp_sp
 from scipy.optimize import brentq
 
 from .kit import Kit, read_corners, temperature_factor
-from .spice import Pool, Request
+from .spice.runner import Pool, Request
 
 GENERATOR = "odewear tables"
 KINDS = ("nfet", "pfet")

@@ -7,14 +7,15 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from odewear.design import area as areas
-from odewear.design.area import ROUTING_FACTOR, area, footprint_table, pitch, template_groups
-from odewear.design.equations import read_sizing
-from odewear.design.ladder import EquationError
+from odewear.cli import main
 from odewear.layout.cells import write_layout
+from odewear.layout.footprint import FootprintError, footprint_table, pitch
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
+from odewear.model.area import ROUTING_FACTOR, area, template_groups
+from odewear.model.ladder import EquationError
 from odewear.netlist import render
+from odewear.sizing import read_sizing
 from odewear.tables import LENGTHS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,14 +105,14 @@ def test_pitch_takes_the_widest_layer_in_each_direction():
 def test_a_layer_without_a_spacing_rule_fails():
     part = SimpleNamespace(cell=SimpleNamespace(name="stand-in"),
                            extents={"poly": db.Box(0, 0, 10, 10), "met2": db.Box(0, 0, 10, 10)})
-    with pytest.raises(EquationError, match="met2"):
+    with pytest.raises(FootprintError, match="met2"):
         pitch(part, {"poly": "poly.2"}, set())
 
 
 @pytest.mark.parametrize("path, says", [(CASES / "missing.toml", "no unit list"), (CASES / "units_garbled.toml",
                                                                                       "cannot be read")])
 def test_missing_or_garbled_unit_list_fails(path, says):
-    with pytest.raises(EquationError, match=says):
+    with pytest.raises(FootprintError, match=says):
         footprint_table(str(path))
 
 
@@ -212,14 +213,14 @@ def test_section_that_is_not_a_table_fails(sizing, table):
 
 
 def test_garbled_and_older_sizing_files_fail(capsys):
-    assert areas.main([str(CASES / "por_garbled.toml"), "--units", str(UNITS)]) == 1
+    assert main(["area", str(CASES / "por_garbled.toml"), "--units", str(UNITS)]) == 1
     assert "cannot be read" in capsys.readouterr().err
-    assert areas.main([str(CASES / "por_sizing.toml"), "--units", str(UNITS)]) == 1
+    assert main(["area", str(CASES / "por_sizing.toml"), "--units", str(UNITS)]) == 1
     assert "has no hold_caps" in capsys.readouterr().err
 
 
 def test_committed_sizing_prints_every_group(capsys):
-    assert areas.main([str(SIZING), "--units", str(UNITS)]) == 0
+    assert main(["area", str(SIZING), "--units", str(UNITS)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 2 + len(area(read_sizing(SIZING), footprint_table(str(UNITS))).groups)
     assert printed[-1].startswith("footprints ") and "block" in printed[-1]

@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import study, trip
-from odewear.design.timing import deck_parameters
-from odewear.design.equations import read_sizing
+from odewear.spice.deck import compose
+from odewear.spice.log import figures
+from odewear.spice.runner import batch
+from odewear.model.timing import deck_parameters
+from odewear.sizing import read_sizing
 from odewear.kit import Kit, read_corners
 from odewear.netlist import render
 
@@ -26,8 +28,8 @@ def compare(bench, fine, corner, names, parameters, folder):
     # a copy of the sizing, so that the test does not move when the committed sizing changes
     cells = render(read_sizing(CASES / "por_trial794.toml"), "tests/cases/por_trial794.toml")
     header = Kit().header(CORNERS[corner])
-    coarse = trip.figures(study.ngspice(trip.compose(header, cells, bench, parameters[0]), folder / "coarse"), names)
-    fine = trip.figures(study.ngspice(trip.compose(header, cells, fine, parameters[1]), folder / "fine"), names)
+    coarse = figures(batch(compose(header, cells, bench, parameters[0]), folder / "coarse"), names)
+    fine = figures(batch(compose(header, cells, fine, parameters[1]), folder / "fine"), names)
     for name in names:
         assert abs(fine[name] - coarse[name]) <= MOVED[name], \
             f"{name} {coarse[name]:.4f} with the bench's steps and {fine[name]:.4f} ten times finer at {corner}"

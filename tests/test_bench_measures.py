@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import rails
+from odewear.spice import rails
 
 ROOT = Path(__file__).parent.parent
 STANDIN = Path(__file__).parent / "cases" / "standin_por.spice"

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import study, trip
-from odewear.design.equations import read_sizing
+from odewear.spice.deck import compose
+from odewear.spice.log import figures
+from odewear.spice.runner import batch
+from odewear.sizing import read_sizing
 from odewear.kit import Kit, read_corners
 from odewear.netlist import render
 
@@ -21,8 +23,8 @@ CLEAN_RELEASE = 0.16
 
 def run(bench, corner, parameters, names, folder):
     netlist = render(read_sizing(CASE), "tests/cases/por_trial794.toml")
-    deck = trip.compose(Kit().header(CORNERS[corner]), netlist, bench, parameters)
-    return trip.figures(study.ngspice(deck, folder), names)
+    deck = compose(Kit().header(CORNERS[corner]), netlist, bench, parameters)
+    return figures(batch(deck, folder), names)
 
 
 def finer(bench, changes):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design.study import values
+from odewear.spice.log import values
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"

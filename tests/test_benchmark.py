@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from odewear import benchmark, window
-from odewear.benchmark import BenchError
-from odewear.design import equations, reference
+from odewear.model import equations
+from odewear.model.ladder import EquationError
+from odewear.runs import bench as benchmark, reference
+from odewear.runs.bench import BenchError
+from odewear.spice import rails, window
 from odewear.kit import Corner, Kit, read_corners
 from odewear.netlist import parameters, render
-from odewear.spice import Session
+from odewear.spice.runner import Session
 from odewear.tables import LENGTHS, TableError, Tables
 
 ROOT = Path(__file__).parent.parent
@@ -174,10 +176,10 @@ def test_trips_without_a_vector_or_a_window_fail():
 def test_a_point_just_past_the_rails_fails_the_windows(en, ep, outside):
     # the point of ep sits at vdd = 2.7629 V, so 1 V above it is 3.7629 V
     if outside is None:
+        assert rails.swept_check(swept(en, ep)) is None
         assert window.trips(swept(en, ep)) == pytest.approx((2.6815, 2.7604), abs=1e-12)
         return
-    with pytest.raises(window.WindowError, match=rf"{re.escape(outside)} at .* outside the rails"):
-        window.trips(swept(en, ep))
+    assert re.search(rf"{re.escape(outside)} at .* outside the rails", rails.swept_check(swept(en, ep)))
 
 
 def test_the_guess_is_the_mean_of_the_two_trips_and_every_node_is_needed():
@@ -202,7 +204,7 @@ def test_the_largest_difference_is_found_in_either_row(differences, expected):
 
 def test_no_difference_and_a_garbled_difference():
     assert benchmark.largest({}) is None
-    with pytest.raises(BenchError):
+    with pytest.raises(EquationError):
         benchmark.largest({"a": 1.0, "b": math.nan})
 
 
@@ -336,7 +338,7 @@ def run_bench(monkeypatch, tmp_path, spice_failures):
         return trips, dict.fromkeys(spice_failures, "no crossing"), {"loading": 1.0, "solving": 4.0, "loads": 1}
 
     monkeypatch.setattr(benchmark, "equation_trips", fake_equations(set()))
-    monkeypatch.setattr(benchmark, "spice_trips", spice)
+    monkeypatch.setattr(benchmark.window, "spice_trips", spice)
     return benchmark.main(["--count", "2", "--limits", str(CASES / "limits_tt_27.toml"), "--folder", str(tmp_path),
                            "--workers", "1"])
 
@@ -374,7 +376,7 @@ def committed_trips(base, trip_nodes, tmp_path_factory):
 @pytest.fixture(scope="module")
 def trip_nodes(base):
     """The equations' node voltages at the committed sizing's trips at tt_27, the windows' initial guess."""
-    from odewear.design import fast
+    from odewear.model import fast
 
     return fast.evaluate(fast.Engine(ROOT / "build/lut"), [base], ["tt_27"], sigma=False, hold=False,
                          timing=False)[0]["tt_27"].nodes

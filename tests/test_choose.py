@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from odewear.design import choose, search
-from odewear.design.fast import Figures
+from odewear.search import choose, least_area as search
+from odewear.model.fast import Figures
 
 BOUNDS = {("trip", "fall_v"): (2.55, 2.85)}
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import figures
-from odewear.design.study import StudyError
+from odewear.runs import figures
+from odewear.spice.log import SpiceError
 
 LIMITS = {("ramp_10us", "low_to_2v55"): (float("-inf"), 0.3)}
 
@@ -43,15 +43,15 @@ def test_worst_comes_first_in_both_orders(tmp_path):
 
 
 def test_missing_run_or_figure_or_garbled_value_fails(tmp_path):
-    with pytest.raises(StudyError):
+    with pytest.raises(SpiceError):
         figures.check(tmp_path, LIMITS)
     place = tmp_path / "spec" / "ramp_10us" / "tt_27"
     place.mkdir(parents=True)
     (place / "run.log").write_text("glitch_v = 1.0e-02\n")
-    with pytest.raises(StudyError):
+    with pytest.raises(SpiceError):
         figures.check(tmp_path, LIMITS)
     (place / "run.log").write_text("low_to_2v55 = 0.1x\n")
-    with pytest.raises(StudyError):
+    with pytest.raises(SpiceError):
         figures.check(tmp_path, LIMITS)
 
 

@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 
 from odewear.cli import main
-from odewear.design import study
-from odewear.design.ladder import read_unit
+from odewear.spice import deck
+from odewear.model.ladder import read_unit
 from odewear.kit import SPICEINIT, Corner, Kit, KitError, read_corners, temperature_factor
-from odewear.spice import Pool, Request
+from odewear.spice.runner import Pool, Request
 from odewear.tables import Tables, body_factor
 
 ROOT = Path(__file__).parent.parent
@@ -186,6 +186,6 @@ def test_one_temperature_factor_gives_what_the_three_old_places_gave():
     tc1, tc2, tnom = -1.47e-3 - 5e-7 * 2000, 2.7e-6, 25.0
     hand = 1 + tc1 * (125 - tnom) + tc2 * (125 - tnom) ** 2
     assert temperature_factor(125.0, tc1, tc2, tnom) == pytest.approx(hand, rel=1e-12)
-    assert study.length_scale(corner, study.body_coefficients(kit)) == pytest.approx(hand, rel=1e-12)
+    assert deck.length_scale(corner, deck.body_coefficients(kit)) == pytest.approx(hand, rel=1e-12)
     assert body_factor(125.0, Tables(ROOT / "build/lut").coefficients("tt_125")) == pytest.approx(hand, rel=1e-9)
     assert read_unit(kit, corner, 0.35, 20.0).temperature_factor("body", 125.0) == pytest.approx(hand, rel=1e-12)

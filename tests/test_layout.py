@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from odewear import cli
-from odewear.design.equations import read_sizing
+from odewear.sizing import read_sizing
 from odewear.layout.cells import common_centroid, pair, write_layout
 from odewear.layout.check import check_layout, report_rings
 from odewear.layout.draw import DBU, new_layout

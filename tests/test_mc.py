@@ -1,7 +1,7 @@
 import pytest
 
-from odewear.design import mc
-from odewear.design.mc import MonteCarloError
+from odewear.runs import mc
+from odewear.runs.mc import MonteCarloError
 
 
 def samples(falls, rise=2.8):

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import equations, fast, reference
-from odewear.design.ladder import EquationError
+from odewear.model import equations, fast
+from odewear.runs import reference
+from odewear.model.ladder import EquationError
 from odewear.kit import Kit, read_corners
 
 ROOT = Path(__file__).parent.parent

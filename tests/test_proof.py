@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import proof
-from odewear.design.proof import ProofError
+from odewear.runs import proof
+from odewear.runs.proof import ProofError
 from odewear.netlist import parameters, render
 
 from test_benchmark import active, instances

@@ -1,6 +1,7 @@
 import pytest
 
-from odewear.design import figures, rails
+from odewear.runs import figures
+from odewear.spice import rails
 
 START = """Circuit: * trip
 Initial Transient Solution
@@ -134,8 +135,8 @@ def test_main_passes_runs_within_the_rails(tmp_path):
 
 
 def test_no_bench_run_fails(tmp_path):
-    with pytest.raises(figures.StudyError, match="no bench runs"):
+    with pytest.raises(figures.SpiceError, match="no bench runs"):
         figures.rail_rows(tmp_path)
     (tmp_path / "spec" / "trip").mkdir(parents=True)
-    with pytest.raises(figures.StudyError, match="no run folder"):
+    with pytest.raises(figures.SpiceError, match="no run folder"):
         figures.rail_rows(tmp_path)

@@ -10,10 +10,11 @@ from pathlib import Path
 import optuna
 import pytest
 
-from odewear.design import choose, search
-from odewear.design.fast import Figures
-from odewear.design.timing import Stimuli
+from odewear.search import choose, least_area as search
+from odewear.model.fast import Figures
+from odewear.model.timing import Stimuli
 from odewear.kit import read_corners
+from odewear.spice.bench import trip_bench
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -440,21 +441,23 @@ def test_a_closed_loop_run_that_cannot_be_judged_is_a_miss(monkeypatch):
 
 @pytest.mark.slow
 def test_a_start_at_3v3_puts_trial_721_outside_the_rails(tmp_path):
-    from odewear.design import rails
-    from odewear.design.study import ngspice
-    from odewear.design.trip import compose
     from odewear.kit import Kit
     from odewear.netlist import render
+    from odewear.spice.bench import trip_bench
+    from odewear.spice.deck import compose
+    from odewear.spice.rails import RailError
+    from odewear.spice.runner import batch
 
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
     kit = Kit()
     sizing = search.read_sizing(CASES / "por_trial721.toml")
     # only the start of the run is read, so the sweeps are ten times as fast and the supply settles a tenth as long
-    log = ngspice(compose(kit.header(corner), render(sizing, "tests/cases/por_trial721.toml"),
-                          (CASES / "trip_from_3v3.sp").read_text(), {"sweep": "5m", "settle": "0.2m"}), tmp_path / "721")
-    assert rails.problem(log, corner.vdd).startswith("the transient starts with xdut.")
+    deck = compose(kit.header(corner), render(sizing, "tests/cases/por_trial721.toml"),
+                   (CASES / "trip_from_3v3.sp").read_text(), {"sweep": "5m", "settle": "0.2m"})
+    with pytest.raises(RailError, match="the transient starts with xdut."):
+        batch(deck, tmp_path / "721")
     sizing = search.read_sizing(ROOT / "sizing/por_first.toml")
-    found, reason = choose.trip_bench(render(sizing, "sizing/por_first.toml"), kit, corner, tmp_path / "first")
+    found, reason = trip_bench(render(sizing, "sizing/por_first.toml"), kit, corner, tmp_path / "first")
     assert reason is None and 2.55 <= found[0] <= 2.85
 
 
@@ -514,9 +517,9 @@ def test_a_missing_timing_figure_fails_its_row(budgets, key, constraint):
 
 @pytest.mark.slow
 def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
-    from odewear.design.trip import run
     from odewear.kit import Kit
     from odewear.netlist import render
+    from odewear.spice.bench import trip_figures as run
 
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
     sizing = search.read_sizing(CASES / "por_trial721.toml")
@@ -529,8 +532,8 @@ def test_searched_sizing_trips_in_the_window_in_the_trip_bench(tmp_path):
 def brownout_trials(tmp_path_factory):
     """The delay row and the equations' detection at ss_m40 of trials 769 and 794, least-area feasible trials of an
     earlier search, and the brownout bench's detection there, one run of each."""
-    from odewear.design import fast
-    from odewear.design.timing import brownout_detection
+    from odewear.model import fast
+    from odewear.runs.timing import brownout_detection
     from odewear.kit import Kit
     from odewear.netlist import render
 
@@ -556,7 +559,8 @@ def brownout_trials(tmp_path_factory):
 @pytest.mark.slow
 @pytest.mark.parametrize("trial", [769, 794])
 def test_the_detection_agrees_with_the_brownout_bench(brownout_trials, trial):
-    from odewear.design.timing import DETECT_TOLERANCE, Point
+    from odewear.model.timing import DETECT_TOLERANCE
+    from odewear.runs.timing import Point
 
     _, equation, bench = brownout_trials[trial]
     point = Point("detection", "ss_m40", 1e6 * equation, 1e6 * bench, "us", DETECT_TOLERANCE)
@@ -579,7 +583,7 @@ def test_the_seed_4242_sample_that_started_outside_the_rails_trips(tmp_path):
     # from the trip bench that solved its operating point at 3.3 V, this sample held rst_n at 0 V for the whole run
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "ss_m40")
     netlist = render(search.read_sizing(CASES / "por_trial794.toml"), "tests/cases/por_trial794.toml")
-    found, reason = choose.trip_bench(netlist, Kit(), corner, tmp_path, seed=42420015)
+    found, reason = trip_bench(netlist, Kit(), corner, tmp_path, seed=42420015)
     assert reason is None
     assert found == pytest.approx((2.741327, 2.840929), abs=2e-4)
 
@@ -592,6 +596,6 @@ def test_the_sample_that_stuck_with_the_trapezoidal_rule_releases(tmp_path):
     # sample 25 of trial 794 at tt_27
     corner = next(corner for corner in read_corners(LIMITS) if corner.name == "tt_27")
     netlist = render(search.read_sizing(CASES / "por_trial794.toml"), "tests/cases/por_trial794.toml")
-    found, reason = choose.trip_bench(netlist, Kit(), corner, tmp_path, seed=25)
+    found, reason = trip_bench(netlist, Kit(), corner, tmp_path, seed=25)
     assert reason is None
     assert 2.55 <= found[0] <= 2.85 and found[1] > found[0]

@@ -3,12 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from odewear import spice
-from odewear.design import reference, study
-from odewear.design.ladder import EquationError
-from odewear.design.study import StudyError
+from odewear.spice import runner as spice
+from odewear.runs import reference, timing
 from odewear.kit import read_corners
-from odewear.spice import Pool, Request, Session, SessionError
+from odewear.spice.runner import Pool, Request, Session, SessionError
 
 pytestmark = pytest.mark.slow
 
@@ -271,9 +269,9 @@ def test_batch_fails_on_a_voiding_line(tmp_path):
         spice.batch(DIVIDER.format(extra=NEVER), tmp_path)
 
 
-@pytest.mark.parametrize("runner, error", [(study.ngspice, StudyError), (reference.run, EquationError)])
-def test_each_module_keeps_its_own_error(runner, error, tmp_path):
-    with pytest.raises(error, match="ngspice failed in"):
+@pytest.mark.parametrize("runner", [spice.batch, reference.run, timing.run])
+def test_every_single_run_fails_with_the_runner_s_error(runner, tmp_path):
+    with pytest.raises(spice.BatchError, match="ngspice failed in"):
         runner(DIVIDER.format(extra=NEVER), tmp_path)
 
 

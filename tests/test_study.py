@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from odewear.design import study, trip
-from odewear import spice
+from odewear.runs import study, trip
+from odewear.spice import deck, log as logs
+from odewear.spice import runner as spice
+from odewear.spice.log import SpiceError
 from odewear.kit import Corner
 
 CASES = Path(__file__).parent / "cases"
@@ -18,46 +20,46 @@ def corner(name, process, temp, res="typ"):
 
 def test_restored_length_at_125_c_matches_the_hand_value():
     hand = 1 + (-1.47e-3 - 5e-7 * 2000) * 100 + 2.7e-6 * 100 ** 2
-    assert study.length_scale(corner("tt_125", "tt", 125), BODY) == pytest.approx(hand, rel=0.01)
+    assert deck.length_scale(corner("tt_125", "tt", 125), BODY) == pytest.approx(hand, rel=0.01)
     assert hand == pytest.approx(0.78, abs=1e-3)
 
 
 def test_restored_length_takes_the_corner_sheet_resistance():
-    slow = study.length_scale(corner("ss_m40", "ss", -40, "high"), BODY)
-    fast = study.length_scale(corner("ff_m40", "ff", -40, "low"), BODY)
+    slow = deck.length_scale(corner("ss_m40", "ss", -40, "high"), BODY)
+    fast = deck.length_scale(corner("ff_m40", "ff", -40, "low"), BODY)
     assert slow == pytest.approx(1 + 65 * (1.47e-3 + 5e-7 * 2300) + 2.7e-6 * 65 ** 2)
     assert fast == pytest.approx(1 + 65 * (1.47e-3 + 5e-7 * 1700) + 2.7e-6 * 65 ** 2)
     assert slow > fast
 
 
 def test_restored_length_is_one_at_the_nominal_temperature():
-    assert study.length_scale(corner("tt_25", "tt", 25), BODY) == pytest.approx(1.0)
+    assert deck.length_scale(corner("tt_25", "tt", 25), BODY) == pytest.approx(1.0)
 
 
 def test_unknown_sheet_resistance_fails():
-    with pytest.raises(study.StudyError):
-        study.length_scale(Corner("odd", "tt", 27, 3.3, "nokit", "nokit"), BODY)
+    with pytest.raises(SpiceError):
+        deck.length_scale(Corner("odd", "tt", 27, 3.3, "nokit", "nokit"), BODY)
 
 
 def test_garbled_coefficient_fails():
-    with pytest.raises(study.StudyError):
-        study.length_scale(corner("tt_125", "tt", 125), {**BODY, "tc1": "-1.47e-3*sw_other_rs"})
-    with pytest.raises(study.StudyError):
-        study.evaluate("import os", 2000)
+    with pytest.raises(SpiceError):
+        deck.length_scale(corner("tt_125", "tt", 125), {**BODY, "tc1": "-1.47e-3*sw_other_rs"})
+    with pytest.raises(SpiceError):
+        deck.evaluate("import os", 2000)
 
 
 def test_restore_scales_every_unit_and_nothing_else():
     netlist = ("xr1 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.0\n"
                "xr2 b c vss sky130_fd_pr__res_xhigh_po w=0.35 l=20\n"
                "xm1 d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=8.0\n")
-    restored = study.restore(netlist, 0.78)
+    restored = deck.restore(netlist, 0.78)
     assert restored.count("l=15.6") == 2
     assert "l=8.0" in restored and "w=0.35" in restored
 
 
 def test_restore_without_a_resistor_fails():
-    with pytest.raises(study.StudyError):
-        study.restore("xm1 d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=8.0\n", 0.78)
+    with pytest.raises(SpiceError):
+        deck.restore("xm1 d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=8.0\n", 0.78)
 
 
 def test_crossing_of_tap_and_reference():
@@ -99,16 +101,16 @@ def test_spread_in_both_orders_and_with_a_missing_trip():
 
 
 def test_values_reads_figures_and_refuses_garbled_ones():
-    assert study.values("fall_v = 2.71e+00\nnoise\n") == {"fall_v": 2.71}
-    with pytest.raises(study.StudyError):
-        study.values("fall_v = 2.71e+00x\n")
+    assert logs.values("fall_v = 2.71e+00\nnoise\n") == {"fall_v": 2.71}
+    with pytest.raises(SpiceError):
+        logs.values("fall_v = 2.71e+00x\n")
 
 
 def test_figures_need_every_trip_figure():
     log = "fall_v = 2.70e+00\nrise_v = 2.80e+00\nhyst_mv = 1.0e+02\n"
-    assert trip.figures(log) == {"fall_v": 2.7, "rise_v": 2.8, "hyst_mv": 100.0}
-    with pytest.raises(study.StudyError):
-        trip.figures("fall_v = 2.70e+00\nrise_v = 2.80e+00\n")
+    assert logs.figures(log, ("fall_v", "rise_v", "hyst_mv")) == {"fall_v": 2.7, "rise_v": 2.8, "hyst_mv": 100.0}
+    with pytest.raises(SpiceError):
+        logs.figures("fall_v = 2.70e+00\nrise_v = 2.80e+00\n", ("fall_v", "rise_v", "hyst_mv"))
 
 
 def test_window_misses_just_past_each_limit():
@@ -135,21 +137,21 @@ def test_limits_read_the_trip_rows():
 def test_limits_without_trip_rows_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "area"\nfigure = "por.area_um2"\nmax = 15000\n')
-    with pytest.raises(study.StudyError):
+    with pytest.raises(trip.TripError):
         trip.limits(path)
 
 
 def test_compose_puts_parameters_after_the_deck_own():
     bench = "* title\n.param sweep=50m\nv1 a 0 1\n.control\nrun\n.endc\n.end\n"
-    text = trip.compose(".temp 27", "* cells", bench, {"sweep": "100m"})
+    text = deck.compose(".temp 27", "* cells", bench, {"sweep": "100m"})
     assert text.index(".param sweep=100m") > text.index(".param sweep=50m")
     assert text.index(".param sweep=100m") < text.index(".control")
     assert text.count(".end\n") == 1 and text.startswith("* title\n.temp 27")
 
 
 def test_compose_without_title_fails():
-    with pytest.raises(study.StudyError):
-        trip.compose(".temp 27", "* cells", "v1 a 0 1\n.end\n")
+    with pytest.raises(SpiceError):
+        deck.compose(".temp 27", "* cells", "v1 a 0 1\n.end\n")
 
 
 class Exponential:

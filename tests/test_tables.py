@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from odewear.kit import read_corners
-from odewear.spice import Request, Session
+from odewear.spice.runner import Request, Session
 from odewear.tables import (GENERATOR, VDS, VGS, VSB, TableError, Tables, body_factor, build, read_units,
                             unit_resistance)
 
@@ -115,7 +115,8 @@ def test_gate_voltage_of_a_diode_stack_matches_an_operating_point(tables, sessio
 
 @pytest.mark.slow
 def test_gate_capacitance_near_zero_bias_matches_a_transient(tables, tmp_path):
-    from odewear.design.study import ngspice, values
+    from odewear.spice.log import values
+    from odewear.spice.runner import batch as ngspice
     from odewear.kit import Kit
 
     # 1 uA into each unit's gate, its drain, source and body on vss, from 0 V to 0.3 V across, where the kit's model

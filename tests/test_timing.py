@@ -5,9 +5,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from odewear.design import equations, timing
-from odewear.design.ladder import EquationError
-from odewear.design.timing import Gates
+from odewear.model import equations, timing
+from odewear.model.fast.checks import predict
+from odewear.runs import timing as timing_runs
+from odewear.model.ladder import EquationError
+from odewear.model.timing import Gates
 from odewear.kit import Kit, read_corners
 from odewear.tables import Tables
 
@@ -328,22 +330,22 @@ def test_missing_limits_fail(tmp_path):
 
 def test_netlist_without_the_block_fails(tmp_path):
     with pytest.raises(EquationError, match="no netlist"):
-        timing.block_netlist(tmp_path / "por.spice")
+        timing_runs.block_netlist(tmp_path / "por.spice")
     (tmp_path / "por.spice").write_text(".subckt pair a b\n.ends\n")
     with pytest.raises(EquationError, match="defines no subcircuit por"):
-        timing.block_netlist(tmp_path / "por.spice")
+        timing_runs.block_netlist(tmp_path / "por.spice")
 
 
 def test_decks_carry_the_stimuli():
-    deck = timing.dip_deck("* header\n", ".subckt por vdd vss rst_n\n.ends\n", stimuli(), 1.0734)
+    deck = timing_runs.dip_deck("* header\n", ".subckt por vdd vss rst_n\n.ends\n", stimuli(), 1.0734)
     assert "pwl(0 3 1e-06 3 2e-06 2 1.2e-05 2)" in deck
     assert "when v(xq.slow)=1.073400 fall=1" in deck
-    deck = timing.glitch_deck("* header\n", ".subckt por vdd vss rst_n\n.ends\n", stimuli())
+    deck = timing_runs.glitch_deck("* header\n", ".subckt por vdd vss rst_n\n.ends\n", stimuli())
     assert "pwl(0 3 2e-07 3 2.1e-07 2 3.1e-07 2 3.2e-07 3)" in deck and "ch rst vdd 1e-12" in deck
 
 
 def test_missing_sizing_fails_the_command(tmp_path, capsys):
-    assert timing.main([str(tmp_path / "por.toml"), "--limits", str(LIMITS), "--benches", str(BENCHES)]) == 1
+    assert timing_runs.main([str(tmp_path / "por.toml"), "--limits", str(LIMITS), "--benches", str(BENCHES)]) == 1
     assert "no sizing file" in capsys.readouterr().err
 
 
@@ -415,14 +417,14 @@ def test_checks_pick_the_least_charge_of_every_corner(charge, lowest):
     (1.0, 0.0, False), (math.nan, 1.0, False),
 ])
 def test_agreement_within_the_tolerance(equation, bench, agrees):
-    assert timing.Point("point", "tt_27", equation, bench, "V").agrees is agrees
+    assert timing_runs.Point("point", "tt_27", equation, bench, "V").agrees is agrees
 
 
 @pytest.mark.parametrize("equation, bench, agrees", [
     (1.0, 1.25 * (1 + 1e-6), False), (1.25 * (1 + 1e-6), 1.0, False), (1.0, 1.249, True), (1.249, 1.0, True),
 ])
 def test_the_detection_agrees_within_its_own_tolerance(equation, bench, agrees):
-    assert timing.Point("detection", "ss_m40", equation, bench, "us", timing.DETECT_TOLERANCE).agrees is agrees
+    assert timing_runs.Point("detection", "ss_m40", equation, bench, "us", timing.DETECT_TOLERANCE).agrees is agrees
 
 
 # against the benches on the committed block
@@ -433,14 +435,14 @@ def predicted():
     # make test builds the tables first, so missing ones are a failure here, never a skip
     if not all((TABLES / f"{name}.npz").is_file() for name in CORNERS):
         pytest.fail(f"the device tables of the fifteen corners are not in {TABLES}: run make tables")
-    return timing.predict(SIZING, TABLES, LIMITS, BENCHES)
+    return predict(SIZING, TABLES, LIMITS, BENCHES)
 
 
 @pytest.fixture(scope="module")
 def setting():
     sizing = equations.read_sizing(SIZING)
     timing.check_sizing(sizing)
-    return sizing, Tables(TABLES), Kit(), timing.read_stimuli(BENCHES, LIMITS), timing.block_netlist(NETLIST)
+    return sizing, Tables(TABLES), Kit(), timing.read_stimuli(BENCHES, LIMITS), timing_runs.block_netlist(NETLIST)
 
 
 @pytest.mark.slow
@@ -455,20 +457,21 @@ def test_committed_block_meets_the_timing_checks(predicted):
 def test_slow_node_delay_agrees_with_the_bench_at_the_fastest_corner(predicted, setting, tmp_path):
     sizing, tables, kit, found, netlist = setting
     fastest = predicted["corner"][timing.least(predicted["fall"])]
-    point, _ = timing.slow_point(sizing, tables, CORNERS[fastest], kit, found, netlist, tmp_path)
+    point, _ = timing_runs.slow_point(sizing, tables, CORNERS[fastest], kit, found, netlist, tmp_path)
     assert point.agrees, f"{point.equation:.0f} ns against {point.bench:.0f} ns at {fastest}"
 
 
 @pytest.mark.slow
 def test_hold_peak_agrees_with_the_glitch_bench(setting, tmp_path):
     sizing, tables, kit, found, netlist = setting
-    point, _ = timing.glitch_point(sizing, tables, CORNERS[timing.GLITCH_CORNER], kit, found, netlist, tmp_path)
+    point, _ = timing_runs.glitch_point(sizing, tables, CORNERS[timing.GLITCH_CORNER], kit, found, netlist, tmp_path)
     assert point.agrees, f"{point.equation:.3f} V against {point.bench:.3f} V"
 
 
 @pytest.mark.slow
 def test_gates_at_bias_match_a_transient(setting, tmp_path):
-    from odewear.design.study import ngspice, values
+    from odewear.spice.log import values
+    from odewear.spice.runner import batch as ngspice
 
     # 1 uA into each unit's gate from 0 V to 0.3 V across: a hold capacitor and a unit of the hold device, whose
     # overlap is most of its capacitance there
@@ -491,5 +494,5 @@ def test_gates_at_bias_match_a_transient(setting, tmp_path):
 @pytest.mark.parametrize("corner", ["ss_m40", "fs_m40"])
 def test_ramp_agrees_with_the_bench(setting, tmp_path, corner):
     sizing, tables, kit, found, netlist = setting
-    point, _ = timing.ramp_point(sizing, tables, CORNERS[corner], kit, found, netlist, tmp_path)
+    point, _ = timing_runs.ramp_point(sizing, tables, CORNERS[corner], kit, found, netlist, tmp_path)
     assert point.agrees, f"{point.equation:.3f} V against {point.bench:.3f} V"

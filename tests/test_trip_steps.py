@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from odewear.design import study, trip
-from odewear.design.equations import read_sizing
+from odewear.spice.deck import compose
+from odewear.spice.log import figures
+from odewear.spice.runner import batch
+from odewear.sizing import read_sizing
 from odewear.kit import Kit, read_corners
 from odewear.netlist import render
 
@@ -22,8 +24,8 @@ WINDOWS = {"ss_m40": {"fall_top": 2.83, "fall_bottom": 2.76, "rise_bottom": 2.86
 
 def trips(bench, corner, folder):
     netlist = render(read_sizing(CASE), "tests/cases/por_trial794.toml")
-    deck = trip.compose(Kit().header(CORNERS[corner]), netlist, bench, WINDOWS[corner])
-    return trip.figures(study.ngspice(deck, folder), ("fall_v", "rise_v", "hyst_mv"))
+    deck = compose(Kit().header(CORNERS[corner]), netlist, bench, WINDOWS[corner])
+    return figures(batch(deck, folder), ("fall_v", "rise_v", "hyst_mv"))
 
 
 @pytest.mark.slow

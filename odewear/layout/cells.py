@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..design.equations import read_sizing
+from ..sizing import read_sizing
 from .draw import DBU, Sketch, new_layout, word
 from .mos import KINDS, mos
 from .ring import clear_box, ring

@@ -12,17 +12,19 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..benchmark import sizing_text, spice_trips
 from ..kit import Kit, read_corners
+from ..layout.footprint import FootprintError, footprint_table
+from ..model import fast
+from ..model.area import area
+from ..model.equations import SIGMA_CORNER
+from ..model.ladder import EquationError
 from ..netlist import parameters, render
-from ..spice import SessionError
-from . import fast, rails, search
-from .area import area, footprint_table
-from .equations import SIGMA_CORNER, read_sizing
-from .figures import LIMITS as OWN_LIMITS
-from .ladder import EquationError
-from .study import StudyError, body_coefficients, length_scale, ngspice, restore, values
-from .trip import compose, figures as trip_figures
+from ..sizing import SizingError, read_sizing, sizing_text
+from ..spice.bench import OWN_LIMITS, mismatch_trips, run as bench_run, trip_bench
+from ..spice.deck import body_coefficients, length_scale, restore
+from ..spice.log import SpiceError, values
+from ..spice.window import spice_trips
+from . import least_area as search
 
 CANDIDATES = 4
 # The equations hold no term for the comparator's slew, so they cannot pick the corner that bounds the brownout
@@ -189,11 +191,10 @@ def run_benches(netlist, benches, corners, bounds, workers, folder, kit=None):
         bench, corner = job
         text = (Path("benches") / f"{bench}.sp").read_text()
         try:
-            log = ngspice(compose(kit.header(corner), netlist, text), Path(folder) / f"{bench}-{corner.name}")
-            reason = rails.problem(log, corner.vdd)
-        except StudyError as error:
+            log = bench_run(kit, corner, netlist, text, Path(folder) / f"{bench}-{corner.name}")
+            return job, values(log), None
+        except SpiceError as error:
             return job, {}, str(error)
-        return job, values(log), reason
 
     rows, failures = [], []
     with ThreadPoolExecutor(workers) as pool:
@@ -215,20 +216,6 @@ def run_benches(netlist, benches, corners, bounds, workers, folder, kit=None):
     return rows, failures
 
 
-def trip_bench(netlist, kit, corner, folder, seed=None):
-    """One run of the specification's trip bench: (fall, rise) and a reason when the run can't be judged."""
-    text = (Path("benches") / "trip.sp").read_text()
-    try:
-        log = ngspice(compose(kit.header(corner, seed=seed), netlist, text), folder)
-        reason = rails.problem(log, corner.vdd)
-        if reason:
-            return None, reason
-        printed = trip_figures(log, ("fall_v", "rise_v"))
-    except StudyError as error:
-        return None, str(error)
-    return (printed["fall_v"], printed["rise_v"]), None
-
-
 def closed_loop_misses(netlist, windowed, corners, bounds, workers, folder, kit=None):
     """The trip bench at every corner: a miss where it can't be judged, misses its window or differs from the
     windowed sweep by more than AGREEMENT_MV. Returns the closed-loop trips and the misses."""
@@ -245,18 +232,6 @@ def closed_loop_misses(netlist, windowed, corners, bounds, workers, folder, kit=
             if abs(1000 * (ours - theirs)) > AGREEMENT_MV:
                 misses.append(f"closed loop {name} at {corner.name}: {ours:.4f} V against {theirs:.4f} V windowed")
     return {key[1]: value for key, value in trips.items()}, misses
-
-
-def mismatch_trips(netlist, corner, samples, workers, folder, first_seed=1, kit=None):
-    """The trips of each fixed-seed mismatch sample in the trip bench, as (seed, trips, reason)."""
-    kit = kit or Kit()
-
-    def work(seed):
-        result, reason = trip_bench(netlist, kit, corner, Path(folder) / f"sample-{seed:03d}", seed=seed)
-        return seed, result, reason
-
-    with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(work, range(first_seed, first_seed + samples)))
 
 
 def sampled_spread(netlist, figures, found, corners, arguments, folder):
@@ -359,7 +334,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         return choose(arguments, started)
-    except (ChooseError, search.SearchError, EquationError, SessionError, StudyError, OSError) as error:
+    except (ChooseError, search.SearchError, EquationError, FootprintError, SizingError, SpiceError, OSError) as error:
         print(f"odewear choose: {error}", file=sys.stderr)
         return 1
 

@@ -6,36 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..kit import Kit, KitError, read_corners
-from .study import StudyError, body_coefficients, length_scale, ngspice, restore, values
+from ..spice.bench import trip_figures
+from ..spice.deck import body_coefficients, length_scale, restore
+from ..spice.log import SpiceError
 
-FIGURES = ("fall_v", "rise_v", "hyst_mv")
 SLOPE_LIMIT_MV = 2.0
 SLOPE_CORNERS = ("tt_27", "ss_m40", "ff_125")
 
 
-def compose(header, cells, bench, parameters=None):
-    """A bench deck as signoff lays it out: title, models and corner, cells, the deck, and parameters that win."""
-    lines = bench.rstrip().split("\n")
-    if not lines or not lines[0].startswith("*"):
-        raise StudyError("the bench has no title line")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    extra = [f".param {name}={value}" for name, value in (parameters or {}).items()]
-    return "\n".join([lines[0], header.rstrip(), cells.rstrip(), *body[:_control(body)], *extra, *body[_control(body):], ".end"]) + "\n"
-
-
-def _control(body):
-    for number, line in enumerate(body):
-        if line.strip().lower().startswith(".control"):
-            return number
-    return len(body)
-
-
-def figures(log, names=FIGURES):
-    found = values(log)
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise StudyError(f"the bench printed no {', '.join(missing)}")
-    return {name: found[name] for name in names}
+class TripError(RuntimeError):
+    pass
 
 
 def limits(path):
@@ -44,7 +24,7 @@ def limits(path):
     found = {row["figure"].split(".", 1)[1]: (row.get("min", -math.inf), row.get("max", math.inf))
              for row in rows if row.get("figure", "").startswith("trip.") and "samples" not in row and not row.get("stretch")}
     if "fall_v" not in found or "hyst_mv" not in found:
-        raise StudyError(f"{path} has no trip.fall_v or trip.hyst_mv row")
+        raise TripError(f"{path} has no trip.fall_v or trip.hyst_mv row")
     return found
 
 
@@ -60,10 +40,6 @@ def moved(first, second, limit=SLOPE_LIMIT_MV):
             if 1000 * abs(second[name] - first[name]) > limit]
 
 
-def run(kit, corner, cells, bench, folder, parameters=None):
-    return figures(ngspice(compose(kit.header(corner), cells, bench, parameters), folder))
-
-
 def restored(root=".", folder="build/restored", workers=2):
     root, kit = Path(root), Kit()
     cells = (root / "cells/por.spice").read_text()
@@ -72,12 +48,12 @@ def restored(root=".", folder="build/restored", workers=2):
     bounds = limits(root / "signoff/por.limits.toml")
     corners = [corner for corner in read_corners(root / "signoff/por.limits.toml") if corner.temp in (-40, 125)]
     if not corners:
-        raise StudyError("the corner list has no corner at -40 C or 125 C")
+        raise TripError("the corner list has no corner at -40 C or 125 C")
 
     def work(job):
         corner, scaled = job
         netlist = restore(cells, length_scale(corner, coefficients)) if scaled else cells
-        return run(kit, corner, netlist, bench, Path(folder) / (corner.name + ("_restored" if scaled else "")))
+        return trip_figures(kit, corner, netlist, bench, Path(folder) / (corner.name + ("_restored" if scaled else "")))
 
     with ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(work, [(corner, scaled) for corner in corners for scaled in (False, True)]))
@@ -99,11 +75,11 @@ def slope(root=".", folder="build/slope", workers=2, names=SLOPE_CORNERS):
     bench = (root / "benches/trip.sp").read_text()
     corners = [corner for corner in read_corners(root / "signoff/por.limits.toml") if corner.name in names]
     if len(corners) != len(names):
-        raise StudyError(f"the corner list lacks some of {', '.join(names)}")
+        raise TripError(f"the corner list lacks some of {', '.join(names)}")
 
     def work(job):
         corner, sweep = job
-        return run(kit, corner, cells, bench, Path(folder) / f"{corner.name}_{sweep}", {"sweep": sweep})
+        return trip_figures(kit, corner, cells, bench, Path(folder) / f"{corner.name}_{sweep}", {"sweep": sweep})
 
     with ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(work, [(corner, sweep) for corner in corners for sweep in ("50m", "100m")]))
@@ -118,18 +94,18 @@ def slope(root=".", folder="build/slope", workers=2, names=SLOPE_CORNERS):
     return failures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.trip", description="trip bench runs of the project's own")
-    parser.add_argument("run", choices=("restored", "slope"))
+RUNS = {"restored": "the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored",
+        "slope": f"the trip bench at half the sweep slope, which must move neither trip by more than "
+                 f"{SLOPE_LIMIT_MV:g} mV"}
+
+
+def main(run, argv=None):
+    parser = argparse.ArgumentParser(prog=f"odewear {run}", description=RUNS[run])
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        failures = restored(workers=arguments.workers) if arguments.run == "restored" else slope(workers=arguments.workers)
-    except (StudyError, KitError, FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        print(f"trip: {error}", file=sys.stderr)
+        failures = restored(workers=arguments.workers) if run == "restored" else slope(workers=arguments.workers)
+    except (TripError, SpiceError, KitError, FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        print(f"odewear {run}: {error}", file=sys.stderr)
         return 1
     return 1 if failures else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

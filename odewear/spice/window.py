@@ -1,10 +1,12 @@
+import math
 import re
+import sys
 
 import numpy as np
 
-from .kit import Kit, cards
-from .design import rails
-from .spice import Request
+from ..kit import Kit, cards
+from .log import SpiceError
+from .runner import Pool, Request
 
 HALF_WIDTH = 0.003
 # a window with no crossing is swept again this wide, for trips that the equations place further off
@@ -36,7 +38,7 @@ bhalf half 0 v=v(xb.gain)-v(vdd)/2
            nodesets=" ".join(f"v(xb.{name})={{guess_{name}}}" for name in GUESSED))
 
 
-class WindowError(RuntimeError):
+class WindowError(SpiceError):
     pass
 
 
@@ -130,22 +132,74 @@ def crossing(x, y):
 
 
 def trips(values):
-    """The falling and rising trip from the vectors of one request, once every point has kept the threshold cells'
-    resistor nodes within the rails."""
+    """The falling and rising trip from the vectors of one request. The runner has already held the threshold
+    cells' resistor nodes within the rails at every point."""
     if not all(name in values for name in (*VECTORS, *RAILS)):
         raise WindowError(f"the sweep returned {', '.join(sorted(values)) or 'no vectors'}, not "
                           f"{', '.join((*VECTORS, *RAILS))}")
     vdd, select, half, *nodes = (np.atleast_1d(np.asarray(values[name], float)) for name in (*VECTORS, *RAILS))
     if not all(vector.shape == vdd.shape for vector in (select, half, *nodes)):
         raise WindowError("the sweep's vectors differ in length")
-    for name, node in zip(RAILS, nodes):
-        beyond = np.maximum(-node, node - vdd)
-        worst = int(np.argmax(beyond))
-        if beyond[worst] > rails.MARGIN:
-            raise WindowError(f"at vdd = {vdd[worst]:.4f} V the sweep has {name} at {node[worst]:.4g} V, outside the "
-                              f"rails")
     windows = [np.isclose(select, level, atol=1e-9) for level in (0.0, 1.0)]
     for level, inside in zip((0, 1), windows):
         if inside.sum() < 2:
             raise WindowError(f"the sweep has {int(inside.sum())} points with select at {level}")
     return tuple(crossing(vdd[inside], half[inside]) for inside in windows)
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def spice_trips(netlist, settings, centres, corners, workers, folder, step=STEP, nodes=None):
+    """ngspice's trips of each candidate at each corner, from windows round the centres, in batch sessions.
+
+    Each corner loads its models once and runs every candidate's request, each with its own windows and with the
+    equations' nodes at its trips as the initial guess. A candidate whose window shows no crossing is swept again in
+    wider windows. Returns the trips, the failures with their reasons, and the seconds spent loading and solving,
+    summed over the workers.
+    """
+    nodes = nodes or {}
+    measured, failures = {}, {}
+    widened = 0
+    waiting = []
+    for corner in corners:
+        for index in range(len(settings)):
+            fall, rise = centres.get((index, corner.name), (math.nan, math.nan))
+            if not (math.isfinite(fall) and math.isfinite(rise)):
+                failures[index, corner.name] = "the equations gave no trip to centre the window on"
+            elif (index, corner.name) not in nodes:
+                failures[index, corner.name] = "the equations gave no node voltages to start the windows from"
+            else:
+                waiting.append((index, corner.name))
+
+    with Pool(body(netlist), corners, kit=ConditionalKit(), workers=workers, folder=folder,
+              title="odewear bench") as pool:
+        for half_width in (HALF_WIDTH, WIDE_HALF_WIDTH):
+            requests = {corner.name: [] for corner in corners}
+            for index, name in waiting:
+                requests[name].append(request(settings[index], *centres[index, name], nodes[index, name],
+                                              half_width=half_width, step=step))
+            found = pool.run_each(requests, corners)
+            missed = []
+            for corner in corners:
+                for (index, name), result in zip([key for key in waiting if key[1] == corner.name], found[corner.name]):
+                    if not result.ok:
+                        failures[index, name] = f"{result.reason} ({result.log})"
+                        continue
+                    try:
+                        measured[index, name] = trips(result.values)
+                    except NoCrossing as error:
+                        if half_width == WIDE_HALF_WIDTH:
+                            failures[index, name] = str(error)
+                        else:
+                            missed.append((index, name))
+                    except WindowError as error:
+                        failures[index, name] = str(error)
+            waiting = missed
+            if not waiting:
+                break
+            widened = len(waiting)
+            say(f"{widened} candidate-corners swept again in windows of {2000 * WIDE_HALF_WIDTH:g} mV")
+        clock = {"loading": pool.loading, "solving": pool.solving, "loads": pool.loads, "widened": widened}
+    return measured, failures, clock

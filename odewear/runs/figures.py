@@ -1,34 +1,27 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from . import rails
-from .study import StudyError, values
-
-# figures of the project's own, printed by the benches beside the specification's
-LIMITS = {
-    ("ramp_10us", "low_to_2v55"): (-math.inf, 0.3),
-    ("ramp_10ms", "low_to_2v55"): (-math.inf, 0.3),
-}
-
+from ..spice import rails
+from ..spice.bench import OWN_LIMITS
+from ..spice.log import SpiceError, values
 
 def read(folder, bench, figure):
     """{corner: value} of one figure from every run log that signoff left for a bench."""
     place = Path(folder) / "spec" / bench
     logs = sorted(place.glob("*/run.log"))
     if not logs:
-        raise StudyError(f"no run of bench {bench} under {place}")
+        raise SpiceError(f"no run of bench {bench} under {place}")
     found = {}
     for log in logs:
         printed = values(log.read_text())
         if figure not in printed:
-            raise StudyError(f"{log} prints no {figure}")
+            raise SpiceError(f"{log} prints no {figure}")
         found[log.parent.name] = printed[figure]
     return found
 
 
-def check(folder, limits=LIMITS):
+def check(folder, limits=OWN_LIMITS):
     """Rows (bench, figure, corner, value, met) for every corner; the worst value of each figure comes first."""
     rows = []
     for (bench, figure), (low, high) in limits.items():
@@ -44,30 +37,30 @@ def rail_rows(folder):
     place = Path(folder) / "spec"
     benches = sorted(path for path in place.iterdir() if path.is_dir()) if place.is_dir() else []
     if not benches:
-        raise StudyError(f"no bench runs under {place}")
+        raise SpiceError(f"no bench runs under {place}")
     rows = []
     for bench in benches:
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
-            raise StudyError(f"bench {bench.name} left no run folder under {place}")
+            raise SpiceError(f"bench {bench.name} left no run folder under {place}")
         for run in runs:
             try:
                 reason = rails.run_problem(run)
-            except StudyError as error:
+            except SpiceError as error:
                 reason = f"cannot be read: {error}"
             rows.append((bench.name, run.name, reason))
     return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.figures", description="the project's own bench figures")
+    parser = argparse.ArgumentParser(prog="odewear figures", description="the project's own bench figures")
     parser.add_argument("folder", nargs="?", default="build/signoff/por", help="what signoff sim or run left")
     arguments = parser.parse_args(argv)
     try:
         rows = check(arguments.folder)
         kept = rail_rows(arguments.folder)
-    except StudyError as error:
-        print(f"figures: {error}", file=sys.stderr)
+    except SpiceError as error:
+        print(f"odewear figures: {error}", file=sys.stderr)
         return 1
     for bench, figure, corner, value, met in rows:
         print(f"{bench}.{figure:12s} {corner:8s} {value:9.4f} {'met' if met else 'miss'}")
@@ -81,7 +74,3 @@ def main(argv=None):
             print(f"rails {bench:10s} miss {run}: {reason}")
     missed = any(not met for *_, met in rows) or any(reason for *_, reason in kept)
     return 1 if missed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

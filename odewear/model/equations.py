@@ -1,35 +1,18 @@
 import functools
 import math
 import multiprocessing
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, root
 
 from ..kit import Kit, read_corners
+from ..sizing import read_sizing
 from ..tables import TableError, Tables
 from .ladder import EquationError, Expressions, corner_parameters, local_values, read_unit, subcircuit, taps
 from .ladder import chain as series
 
-SIZING = {
-    "nfet": {"model": "name", "width": "size"},
-    "pfet": {"model": "name", "width": "size"},
-    "resistor": {"model": "name", "width": "size", "length": "size"},
-    "ladder": {"bottom": "count", "offset": "count", "group": "count", "top": "count"},
-    "switch": {"length": "size", "units": "count"},
-    "ncell": {"length": "size", "units": "count", "ratio": "count", "degeneration": "count", "common": "count"},
-    "pcell": {"length": "size", "units": "count", "ratio": "count", "degeneration": "count", "common": "count"},
-    "mirror": {"length": "size", "units": "count"},
-    "gain": {"length": "size"},
-    "logic": {"length": "size"},
-    "filter": {"length": "size", "nfets": "count", "pfets": "count"},
-    "output": {"length": "size", "nfets": "count", "pfets": "count", "hold_pfets": "count", "pullup": "units"},
-}
-# parts that some versions of the template draw, and their count when a sizing leaves them out
-OPTIONAL = {("output", "pullup"): 0, ("mirror", "units"): 1}
 HOLD_SUPPLY = 1.0
 QUIESCENT_SUPPLY = 3.3
 HOLD_CORNERS = ("ss_m40", "fs_m40")
@@ -39,46 +22,6 @@ VDD_STEP = 1e-3
 THRESHOLD_VDS = 0.05
 OFF_GATE = 0.4
 LINEAR_DRAIN = 1e-3
-
-
-# sizing
-
-def read_sizing(path, cell="por"):
-    """The unit counts and lengths of a sizing file of the cell, or of any cell when cell is None. A sizing of the por
-    cell is checked against what the equations read."""
-    path = Path(path)
-    if not path.is_file():
-        raise EquationError(f"no sizing file {path}")
-    try:
-        with path.open("rb") as file:
-            sizing = tomllib.load(file)
-    except tomllib.TOMLDecodeError as error:
-        raise EquationError(f"{path} cannot be read: {error}") from None
-    if not isinstance(sizing.get("cell"), str) or not sizing["cell"]:
-        raise EquationError(f"{path} names no cell")
-    if cell is not None and sizing["cell"] != cell:
-        raise EquationError(f"{path} sizes the cell {sizing['cell']}, not {cell}")
-    if sizing["cell"] != "por":
-        return sizing
-
-    for section, keys in SIZING.items():
-        entry = sizing.get(section)
-        if not isinstance(entry, dict):
-            raise EquationError(f"{path} has no [{section}]")
-        for key, kind in keys.items():
-            if key not in entry and (section, key) in OPTIONAL:
-                entry[key] = OPTIONAL[section, key]
-            if key not in entry:
-                raise EquationError(f"{path}: [{section}] has no {key}")
-            value = entry[key]
-            if kind == "name" and not (isinstance(value, str) and value):
-                raise EquationError(f"{path}: [{section}] {key} = {value!r} is not a model name")
-            if kind in ("count", "units") and (isinstance(value, bool) or not isinstance(value, int)
-                                               or value < (1 if kind == "count" else 0)):
-                raise EquationError(f"{path}: [{section}] {key} = {value!r} is not a whole number of units")
-            if kind == "size" and (isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0):
-                raise EquationError(f"{path}: [{section}] {key} = {value!r} is not a positive size")
-    return sizing
 
 
 # devices of the block

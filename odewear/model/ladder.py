@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import Corner, temperature_factor
+from ..kit import RESISTOR, Corner, temperature_factor
 
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?P<suffix>meg|mil|[tgkmunpfa])?[a-z]*"
@@ -401,3 +400,17 @@ def taps(unit, counts, vdd, switch=None, restored=False, scales=None):
     return Taps(vdd, switch is not None, float(nodes[bottom]), node, tap_p, current, closed,
                 (tap_p - node) / closed if closed > 0 else math.inf, bottom / shunted,
                 (shunted - top) / shunted, unit.head_share(restored))
+
+
+def ratio_sigma(unit_sigma, counts):
+    """Relative sigma of the closed ladder's two tap ratios from independent units, the larger of the two.
+
+    A ratio k = R_low / (R_low + R_high) moves by (1 - k) times the difference of the two parts' relative changes.
+    """
+    low_n, high_n = counts["bottom"], counts["offset"] + counts["top"]
+    low_p, high_p = counts["bottom"] + counts["offset"], counts["top"]
+    spread = []
+    for low, high in ((low_n, high_n), (low_p, high_p)):
+        ratio = low / (low + high)
+        spread.append((1 - ratio) * unit_sigma * math.sqrt(1 / low + 1 / high))
+    return max(spread)

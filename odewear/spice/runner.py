@@ -13,12 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import Kit, spiceinit
+from ..kit import Kit, spiceinit
+from . import rails
+from .log import SpiceError
 
 STEPS = 100_000
 TIMEOUT = 600
 NAME = re.compile(r"[A-Za-z_]\w*")
 PATH = re.compile(r"@?[\w.#]+(\[\w+\])?")
+SEED = re.compile(r"(?i)\b(setseed|seed)\b")
 
 # every line that ngspice may print without the run being suspect
 QUIET = [re.compile(pattern) for pattern in (
@@ -40,7 +43,7 @@ COMPLETED = re.compile(r"Note: (Dynamic gmin|True gmin|Source) stepping complete
 GONE = re.compile(r"circuit not parsed|no circuit loaded|aren't any circuits loaded", re.I)
 
 
-class SessionError(RuntimeError):
+class SessionError(SpiceError):
     pass
 
 
@@ -48,7 +51,7 @@ class Failure(Exception):
     pass
 
 
-class BatchError(RuntimeError):
+class BatchError(SpiceError):
     pass
 
 
@@ -113,8 +116,8 @@ def voiding(log):
 
 
 def batch(deck, folder, timeout=TIMEOUT):
-    """Runs a deck by ngspice -b in the folder and returns its log. A failed or voided run, a time-out or a missing
-    ngspice is an error, never a log."""
+    """Runs a deck by ngspice -b in the folder and returns its log. A failed or voided run, a run that left the
+    rails, a time-out or a missing ngspice is an error, never a log."""
     folder = spiceinit(Path(folder).resolve())
     (folder / "deck.sp").write_text(deck)
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
@@ -130,6 +133,9 @@ def batch(deck, folder, timeout=TIMEOUT):
     bad = voiding(log)
     if done.returncode != 0 or bad:
         raise BatchError(f"ngspice failed in {folder}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+    astray = rails.run_check(deck, log)
+    if astray:
+        raise rails.RailError(f"ngspice left the rails in {folder}: {astray}")
     return log
 
 
@@ -354,6 +360,9 @@ def check(request):
     for analysis in request.analyses:
         if not isinstance(analysis, str) or not analysis.strip() or any(mark in analysis for mark in "\n;"):
             raise ValueError(f"{analysis!r} is not one ngspice command")
+        # a reset keeps the draw of the seed in the deck, so a second seed in one circuit would repeat the first draw
+        if SEED.search(analysis):
+            raise ValueError(f"{analysis!r} sets a seed; a session keeps the one seed it was loaded with")
     if set(request.alters) & set(request.shifts):
         raise ValueError("a parameter is both altered and shifted")
 
@@ -406,6 +415,13 @@ class Session:
             self.process.join()
             reply = {"ok": False, "values": {}, "reason": f"worker ended with exit code {self.process.exitcode}",
                      "lines": [], "steps": 0, "readback": {}, "broken": True}
+        if reply["ok"]:
+            try:
+                astray = rails.swept_check(reply["values"])
+            except rails.RailError as error:
+                astray = str(error)
+            if astray:
+                reply = {**reply, "ok": False, "values": {}, "reason": astray}
         result = Result(self.corner.name, reply["ok"], reply["values"], reply["reason"], None, reply["steps"], reply["readback"])
         if not result.ok:
             self.failures += 1

@@ -9,13 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+from ..layout.footprint import FootprintError, footprint_table
+from ..model import fast
+from ..model.area import area
+from ..model.equations import SIGMA_CORNER
+from ..model.ladder import EquationError, ratio_sigma
+from ..model.timing import DETECT_TOLERANCE, TOLERANCE
+from ..sizing import SizingError, read_sizing
 from ..tables import TableError
-from . import fast
-from .area import area, footprint_table
-from .equations import SIGMA_CORNER, read_sizing
-from .ladder import EquationError
-from .size import ratio_sigma
-from .timing import DETECT_TOLERANCE, TOLERANCE
 
 SPACE = "sizing/search.toml"
 STORAGE = "build/search/por.db"
@@ -86,7 +87,7 @@ def read_space(path=SPACE):
         raise SearchError(f"{path}: trials and batch must be 1 or more")
     try:
         base = read_sizing(content["base"])
-    except EquationError as error:
+    except SizingError as error:
         raise SearchError(f"{path}: the base sizing: {error}") from None
     ranges = {}
     for part in ("counts", "lengths"):
@@ -513,7 +514,7 @@ def main(argv=None):
                 bar.refresh()
             study = search(space, engine, budgets, arguments.storage, total, arguments.corner, arguments.resume,
                            progress, workers=arguments.workers, tables=arguments.tables, limits=arguments.limits)
-    except (SearchError, EquationError, TableError, OSError) as error:
+    except (SearchError, EquationError, FootprintError, SizingError, TableError, OSError) as error:
         print(f"odewear search: {error}", file=sys.stderr)
         return 1
     import optuna

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -12,14 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import window
-from .design import fast
-from .design.equations import read_sizing
-from .design.ladder import EquationError
-from .kit import Kit, read_corners, spiceinit
-from .netlist import parameter_name, parameters, render
-from .spice import Pool, Request, Session, SessionError
-from .tables import LENGTHS, read_units
+from ..kit import Kit, read_corners, spiceinit
+from ..model.fast import equation_trips, largest
+from ..model.ladder import EquationError
+from ..netlist import parameter_name, parameters, render
+from ..sizing import SizingError, read_sizing, sizing_text, toml_value
+from ..spice import window
+from ..spice.log import SpiceError, values
+from ..spice.runner import Request, Session, batch
+from ..tables import LENGTHS, read_units
 
 SIZING = "sizing/por.toml"
 PLAUSIBLE = (2.2, 3.4)
@@ -107,24 +107,6 @@ def drawn(base, count, seed, corners, workers, tables, reasons=None, nodes=None)
     return accepted, trips, seconds, evaluated, redrawn
 
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    raise BenchError(f"{value!r} cannot be written to a sizing file")
-
-
-def sizing_text(sizing):
-    lines = [f"{key} = {toml_value(value)}" for key, value in sizing.items() if not isinstance(value, dict)]
-    for section, entries in sizing.items():
-        if isinstance(entries, dict):
-            lines += ["", f"[{section}]", *(f"{key} = {toml_value(value)}" for key, value in entries.items())]
-    return "\n".join(lines) + "\n"
-
-
 def write_candidates(path, candidates, base_path, seed, redrawn, command):
     lines = [f"# written by {command}", f"sizing = {json.dumps(str(base_path))}", f"seed = {seed}",
              f"redrawn = {redrawn}"]
@@ -167,7 +149,7 @@ def read_candidates(path):
 def read_base(path):
     try:
         return read_sizing(path)
-    except EquationError as error:
+    except SizingError as error:
         raise BenchError(str(error)) from None
 
 
@@ -181,115 +163,12 @@ def checked(candidates, folder):
         path.write_text(sizing_text(candidate))
         try:
             found.append(read_sizing(path))
-        except EquationError as error:
+        except SizingError as error:
             raise BenchError(f"candidate {number}: {error}") from None
     return found
 
 
-# the equations' side
-
-_equations = {}
-
-
-def engine_of(tables):
-    if _equations.get("folder") != str(tables):
-        started = time.process_time()
-        _equations.update(folder=str(tables), engine=fast.Engine(tables))
-        say(f"tables and kit read in {time.process_time() - started:.1f} core s")
-    return _equations["engine"]
-
-
-def equation_trips(sizings, corners, workers, tables="build/lut", reasons=None, nodes=None):
-    """The fast equations' falling and rising trip of each sizing at each corner, by (candidate index, corner name),
-    and the processor time they took for every figure that the search holds, solved together in this process.
-
-    workers is not used, since the equations run on one core. A failed candidate-corner reads (nan, nan), and its
-    reason goes into reasons. The nodes at the trips go into nodes.
-    """
-    engine = engine_of(tables)
-    start = time.process_time()
-    found = fast.evaluate(engine, sizings, [corner.name for corner in corners])
-    elapsed = time.process_time() - start
-    trips = {}
-    for index, figures in enumerate(found):
-        for corner in corners:
-            figure = figures[corner.name]
-            trips[index, corner.name] = (figure.fall_v, figure.rise_v)
-            if nodes is not None and figure.nodes:
-                nodes[index, corner.name] = figure.nodes
-            if figure.failures and reasons is not None:
-                reasons[index, corner.name] = "; ".join(figure.failures)
-    return trips, elapsed
-
-
-# ngspice's side
-
-def spice_trips(netlist, settings, centres, corners, workers, folder, step=window.STEP, nodes=None):
-    """ngspice's trips of each candidate at each corner, from windows round the centres, in batch sessions.
-
-    Each corner loads its models once and runs every candidate's request, each with its own windows and with the
-    equations' nodes at its trips as the initial guess. A candidate whose window shows no crossing is swept again in
-    wider windows. Returns the trips, the failures with their reasons, and the seconds spent loading and solving,
-    summed over the workers.
-    """
-    nodes = nodes or {}
-    trips, failures = {}, {}
-    widened = 0
-    waiting = []
-    for corner in corners:
-        for index in range(len(settings)):
-            fall, rise = centres.get((index, corner.name), (math.nan, math.nan))
-            if not (math.isfinite(fall) and math.isfinite(rise)):
-                failures[index, corner.name] = "the equations gave no trip to centre the window on"
-            elif (index, corner.name) not in nodes:
-                failures[index, corner.name] = "the equations gave no node voltages to start the windows from"
-            else:
-                waiting.append((index, corner.name))
-
-    with Pool(window.body(netlist), corners, kit=window.ConditionalKit(), workers=workers, folder=folder,
-              title="odewear bench") as pool:
-        for half_width in (window.HALF_WIDTH, window.WIDE_HALF_WIDTH):
-            requests = {corner.name: [] for corner in corners}
-            for index, name in waiting:
-                requests[name].append(window.request(settings[index], *centres[index, name], nodes[index, name],
-                                                     half_width=half_width, step=step))
-            found = pool.run_each(requests, corners)
-            missed = []
-            for corner in corners:
-                for (index, name), result in zip([key for key in waiting if key[1] == corner.name], found[corner.name]):
-                    if not result.ok:
-                        failures[index, name] = f"{result.reason} ({result.log})"
-                        continue
-                    try:
-                        trips[index, name] = window.trips(result.values)
-                    except window.NoCrossing as error:
-                        if half_width == window.WIDE_HALF_WIDTH:
-                            failures[index, name] = str(error)
-                        else:
-                            missed.append((index, name))
-                    except window.WindowError as error:
-                        failures[index, name] = str(error)
-            waiting = missed
-            if not waiting:
-                break
-            widened = len(waiting)
-            say(f"{widened} candidate-corners swept again in windows of {2000 * window.WIDE_HALF_WIDTH:g} mV")
-        clock = {"loading": pool.loading, "solving": pool.solving, "loads": pool.loads, "widened": widened}
-    return trips, failures, clock
-
-
 # comparison
-
-def largest(differences):
-    """The (key, difference) of greatest magnitude in {key: difference}, or None when there is none."""
-    best = None
-    for key, value in differences.items():
-        if not math.isfinite(value):
-            raise BenchError(f"the difference at {key} is {value!r}")
-        if best is None or abs(value) > abs(best[1]):
-            best = (key, value)
-    return best
-
 
 def compare(keys, equations, spice):
     """The falling and rising trip differences, equations less ngspice, in mV, and the keys where either side failed."""
@@ -320,8 +199,10 @@ def where(found):
 
 
 def trip(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.benchmark",
-                                     description="the equations against ngspice's windowed trip sweep in batch sessions")
+    parser = argparse.ArgumentParser(prog="odewear bench",
+                                     description="the equations against ngspice's windowed trip sweep in batch sessions",
+                                     epilog="odewear bench op compares the operating point of one batch session with "
+                                            "one ngspice process a candidate")
     parser.add_argument("--count", type=int, default=20)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--sizing", default=SIZING)
@@ -351,7 +232,7 @@ def trip(argv=None):
                                                                    arguments.workers, arguments.tables, reasons,
                                                                    nodes)
         candidates = checked(candidates, folder / "sizings")
-        command = f"python -m odewear.benchmark --count {arguments.count} --seed {arguments.seed} --sizing {base_path}"
+        command = f"odewear bench --count {arguments.count} --seed {arguments.seed} --sizing {base_path}"
         write_candidates(folder / "candidates.toml", candidates, base_path, arguments.seed, redrawn, command)
 
     # one netlist for every candidate, each count up to its largest among them
@@ -361,7 +242,7 @@ def trip(argv=None):
     (folder / "por_swept.spice").write_text(netlist)
     settings = [parameters(candidate, SWEPT) for candidate in candidates]
     start = time.perf_counter()
-    spice, failures, clock = spice_trips(netlist, settings, equations, corners, arguments.workers, folder / "ngspice",
+    spice, failures, clock = window.spice_trips(netlist, settings, equations, corners, arguments.workers, folder / "ngspice",
                                          arguments.step, nodes)
     wall = time.perf_counter() - start
 
@@ -408,7 +289,6 @@ xp2 c b vdd vdd {pfet} w={pfet_width:g} l={{plength}}
 xn3 c c 0 0 {nfet} w={nfet_width:g} l={{nlength}}
 """
 OPERATING_VECTORS = ("v(a)", "v(b)", "v(c)", "i(vdd)")
-PRINTED = re.compile(r"^(v\(\w+\)|i\(\w+\)) = (\S+)$", re.M)
 
 
 def circuit(units):
@@ -429,20 +309,15 @@ def one_process(kit, corner, body, sizes, folder, number):
     text = body
     for name, value in sizes.items():
         text = re.sub(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value!r}", text)
-    deck = folder / f"candidate-{number:03d}.sp"
-    deck.write_text("\n".join([f"* odewear benchmark candidate {number}", kit.header(corner).rstrip(), text.strip(),
-                               ".control", "op", f"print {' '.join(OPERATING_VECTORS)}", ".endc", ".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    values = {name: float(value) for name, value in PRINTED.findall(done.stdout)}
-    if done.returncode or set(values) != set(OPERATING_VECTORS):
-        (folder / f"candidate-{number:03d}.log").write_text(done.stdout + done.stderr)
-        raise RuntimeError(f"ngspice -b failed on candidate {number}; see {folder / f'candidate-{number:03d}.log'}")
-    return values
+    deck = "\n".join([f"* odewear benchmark candidate {number}", kit.header(corner).rstrip(), text.strip(), ".control",
+                      "op", f"print {' '.join(OPERATING_VECTORS)}", ".endc", ".end"]) + "\n"
+    return values(batch(deck, folder / f"candidate-{number:03d}"), OPERATING_VECTORS)
 
 
 def operating_point(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.benchmark op")
+    parser = argparse.ArgumentParser(prog="odewear bench op",
+                                     description="the operating point of one batch session against one ngspice "
+                                                 "process a candidate")
     parser.add_argument("--count", type=int, default=50)
     parser.add_argument("--corner", default="tt_27")
     parser.add_argument("--seed", type=int, default=1)
@@ -475,8 +350,8 @@ def operating_point(argv=None):
     if failed:
         print(f"{len(failed)} failed candidates in the batch session, first: {failed[0].reason} ({failed[0].log})")
         return 1
-    difference = max(abs(result.values[name] - values[name]) / max(abs(values[name]), 1e-15)
-                     for result, values in zip(results, separate) for name in OPERATING_VECTORS)
+    difference = max(abs(result.values[name] - printed[name]) / max(abs(printed[name]), 1e-15)
+                     for result, printed in zip(results, separate) for name in OPERATING_VECTORS)
 
     count = len(sizes)
     print(f"{count} candidates at {corner.name}: operating point of two mirrors, five transistor units and a resistor unit")
@@ -491,14 +366,9 @@ def operating_point(argv=None):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    if argv[:1] == ["op"]:
-        return operating_point(argv[1:])
+    run = "op" if argv[:1] == ["op"] else "trip"
     try:
-        return trip(argv[1:] if argv[:1] == ["trip"] else argv)
-    except (BenchError, window.WindowError, SessionError, RuntimeError, OSError) as error:
-        print(f"python -m odewear.benchmark: {error}", file=sys.stderr)
+        return operating_point(argv[1:]) if run == "op" else trip(argv[1:] if argv[:1] == ["trip"] else argv)
+    except (BenchError, EquationError, SizingError, SpiceError, OSError) as error:
+        print(f"odewear bench{' op' if run == 'op' else ''}: {error}", file=sys.stderr)
         return 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from ..model.ladder import EquationError
 from ..netlist import render
-from ..spice import BatchError, batch
-from .equations import read_sizing
-from .ladder import EquationError
+from ..sizing import read_sizing
+from ..spice.log import SpiceError, values
+from ..spice.runner import batch
 
-VALUE = re.compile(r"(?m)^\s*(\w+)\s+=\s+(\S+)")
 LADDER = ("rl", "ro", "rg", "rt", "mh")
 NCELL = ("mna", "mnb", "rnd", "rnc", "mpl", "mpm")
 PCELL = ("mpa", "mpb", "rpd", "rpc", "mnl", "mnm")
@@ -47,23 +47,7 @@ def part(netlist, prefixes, ports):
 
 def run(deck, folder):
     """Runs a deck in ngspice batch mode and returns its log; a failed run is an error, never a figure."""
-    try:
-        return batch(deck, folder, TIMEOUT)
-    except BatchError as error:
-        raise EquationError(str(error)) from None
-
-
-def values(log, names):
-    found = {}
-    for name, text in VALUE.findall(log):
-        try:
-            found[name.lower()] = float(text)
-        except ValueError:
-            continue
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise EquationError(f"ngspice printed no {', '.join(missing)}")
-    return {name: found[name] for name in names}
+    return batch(deck, folder, TIMEOUT)
 
 
 def read_columns(path, count):
@@ -129,7 +113,10 @@ def altered(netlist, subcircuit, copies, shifts):
 def applied(log, copies, shifts):
     """Checks that each copy's printed delvto change is the shift asked for."""
     names = [f"applied_{copy}_{number}" for copy in copies for number in range(len(shifts))]
-    found = values(log, names)
+    try:
+        found = values(log, names)
+    except SpiceError as error:
+        raise EquationError(str(error)) from None
     for copy in copies:
         for number, ((instance, _), shift) in enumerate(shifts.items()):
             change = found[f"applied_{copy}_{number}"]
@@ -272,7 +259,7 @@ def cell(kit, corner, netlist, side, vdds, cmp, folder, low=0.6, high=2.0, step=
 def block_trip(kit, corner, netlist, folder, low=2.2, high=3.4, step=0.001, shifts=None, fine=None, nodes=None):
     try:
         log = run(block_deck(kit.header(corner), netlist, low, high, step, fine, shifts, nodes), folder)
-    except EquationError as error:
+    except (EquationError, SpiceError) as error:
         written = Path(folder) / "run.log"
         if written.is_file() and MISSED.search(written.read_text()):
             raise NoCrossing(str(error)) from None
@@ -325,7 +312,7 @@ def trips(kit, corners, netlist, folder, workers=2, windows=None):
         low, high = windows.get(corner.name, (2.2, 3.4))
         try:
             return corner.name, block_trip(kit, corner, netlist, Path(folder) / corner.name, low, high)
-        except EquationError as error:
+        except (EquationError, SpiceError) as error:
             return corner.name, error
 
     with ThreadPoolExecutor(workers) as pool:
@@ -339,7 +326,7 @@ def sampled_trips(kit, corner, netlist, seeds, folder, low=2.3, high=3.2, step=0
         try:
             return seed, values(run(block_deck(header, netlist, low, high, step, fine), Path(folder) / f"seed{seed}"),
                                 ("fall_v", "rise_v"))
-        except EquationError as error:
+        except (EquationError, SpiceError) as error:
             return seed, error
 
     with ThreadPoolExecutor(workers) as pool:
@@ -360,7 +347,7 @@ def simulate(sizing_path, predictions, folder="build/predict", limits="signoff/p
             trip = block_trip(kit, corners[found.corner], netlist, place / "trip", found.fall_v - 0.06, found.rise_v + 0.06,
                               nodes=getattr(found, "nodes", None))
             return found.corner, {**trip, **quiescent(kit, corners[found.corner], netlist, place / "iq")}
-        except EquationError as error:
+        except (EquationError, SpiceError) as error:
             return found.corner, error
 
     with ThreadPoolExecutor(workers) as pool:

@@ -1,7 +1,9 @@
 import re
 from pathlib import Path
 
-from .study import StudyError, values
+import numpy as np
+
+from .log import SpiceError, values
 
 # A node further than this outside the rails is a solution of the models, not of the circuit. The poly resistor's
 # body resistance turns negative past about 230 V across a 20 um unit.
@@ -9,9 +11,11 @@ MARGIN = 1.0
 # the lowest and highest voltage of the threshold cells' resistor nodes, printed by every bench
 EXTREMES = ("cell_low_v", "cell_high_v")
 SUPPLY = re.compile(r"(?im)^\.param\s+(?:.*\s)?vdd\s*=\s*([-+.\deE]+)")
+START = "Initial Transient Solution"
+SWEPT_SUPPLY = "v(vdd)"
 
 
-class RailError(StudyError):
+class RailError(SpiceError):
     pass
 
 
@@ -88,3 +92,49 @@ def run_problem(folder, margin=MARGIN):
         if not (folder / name).is_file():
             raise RailError(f"{folder} holds no {name}")
     return problem((folder / "run.log").read_text(), supply((folder / "run.sp").read_text()), margin)
+
+
+def run_check(deck, log, margin=MARGIN):
+    """Why a run of the deck left the rails, or None. The runner reads every log by it.
+
+    A transient's initial solution is held within the rails whenever the log holds one, and each extreme of the
+    threshold cells' resistor nodes that the deck names must be printed and within the rails. The rails are 0 V and
+    the deck's vdd.
+    """
+    named = [name for name in EXTREMES if name in deck.lower()]
+    if START not in log and not named:
+        return None
+    vdd = supply(deck)
+    if START in log:
+        node = outside_rails(initial_solution(log), vdd, margin)
+        if node:
+            return f"the transient starts with {node[0]} at {node[1]:.4g} V"
+    if named:
+        printed = values(log)
+        missing = [name for name in named if name not in printed]
+        if missing:
+            raise RailError(f"the run printed no {', '.join(missing)}")
+        node = outside_rails({name: printed[name] for name in named}, vdd, margin)
+        if node:
+            return f"the threshold cells' resistor nodes reach {node[1]:.4g} V ({node[0]})"
+    return None
+
+
+def swept_check(vectors, margin=MARGIN):
+    """Why a sweep's node voltages left the rails, or None. Every voltage read of a node inside a subcircuit is held
+    within 0 V and v(vdd) at each point. The bench's own top-level nodes, such as a difference of two voltages,
+    are not held, and a sweep that reads no v(vdd) has no rails to hold."""
+    if SWEPT_SUPPLY not in vectors:
+        return None
+    vdd = np.atleast_1d(np.asarray(vectors[SWEPT_SUPPLY], float))
+    for name, vector in vectors.items():
+        if not re.fullmatch(r"v\(x[^)]*\.[^)]*\)", name.lower()):
+            continue
+        node = np.atleast_1d(np.asarray(vector, float))
+        if node.shape != vdd.shape:
+            raise RailError(f"{name} has {node.size} points and v(vdd) {vdd.size}")
+        beyond = np.maximum(-node, node - vdd)
+        worst = int(np.argmax(beyond))
+        if beyond[worst] > margin:
+            return f"at vdd = {vdd[worst]:.4f} V the sweep has {name} at {node[worst]:.4g} V, outside the rails"
+    return None

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import Kit, read_corners
-from .choose import mismatch_trips
+from ..spice.bench import mismatch_trips
 
 SAMPLES = 500
 CORNER = "tt_27"
@@ -64,7 +64,7 @@ def histogram(found, path, title):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.mc",
+    parser = argparse.ArgumentParser(prog="odewear mc",
                                      description="fixed-seed mismatch samples of the trip bench on the schematic")
     parser.add_argument("--netlist", default="cells/por.spice")
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -86,7 +86,7 @@ def main(argv=None):
                                Path(arguments.folder) / "runs", first_seed=FIRST_SEED, kit=Kit())
         figures = summary(found)
     except (MonteCarloError, OSError, ValueError) as error:
-        print(f"python -m odewear.design.mc: {error}", file=sys.stderr)
+        print(f"odewear mc: {error}", file=sys.stderr)
         return 1
     last = FIRST_SEED + arguments.samples - 1
     print(f"{arguments.samples} samples of the trip bench on {arguments.netlist} at {arguments.corner}, seeds "
@@ -94,14 +94,10 @@ def main(argv=None):
     print(f"{'edge':5s} {'mean':>8s} {'sigma':>9s} {'lowest':>8s} {'highest':>8s}")
     for edge, (mean, sigma, low, high) in figures.items():
         print(f"{edge:5s} {mean:8.4f} {1000 * sigma:6.1f} mV {low:8.4f} {high:8.4f}")
-    command = (f"python -m odewear.design.mc --netlist {arguments.netlist} --samples {arguments.samples} "
+    command = (f"odewear mc --netlist {arguments.netlist} --samples {arguments.samples} "
                f"--corner {arguments.corner}")
     print(f"samples: {write_samples(found, Path(arguments.folder) / 'samples.csv', command)}")
     path = histogram(found, Path(arguments.folder) / "trip_fall.png",
                      f"{arguments.samples} samples at {arguments.corner}, sigma {1000 * figures['fall'][1]:.1f} mV")
     print(f"histogram of the falling trip: {path}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

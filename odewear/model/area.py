@@ -1,20 +1,12 @@
-import argparse
 import functools
-import sys
 from dataclasses import dataclass
 
 import jinja2
 from jinja2 import nodes
 
-from ..layout.cells import ROW_SPACING
-from ..layout.draw import DBU, new_layout
-from ..layout.mos import KINDS, mos
-from ..layout.resistor import resistor
-from ..layout.rules import rule_nm
+from ..layout.footprint import LAYOUT_KINDS, FootprintError, footprint_table
 from ..netlist import TEMPLATES
-from ..tables import LENGTHS, TableError, read_units
-from .equations import read_sizing
-from .ladder import RESISTOR, EquationError
+from .ladder import EquationError
 
 # An estimate until the whole block is drawn. The pair of sizing/pair.toml draws 1.17 times the footprints of its six
 # units, which is what its ring and the ring's clearance cost, and the tests hold the factor to it. A ring costs
@@ -22,42 +14,8 @@ from .ladder import RESISTOR, EquationError
 # does not have, cost more; how the two weigh is known only once the top generator draws the block.
 ROUTING_FACTOR = 1.17
 
-LAYOUT_KINDS = {"nfet": "nmos", "pfet": "pmos"}
-
 # the template's drawing macros and what they draw
 MACROS = {"fets": "transistor", "stack": "transistor", "chain": "resistor"}
-
-# contacts sit inside the layers that land them
-CUTS = {"licon1", "mcon"}
-
-# The rows stack as the pair does. hvntm and hvi are drawn over a whole array, and so is the n-well: every PMOS unit
-# sits in the one n-well of the block's PMOS rows, so the well sets no pitch between units, and its enclosure and
-# spacing at the edge of the rows are paid once for the block, with the rings, inside the routing factor.
-MOS_SHARED = {"hvntm", "hvi", "nwell"}
-
-# The resistor array holds every body under one implant, nitride cut and marker, so only the bodies, heads and their
-# metals set its pitch.
-RESISTOR_SPACING = {"poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
-RESISTOR_SHARED = {"psdm", "npc", "urpm"}
-
-
-@dataclass(frozen=True)
-class Footprints:
-    """The area in um2 that one unit takes when repeated in a row, by (kind, width, length) in um."""
-
-    areas: dict
-    models: dict
-
-    def of(self, kind, width, length, group):
-        try:
-            return self.areas[kind, width, length]
-        except KeyError:
-            held = sorted({key[2] for key in self.areas if key[0] == kind and key[1] == width})
-            if not held:
-                raise EquationError(f"{group}: no {kind} footprint of width {width} um") from None
-            lengths = ", ".join(f"{value:g}" for value in held)
-            raise EquationError(f"{group}: no {kind} footprint of length {length} um; the table holds {lengths} um") \
-                from None
 
 
 @dataclass(frozen=True)
@@ -77,70 +35,6 @@ class Area:
     @property
     def estimate(self):
         return self.drawn * self.factor
-
-
-# footprints
-
-def pitch(part, spacing, shared):
-    """The pitch of a row of this part in x and y, nm: its widest layer plus that layer's spacing."""
-    unknown = set(part.extents) - set(spacing) - set(shared) - CUTS
-    if unknown:
-        raise EquationError(f"{part.cell.name} draws {', '.join(sorted(unknown))}, which no spacing rule covers")
-    missing = set(spacing) - set(part.extents)
-    if missing:
-        raise EquationError(f"{part.cell.name} draws no {', '.join(sorted(missing))}")
-    across = max(part.extents[name].width() + rule_nm(rule) for name, rule in spacing.items())
-    along = max(part.extents[name].height() + rule_nm(rule) for name, rule in spacing.items())
-    return across, along
-
-
-def mos_spacing(kind):
-    implant = KINDS[kind]["implant"].split(".")[0]
-    spacing = {name: rule for name, rule in ROW_SPACING.items() if name != "nsdm"}
-    spacing[implant] = ROW_SPACING["nsdm"]
-    return spacing
-
-
-def footprint(part, spacing, shared):
-    across, along = pitch(part, spacing, shared)
-    return across * along * DBU * DBU
-
-
-@functools.lru_cache(maxsize=4)
-def footprint_table(units="sizing/units.toml", lengths=LENGTHS):
-    """Each unit of the unit list drawn once, at every length of the device tables, and measured."""
-    try:
-        listed = read_units(units)
-    except TableError as error:
-        raise EquationError(str(error)) from None
-    layout = new_layout()
-    areas, models = {}, {}
-
-    # transistor units
-    for kind, layout_kind in LAYOUT_KINDS.items():
-        if listed.models[kind] != KINDS[layout_kind]["model"]:
-            raise EquationError(f"{units}: [{kind}] is {listed.models[kind]}, but the layout draws "
-                                f"{KINDS[layout_kind]['model']}")
-        models[kind] = listed.models[kind]
-        for width in listed.widths[kind]:
-            for length in lengths:
-                try:
-                    part = mos(layout_kind, width, length, 1, layout=layout)
-                except ValueError as error:
-                    raise EquationError(f"{kind} unit of {width} um by {length} um: {error}") from None
-                areas[kind, width, float(length)] = footprint(part, mos_spacing(layout_kind), MOS_SHARED)
-
-    # resistor unit
-    if listed.resistor != RESISTOR:
-        raise EquationError(f"{units}: the resistor unit is {listed.resistor}, but the layout draws {RESISTOR}")
-    models["resistor"] = listed.resistor
-    try:
-        part = resistor(listed.resistor_length, listed.resistor_width, layout=layout)
-    except ValueError as error:
-        raise EquationError(f"resistor unit: {error}") from None
-    areas["resistor", listed.resistor_width, listed.resistor_length] = footprint(part, RESISTOR_SPACING,
-                                                                                 RESISTOR_SHARED)
-    return Footprints(areas, models)
 
 
 # groups of the template
@@ -264,7 +158,11 @@ def area(sizing, footprints=None):
                                 f"{footprints.models[kind]}")
         units = count_of(count(sizing), prefix)
         length = length_of(length(sizing), prefix)
-        groups[prefix] = Group(kind, length, units, units * footprints.of(kind, width, length, prefix))
+        try:
+            footprint = footprints.of(kind, width, length, prefix)
+        except FootprintError as error:
+            raise EquationError(str(error)) from None
+        groups[prefix] = Group(kind, length, units, units * footprint)
     return Area(groups, sum(group.area for group in groups.values()), ROUTING_FACTOR)
 
 
@@ -276,21 +174,3 @@ def report(found):
                  f"block {found.estimate:.1f} um2")
     return "\n".join(lines)
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.area",
-                                     description="a sizing's area from the footprints of its groups' drawn units")
-    parser.add_argument("sizing")
-    parser.add_argument("--units", default="sizing/units.toml")
-    arguments = parser.parse_args(argv)
-    try:
-        found = area(read_sizing(arguments.sizing), footprint_table(arguments.units))
-    except EquationError as error:
-        print(f"area: {error}", file=sys.stderr)
-        return 1
-    print(report(found))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

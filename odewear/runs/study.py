@@ -1,20 +1,20 @@
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from ..kit import Kit, KitError, read_corners, temperature_factor
-from ..spice import BatchError, batch
-from .equations import read_sizing
-from .ladder import EquationError
+from ..kit import RESISTOR, Kit, KitError, read_corners
+from ..model.ladder import EquationError
+from ..sizing import SizingError, read_sizing
+from ..spice.deck import body_coefficients, length_scale, restore
+from ..spice.log import SpiceError, values
+from ..spice.runner import batch
 
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
@@ -22,46 +22,10 @@ SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
 TARGET = 2.70
 LOW_SUPPLY = 2.55
 TAP_OFFSET = 0.01
-VALUE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
 
 
 class StudyError(RuntimeError):
     pass
-
-
-# restored temperature coefficient
-
-def body_coefficients(kit=None):
-    found = (kit or Kit()).resistor_temperature(RESISTOR)["body"]
-    return {key: found[key] for key in ("tc1", "tc2", "tnom")}
-
-
-def evaluate(expression, sheet):
-    text = expression.replace(SHEET_PARAMETER, repr(float(sheet)))
-    if not re.fullmatch(r"[-+*/().\deE ]+", text):
-        raise StudyError(f"cannot evaluate {expression!r}: only numbers and {SHEET_PARAMETER} are known")
-    try:
-        return float(eval(text, {"__builtins__": {}}))
-    except (SyntaxError, ZeroDivisionError) as error:
-        raise StudyError(f"cannot evaluate {expression!r}: {error}") from None
-
-
-def length_scale(corner, coefficients):
-    """Factor on every xhigh_po unit's length that puts back the body's tc1 and tc2, which ngspice drops."""
-    if corner.res not in SHEET:
-        raise StudyError(f"corner {corner.name}: no sheet resistance for res = {corner.res!r}")
-    sheet = SHEET[corner.res]
-    tc1, tc2, tnom = (evaluate(coefficients[key], sheet) for key in ("tc1", "tc2", "tnom"))
-    return temperature_factor(corner.temp, tc1, tc2, tnom)
-
-
-def restore(netlist, scale):
-    """The netlist with each xhigh_po unit's length multiplied by scale. A netlist without one cannot be restored."""
-    pattern = re.compile(rf"(?im)^(x\S*\s.*\b{RESISTOR}\b.*\bl\s*=\s*)([-+.\deE]+)")
-    restored, count = pattern.subn(lambda match: f"{match[1]}{float(match[2]) * scale:.6g}", netlist)
-    if count == 0:
-        raise StudyError(f"no {RESISTOR} unit with a length in the netlist, so nothing is restored")
-    return restored
 
 
 # candidates
@@ -170,23 +134,6 @@ def deck(candidate, header, tap):
 
 # runs
 
-def ngspice(text, folder):
-    try:
-        return batch(text, folder)
-    except BatchError as error:
-        raise StudyError(str(error)) from None
-
-
-def values(log):
-    found = {}
-    for name, text in VALUE.findall(log):
-        try:
-            found[name.lower()] = float(text)
-        except ValueError:
-            raise StudyError(f"ngspice printed {name} = {text}, not a number") from None
-    return found
-
-
 def crossing(vdd, ref, tap):
     """The supply at which tap * vdd meets the reference on a sweep, and dVref/dvdd there."""
     vdd, ref = np.asarray(vdd, float), np.asarray(ref, float)
@@ -230,7 +177,7 @@ class Point:
 
 def measure(candidate, header, tap, folder, scale=None):
     text = deck(candidate, header, tap)
-    log = ngspice(text if scale is None else restore(text, scale), folder)
+    log = batch(text if scale is None else restore(text, scale), folder)
     found = values(log)
     margins = [value for name, value in found.items() if name.startswith("margin_")]
     if len(margins) != len(candidate.devices):
@@ -279,7 +226,7 @@ def study(root=".", folder="build/study", workers=2, names=None):
             try:
                 scale = length_scale(corner, coefficients) if restored else None
                 point.trip, point.slope, point.gain, point.margin = measure(candidate, kit.header(corner), tap, place, scale)
-            except StudyError as error:
+            except (StudyError, SpiceError) as error:
                 point.reason = str(error)
             return point
 
@@ -388,7 +335,7 @@ def hand(root=".", folder="build/hand", workers=2):
 
     def work(corner):
         place = Path(folder) / corner.name
-        found = values(ngspice(table_deck(kit.header(corner), sizing), place))
+        found = values(batch(table_deck(kit.header(corner), sizing), place))
         if "unit" not in found:
             raise StudyError(f"{place}: the unit resistance was not printed")
         tables = Tables(place, found["unit"])
@@ -399,7 +346,7 @@ def hand(root=".", folder="build/hand", workers=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.study", description="threshold study of the candidate topologies")
+    parser = argparse.ArgumentParser(prog="odewear study", description="threshold study of the candidate topologies")
     parser.add_argument("--folder", default="build/study")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--only", nargs="*")
@@ -408,8 +355,8 @@ def main(argv=None):
     if arguments.hand:
         try:
             rows = hand(folder=arguments.folder, workers=arguments.workers)
-        except (StudyError, EquationError, KitError, FileNotFoundError, KeyError, ValueError) as error:
-            print(f"study: {error}", file=sys.stderr)
+        except (StudyError, SpiceError, EquationError, SizingError, KitError, FileNotFoundError, KeyError, ValueError) as error:
+            print(f"odewear study: {error}", file=sys.stderr)
             return 1
         print(f"{'corner':8s} {'fall V':>7s} {'rise V':>7s} {'unit kohm':>9s}")
         for name, fall, rise, unit in rows:
@@ -417,8 +364,8 @@ def main(argv=None):
         return 0
     try:
         results = study(folder=arguments.folder, workers=arguments.workers, names=arguments.only)
-    except (StudyError, EquationError, KitError, FileNotFoundError, KeyError) as error:
-        print(f"study: {error}", file=sys.stderr)
+    except (StudyError, SpiceError, EquationError, SizingError, KitError, FileNotFoundError, KeyError) as error:
+        print(f"odewear study: {error}", file=sys.stderr)
         return 1
     text = report(results)
     print(text)
@@ -426,7 +373,3 @@ def main(argv=None):
     (Path(arguments.folder) / "study.txt").write_text(text + "\n")
     failed = [point for _, _, points in results.values() for point in points if point.reason]
     return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

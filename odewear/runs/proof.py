@@ -7,17 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import window
-from ..benchmark import BenchError, equation_trips, largest, sizing_text, spice_trips
 from ..kit import read_corners
+from ..model.fast import Engine, equation_trips, evaluate, largest
+from ..model.ladder import EquationError
 from ..netlist import parameters, render
-from ..spice import SessionError
+from ..search.least_area import (SPACE, STORAGE, STUDY, PFET_LENGTHS, SearchError, centred, read_budgets, read_space,
+                                 sizing_of, values_of)
+from ..sizing import SizingError, read_sizing, sizing_text
+from ..spice import window
+from ..spice.log import SpiceError
 from ..tables import TableError
-from . import fast
-from .equations import read_sizing
-from .ladder import EquationError
-from .search import (SPACE, STORAGE, STUDY, PFET_LENGTHS, SearchError, centred, read_budgets, read_space,
-                     sizing_of, values_of)
 
 LIST = "tests/cases/proof.toml"
 COUNT = 5
@@ -59,7 +58,7 @@ def read_list(path=LIST):
         names.add(entry["name"])
         try:
             sizing = read_sizing(entry["path"])
-        except EquationError as error:
+        except SizingError as error:
             raise ProofError(f"sizing {entry['name']}: {error}") from None
         found.append((entry["name"], entry["path"], sizing))
     return found
@@ -111,7 +110,7 @@ def judge(keys, predicted, simulated, limit_mv=LIMIT_MV):
                for (name, corner, edge), value in found.items() if abs(value) > limit_mv]
     try:
         worst = largest(found)
-    except BenchError as error:
+    except EquationError as error:
         raise ProofError(str(error)) from None
     return worst, misses
 
@@ -146,7 +145,7 @@ def prove(list_path=LIST, tables="build/lut", limits="signoff/por.limits.toml", 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "proof_swept.spice").write_text(netlist)
     settings = [parameters(sizing, swept) for sizing in sizings]
-    simulated, failures, _ = spice_trips(netlist, settings, found, corners, workers, folder / "ngspice", nodes=nodes)
+    simulated, failures, _ = window.spice_trips(netlist, settings, found, corners, workers, folder / "ngspice", nodes=nodes)
     simulated = {(names[index], corner): value for (index, corner), value in simulated.items()}
 
     print(table(keys, predicted, simulated))
@@ -176,7 +175,7 @@ def corners_of_space(space, lengths, pick):
 
 
 def plausible(engine, sizing, corners):
-    figures = fast.evaluate(engine, [sizing], corners, sigma=False, hold=False, timing=False)[0]
+    figures = evaluate(engine, [sizing], corners, sigma=False, hold=False, timing=False)[0]
     low, high = PLAUSIBLE
     return all(math.isfinite(figure.fall_v) and math.isfinite(figure.rise_v) and low <= figure.fall_v <= high
                and low <= figure.rise_v <= high and not figure.failures for figure in figures.values())
@@ -187,7 +186,7 @@ def draw(space_path=SPACE, storage=STORAGE, tables="build/lut", limits="signoff/
     import optuna
 
     space = read_space(space_path)
-    engine = fast.Engine(tables, limits)
+    engine = Engine(tables, limits)
     budgets = read_budgets(limits, engine.stimuli())
     corners = list(engine.corners)
     table_lengths = {kind: engine.tables.data(corners[0])[f"{kind}_lengths"] for kind in ("nfet", "pfet")}
@@ -230,7 +229,7 @@ def draw(space_path=SPACE, storage=STORAGE, tables="build/lut", limits="signoff/
 
     # written with their offsets centred as the search centres them
     folder = Path(folder)
-    command = f"python -m odewear.design.proof draw --seed {seed}"
+    command = f"odewear proof draw --seed {seed}"
     entries = [("chosen", chosen)]
     for name, values in picked.items():
         sizing = centred(engine, [sizing_of(space, values)], corners, budgets)[0]
@@ -251,15 +250,21 @@ def draw(space_path=SPACE, storage=STORAGE, tables="build/lut", limits="signoff/
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog="python -m odewear.design.proof",
-                                     description="the equations' trips against ngspice's on five sizings")
-    parser.add_argument("--list", default=LIST)
+    drawing = argv[:1] == ["draw"]
+    if drawing:
+        parser = argparse.ArgumentParser(prog="odewear proof draw",
+                                         description="the four sizings of the proof besides the chosen one, drawn "
+                                                     "from the search's space and storage")
+        parser.add_argument("--seed", type=int, default=1)
+    else:
+        parser = argparse.ArgumentParser(prog="odewear proof",
+                                         description="the equations' trips against ngspice's on five sizings",
+                                         epilog="odewear proof draw writes the four sizings besides the chosen one")
+        parser.add_argument("--list", default=LIST)
+        parser.add_argument("--workers", type=int, default=int(os.environ.get("JOBS", 2)))
+        parser.add_argument("--folder", default="build/proof")
     parser.add_argument("--tables", default="build/lut")
     parser.add_argument("--limits", default="signoff/por.limits.toml")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("JOBS", 2)))
-    parser.add_argument("--folder", default="build/proof")
-    parser.add_argument("--seed", type=int, default=1)
-    drawing = argv[:1] == ["draw"]
     arguments = parser.parse_args(argv[1:] if drawing else argv)
     try:
         if drawing:
@@ -267,9 +272,8 @@ def main(argv=None):
                 print(f"{name:8s} {path}")
             return 0
         worst, misses = prove(arguments.list, arguments.tables, arguments.limits, arguments.workers, arguments.folder)
-    except (ProofError, BenchError, SearchError, EquationError, TableError, window.WindowError, SessionError,
-            ValueError, OSError) as error:
-        print(f"python -m odewear.design.proof: {error}", file=sys.stderr)
+    except (ProofError, SearchError, EquationError, SizingError, TableError, SpiceError, ValueError, OSError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
     if worst is not None:
         (name, corner, edge), value = worst
@@ -278,7 +282,3 @@ def main(argv=None):
         print(f"miss: {miss}")
     print(f"proof on {COUNT} sizings: {'FAIL' if misses or worst is None else 'PASS'}")
     return 1 if misses or worst is None else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

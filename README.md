@@ -35,12 +35,14 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 
 ## Other runs
 
+`odewear --help` lists every command of the project in the order of the flow, and each command takes `--help` of its own. The make targets below call them.
+
 | command | what it runs |
 |---|---|
 | `make tables` | device tables of the unit devices at the fifteen corners, in `build/lut` |
 | `make predict` | the fast hand equations of `sizing/por.toml` at every corner, from the tables (`odewear predict --scalar` solves them corner by corner, as before) |
-| `python -m odewear.design.timing sizing/por.toml` | the timing and charge equations at every corner, and with `--compare` their bench points on `cells/por.spice` |
-| `python -m odewear.design.area sizing/por.toml` | the area estimate of a sizing from its groups' drawn footprints |
+| `odewear timing sizing/por.toml` | the timing and charge equations at every corner, and with `--compare` their bench points on `cells/por.spice` |
+| `odewear area sizing/por.toml` | the area estimate of a sizing from its groups' drawn footprints |
 | `make study` | the threshold study of the candidate topologies at the fifteen corners, about 15 minutes on 2 cores |
 | `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
@@ -55,7 +57,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 
 ## Hand equations
 
-The hand equations are the search's fast model. `odewear/design/fast.py` solves them for many candidates and corners at once, and `tests/test_fast.py` holds it to the figures of the earlier scalar code, kept in `tests/cases/por_predicted.toml`, within 1 mV and 0.01 uA at every corner.
+The hand equations are the search's fast model. `odewear/model/fast` solves them for many candidates and corners at once, and `tests/test_fast.py` holds it to the figures of the earlier scalar code, kept in `tests/cases/por_predicted.toml`, within 1 mV and 0.01 uA at every corner.
 
 | run, one candidate at the fifteen corners, one core | processor time |
 |---|---|
@@ -123,7 +125,7 @@ The two commands are the two steps of `make size JOBS=6`, run on an 8-core machi
 
 ## Trip proof
 
-`make proof` compares the equations' falling and rising trips with ngspice's on five sizings at the fifteen corners, and fails on a difference past 20 mV, a failed simulation on either side, or a sizing that is missing or cannot be read. CI runs it after the tests. The five are the chosen sizing, `sizing/por.toml`, and four in `tests/cases`, written by `python -m odewear.design.proof draw` from `sizing/search.toml` and the search's storage: every count and length at its lowest, every one at its highest, and the two of 20000 points drawn with seed 1 that lie farthest from the 800 trials of the search, each with its ladder's offset centred as the search centres it. ngspice's trips come from the windowed sweep of `make bench`, on one netlist that every sizing sets by its parameters.
+`make proof` compares the equations' falling and rising trips with ngspice's on five sizings at the fifteen corners, and fails on a difference past 20 mV, a failed simulation on either side, or a sizing that is missing or cannot be read. CI runs it after the tests. The five are the chosen sizing, `sizing/por.toml`, and four in `tests/cases`, written by `odewear proof draw` from `sizing/search.toml` and the search's storage: every count and length at its lowest, every one at its highest, and the two of 20000 points drawn with seed 1 that lie farthest from the 800 trials of the search, each with its ladder's offset centred as the search centres it. ngspice's trips come from the windowed sweep of `make bench`, on one netlist that every sizing sets by its parameters.
 
 | sizing | largest difference, equations less ngspice |
 |---|---|
@@ -133,7 +135,7 @@ The two commands are the two steps of `make size JOBS=6`, run on an 8-core machi
 | far 1 | -3.36 mV, ss_m40, rising |
 | far 2 | -0.76 mV, ss_m40, falling |
 
-The figures are of one run of `python -m odewear.design.proof --workers 3`, which took 90 s on an 8-core machine that other runs loaded. One sizing-corner was swept again in a 70 mV window. The proof stage of the CI run of 352ba6e gave the same largest difference.
+The figures are of one run of `odewear proof --workers 3`, which took 90 s on an 8-core machine that other runs loaded. One sizing-corner was swept again in a 70 mV window. The proof stage of the CI run of 352ba6e gave the same largest difference.
 
 ## Mismatch
 
@@ -150,7 +152,7 @@ The mean of the 500 is 2.6873 V, and the rising trip's sigma is 25.6 mV.
 
 ## Area
 
-A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `python -m odewear.design.area` gives 4615 um2 of footprints and an estimate of 5400 um2 for the committed sizing, trial 779 of the search, against 4622 um2 and 5408 um2 for the first sizing.
+A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `odewear area sizing/por.toml` gives 4615 um2 of footprints and an estimate of 5400 um2 for the committed sizing, trial 779 of the search, against 4622 um2 and 5408 um2 for the first sizing.
 
 ## Tools the project needs
 
@@ -177,3 +179,19 @@ These are not installed by the project and must be on the machine.
 | tests/ | pytest suite, with `cases/`, `fixtures/` and `faults/` |
 | doc/ | design notes |
 | build/ | everything a run makes, never committed |
+
+`odewear/` is grouped by step, in the order of the flow.
+
+| step | what it holds |
+|---|---|
+| `kit.py`, `sizing.py` | the kit's files, corners and models, and the one reader and writer of sizings |
+| `spice/` | the one ngspice runner, for batch sessions and single runs, with the rail check inside it, the log reader, the composition of decks from benches, corners and restored resistors, the bench runs and the windowed trip sweep |
+| `tables.py` | device tables of the unit devices at every corner |
+| `netlist.py` | schematics from sizings and the templates |
+| `layout/` | the layout generators, the guard ring check and the footprints of drawn units |
+| `model/` | the hand equations of the ladder and the cells, their fast solver, and the timing and area equations |
+| `search/` | the least-area search and the choice of its best candidates in ngspice |
+| `runs/` | the trip proof, the mismatch samples, the bench comparison, the threshold study, the reference and timing comparisons, slope and restored, and the figures and checks on signoff's runs |
+| `cli.py` | the command line `odewear` |
+
+A folder `aging/` for the ageing flow will sit between `layout/` and `model/`. Each step imports only from the steps before it, an import-linter contract in `pyproject.toml` that `tests/test_layers.py` runs.
