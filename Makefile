@@ -30,9 +30,11 @@ setup: packages $(VENV)/done
 # netlists and layouts are always remade, so that a build is from source
 netlists: $(VENV)/done
 	for cell in $(NETLISTS); do $(ODEWEAR) netlist sizing/$$cell.toml -o cells/$$cell.spice || exit 1; done
+	$(ODEWEAR) parts sizing/por.toml --schematics cells
 
 layouts: $(VENV)/done
 	for cell in $(LAYOUTS); do $(ODEWEAR) layout sizing/$$cell.toml -o build/gds/$$cell.gds || exit 1; done
+	$(ODEWEAR) parts sizing/por.toml --layouts build/gds
 
 build: netlists layouts
 

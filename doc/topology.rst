@@ -273,6 +273,33 @@ The fault ``tests/faults/halved_input.patch`` halves the NMOS cell's single side
 
 Fourteen of the fifteen corners fall above 2.85 V, from 2.8603 V (fs_m40) to 2.9671 V (ss_125), and signoff's ``[[fault]]`` entry must see ``trip_fall`` fail. The PMOS cell's single side has three units, which do not halve into whole units. Taking it to one unit against eighteen puts the falling trip at 2.99 V to 3.31 V by the equations, and the rising trip above 3.3 V at six corners, where the bench never releases.
 
+Layout of the groups
+--------------------
+
+Every transistor group is drawn as a cell of its own, ``por_`` and the group's prefix, inside its guard ring: a p+ ring for NMOS groups and an n-well with an n+ ring for PMOS groups. The schematic of each part is written from ``sizing/por.toml`` by ``odewear/templates/part.spice.j2``, and the block's netlist stays the flat one of ``por.spice.j2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - drawn as
+     - content
+     - ports
+   * - parallel
+     - the units as fingers of W = 2 um on one diffusion, sources to a met1 rail below and drains through vias to a met2 rail across
+     - d (met2), g, s, b (the ring)
+   * - series
+     - the units as gates on one diffusion with contacts only at its ends, two gates or more a row, each row's source to the next row's drain on met2
+     - d, g, s, b
+   * - capacitor
+     - fingers with every source and drain on one met1 rail
+     - g, t (the tied columns), b
+   * - threshold
+     - single-finger units in columns with a dummy at each end of every column, the single side placed symmetric about the centre of the N side in both directions
+     - da, db (drains), g, sa, sb (sources) on met2, b
+
+A group of many units folds into rows, so that the part is about as tall as it is wide. The ring is the only tap of a part, and Magic's latch-up rules ask every diffusion within 15 um of a tap of the other type, so a part's narrower side stays within 28 um of content and a larger group is drawn longer instead. The threshold cells keep every source and drain within 14.5 um of their ring in the same way. The project's ring check reads every part.
+
 Hand equations
 --------------
 

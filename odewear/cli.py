@@ -51,6 +51,8 @@ def main(argv=None):
             return predict_figures(arguments)
         elif arguments.command == "area":
             return print_area(arguments)
+        elif arguments.command == "parts":
+            return write_parts(arguments)
         elif arguments.command == "check-rings":
             from .layout.check import report_rings
             if not report_rings(arguments.layouts, arguments.kit):
@@ -58,6 +60,21 @@ def main(argv=None):
     except (FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"odewear: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def write_parts(arguments):
+    if not (arguments.schematics or arguments.layouts):
+        print("odewear parts: give --schematics, --layouts or both", file=sys.stderr)
+        return 1
+    if arguments.schematics:
+        from .netlist import write_part_netlists
+        for path in write_part_netlists(arguments.sizing, arguments.schematics):
+            print(path)
+    if arguments.layouts:
+        from .layout.parts import write_part_layouts
+        for name, area in write_part_layouts(arguments.sizing, arguments.layouts).items():
+            print(f"{arguments.layouts}/{name}.gds: area {area:.2f} um2")
     return 0
 
 
@@ -86,6 +103,11 @@ def parser_of_commands():
     layout = command("layout", "draw a cell's layout from its sizing")
     layout.add_argument("sizing")
     layout.add_argument("-o", "--output", required=True)
+
+    drawn = command("parts", "write the schematic and the layout of every transistor group of a por sizing")
+    drawn.add_argument("sizing")
+    drawn.add_argument("--schematics", help="folder for the parts' schematics")
+    drawn.add_argument("--layouts", help="folder for the parts' GDS files")
 
     rings = command("check-rings", "confirm that every pair and ladder sits in a closed guard ring")
     rings.add_argument("layouts", nargs="+",

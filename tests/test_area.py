@@ -10,6 +10,7 @@ import pytest
 from odewear.cli import main
 from odewear.layout.cells import write_layout
 from odewear.layout.footprint import FootprintError, footprint_table, pitch
+from odewear.layout.parts import write_part_layouts
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
 from odewear.model.area import ROUTING_FACTOR, area, template_groups
@@ -119,20 +120,40 @@ def test_missing_or_garbled_unit_list_fails(path, says):
 # groups
 
 def test_group_area_grows_linearly_with_its_units(sizing, table):
-    for section, key, prefix in (("ncell", "ratio", "mnb"), ("ladder", "top", "rt"), ("output", "hold_caps", "mch")):
-        found = []
-        for units in (1, 2, 3):
-            sizing[section][key] = units
-            found.append(area(sizing, table).groups[prefix].area)
-        assert found[0] > 0
-        assert found == pytest.approx([found[0], 2 * found[0], 3 * found[0]], rel=1e-12)
+    found = []
+    for units in (1, 2, 3):
+        sizing["ladder"]["top"] = units
+        found.append(area(sizing, table).groups["rt"].area)
+    assert found[0] > 0
+    assert found == pytest.approx([found[0], 2 * found[0], 3 * found[0]], rel=1e-12)
 
 
-def test_block_is_its_groups_times_the_factor(sizing, table):
+@pytest.mark.parametrize("section, key, prefix", [("ncell", "ratio", "mnb"), ("output", "hold_caps", "mch"),
+                                                  ("filter", "nfets", "msn")])
+def test_a_drawn_group_grows_with_its_units(sizing, table, section, key, prefix):
+    found = []
+    for units in (1, 4, 16):
+        sizing[section][key] = units
+        found.append(area(sizing, table).groups[prefix].area)
+    assert 0 < found[0] < found[1] < found[2]
+
+
+def test_block_is_its_parts_and_its_resistors_times_the_factor(sizing, table):
     found = area(sizing, table)
     assert found.drawn == pytest.approx(sum(group.area for group in found.groups.values()))
-    assert found.estimate == pytest.approx(found.drawn * ROUTING_FACTOR)
-    assert {"mcc", "mcs", "mch"} <= set(found.groups)
+    resistors = sum(group.area for group in found.groups.values() if group.kind == "resistor")
+    assert found.resistors == pytest.approx(resistors)
+    assert found.estimate == pytest.approx(sum(found.parts.values()) + resistors * ROUTING_FACTOR)
+    assert {"por_mcc", "por_mcs", "por_mch", "por_ncell", "por_pcell"} <= set(found.parts)
+
+
+def test_each_part_s_area_is_its_drawn_cell_s(sizing, table, tmp_path):
+    found = area(sizing, table)
+    written = write_part_layouts(SIZING, tmp_path)
+    assert written == pytest.approx(found.parts)
+    shared = found.groups["mna"].area + found.groups["mnb"].area
+    assert shared == pytest.approx(found.parts["por_ncell"])
+    assert found.groups["mna"].area / found.groups["mnb"].area == pytest.approx(1 / sizing["ncell"]["ratio"])
 
 
 def test_unit_counts_are_the_netlists_instances(sizing, table):
@@ -158,10 +179,11 @@ def test_unit_counts_are_the_netlists_instances(sizing, table):
 
 # refusals
 
-@pytest.mark.parametrize("length", [0.495, 3.0, 20.005])
-def test_length_off_the_table_fails(sizing, table, length):
+@pytest.mark.parametrize("length, says", [(0.495, "length 0.495 um is below the thick-oxide minimum"),
+                                          (20.005, "length 20.005 um is above 20.0 um")])
+def test_length_off_the_table_fails(sizing, table, length, says):
     sizing["filter"]["length"] = length
-    with pytest.raises(EquationError, match=rf"msn: no nfet footprint of length {length} um"):
+    with pytest.raises(EquationError, match=says):
         area(sizing, table)
 
 
@@ -222,8 +244,9 @@ def test_garbled_and_older_sizing_files_fail(capsys):
 def test_committed_sizing_prints_every_group(capsys):
     assert main(["area", str(SIZING), "--units", str(UNITS)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert len(printed) == 2 + len(area(read_sizing(SIZING), footprint_table(str(UNITS))).groups)
-    assert printed[-1].startswith("footprints ") and "block" in printed[-1]
+    found = area(read_sizing(SIZING), footprint_table(str(UNITS)))
+    assert len(printed) == 2 + len(found.parts) + sum(group.kind == "resistor" for group in found.groups.values())
+    assert printed[-1].startswith("parts ") and "block" in printed[-1]
 
 
 TEMPLATE = """{% macro fets(prefix, kind, drain, gate, source, body, length, count) -%}

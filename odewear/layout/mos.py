@@ -61,8 +61,12 @@ def contact_column(sketch, x_centre, bottom, top, ceiling, net):
     sketch.pin(net, "met1", sketch.box("met1.drawing", metal))
 
 
-def mos(kind, width, length, fingers=1, *, layout=None, kit=DEFAULT_KIT):
-    """A thick-oxide unit device: diffusion along x, gates across it, one gate contact row above the diffusion."""
+def mos(kind, width, length, fingers=1, *, series=False, layout=None, kit=DEFAULT_KIT):
+    """A thick-oxide unit device: diffusion along x, gates across it, one gate contact row above the diffusion.
+
+    With series, the gates are units in series, with contacts only at the two ends: the drain at the left and the
+    source at the right.
+    """
     check(kind, width, length, fingers)
     layers(kit)
     layout = layout or new_layout()
@@ -72,7 +76,7 @@ def mos(kind, width, length, fingers=1, *, layout=None, kit=DEFAULT_KIT):
 
     # diffusion
     end = max(to_gate + licon + rule_nm("licon.5c"), rule_nm("poly.7"))
-    between = max(2 * to_gate + licon, rule_nm("poly.2"))
+    between = max(rule_nm("poly.2"), rule_nm("poly.7")) if series else max(2 * to_gate + licon, rule_nm("poly.2"))
     gates = [end + n * (l + between) for n in range(fingers)]
     diff = sketch.box("diff.drawing", db.Box(0, 0, gates[-1] + l + end, w))
 
@@ -101,13 +105,13 @@ def mos(kind, width, length, fingers=1, *, layout=None, kit=DEFAULT_KIT):
     sketch.box("npc.drawing", npc)
 
     # sources and drains
-    for n in range(fingers + 1):
+    for n in (0, fingers) if series else range(fingers + 1):
         if n == 0:
             x_centre = gates[0] - to_gate - licon // 2
         else:
             x_centre = gates[n - 1] + l + to_gate + licon // 2
-        contact_column(sketch, x_centre, rule_nm("licon.5c"), w - rule_nm("licon.5c"), gate.bottom - rule_nm("m1.2"),
-                       "s" if n % 2 == 0 else "d")
+        net = ("d" if n == 0 else "s") if series else ("s" if n % 2 == 0 else "d")
+        contact_column(sketch, x_centre, rule_nm("licon.5c"), w - rule_nm("licon.5c"), gate.bottom - rule_nm("m1.2"), net)
 
     # implants, well and thick oxide
     sketch.box(KINDS[kind]["implant"], grown(diff, rule_nm("n/psd.5a")))
@@ -118,4 +122,5 @@ def mos(kind, width, length, fingers=1, *, layout=None, kit=DEFAULT_KIT):
         well = sketch.box("nwell.drawing", grown(diff, rule_nm("hvdifftap.17")))
         sketch.box("hvi.drawing", well)
 
-    return sketch.make(layout, f"{kind}_w{word(width)}_l{word(length)}_f{fingers}")
+    shape = "s" if series else "f"
+    return sketch.make(layout, f"{kind}_w{word(width)}_l{word(length)}_{shape}{fingers}")

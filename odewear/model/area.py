@@ -5,14 +5,18 @@ import jinja2
 from jinja2 import nodes
 
 from ..layout.footprint import LAYOUT_KINDS, FootprintError, footprint_table
+from ..layout.parts import part_areas
 from ..netlist import TEMPLATES
 from .ladder import EquationError
 
-# An estimate until the whole block is drawn. The pair of sizing/pair.toml draws 1.17 times the footprints of its six
-# units, which is what its ring and the ring's clearance cost, and the tests hold the factor to it. A ring costs
-# relatively less around the block's larger groups, and the routing channels between the block's rows, which the pair
-# does not have, cost more; how the two weigh is known only once the top generator draws the block.
+# The resistors are not drawn as an array yet, and their footprints are taken times the ring's cost that the pair of
+# sizing/pair.toml shows: it draws 1.17 times the footprints of its six units, and the tests hold the factor to it. The
+# transistor groups are drawn whole, rings included. The routing channels between the parts cost more, which is
+# known only once the top generator draws the block.
 ROUTING_FACTOR = 1.17
+
+# the parts that hold two of the template's groups
+SHARED = {"ncell": ("mna", "mnb"), "pcell": ("mpa", "mpb")}
 
 # the template's drawing macros and what they draw
 MACROS = {"fets": "transistor", "stack": "transistor", "chain": "resistor"}
@@ -28,13 +32,20 @@ class Group:
 
 @dataclass(frozen=True)
 class Area:
+    """The groups by the template's prefix, the drawn parts by name, and the footprints of the resistors."""
+
     groups: dict
-    drawn: float
+    parts: dict
+    resistors: float
     factor: float
 
     @property
+    def drawn(self):
+        return sum(self.parts.values()) + self.resistors
+
+    @property
     def estimate(self):
-        return self.drawn * self.factor
+        return sum(self.parts.values()) + self.resistors * self.factor
 
 
 # groups of the template
@@ -145,32 +156,56 @@ def unit_of(sizing, kind, prefix):
 
 
 def area(sizing, footprints=None):
-    """The footprint of every group the template draws for this sizing, by prefix, and the block's estimate."""
+    """Every group that the template draws for this sizing, by prefix, the area of each drawn part, and the block's
+    estimate. A part that holds two groups gives each its share of the part by units."""
     if footprints is None:
         footprints = footprint_table()
     if not isinstance(sizing, dict) or not isinstance(sizing.get("cell"), str):
         raise EquationError("the sizing names no cell")
-    groups = {}
+    found = {}
     for prefix, kind, length, count in template_groups(TEMPLATES / f"{sizing['cell']}.spice.j2"):
         model, width = unit_of(sizing, kind, prefix)
         if model != footprints.models[kind]:
-            raise EquationError(f"{prefix}: the sizing's [{kind}] is {model}, but the footprints are of "
+            raise EquationError(f"{prefix}: the sizing's [{kind}] is {model}, but the generators draw "
                                 f"{footprints.models[kind]}")
-        units = count_of(count(sizing), prefix)
-        length = length_of(length(sizing), prefix)
+        units, length = count_of(count(sizing), prefix), length_of(length(sizing), prefix)
+        if not any(key[0] == kind and key[1] == width for key in footprints.areas):
+            raise EquationError(f"{prefix}: no {kind} footprint of width {width} um in the unit list")
+        if kind != "resistor":
+            found[prefix] = (kind, length, units, None)
+            continue
         try:
             footprint = footprints.of(kind, width, length, prefix)
         except FootprintError as error:
             raise EquationError(str(error)) from None
-        groups[prefix] = Group(kind, length, units, units * footprint)
-    return Area(groups, sum(group.area for group in groups.values()), ROUTING_FACTOR)
+        found[prefix] = (kind, length, units, units * footprint)
+
+    try:
+        drawn = part_areas(sizing)
+    except (ValueError, FootprintError) as error:
+        raise EquationError(str(error)) from None
+    for name, part_area in drawn.items():
+        members = SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),))
+        total = sum(found[prefix][2] for prefix in members)
+        for prefix in members:
+            kind, length, units, _ = found[prefix]
+            found[prefix] = (kind, length, units, part_area * units / total)
+    missing = sorted(prefix for prefix, entry in found.items() if entry[3] is None)
+    if missing:
+        raise EquationError(f"no part draws {', '.join(missing)}")
+    groups = {prefix: Group(*entry) for prefix, entry in found.items()}
+    resistors = sum(group.area for group in groups.values() if group.kind == "resistor")
+    return Area(groups, drawn, resistors, ROUTING_FACTOR)
 
 
 def report(found):
-    lines = [f"{'group':6s} {'kind':8s} {'length':>6s} {'units':>5s} {'area um2':>9s}"]
+    lines = [f"{'part':10s} {'units':>5s} {'area um2':>9s}"]
+    for name, part_area in found.parts.items():
+        members = SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),))
+        lines.append(f"{name:10s} {sum(found.groups[prefix].units for prefix in members):5d} {part_area:9.1f}")
     for prefix, group in found.groups.items():
-        lines.append(f"{prefix:6s} {group.kind:8s} {group.length:6g} {group.units:5d} {group.area:9.1f}")
-    lines.append(f"footprints {found.drawn:.1f} um2, routing factor {found.factor:g} (an estimate), "
-                 f"block {found.estimate:.1f} um2")
+        if group.kind == "resistor":
+            lines.append(f"{prefix:10s} {group.units:5d} {group.area:9.1f}")
+    lines.append(f"parts {sum(found.parts.values()):.1f} um2 drawn, resistors {found.resistors:.1f} um2 of footprints "
+                 f"times {found.factor:g}, block {found.estimate:.1f} um2 before routing")
     return "\n".join(lines)
-

@@ -48,6 +48,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
 | `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
+| `odewear parts sizing/por.toml --schematics cells --layouts build/gds` | the schematic and the layout of every transistor group of `por`, which `make build` writes |
 | `make check-rings` | the guard ring check on the built layouts |
 | `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
 | `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
@@ -152,7 +153,33 @@ The mean of the 500 is 2.6873 V, and the rising trip's sigma is 25.6 mV.
 
 ## Area
 
-A candidate's area is the sum of its groups' footprints, each measured from a unit drawn by the project's own generators, times a routing factor. The factor, 1.17, is an estimate taken from the drawn pair cell until the whole block is drawn. `odewear area sizing/por.toml` gives 4615 um2 of footprints and an estimate of 5400 um2 for the committed sizing, trial 779 of the search, against 4622 um2 and 5408 um2 for the first sizing.
+Every transistor group of `por` is drawn by the project's own generators as a cell of its own inside its guard ring: the groups by `odewear/layout/row.py` and the two threshold cells by `odewear/layout/threshold.py`. `odewear parts sizing/por.toml` writes each part's schematic into `cells/` and its layout into `build/gds/`, and `make build` runs it. Every part is a cell of `signoff/por.toml`, judged by drc, lvs and pex.
+
+A candidate's area is the sum of its parts' drawn areas, rings included, and of the resistors' footprints times 1.17, the cost of a ring that the drawn pair shows, until the resistor array is drawn. Routing between the parts is not in the figure yet. The top generator will measure it. The table is `odewear area sizing/por.toml` on the committed sizing, trial 779.
+
+| part | groups | drawn as | units | area um2 |
+|---|---|---|---|---|
+| `por_mh` | mh, the hysteresis switch | parallel | 1 | 12.3 |
+| `por_ncell` | mna and mnb, the NMOS threshold cell | threshold | 22 | 852.2 |
+| `por_mpl` | mpl, the NMOS cell's mirror | parallel | 1 | 102.7 |
+| `por_mpm` | mpm, the NMOS cell's mirror | parallel | 1 | 102.7 |
+| `por_pcell` | mpa and mpb, the PMOS threshold cell | threshold | 21 | 968.5 |
+| `por_mnl` | mnl, the PMOS cell's mirror | parallel | 1 | 90.9 |
+| `por_mnm` | mnm, the PMOS cell's mirror | parallel | 1 | 90.9 |
+| `por_mcc` | mcc, the gain stage's capacitors | capacitor | 2 | 127.6 |
+| `por_mgn` | mgn, the gain inverter | parallel | 1 | 12.3 |
+| `por_mgp` | mgp, the gain inverter | parallel | 1 | 15.0 |
+| `por_msn` | msn, the slow node's NMOS stack | series | 6 | 339.7 |
+| `por_msp` | msp, the slow node's PMOS stack | series | 6 | 351.4 |
+| `por_mcs` | mcs, the slow node's capacitors | capacitor | 7 | 313.9 |
+| `por_mo1n` | mo1n, the output stage | parallel | 1 | 12.3 |
+| `por_mo1p` | mo1p, the output stage | parallel | 11 | 56.3 |
+| `por_mch` | mch, the hold capacitors | capacitor | 26 | 843.2 |
+| `por_mo2n` | mo2n, the hold device | parallel | 18 | 67.5 |
+| `por_mo2p` | mo2p, the output stage | parallel | 1 | 15.0 |
+| sum | | | | 4374.4 |
+
+The parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17). The resistors' footprints take 1460 um2, and the block's estimate before routing is 6083 um2, against 5400 um2 before the groups were drawn. The search that chose trial 779 ran on the earlier estimate and was not run again.
 
 ## Tools the project needs
 
