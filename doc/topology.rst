@@ -276,7 +276,7 @@ Fourteen of the fifteen corners fall above 2.85 V, from 2.8603 V (fs_m40) to 2.9
 Layout of the groups
 --------------------
 
-Every transistor group is drawn as a cell of its own, ``por_`` and the group's prefix, inside its guard ring: a p+ ring for NMOS groups and an n-well with an n+ ring for PMOS groups. The schematic of each part is written from ``sizing/por.toml`` by ``odewear/templates/part.spice.j2``, and the block's netlist stays the flat one of ``por.spice.j2``.
+Every transistor group is drawn as a cell of its own, ``por_`` and the group's prefix, and every resistor unit in one array, ``por_resistors``, each inside its guard ring: a p+ ring for NMOS groups and an n-well with an n+ ring for PMOS groups. The schematic of each part is written from ``sizing/por.toml`` by ``odewear/templates/part.spice.j2`` (``resistors.spice.j2`` for the array), and the block's netlist stays the flat one of ``por.spice.j2``.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +297,11 @@ Every transistor group is drawn as a cell of its own, ``por_`` and the group's p
    * - threshold
      - single-finger units in columns with a dummy at each end of every column, the single side placed symmetric about the centre of the N side in both directions
      - da, db (drains), g, sa, sb (sources) on met2, b
+   * - array
+     - every resistor unit in one row of bodies under one implant, nitride cut and marker, a dummy at each end tied to the ring, each chain's units linked in series on met2 tracks above and below the heads
+     - vss, vdd, tap_n, group, tap_p, xn, en, xp, ep on met2, the ring on vss
+
+The array places each chain's units so that every chain's centroid lies at its centre, so that a linear gradient of sheet resistance cancels to first order in both tap ratios and in each cell's R_c / R_d. Each chain's units are linked in order of position, alternately at the top and the bottom heads, and each link takes a met2 track of its channel by the left-edge rule.
 
 A group of many units folds into rows, so that the part is about as tall as it is wide. The ring is the only tap of a part, and Magic's latch-up rules ask every diffusion within 15 um of a tap of the other type, so a part's narrower side stays within 28 um of content and a larger group is drawn longer instead. The threshold cells keep every source and drain within 14.5 um of their ring in the same way. The project's ring check reads every part.
 

@@ -13,7 +13,7 @@ from odewear.layout.footprint import FootprintError, footprint_table, pitch
 from odewear.layout.parts import write_part_layouts
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
-from odewear.model.area import ROUTING_FACTOR, area, template_groups
+from odewear.model.area import area, template_groups
 from odewear.model.ladder import EquationError
 from odewear.netlist import render
 from odewear.sizing import read_sizing
@@ -67,16 +67,6 @@ def test_pair_units_take_their_footprints_by_hand(drawn_pair, table):
     assert len(units) * table.of("nfet", nfet["width"], nfet["length"], "pair") == pytest.approx(by_hand, rel=0.01)
 
 
-def test_routing_factor_is_what_the_pair_shows(drawn_pair, table):
-    layout, units = drawn_pair
-    nfet = read_sizing(PAIR, cell="pair")["nfet"]
-    drawn = layout.cell("pair").dbbox().area()
-    placed = sum((inst.dbbox() for inst in units), db.DBox()).area()
-    footprints = len(units) * table.of("nfet", nfet["width"], nfet["length"], "pair")
-    assert placed < footprints < drawn
-    assert drawn / footprints == pytest.approx(ROUTING_FACTOR, abs=0.01)
-
-
 # footprints
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -119,17 +109,8 @@ def test_missing_or_garbled_unit_list_fails(path, says):
 
 # groups
 
-def test_group_area_grows_linearly_with_its_units(sizing, table):
-    found = []
-    for units in (1, 2, 3):
-        sizing["ladder"]["top"] = units
-        found.append(area(sizing, table).groups["rt"].area)
-    assert found[0] > 0
-    assert found == pytest.approx([found[0], 2 * found[0], 3 * found[0]], rel=1e-12)
-
-
 @pytest.mark.parametrize("section, key, prefix", [("ncell", "ratio", "mnb"), ("output", "hold_caps", "mch"),
-                                                  ("filter", "nfets", "msn")])
+                                                  ("filter", "nfets", "msn"), ("ladder", "top", "rt")])
 def test_a_drawn_group_grows_with_its_units(sizing, table, section, key, prefix):
     found = []
     for units in (1, 4, 16):
@@ -138,13 +119,13 @@ def test_a_drawn_group_grows_with_its_units(sizing, table, section, key, prefix)
     assert 0 < found[0] < found[1] < found[2]
 
 
-def test_block_is_its_parts_and_its_resistors_times_the_factor(sizing, table):
+def test_block_is_the_sum_of_its_parts(sizing, table):
     found = area(sizing, table)
     assert found.drawn == pytest.approx(sum(group.area for group in found.groups.values()))
+    assert found.estimate == pytest.approx(sum(found.parts.values()))
+    assert {"por_mcc", "por_mcs", "por_mch", "por_ncell", "por_pcell", "por_resistors"} <= set(found.parts)
     resistors = sum(group.area for group in found.groups.values() if group.kind == "resistor")
-    assert found.resistors == pytest.approx(resistors)
-    assert found.estimate == pytest.approx(sum(found.parts.values()) + resistors * ROUTING_FACTOR)
-    assert {"por_mcc", "por_mcs", "por_mch", "por_ncell", "por_pcell"} <= set(found.parts)
+    assert resistors == pytest.approx(found.parts["por_resistors"])
 
 
 def test_each_part_s_area_is_its_drawn_cell_s(sizing, table, tmp_path):
@@ -244,9 +225,8 @@ def test_garbled_and_older_sizing_files_fail(capsys):
 def test_committed_sizing_prints_every_group(capsys):
     assert main(["area", str(SIZING), "--units", str(UNITS)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    found = area(read_sizing(SIZING), footprint_table(str(UNITS)))
-    assert len(printed) == 2 + len(found.parts) + sum(group.kind == "resistor" for group in found.groups.values())
-    assert printed[-1].startswith("parts ") and "block" in printed[-1]
+    assert len(printed) == 2 + len(area(read_sizing(SIZING), footprint_table(str(UNITS))).parts)
+    assert printed[-1].startswith("parts ") and "before routing" in printed[-1]
 
 
 TEMPLATE = """{% macro fets(prefix, kind, drain, gate, source, body, length, count) -%}

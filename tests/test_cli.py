@@ -71,14 +71,13 @@ def test_the_installed_script_runs_the_command_line():
     assert done.returncode != 0
 
 
-def test_area_prints_every_part_and_resistor_group_of_the_committed_sizing(capsys):
+def test_area_prints_every_part_of_the_committed_sizing(capsys):
     assert main(["area", str(SIZING), "--units", str(UNITS)]) == 0
     printed = capsys.readouterr().out.splitlines()
     found = area(read_sizing(SIZING), footprint_table(str(UNITS)))
-    resistors = [group for group in found.groups.values() if group.kind == "resistor"]
-    assert len(printed) == 2 + len(found.parts) + len(resistors)
+    assert len(printed) == 2 + len(found.parts)
     assert printed[0].split() == ["part", "units", "area", "um2"]
-    assert printed[-1].startswith("parts ") and "block" in printed[-1]
+    assert printed[-1].startswith("parts ") and "before routing" in printed[-1]
 
 
 @pytest.mark.parametrize("case, says", [("por_garbled.toml", "cannot be read"), ("por_sizing.toml", "has no hold_caps")])

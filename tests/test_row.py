@@ -10,7 +10,7 @@ from odewear.layout.row import group
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
 from odewear.model.area import template_groups
-from odewear.netlist import TEMPLATES, parts, render_part
+from odewear.netlist import TEMPLATES, parts, render_array, render_part
 from odewear.sizing import read_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,6 +147,7 @@ def test_each_part_s_schematic_holds_its_units(sizing):
 def test_the_committed_part_schematics_are_the_sizing_s(sizing):
     for part in parts(sizing):
         assert (ROOT / "cells" / f"{part.name}.spice").read_text() == render_part(sizing, part, "sizing/por.toml")
+    assert (ROOT / "cells" / "por_resistors.spice").read_text() == render_array(sizing, "sizing/por.toml")
 
 
 def test_parts_of_another_cell_are_refused():
@@ -163,7 +164,7 @@ def test_each_drawn_part_is_a_cell_of_its_name(sizing, tmp_path):
 
 def test_the_command_writes_every_part(tmp_path, capsys):
     assert main(["parts", str(SIZING), "--schematics", str(tmp_path / "cells"), "--layouts", str(tmp_path / "gds")]) == 0
-    names = {part.name for part in parts(read_sizing(SIZING))}
+    names = {part.name for part in parts(read_sizing(SIZING))} | {"por_resistors"}
     assert {path.stem for path in (tmp_path / "cells").glob("*.spice")} == names
     assert {path.stem for path in (tmp_path / "gds").glob("*.gds")} == names
     assert main(["parts", str(SIZING)]) == 1

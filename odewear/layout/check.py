@@ -3,14 +3,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..netlist import PARTS, part_name
+from ..netlist import ARRAY, PARTS, part_name
 from .technology import DEFAULT_KIT, layer
 
 # A matched structure is known by its cell's name, in which "pair", "ladder", "ncell" or "pcell" stands as a whole
 # word (pair, nmos_pair_w2_l10_u2, ladder, por_ncell, pcell_w2_l10_u3_r6), or by the name of one of the block's ringed
-# parts (por_mh). A cell of that kind inside another one is a part of it and is not checked alone.
+# parts (por_mh) or the resistor array. A cell of that kind inside another one is a part of it and is not checked alone.
 STRUCTURE = re.compile(r"(?:^|_)(pair|ladder|ncell|pcell)(?:_|$)|^(?:" + "|".join(part_name(prefix) for prefix in PARTS)
-                       + ")$")
+                       + f"|{ARRAY})$")
 
 SIDES = ("bottom", "top", "left", "right")
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..netlist import Part, parts
+from ..netlist import ARRAY, Part, chain_counts, parts
+from .array import resistor_array
 from ..sizing import read_sizing
 from .draw import new_layout
 from .row import group
@@ -38,8 +39,11 @@ def write_part_layouts(sizing_path, folder):
     """Every part of the sizing into a GDS file of its own, and {part name: bounding-box area in um2}."""
     sizing = read_sizing(sizing_path)
     kit = sizing.get("kit", DEFAULT_KIT)
-    return {part.name: write(draw_part(sizing, part, kit=kit), Path(folder) / f"{part.name}.gds")
-            for part in parts(sizing)}
+    found = {part.name: write(draw_part(sizing, part, kit=kit), Path(folder) / f"{part.name}.gds")
+             for part in parts(sizing)}
+    array = resistor_array(chain_counts(sizing), sizing["resistor"]["length"], layout=new_layout(), kit=kit)
+    found[ARRAY] = write(array, Path(folder) / f"{ARRAY}.gds")
+    return found
 
 
 @functools.lru_cache(maxsize=4096)
@@ -50,7 +54,16 @@ def drawn_area(device, style, width, length, units, ratio=0, kit=DEFAULT_KIT):
     return part.cell.dbbox().area()
 
 
+@functools.lru_cache(maxsize=4096)
+def array_area(counts, length, kit=DEFAULT_KIT):
+    """The bounding-box area in um2 of the resistor array of these chain counts, ring included."""
+    array = resistor_array(dict(counts), length, kit=kit)
+    return array.cell.dbbox().area()
+
+
 def part_areas(sizing, kit=DEFAULT_KIT):
-    """{part name: drawn area in um2} of every part of a por sizing."""
-    return {part.name: drawn_area(part.device, part.style, float(sizing[part.device]["width"]), part.length,
-                                  part.units, part.ratio, kit) for part in parts(sizing)}
+    """{part name: drawn area in um2} of every part of a por sizing, the resistor array last."""
+    found = {part.name: drawn_area(part.device, part.style, float(sizing[part.device]["width"]), part.length,
+                                   part.units, part.ratio, kit) for part in parts(sizing)}
+    found[ARRAY] = array_area(tuple(chain_counts(sizing).items()), float(sizing["resistor"]["length"]), kit)
+    return found

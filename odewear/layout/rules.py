@@ -29,6 +29,7 @@ RULES = {
     "poly.5": 0.055,        # poly on field to tap
     "poly.7": 0.25,         # diff beyond gate
     "poly.8": 0.13,         # poly endcap
+    "poly.9": 0.48,         # poly resistor to other poly, diff or tap
     "hvpoly.13": 0.50,      # gate length inside hvi
 
     # implants
@@ -95,6 +96,18 @@ RULES = {
     "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via, one side
     "m2.6": 0.0676,         # met2 area, um2
+
+    # via2
+    "via2.1a": 0.20,        # via2 size
+    "via2.2": 0.20,         # via2 spacing
+    "via2.4": 0.04,         # met2 enclosure of via2
+    "via2.5": 0.085,        # met2 enclosure of via2, one side
+
+    # metal 3
+    "m3.1": 0.30,           # met3 width
+    "m3.2": 0.30,           # met3 spacing
+    "m3.4": 0.065,          # met3 enclosure of via2
+    "m3.6": 0.24,           # met3 area, um2
 }
 
 # the manufacturing grid (x.1b)

@@ -6,17 +6,14 @@ from jinja2 import nodes
 
 from ..layout.footprint import LAYOUT_KINDS, FootprintError, footprint_table
 from ..layout.parts import part_areas
-from ..netlist import TEMPLATES
+from ..netlist import ARRAY, CHAIN_COUNTS, TEMPLATES
 from .ladder import EquationError
 
-# The resistors are not drawn as an array yet, and their footprints are taken times the ring's cost that the pair of
-# sizing/pair.toml shows: it draws 1.17 times the footprints of its six units, and the tests hold the factor to it. The
-# transistor groups are drawn whole, rings included. The routing channels between the parts cost more, which is
-# known only once the top generator draws the block.
-ROUTING_FACTOR = 1.17
+# The parts are drawn whole, rings included. The routing channels between them cost more, which is known only once
+# the top generator draws the block.
 
 # the parts that hold two of the template's groups
-SHARED = {"ncell": ("mna", "mnb"), "pcell": ("mpa", "mpb")}
+SHARED = {"ncell": ("mna", "mnb"), "pcell": ("mpa", "mpb"), ARRAY: tuple(CHAIN_COUNTS)}
 
 # the template's drawing macros and what they draw
 MACROS = {"fets": "transistor", "stack": "transistor", "chain": "resistor"}
@@ -32,20 +29,18 @@ class Group:
 
 @dataclass(frozen=True)
 class Area:
-    """The groups by the template's prefix, the drawn parts by name, and the footprints of the resistors."""
+    """The groups by the template's prefix and the drawn parts by name."""
 
     groups: dict
     parts: dict
-    resistors: float
-    factor: float
 
     @property
     def drawn(self):
-        return sum(self.parts.values()) + self.resistors
+        return sum(self.parts.values())
 
     @property
     def estimate(self):
-        return sum(self.parts.values()) + self.resistors * self.factor
+        return self.drawn
 
 
 # groups of the template
@@ -171,21 +166,16 @@ def area(sizing, footprints=None):
         units, length = count_of(count(sizing), prefix), length_of(length(sizing), prefix)
         if not any(key[0] == kind and key[1] == width for key in footprints.areas):
             raise EquationError(f"{prefix}: no {kind} footprint of width {width} um in the unit list")
-        if kind != "resistor":
-            found[prefix] = (kind, length, units, None)
-            continue
-        try:
-            footprint = footprints.of(kind, width, length, prefix)
-        except FootprintError as error:
-            raise EquationError(str(error)) from None
-        found[prefix] = (kind, length, units, units * footprint)
+        if kind == "resistor" and not any(key[0] == kind and key[2] == length for key in footprints.areas):
+            raise EquationError(f"{prefix}: no resistor unit of length {length} um in the unit list")
+        found[prefix] = (kind, length, units, None)
 
     try:
         drawn = part_areas(sizing)
     except (ValueError, FootprintError) as error:
         raise EquationError(str(error)) from None
     for name, part_area in drawn.items():
-        members = SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),))
+        members = SHARED.get(name, SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),)))
         total = sum(found[prefix][2] for prefix in members)
         for prefix in members:
             kind, length, units, _ = found[prefix]
@@ -193,19 +183,13 @@ def area(sizing, footprints=None):
     missing = sorted(prefix for prefix, entry in found.items() if entry[3] is None)
     if missing:
         raise EquationError(f"no part draws {', '.join(missing)}")
-    groups = {prefix: Group(*entry) for prefix, entry in found.items()}
-    resistors = sum(group.area for group in groups.values() if group.kind == "resistor")
-    return Area(groups, drawn, resistors, ROUTING_FACTOR)
+    return Area({prefix: Group(*entry) for prefix, entry in found.items()}, drawn)
 
 
 def report(found):
-    lines = [f"{'part':10s} {'units':>5s} {'area um2':>9s}"]
+    lines = [f"{'part':14s} {'units':>5s} {'area um2':>9s}"]
     for name, part_area in found.parts.items():
-        members = SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),))
-        lines.append(f"{name:10s} {sum(found.groups[prefix].units for prefix in members):5d} {part_area:9.1f}")
-    for prefix, group in found.groups.items():
-        if group.kind == "resistor":
-            lines.append(f"{prefix:10s} {group.units:5d} {group.area:9.1f}")
-    lines.append(f"parts {sum(found.parts.values()):.1f} um2 drawn, resistors {found.resistors:.1f} um2 of footprints "
-                 f"times {found.factor:g}, block {found.estimate:.1f} um2 before routing")
+        members = SHARED.get(name, SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),)))
+        lines.append(f"{name:14s} {sum(found.groups[prefix].units for prefix in members):5d} {part_area:9.1f}")
+    lines.append(f"parts {found.drawn:.1f} um2 drawn, rings included, before routing")
     return "\n".join(lines)

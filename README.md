@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | figures and slope | 2 min | 45 s |
 | whole run | 25 min | 1283 s, 21.4 min |
 
-A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. A clean clone of ee20125 took 1700 s, 28.3 min, the same way with no other long run: setup 26 s, tables 188 s, tests 315 s, proof 129 s, build 2 s, signoff 998 s and figures 41 s. Both are over the 25 minutes, a listed miss.
+A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. A clean clone of ee20125 took 1700 s, 28.3 min, the same way with no other long run: setup 26 s, tables 188 s, tests 315 s, proof 129 s, build 2 s, signoff 998 s and figures 41 s. Both are over the 25 minutes, a listed miss. A clean clone of 3a651d2, the package regrouped by step, took 1856 s, 30.9 min, the same way while another signoff run and ngspice runs loaded four other cores: setup 27 s, tables 185 s, tests 328 s, proof 147 s, build 1 s, signoff 1110 s and figures 58 s, and signoff's figures of the schematic were those of a run of b1e5c15 to the last digit. One of 958036f, with the 18 drawn parts signed off as cells, took 2025 s, 33.8 min, under the same load: setup 31 s, tables 244 s, tests 411 s, proof 137 s, build 2 s, signoff 1150 s, of which drc, lvs and pex took 25 s, 10 s and 10 s for the 19 drawn cells, and figures 50 s.
 
 The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while the other cores were nearly idle. The whole run meets its 25 minutes, but signoff took 741 s against 720 s, a listed miss. A run of f438fda, the same but for the documents, took 1469 s, with 250 s of setup and tables and 826 s of signoff, while short jobs ran on the other cores, and one of c3a26db took 1241 s, with 691 s of signoff. Trial 779, the sizing that the search now chooses, takes longer to simulate than trial 794 in every bench. Summed over signoff's run folders, the benches took 573 s (trip, 55 runs), 302 s (brownout), 224 s (glitch), 140 s (ramp_10us), 111 s (ramp_10ms) and 110 s (iq) of a core, against 541 s, 248 s, 179 s, 124 s, 98 s and 87 s for trial 794 in the same kind of run of 3a58752, which took 1259 s in all. Before either, a run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. About 6 s of a brownout, glitch or iq run at tt_27 is the power-up, most of it round the release. How each bench bounds its step is in the design notes, Time steps.
 
@@ -153,9 +153,9 @@ The mean of the 500 is 2.6873 V, and the rising trip's sigma is 25.6 mV.
 
 ## Area
 
-Every transistor group of `por` is drawn by the project's own generators as a cell of its own inside its guard ring: the groups by `odewear/layout/row.py` and the two threshold cells by `odewear/layout/threshold.py`. `odewear parts sizing/por.toml` writes each part's schematic into `cells/` and its layout into `build/gds/`, and `make build` runs it. Every part is a cell of `signoff/por.toml`, judged by drc, lvs and pex.
+Every transistor group of `por` is drawn by the project's own generators as a cell of its own inside its guard ring: the groups by `odewear/layout/row.py` and the two threshold cells by `odewear/layout/threshold.py`. Every resistor unit is drawn in one array by `odewear/layout/array.py`. `odewear parts sizing/por.toml` writes each part's schematic into `cells/` and its layout into `build/gds/`, and `make build` runs it. Every part is a cell of `signoff/por.toml`, judged by drc, lvs and pex.
 
-A candidate's area is the sum of its parts' drawn areas, rings included, and of the resistors' footprints times 1.17, the cost of a ring that the drawn pair shows, until the resistor array is drawn. Routing between the parts is not in the figure yet. The top generator will measure it. The table is `odewear area sizing/por.toml` on the committed sizing, trial 779.
+A candidate's area is the sum of its parts' drawn areas, rings included. Routing between the parts is not in the figure yet. The top generator will measure it. The table is `odewear area sizing/por.toml` on the committed sizing, trial 779.
 
 | part | groups | drawn as | units | area um2 |
 |---|---|---|---|---|
@@ -177,9 +177,12 @@ A candidate's area is the sum of its parts' drawn areas, rings included, and of 
 | `por_mch` | mch, the hold capacitors | capacitor | 26 | 843.2 |
 | `por_mo2n` | mo2n, the hold device | parallel | 18 | 67.5 |
 | `por_mo2p` | mo2p, the output stage | parallel | 1 | 15.0 |
-| sum | | | | 4374.4 |
+| `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd and rpc, and two dummies | array | 107 | 2098.5 |
+| sum | | | | 6473.0 |
 
-The parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17). The resistors' footprints take 1460 um2, and the block's estimate before routing is 6083 um2, against 5400 um2 before the groups were drawn. The search that chose trial 779 ran on the earlier estimate and was not run again.
+The transistor parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17). The array takes 2098 um2 for 107 units, 19.6 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6473 um2 before routing, against the estimate of 5400 um2 before the parts were drawn. The search that chose trial 779 ran on that earlier estimate and was not run again.
+
+The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
 
 ## Tools the project needs
 
