@@ -35,6 +35,7 @@ netlists: $(VENV)/done
 layouts: $(VENV)/done
 	for cell in $(LAYOUTS); do $(ODEWEAR) layout sizing/$$cell.toml -o build/gds/$$cell.gds || exit 1; done
 	$(ODEWEAR) parts sizing/por.toml --layouts build/gds
+	$(ODEWEAR) route --layouts build/gds --schematics cells
 
 build: netlists layouts
 
@@ -66,6 +67,11 @@ test: $(VENV)/done build/lut/stamp
 
 clean:
 	rm -rf build
+
+# the router's time and wire length on its test cells and on a por-sized case
+.PHONY: route
+route: $(VENV)/done
+	$(ODEWEAR) route --benchmark
 
 # the project's own guard ring check, on the layouts already built
 .PHONY: check-rings

@@ -53,6 +53,8 @@ def main(argv=None):
             return print_area(arguments)
         elif arguments.command == "parts":
             return write_parts(arguments)
+        elif arguments.command == "route":
+            return route_cells(arguments)
         elif arguments.command == "check-rings":
             from .layout.check import report_rings
             if not report_rings(arguments.layouts, arguments.kit):
@@ -75,6 +77,20 @@ def write_parts(arguments):
         from .layout.parts import write_part_layouts
         for name, area in write_part_layouts(arguments.sizing, arguments.layouts).items():
             print(f"{arguments.layouts}/{name}.gds: area {area:.2f} um2")
+    return 0
+
+
+def route_cells(arguments):
+    if not (arguments.layouts or arguments.benchmark):
+        print("odewear route: give --layouts, --benchmark or both", file=sys.stderr)
+        return 1
+    if arguments.layouts:
+        from .layout.router.cells import write_router_cells
+        for name in write_router_cells(arguments.layouts, arguments.schematics):
+            print(f"{arguments.layouts}/{name}.gds")
+    if arguments.benchmark:
+        from .layout.router import benchmark
+        benchmark()
     return 0
 
 
@@ -108,6 +124,11 @@ def parser_of_commands():
     drawn.add_argument("sizing")
     drawn.add_argument("--schematics", help="folder for the parts' schematics")
     drawn.add_argument("--layouts", help="folder for the parts' GDS files")
+
+    routed = command("route", "write the router's test cells, or time the router on them and on a por-sized case")
+    routed.add_argument("--layouts", help="folder for the test cells' GDS files")
+    routed.add_argument("--schematics", default="cells", help="folder for the test cells' schematics")
+    routed.add_argument("--benchmark", action="store_true", help="print the router's time and wire length")
 
     rings = command("check-rings", "confirm that every pair and ladder sits in a closed guard ring")
     rings.add_argument("layouts", nargs="+",

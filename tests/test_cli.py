@@ -16,7 +16,7 @@ SIZING = ROOT / "sizing" / "por.toml"
 UNITS = ROOT / "sizing" / "units.toml"
 SCRIPT = Path(sys.executable).parent / "odewear"
 
-FLOW = ["corners", "tables", "netlist", "layout", "parts", "check-rings", "predict", "area", "timing", "search", "choose",
+FLOW = ["corners", "tables", "netlist", "layout", "parts", "route", "check-rings", "predict", "area", "timing", "search", "choose",
         "proof", "mc", "bench", "study", "slope", "restored", "figures"]
 SUBRUNS = [["proof", "draw"], ["bench", "op"]]
 

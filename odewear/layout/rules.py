@@ -80,6 +80,7 @@ RULES = {
     # metal 1
     "m1.1": 0.14,           # met1 width
     "m1.2": 0.14,           # met1 spacing
+    "m1.3ab": 0.28,         # met1 spacing to met1 wider than 3 um
     "m1.4": 0.03,           # met1 enclosure of mcon
     "m1.5": 0.06,           # met1 enclosure of mcon, one side
     "m1.6": 0.083,          # met1 area, um2
@@ -93,6 +94,7 @@ RULES = {
     # metal 2
     "m2.1": 0.14,           # met2 width
     "m2.2": 0.14,           # met2 spacing
+    "m2.3ab": 0.28,         # met2 spacing to met2 wider than 3 um
     "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via, one side
     "m2.6": 0.0676,         # met2 area, um2
@@ -106,6 +108,7 @@ RULES = {
     # metal 3
     "m3.1": 0.30,           # met3 width
     "m3.2": 0.30,           # met3 spacing
+    "m3.3ab": 0.40,         # met3 spacing to met3 wider than 3 um
     "m3.4": 0.065,          # met3 enclosure of via2
     "m3.6": 0.24,           # met3 area, um2
 }

@@ -49,6 +49,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
 | `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
 | `odewear parts sizing/por.toml --schematics cells --layouts build/gds` | the schematic and the layout of every transistor group of `por`, which `make build` writes |
+| `make route` | the router's time and wire length on its test cells and on a case of the size of `por` |
 | `make check-rings` | the guard ring check on the built layouts |
 | `make bench` | the equations against ngspice's windowed trip sweep in batch sessions, on 20 candidates at the fifteen corners |
 | `make bench-op` | the operating point of one batch session against one ngspice process a candidate |
@@ -183,6 +184,24 @@ A candidate's area is the sum of its parts' drawn areas, rings included. Routing
 The transistor parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17). The array takes 2098 um2 for 107 units, 19.6 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6473 um2 before routing, against the estimate of 5400 um2 before the parts were drawn. The search that chose trial 779 ran on that earlier estimate and was not run again.
 
 The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
+
+## Router
+
+The block will be wired by the project's own router, `odewear/layout/router`. It is an A* maze router over the track grids of met1 and met2, with met3 where a net needs it, taking its nets from a subcircuit's netlist and its pins from the placed parts' labelled ports. Every placed shape on a routed layer is an obstacle grown by its spacing. Nets are routed most pins first, then by name, each as a tree grown from its first pin, so one input always gives one layout, and a net that cannot be routed fails with its name and its pins.
+
+| layer | tracks | pitch | from |
+|---|---|---|---|
+| met1 | horizontal | 0.34 um | half a via pad's short side (via.1a, via.4a), m1.2 and half of m1.1 |
+| met2 | vertical | 0.34 um | the same with m2.2 and m2.1 |
+| met3 | horizontal | 0.68 um | half a via2 pad on met3 (m3.4), m3.2 and half of m3.1, on every second met1 track |
+
+A via's pad lies with its long side along its track, and the router takes the neighbouring tracks over the pad's length. Two test cells, `router_pair` (an inverter of two drawn groups) and `router_dense` (a ring of three inverters, with vias on neighbouring tracks and in one column), are routed by it, written by `odewear route --layouts build/gds` within `make build`, and signed off as cells. `make route` prints the router's time and wire length. The table is one run of `odewear route --benchmark` on an 8-core machine that signoff and ngspice runs loaded.
+
+| case | nets | pins | time | wire | vias |
+|---|---|---|---|---|---|
+| `router_pair` | 4 | 8 | 0.01 s | 24.1 um | 6 |
+| `router_dense` | 5 | 24 | 0.05 s | 102.7 um | 12 |
+| 15 blocks in three rows, seed 13 | 40 | 123 | 3.6 s | 3842 um | 228 |
 
 ## Tools the project needs
 
