@@ -49,13 +49,13 @@ def inverter_instances(stage, group_n, group_p, source, drain):
             (f"xp{stage}", group_p, (drain, source, "vdd", "vdd"), stage, 1))
 
 
-PAIR_N = Group("router_pair_n", "nmos", "parallel", 0.5, 2)
-PAIR_P = Group("router_pair_p", "pmos", "parallel", 0.5, 2)
+PAIR_N = Group("router_inverter_n", "nmos", "parallel", 0.5, 2)
+PAIR_P = Group("router_inverter_p", "pmos", "parallel", 0.5, 2)
 DENSE_N = Group("router_dense_n", "nmos", "parallel", 0.5, 3)
 DENSE_P = Group("router_dense_p", "pmos", "parallel", 0.5, 3)
 
 CELLS = (
-    TestCell("router_pair", "an inverter of two parallel groups, joined by the router", ("in", "out", "vdd", "vss"),
+    TestCell("router_inverter", "an inverter of two parallel groups, joined by the router", ("in", "out", "vdd", "vss"),
              (PAIR_N, PAIR_P),
              (("xn", PAIR_N, ("out", "in", "vss", "vss"), 0, 0), ("xp", PAIR_P, ("out", "in", "vdd", "vdd"), 1, 0))),
     TestCell("router_dense", "three inverters in a ring, every net routed across the others",
@@ -145,7 +145,7 @@ def write(layout, cell, path):
 
 
 def write_router_cells(folder, schematics="cells", kit=DEFAULT_KIT):
-    """router_pair and router_dense as GDS in folder and as SPICE in schematics; {cell: routing}."""
+    """router_inverter and router_dense as GDS in folder and as SPICE in schematics; {cell: routing}."""
     found = {}
     for cell in CELLS:
         layout, top, text, routing = build(cell, kit)

@@ -195,11 +195,11 @@ The block will be wired by the project's own router, `odewear/layout/router`. It
 | met2 | vertical | 0.34 um | the same with m2.2 and m2.1 |
 | met3 | horizontal | 0.68 um | half a via2 pad on met3 (m3.4), m3.2 and half of m3.1, on every second met1 track |
 
-A via's pad lies with its long side along its track, and the router takes the neighbouring tracks over the pad's length. Two test cells, `router_pair` (an inverter of two drawn groups) and `router_dense` (a ring of three inverters, with vias on neighbouring tracks and in one column), are routed by it, written by `odewear route --layouts build/gds` within `make build`, and signed off as cells. `make route` prints the router's time and wire length. The table is one run of `odewear route --benchmark` on an 8-core machine that signoff and ngspice runs loaded.
+A via's pad lies with its long side along its track, and the router takes the neighbouring tracks over the pad's length. Two test cells, `router_inverter` (an inverter of two drawn groups) and `router_dense` (a ring of three inverters, with vias on neighbouring tracks and in one column), are routed by it, written by `odewear route --layouts build/gds` within `make build`, and signed off as cells. `make route` prints the router's time and wire length. The table is one run of `odewear route --benchmark` on an 8-core machine that signoff and ngspice runs loaded.
 
 | case | nets | pins | time | wire | vias |
 |---|---|---|---|---|---|
-| `router_pair` | 4 | 8 | 0.01 s | 24.1 um | 6 |
+| `router_inverter` | 4 | 8 | 0.01 s | 24.1 um | 6 |
 | `router_dense` | 5 | 24 | 0.05 s | 102.7 um | 12 |
 | 15 blocks in three rows, seed 13 | 40 | 123 | 3.6 s | 3842 um | 228 |
 
