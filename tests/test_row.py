@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from odewear.cli import main
+from odewear.layout import check
 from odewear.layout.draw import new_layout
 from odewear.layout.parts import draw_part, write_part_layouts
 from odewear.layout.row import group
@@ -19,12 +20,7 @@ KIT = "sky130A"
 
 
 def region(cell, name):
-    layout = cell.layout()
-    index = layout.find_layer(*layer(KIT, name))
-    found = db.Region()
-    if index is not None:
-        found.insert(cell.begin_shapes_rec(index))
-    return found.merged()
+    return check.region(cell, KIT, name)
 
 
 def gates(cell):

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from ..netlist import ARRAY, ARRAY_PORTS as PORTS, CHAIN_ENDS as ENDS
+from .cells import via
 from .draw import DBU, Sketch, new_layout
 from .order import interleave
 from .resistor import WIDTH, resistor
@@ -94,10 +95,6 @@ def tracks(intervals):
             ends.append(right)
     return found
 
-
-def via(sketch, x, y):
-    half = rule_nm("via.1a") // 2
-    sketch.box("via.drawing", db.Box(x - half, y - half, x + half, y + half))
 
 
 def resistor_array(counts, length=20.0, *, order=None, name=ARRAY, layout=None, kit=DEFAULT_KIT):

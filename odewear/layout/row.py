@@ -2,6 +2,7 @@ import math
 
 import klayout.db as db
 
+from .cells import via
 from .draw import DBU, Sketch, new_layout, snap, word
 from .mos import KINDS, mos
 from .ring import clear_box, ring
@@ -37,10 +38,6 @@ def check(kind, style, width, length, units):
 def box_of(pin):
     return pin.box.to_itype(DBU)
 
-
-def via(sketch, x, y):
-    half = rule_nm("via.1a") // 2
-    return sketch.box("via.drawing", db.Box(x - half, y - half, x + half, y + half))
 
 
 def landing(x, y):

@@ -33,9 +33,6 @@ def values(log, names=None):
 
 
 def figures(log, names):
-    """The named figures of a bench's log, each a finite number."""
-    found = values(log)
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise SpiceError(f"the bench printed no {', '.join(missing)}")
-    return {name: found[name] for name in names}
+    """The named figures of a bench's log, each a finite number, in a log whose every printed value is a number."""
+    values(log)
+    return values(log, names)

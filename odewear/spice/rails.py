@@ -61,20 +61,28 @@ def outside_rails(solution, vdd, margin=MARGIN):
     return worst
 
 
-def problem(log, vdd, margin=MARGIN):
-    """Why a bench run left the rails, or None: a node of its initial transient solution, or the threshold cells'
-    resistor nodes at their lowest or highest over the run."""
-    node = outside_rails(initial_solution(log), vdd, margin)
-    if node:
-        return f"the transient starts with {node[0]} at {node[1]:.4g} V"
+def astray(log, vdd, extremes, margin=MARGIN, start=True):
+    """Why a run left the rails, or None: a node of its initial transient solution, when start asks for it, or one
+    of the named extremes of the threshold cells' resistor nodes over the run, each of which must be printed."""
+    if start:
+        node = outside_rails(initial_solution(log), vdd, margin)
+        if node:
+            return f"the transient starts with {node[0]} at {node[1]:.4g} V"
+    if not extremes:
+        return None
     printed = values(log)
-    missing = [name for name in EXTREMES if name not in printed]
+    missing = [name for name in extremes if name not in printed]
     if missing:
         raise RailError(f"the run printed no {', '.join(missing)}")
-    node = outside_rails({name: printed[name] for name in EXTREMES}, vdd, margin)
+    node = outside_rails({name: printed[name] for name in extremes}, vdd, margin)
     if node:
         return f"the threshold cells' resistor nodes reach {node[1]:.4g} V ({node[0]})"
     return None
+
+
+def problem(log, vdd, margin=MARGIN):
+    """Why a bench run left the rails, or None, read from its initial transient solution and from both extremes."""
+    return astray(log, vdd, EXTREMES, margin)
 
 
 def supply(deck):
@@ -104,20 +112,7 @@ def run_check(deck, log, margin=MARGIN):
     named = [name for name in EXTREMES if name in deck.lower()]
     if START not in log and not named:
         return None
-    vdd = supply(deck)
-    if START in log:
-        node = outside_rails(initial_solution(log), vdd, margin)
-        if node:
-            return f"the transient starts with {node[0]} at {node[1]:.4g} V"
-    if named:
-        printed = values(log)
-        missing = [name for name in named if name not in printed]
-        if missing:
-            raise RailError(f"the run printed no {', '.join(missing)}")
-        node = outside_rails({name: printed[name] for name in named}, vdd, margin)
-        if node:
-            return f"the threshold cells' resistor nodes reach {node[1]:.4g} V ({node[0]})"
-    return None
+    return astray(log, supply(deck), named, margin, start=START in log)
 
 
 def swept_check(vectors, margin=MARGIN):

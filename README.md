@@ -181,9 +181,9 @@ A candidate's area is the sum of its parts' drawn areas, rings included. Routing
 | `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd and rpc, and two dummies | array | 107 | 2098.5 |
 | sum | | | | 6473.0 |
 
-The transistor parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17). The array takes 2098 um2 for 107 units, 19.6 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6473 um2 before routing, against the estimate of 5400 um2 before the parts were drawn. The search that chose trial 779 ran on that earlier estimate and was not run again.
+The transistor parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17), which the area command of b1e5c15 printed for the same sizing. The array takes 2098 um2 for 107 units, 19.6 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6473 um2 before routing, against the estimate of 5400 um2 before the parts were drawn. The search that chose trial 779 ran on that earlier estimate and was not run again.
 
-The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
+The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side, both from `worst_error` of `odewear/layout/order.py` on the committed counts at the array's pitch. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
 
 ## Router
 
