@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 NETLISTS := pair por
 LAYOUTS := pair
 
-.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope study hand
+.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope study hand dips
 
 all: build signoff
 
@@ -53,6 +53,10 @@ restored: $(VENV)/done
 
 slope: $(VENV)/done
 	$(ODEWEAR) slope --workers $(JOBS)
+
+# the dip bench's seven cases at tt_27, ss_m40, fs_m40 and ff_125
+dips: $(VENV)/done
+	$(ODEWEAR) dips --workers $(JOBS)
 
 # threshold study of the candidate topologies, and the chosen block's hand estimate
 study: $(VENV)/done

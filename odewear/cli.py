@@ -21,6 +21,8 @@ OWN = {
     "slope": ("odewear.runs.trip", "slope", "run the trip bench at half the sweep slope"),
     "restored": ("odewear.runs.trip", "restored",
                  "run the trip bench with the resistor's temperature coefficient restored"),
+    "dips": ("odewear.runs.dips", None,
+             "run the dip bench's cases at four corners and hold each to the ramp rows of its return"),
     "figures": ("odewear.runs.figures", None, "check the project's own figures and the rails on signoff's runs"),
 }
 

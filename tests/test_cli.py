@@ -17,7 +17,7 @@ UNITS = ROOT / "sizing" / "units.toml"
 SCRIPT = Path(sys.executable).parent / "odewear"
 
 FLOW = ["corners", "tables", "netlist", "layout", "parts", "route", "check-rings", "predict", "area", "timing", "search", "choose",
-        "proof", "mc", "bench", "study", "slope", "restored", "figures"]
+        "proof", "mc", "bench", "study", "slope", "restored", "dips", "figures"]
 SUBRUNS = [["proof", "draw"], ["bench", "op"]]
 
 

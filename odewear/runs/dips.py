@@ -1,0 +1,159 @@
+import argparse
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import Kit, KitError, read_corners
+from ..spice.bench import run
+from ..spice.log import SpiceError, figures
+
+CORNERS = ("tt_27", "ss_m40", "fs_m40", "ff_125")
+RELEASED = 0.9
+COPIES = ("free", "low", "high")
+FIGURES = ("up_ratio", *(f"{figure}_{copy}" for figure in ("glitch_v", "release_v") for copy in COPIES),
+           "glitch_v", "release_v")
+# the specification's rows of each return ramp, the glitch row first
+ROWS = {"10u": ("ramp_10us_low", "ramp_10us_hold"), "10m": ("ramp_10ms_low", "ramp_10ms_hold")}
+
+
+class DipsError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    low: str
+    dwell: str
+    ramp: str
+
+    def name(self):
+        return f"{self.low}v-{self.dwell}-{self.ramp}"
+
+    def parameters(self):
+        return {"low": self.low, "dwell": self.dwell, "ramp": self.ramp}
+
+
+CASES = (*(Case(low, dwell, "10u") for low in ("0.8", "0") for dwell in ("2u", "200u", "1m")),
+         Case("0.8", "200u", "10m"))
+
+
+@dataclass(frozen=True)
+class Result:
+    corner: str
+    case: Case
+    found: dict | None
+    reason: str | None
+
+
+def limits(path):
+    """(highest glitch_v, lowest release_v) of each return ramp, from the specification's rows."""
+    with Path(path).open("rb") as file:
+        rows = {row.get("name"): row for row in tomllib.load(file).get("spec", [])}
+    bounds = {}
+    for ramp, (glitch, hold) in ROWS.items():
+        for name, figure, key in ((glitch, "glitch_v", "max"), (hold, "release_v", "min")):
+            row = rows.get(name, {})
+            if key not in row or not row.get("figure", "").endswith(f".{figure}"):
+                raise DipsError(f"{path} has no row {name} with a {key} of {figure}")
+        bounds[ramp] = (rows[glitch]["max"], rows[hold]["min"])
+    return bounds
+
+
+def read(log):
+    """The figures of one run's log, each printed as a finite number."""
+    log = Path(log)
+    if not log.is_file():
+        raise SpiceError(f"no log {log}")
+    return figures(log.read_text(), FIGURES)
+
+
+def judge(found, bounds):
+    """Why the figures of one case miss, or None where they meet the limits."""
+    highest, lowest = bounds
+    if found["up_ratio"] < RELEASED:
+        return f"up_ratio {found['up_ratio']:.3f} below {RELEASED:g}, not released before the dip"
+    reasons = []
+    if found["glitch_v"] > highest:
+        reasons.append(f"glitch_v {found['glitch_v']:.4f} V above {highest:g} V")
+    if found["release_v"] < lowest:
+        reasons.append(f"release_v {found['release_v']:.4f} V below {lowest:g} V")
+    return " and ".join(reasons) or None
+
+
+def margin(result, bounds):
+    """Distance to the nearer limit in volts, negative on a miss. A case that gave no figures to judge comes
+    before every other."""
+    if result.found is None or result.found["up_ratio"] < RELEASED:
+        return -math.inf
+    highest, lowest = bounds[result.case.ramp]
+    return min(highest - result.found["glitch_v"], result.found["release_v"] - lowest)
+
+
+def worst_first(results, bounds):
+    return sorted(results, key=lambda result: margin(result, bounds))
+
+
+def simulate(kit, corner, cells, bench, folder, case, bounds):
+    """One case at one corner by an ngspice of its own in its folder."""
+    try:
+        run(kit, corner, cells, bench, folder, case.parameters())
+        found = read(Path(folder) / "run.log")
+    except (SpiceError, KitError) as error:
+        return Result(corner.name, case, None, str(error))
+    return Result(corner.name, case, found, judge(found, bounds[case.ramp]))
+
+
+def dips(netlist, names, folder, workers, limits_path="signoff/por.limits.toml", bench="benches/dips.sp"):
+    bounds = limits(limits_path)
+    known = {corner.name: corner for corner in read_corners(limits_path)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise DipsError(f"{limits_path} has no corner {', '.join(unknown)}")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise DipsError(f"no netlist {netlist}")
+    cells, text, kit = netlist.read_text(), Path(bench).read_text(), Kit()
+
+    def work(job):
+        corner, case = job
+        return simulate(kit, corner, cells, text, Path(folder) / f"{corner.name}-{case.name()}", case, bounds)
+
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(work, [(known[name], case) for name in names for case in CASES]))
+    return worst_first(results, bounds)
+
+
+def table(results):
+    lines = [f"{'corner':8s} {'low':>5s} {'dwell':>6s} {'ramp':>5s} {'glitch_v':>9s} {'release_v':>9s}  result"]
+    for result in results:
+        shown = [f"{result.found[name]:9.4f}" if result.found else f"{'-':>9s}" for name in ("glitch_v", "release_v")]
+        case = result.case
+        lines.append(f"{result.corner:8s} {case.low:>5s} {case.dwell:>6s} {case.ramp:>5s} {shown[0]} {shown[1]}  "
+                     f"{result.reason or 'met'}")
+    met = sum(result.reason is None for result in results)
+    lines.append(f"{met} of {len(results)} cases met")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="odewear dips",
+                                     description="the dip bench's cases, each held to the ramp rows of its return")
+    parser.add_argument("--netlist", default="cells/por.spice")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="a comma list of corners")
+    parser.add_argument("--limits", default="signoff/por.limits.toml")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--folder", default="build/dips", help="each run in a folder CORNER-CASE under it")
+    arguments = parser.parse_args(argv)
+    names = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    if arguments.workers < 1 or not names:
+        parser.error("--workers takes 1 or more, --corners one corner or more")
+    try:
+        results = dips(arguments.netlist, names, arguments.folder, arguments.workers, arguments.limits)
+    except (DipsError, KitError, SpiceError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"odewear dips: {error}", file=sys.stderr)
+        return 1
+    print(table(results))
+    return 0 if all(result.reason is None for result in results) else 1

@@ -1,0 +1,134 @@
+from pathlib import Path
+
+import pytest
+
+from odewear.kit import Kit, read_corners
+from odewear.runs import dips
+from odewear.spice.bench import run
+from odewear.spice.log import SpiceError, figures
+
+ROOT = Path(__file__).parent.parent
+LIMITS = ROOT / "signoff/por.limits.toml"
+CORNERS = {corner.name: corner for corner in read_corners(LIMITS)}
+SHORT = dips.Case("0.8", "2u", "10u")
+# a released block that meets both rows, as the bench prints it
+PRINTED = {"up_ratio": 1.0, "glitch_v_free": 0.12, "glitch_v_low": 0.14, "glitch_v_high": 0.13, "release_v_free": 3.3,
+           "release_v_low": 3.3, "release_v_high": 3.3, "glitch_v": 0.14, "release_v": 3.3}
+
+# the rows of the ramp benches, without ramp_10ms_hold
+THREE_ROWS = """[[spec]]
+name = "ramp_10us_low"
+figure = "ramp_10us.glitch_v"
+max = 0.3
+
+[[spec]]
+name = "ramp_10us_hold"
+figure = "ramp_10us.release_v"
+min = 2.55
+
+[[spec]]
+name = "ramp_10ms_low"
+figure = "ramp_10ms.glitch_v"
+max = 0.3
+"""
+
+
+def log(folder, **changes):
+    lines = [f"{name} = {value}" for name, value in {**PRINTED, **changes}.items() if value is not None]
+    path = Path(folder) / "run.log"
+    path.write_text("up_free             =  3.300000e+00\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def result(corner, case=SHORT, **changes):
+    return dips.Result(corner, case, {**PRINTED, **changes}, None)
+
+
+@pytest.mark.parametrize("glitch, met", [(0.3001, False), (0.2999, True)])
+def test_a_glitch_just_past_its_limit_misses(tmp_path, glitch, met):
+    reason = dips.judge(dips.read(log(tmp_path, glitch_v=glitch)), dips.limits(LIMITS)["10u"])
+    assert (reason is None) == met
+    assert met or reason.startswith("glitch_v 0.3001 V above 0.3 V")
+
+
+@pytest.mark.parametrize("release, met", [(2.5499, False), (2.5501, True)])
+def test_a_release_just_past_its_limit_misses(tmp_path, release, met):
+    reason = dips.judge(dips.read(log(tmp_path, release_v=release)), dips.limits(LIMITS)["10m"])
+    assert (reason is None) == met
+    assert met or reason.startswith("release_v 2.5499 V below 2.55 V")
+
+
+def test_worst_comes_first_in_both_orders():
+    bounds = dips.limits(LIMITS)
+    close = result("ss_m40", glitch_v=0.28)
+    far = result("tt_27", release_v=2.7)
+    failed = dips.Result("ff_125", SHORT, None, "no log")
+    assert dips.worst_first([far, close, failed], bounds) == [failed, close, far]
+    assert dips.worst_first([failed, close, far], bounds) == [failed, close, far]
+    assert dips.worst_first([close, far], bounds) == dips.worst_first([far, close], bounds) == [close, far]
+
+
+def fake_run(write):
+    def run(kit, corner, cells, bench, folder, parameters):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write(folder)
+    return run
+
+
+def refused(folder):
+    raise SpiceError(f"ngspice failed in {folder}: exit code 1")
+
+
+@pytest.mark.parametrize("write, says", [
+    (lambda folder: None, "no log"),
+    (lambda folder: log(folder, glitch_v_low="1.4e-0l"), "glitch_v_low = 1.4e-0l, not a number"),
+    (lambda folder: log(folder, release_v_high=None), "printed no release_v_high"),
+    (lambda folder: log(folder, up_ratio=0.89), "not released before the dip"),
+    (refused, "ngspice failed"),
+])
+def test_a_case_that_cannot_be_judged_fails_with_its_reason(monkeypatch, tmp_path, write, says):
+    monkeypatch.setattr(dips, "run", fake_run(write))
+    found = dips.simulate(None, CORNERS["tt_27"], "", "", tmp_path / "case", SHORT, dips.limits(LIMITS))
+    assert found.reason and says in found.reason
+    assert dips.table([found]).splitlines()[-1] == "0 of 1 cases met"
+
+
+def test_a_missing_limits_row_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(THREE_ROWS)
+    with pytest.raises(dips.DipsError, match="ramp_10ms_hold"):
+        dips.limits(limits)
+    assert dips.main(["--limits", str(limits), "--folder", str(tmp_path / "runs")]) == 1
+    assert capsys.readouterr().err.startswith("odewear dips: ")
+
+
+def test_an_unknown_corner_fails(tmp_path, capsys):
+    assert dips.main(["--corners", "tt_27,tt_99", "--limits", str(LIMITS), "--folder", str(tmp_path)]) == 1
+    assert "no corner tt_99" in capsys.readouterr().err
+
+
+@pytest.mark.slow
+def test_a_long_dip_to_0v_reads_as_the_ramp_bench_does(tmp_path):
+    # a return at the 10 ms ramp's rate, so that both benches read a release inside the ramp
+    kit, corner = Kit(), CORNERS["tt_27"]
+    cells = (ROOT / "cells/por.spice").read_text()
+    bench = (ROOT / "benches/dips.sp").read_text()
+    dip = dips.simulate(kit, corner, cells, bench, tmp_path / "dip", dips.Case("0", "1m", "10m"), dips.limits(LIMITS))
+    assert dip.found is not None, dip.reason
+    ramp = figures(run(kit, corner, cells, (ROOT / "benches/ramp_10ms.sp").read_text(), tmp_path / "ramp"),
+                   ("release_v",))
+    assert 2.55 < ramp["release_v"] < 3.2
+    for copy in ("low", "high"):
+        assert abs(dip.found[f"release_v_{copy}"] - ramp["release_v"]) <= 0.010, \
+            f"release_v_{copy} {dip.found[f'release_v_{copy}']:.4f} in the dip, {ramp['release_v']:.4f} on the ramp"
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:dip_reset: a block that was "
+                   "released stays released through a dip to 0.8 V")
+def test_the_block_resets_after_a_dip_to_0v8(tmp_path):
+    cells = (ROOT / "cells/por.spice").read_text()
+    bench = (ROOT / "benches/dips.sp").read_text()
+    found = dips.simulate(Kit(), CORNERS["ss_m40"], cells, bench, tmp_path / "dip", dips.Case("0.8", "200u", "10u"),
+                          dips.limits(LIMITS))
+    assert found.found is not None and found.reason is None, found.reason

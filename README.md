@@ -47,6 +47,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
+| `make dips` | the dip bench `benches/dips.sp` on `cells/por.spice` at tt_27, ss_m40, fs_m40 and ff_125, with dips to 0.8 V and 0 V held 2 us, 200 us and 1 ms and a return in 10 us, and one to 0.8 V held 200 us with a return in 10 ms, each case held to the ramp rows of its return and the worst printed first |
 | `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
 | `odewear parts sizing/por.toml --schematics cells --layouts build/gds` | the schematic and the layout of every transistor group of `por`, which `make build` writes |
 | `make route` | the router's time and wire length on its test cells and on a case of the size of `por` |
