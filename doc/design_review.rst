@@ -227,3 +227,8 @@ The plan was revised after trial 779. The package is split into one folder a ste
      - major
      - Dips of 300 ns to 20 us run with both 10 ns and 1 us edges, and the study fails if it never brackets the dip length at which resets begin. rst_n / vdd must stay at or above 0.5 throughout the dip, or cross 0.5 once down and once up with at least 1 us below 0.1 vdd between.
      - The dips at both edge rates with the project's rule for a dip, in the crossings study, pending as ``odewear:study:crossings``.
+   * - dip
+     - Found by the dip bench, after the review. A released block stayed released through a dip below 1 V, and rst_n followed vdd from 1.0 V on the return.
+     - major
+     - A low-supply reset empties the slow node.
+     - ``make dips``, ``tests/test_dips.py``.

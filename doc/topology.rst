@@ -43,13 +43,16 @@ The netlist is written from ``sizing/por.toml`` by ``odewear/templates/por.spice
      - L = 10 um, 3 units against 18, 7 and 17 resistor units
    * - gain
      - inverter on the summing node cmp, with 2 gate capacitors that hold cmp low while vdd ramps
-     - L = 0.5 um, caps L = 15 um
+     - L = 1 um, caps L = 15 um
    * - slow node
      - inverter of 6 NMOS and 6 PMOS units in series, loaded by 7 gate capacitors
      - L = 15 um, caps L = 10 um
    * - output
      - inverter with 11 PMOS units, then the output inverter with 18 NMOS units (the hold device) and 1 PMOS unit, and 26 PMOS capacitors from the hold gate to vdd
      - L = 0.5 um, caps L = 8 um
+   * - low-supply reset
+     - a chain of 16 resistor units from vdd to the flag, an NMOS sense unit from the flag to vss with its gate on the ladder 4 units above tap_p, and an NMOS kill unit from the slow node to vss with its gate on the flag
+     - sense L = 2 um, kill L = 0.5 um
 
 Normal operation
 ----------------
@@ -70,12 +73,38 @@ The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip b
 
 so the hysteresis is V_fall s / (a + d + b), 94 mV for 2 of 57 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew. At ss and ff both thresholds move the same way, and the trip moves by about 48 mV, which sets most of the corner spread.
 
-Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds, most of the 4 us to 9 us that the brown-out bench reads. A supply dip of 300 ns moves it by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
+Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds. Below it the slow node discharges the same way. In the run named in Low-supply reset, below, the brown-out bench reads 4.63 us (ff_125) to 12.79 us (ss_m40) from vdd's fall through 2.85 V to rst_n's fall, and 3.99 us to 5.86 us from vdd's rise through 2.55 V to rst_n's rise. A supply dip of 300 ns moves the slow node by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
 
 Power-up
 --------
 
-The slow node starts at vss through its gate capacitors, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 23 times the hold device's gate area, and through the 11 PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.1 V from vdd = 1.0 V at ss_m40 and fs_m40 (ramp table below), where an earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
+Below the flag's level (Low-supply reset, below) the flag follows vdd through its resistors and the kill device holds the slow node at vss, and the two capacitors on cmp keep cmp low until the cells drive it, so the output stage sees reset from the first millivolts. The kit's NMOS threshold reaches about 0.96 V at ss_m40 and fs_m40, where the PMOS is weaker still, so below 1 V the hold device conducts only if its gate is within about 50 mV of vdd. The hold gate follows vdd through PMOS capacitors with 23 times the hold device's gate area, and through the 11 PMOS units of the inverter before it once they conduct. With 2 pF from rst_n to vdd, a 10 us ramp couples 0.66 uA into rst_n. On that ramp rst_n stays at or below 0.116 V from vdd = 1.0 V until vdd reaches 2.55 V at fs_m40, the figure of ``odewear:miss:hold_fs_m40`` in ``signoff/pending``. An earlier sizing with 32 hold units and 16 capacitors, whose gate followed only 0.8 of vdd, let it reach 0.77 V at ss_m40.
+
+Low-supply reset
+----------------
+
+A block that has run holds its state in its nodes' charge, and below about 1 V neither the threshold cells nor the slow node's stacks can move a node. The low-supply reset sets the block in reset whenever vdd falls below its working range. A sense NMOS unit with its gate on the ladder, 4 units above tap_p, holds the flag near vss against 16 resistor units from vdd, which draw about 1.4 uA at 3.3 V. Below a level of 1.2 V to 1.8 V, as the corner sets it, the sense unit lets go, the flag rises to vdd, and the kill unit empties the slow node. The hold inverter's PMOS units then bring the hold gate up to vdd while vdd still gives them the drive, and the hold capacitors carry the gate down with vdd from there, so the hold device holds rst_n low through the dip and on the return, whatever the nodes held before. On the return the flag follows vdd and keeps the slow node at vss until vdd passes the same level, by which time the cells hold cmp low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - corner
+     - flag_v
+     - flag / vdd at 2.0 V
+     - meaning
+   * - fs_m40
+     - 1.825 V
+     - 0.025
+     - highest level, 0.18 V below the glitch's and the brown-out's 2.0 V
+   * - sf_125
+     - 1.173 V
+     - 0.013
+     - lowest level, above the dips' 0.8 V
+
+The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committed with this note, at the fifteen corners. The flag bench brings vdd down from 3.3 V to 0.5 V in 2 ms and reads vdd where the flag rises through half of it. The sense unit is 2 um long. Its gate sits on a ladder node of about 2 MOhm, and a longer gate lags that node behind vdd on a fast fall, which at ss_m40 would let the flag rise only once the hold inverter had too little drive left. The gain stage is 1 um long, against 0.5 um in trial 779 as chosen, whose supply current was 3.98 uA at fs_125 (Search with the mismatch spread). With the flag's current and the longer gain stage it is at most 2.86 uA, at ff_125, in ``signoff sim signoff/por.toml trip iq glitch brownout ramp_10us ramp_10ms --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note. That run met every row of those benches at the fifteen corners.
+
+``make dips`` holds the block to the ramp rows after a dip. The block comes up and is released, vdd falls in 1 us to 0.8 V or 0 V, stays there 2 us, 200 us or 1 ms, and comes back at the 10 us ramp's rate, and once at the 10 ms ramp's rate after 0.8 V for 200 us. rst_n has no load, 2 pF to vss or 2 pF to vdd, and glitch_v and release_v are read from the return's passage through vdd = 1.0 V. On ``cells/por.spice`` as committed with this note every one of the 28 cases at tt_27, ss_m40, fs_m40 and ff_125 met both rows. rst_n stays at or below 0.180 V (tt_27, 0.8 V for 1 ms), and every return at the 10 us rate releases at 3.3 V, after vdd has arrived. The returns at the 10 ms rate release at 2.742 V (ff_125) to 2.860 V (ss_m40), as the ramp_10ms bench does.
 
 Threshold study
 ---------------
@@ -590,6 +619,6 @@ Each equation was held to a short bench of one copy of the first sizing's block 
 
 The delay misses the factor, on the safe side for the dip. At ff_m40 the gain node takes about 0.6 us to rise, as the cells slew cmp through its threshold, and counted from the gain node at 0.9 vdd the bench reads 412 ns. The ramp at ss_m40 misses as well, optimistically. There the hold gate lags vdd by 64 mV in the bench against 36 mV in the equation, since the hold capacitors near zero bias have less than their oxide capacitance, and rst_n at 1.0 V lies on a steep edge where that lag moves it by two orders of magnitude. The slow node after the dip reads 2.75 V in the equation against 2.43 V in the bench, because the stack's drain junction is left out.
 
-The same command without ``--compare`` gives, over the fifteen corners, the least delay at ff_m40 (414 ns), the largest at ss_125 (785 ns), the least hold margin at sf_125 (a peak of 0.428 V against a threshold of 0.589 V) and the highest rst_n at 1.0 V at fs_m40 (0.160 V). It also prints the peak with the slow node at the low supply when vdd returns, the most that a dip shorter than the detection can give, which exceeds the hold device's threshold at the five 125 C corners and at ff_27 and fs_27. No bench holds that figure. The release direction (brownout_release) and the extracted netlist were not run.
+``odewear timing sizing/por.toml`` on the committed sizing gives, over the fifteen corners, the least delay at ff_m40 (391 ns), the largest at ss_125 (762 ns), the least hold margin at sf_125 (a peak of 0.274 V against a threshold of 0.589 V) and the highest rst_n at 1.0 V at fs_m40 (0.097 V). It also prints the peak with the slow node at the low supply when vdd returns, the most that a dip shorter than the detection can give, which exceeds the hold device's threshold at tt_125, ff_125 and fs_125. No bench holds that figure. The release direction (brownout_release) and the extracted netlist were not run.
 
-The ramp equation now takes the hold capacitors and the hold device's gate at their capacitance at bias, and the detection adds the comparator's slew (Search with the mismatch spread). ``python -m odewear.design.timing sizing/por.toml --compare --workers 6`` on trial 779 reads rst_n at vdd = 1.0 V as 97.6 mV against 69.7 mV in the bench at ss_m40 and 112.2 mV against 134.5 mV at fs_m40, the detection as 11.4 us against 11.5 us at ss_m40, and the slow node's delay as 391 ns against 662 ns at ff_m40, still the listed miss.
+The ramp equation takes the hold capacitors and the hold device's gate at their capacitance at bias, and the slow node where the kill device sinks what the hold inverter's gate couples from vdd. The detection adds the comparator's slew (Search with the mismatch spread). ``odewear timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note reads rst_n at vdd = 1.0 V as 1.5 mV against 1.8 mV in the bench at ss_m40 and 96.7 mV against 115.2 mV at fs_m40, the detection as 12.7 us against 12.8 us at ss_m40, and the slow node's delay as 391 ns against 692 ns at ff_m40, still the listed miss.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .sizing import read_sizing
+from .sizing import OPTIONAL, read_sizing
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -97,6 +97,8 @@ PARTS = {
     "mch": ("pfet", "capacitor", ("output", "cap_length"), ("output", "hold_caps")),
     "mo2n": ("nfet", "parallel", ("output", "length"), ("output", "nfets")),
     "mo2p": ("pfet", "parallel", ("output", "length"), ("output", "pfets")),
+    "mfs": ("nfet", "parallel", ("supply", "length"), 1),
+    "mfk": ("nfet", "parallel", ("supply", "kill_length"), 1),
 }
 PART_PORTS = {"parallel": "d g s b", "series": "d g s b", "capacitor": "g t b", "threshold": "da db g sa sb b"}
 
@@ -125,6 +127,8 @@ def parts(sizing):
         raise ValueError(f"only the por cell has parts, not {sizing.get('cell')!r}")
     found = []
     for prefix, (device, style, (section, key), count) in PARTS.items():
+        if prefix in SUPPLY and not supplied(sizing):
+            continue
         try:
             length = sizing[section][key]
             units = count if isinstance(count, int) else sizing[count[0]][count[1]]
@@ -158,25 +162,82 @@ def write_part_netlists(sizing_path, folder):
 
 # the nets at each end of every resistor chain, as the block's template joins them, and the array's ports
 CHAIN_ENDS = {"rl": ("vss", "tap_n"), "ro": ("tap_n", "group"), "rg": ("group", "tap_p"), "rt": ("tap_p", "vdd"),
-              "rnd": ("xn", "en"), "rnc": ("en", "vss"), "rpd": ("xp", "ep"), "rpc": ("ep", "vdd")}
+              "rnd": ("xn", "en"), "rnc": ("en", "vss"), "rpd": ("xp", "ep"), "rpc": ("ep", "vdd"),
+              "rf": ("vdd", "flag")}
 CHAIN_COUNTS = {"rl": ("ladder", "bottom"), "ro": ("ladder", "offset"), "rg": ("ladder", "group"),
                 "rt": ("ladder", "top"), "rnd": ("ncell", "degeneration"), "rnc": ("ncell", "common"),
-                "rpd": ("pcell", "degeneration"), "rpc": ("pcell", "common")}
+                "rpd": ("pcell", "degeneration"), "rpc": ("pcell", "common"), "rf": ("supply", "resistors")}
 ARRAY_PORTS = ("vss", "vdd", "tap_n", "group", "tap_p", "xn", "en", "xp", "ep")
 ARRAY = "por_resistors"
+
+# inner nodes of a chain that the array brings out as ports: the chain, and its units from the first end as
+# (section, key) of the sizing
+CHAIN_TAPS = {"sense": ("rt", ("supply", "tap"))}
+
+# the parts, chains and taps of the low-supply reset, which the template draws only when the sizing gives it resistors
+SUPPLY = ("mfs", "mfk", "rf", "sense")
+
+
+def supplied(sizing):
+    """Whether the sizing has the low-supply reset. A sizing without [supply] has none, as read_sizing reads it."""
+    section = sizing.get("supply", {})
+    if not isinstance(section, dict):
+        raise ValueError("the sizing's supply is not a section")
+    return section.get("resistors", OPTIONAL["supply", "resistors"]) > 0
 
 
 def chain_counts(sizing):
     """Units of each resistor chain of a por sizing, in the template's order."""
     try:
-        return {chain: sizing[section][key] for chain, (section, key) in CHAIN_COUNTS.items()}
+        return {chain: sizing[section][key] for chain, (section, key) in CHAIN_COUNTS.items()
+                if chain not in SUPPLY or supplied(sizing)}
     except KeyError as missing:
         raise ValueError(f"the sizing gives no {missing.args[0]} for the resistor chains") from None
 
 
+def chain_taps(sizing):
+    """Each tap of the array as {name: units from its chain's first end}."""
+    try:
+        return {name: sizing[section][key] for name, (_, (section, key)) in CHAIN_TAPS.items()
+                if name not in SUPPLY or supplied(sizing)}
+    except KeyError as missing:
+        raise ValueError(f"the sizing gives no {missing.args[0]} for the array's taps") from None
+
+
+def array_ports(counts, taps):
+    """The array's ports: the chains' end nets, those of the block first, then its taps."""
+    ends = [net for chain in CHAIN_ENDS if chain in counts for net in CHAIN_ENDS[chain]]
+    return tuple(dict.fromkeys([*ARRAY_PORTS, *ends, *taps]))
+
+
+def check_taps(counts, taps):
+    """Refuse a tap that names no known tap or lies outside its chain's inner nodes."""
+    for name, units in taps.items():
+        if name not in CHAIN_TAPS:
+            raise ValueError(f"no tap {name} in the array")
+        chain = CHAIN_TAPS[name][0]
+        if chain not in counts:
+            raise ValueError(f"tap {name} is on chain {chain}, which the array does not hold")
+        if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units < counts[chain]:
+            raise ValueError(f"tap {name} at {units!r} units lies outside chain {chain}, whose inner nodes are 1 to "
+                             f"{counts[chain] - 1} units from {CHAIN_ENDS[chain][0]}")
+
+
+def chain_nodes(counts, taps):
+    """{chain: its nodes from the first end to the last}, an inner node named chain_units, or by its tap."""
+    check_taps(counts, taps)
+    named = {(CHAIN_TAPS[name][0], units): name for name, units in taps.items()}
+    found = {}
+    for chain, (first, last) in CHAIN_ENDS.items():
+        if chain in counts:
+            inner = [named.get((chain, number), f"{chain}_{number}") for number in range(1, counts[chain])]
+            found[chain] = [first, *inner, last]
+    return found
+
+
 def render_array(sizing, source):
     environment = templates()
-    counts = chain_counts(sizing)
+    counts, taps = chain_counts(sizing), chain_taps(sizing)
     first = f"* generated by odewear parts from {source} and odewear/templates/resistors.spice.j2\n"
     return first + environment.get_template("resistors.spice.j2").render(
-        ports=ARRAY_PORTS, ends=CHAIN_ENDS, counts=counts, resistor=sizing["resistor"])
+        ports=array_ports(counts, taps), chains=chain_nodes(counts, taps), resistor=sizing["resistor"])

@@ -15,9 +15,11 @@ SIZING = {
     "logic": {"length": "size"},
     "filter": {"length": "size", "nfets": "count", "pfets": "count"},
     "output": {"length": "size", "nfets": "count", "pfets": "count", "hold_pfets": "count", "pullup": "units"},
+    "supply": {"resistors": "units", "tap": "count", "length": "size", "kill_length": "size"},
 }
 # parts that some versions of the template draw, and their count when a sizing leaves them out
-OPTIONAL = {("output", "pullup"): 0, ("mirror", "units"): 1}
+OPTIONAL = {("output", "pullup"): 0, ("mirror", "units"): 1, ("supply", "resistors"): 0, ("supply", "tap"): 1,
+            ("supply", "length"): 2.0, ("supply", "kill_length"): 0.5}
 
 
 class SizingError(RuntimeError):
@@ -43,6 +45,8 @@ def read_sizing(path, cell="por"):
         return sizing
 
     for section, keys in SIZING.items():
+        if section not in sizing and all((section, key) in OPTIONAL for key in keys):
+            sizing[section] = {}
         entry = sizing.get(section)
         if not isinstance(entry, dict):
             raise SizingError(f"{path} has no [{section}]")
@@ -59,6 +63,9 @@ def read_sizing(path, cell="por"):
                 raise SizingError(f"{path}: [{section}] {key} = {value!r} is not a whole number of units")
             if kind == "size" and (isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0):
                 raise SizingError(f"{path}: [{section}] {key} = {value!r} is not a positive size")
+    if sizing["supply"]["resistors"] and sizing["supply"]["tap"] >= sizing["ladder"]["top"]:
+        raise SizingError(f"{path}: [supply] tap = {sizing['supply']['tap']} does not lie inside the ladder's top "
+                          f"{sizing['ladder']['top']} units")
     return sizing
 
 

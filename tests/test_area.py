@@ -22,6 +22,8 @@ from odewear.tables import LENGTHS
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SIZING = ROOT / "sizing" / "por.toml"
+# a sizing from before the low-supply reset
+OLDER = CASES / "por_trial794.toml"
 PAIR = ROOT / "sizing" / "pair.toml"
 UNITS = ROOT / "sizing" / "units.toml"
 KIT = "sky130A"
@@ -109,11 +111,15 @@ def test_missing_or_garbled_unit_list_fails(path, says):
 
 # groups
 
-@pytest.mark.parametrize("section, key, prefix", [("ncell", "ratio", "mnb"), ("output", "hold_caps", "mch"),
-                                                  ("filter", "nfets", "msn"), ("ladder", "top", "rt")])
-def test_a_drawn_group_grows_with_its_units(sizing, table, section, key, prefix):
+# the ladder's top keeps the sense device's tap of 4 units inside it
+@pytest.mark.parametrize("section, key, prefix, counts", [
+    ("ncell", "ratio", "mnb", (1, 4, 16)), ("output", "hold_caps", "mch", (1, 4, 16)),
+    ("filter", "nfets", "msn", (1, 4, 16)), ("ladder", "top", "rt", (5, 8, 16)),
+    ("supply", "resistors", "rf", (1, 4, 16)),
+])
+def test_a_drawn_group_grows_with_its_units(sizing, table, section, key, prefix, counts):
     found = []
-    for units in (1, 4, 16):
+    for units in counts:
         sizing[section][key] = units
         found.append(area(sizing, table).groups[prefix].area)
     assert 0 < found[0] < found[1] < found[2]
@@ -123,9 +129,29 @@ def test_block_is_the_sum_of_its_parts(sizing, table):
     found = area(sizing, table)
     assert found.drawn == pytest.approx(sum(group.area for group in found.groups.values()))
     assert found.estimate == pytest.approx(sum(found.parts.values()))
-    assert {"por_mcc", "por_mcs", "por_mch", "por_ncell", "por_pcell", "por_resistors"} <= set(found.parts)
+    assert {"por_mcc", "por_mcs", "por_mch", "por_ncell", "por_pcell", "por_mfs", "por_mfk",
+            "por_resistors"} <= set(found.parts)
     resistors = sum(group.area for group in found.groups.values() if group.kind == "resistor")
     assert resistors == pytest.approx(found.parts["por_resistors"])
+
+
+def test_the_low_supply_reset_is_in_the_sum_only_with_its_resistors(sizing, table):
+    found = area(sizing, table)
+    resistors = sizing["supply"]["resistors"]
+    assert resistors > 0 and found.groups["rf"].units == resistors
+    assert found.groups["mfs"].area == pytest.approx(found.parts["por_mfs"])
+    assert found.groups["mfk"].area == pytest.approx(found.parts["por_mfk"])
+    units = sum(group.units for group in found.groups.values() if group.kind == "resistor")
+    assert found.groups["rf"].area == pytest.approx(found.parts["por_resistors"] * resistors / units)
+
+    sizing["supply"]["resistors"] = 0
+    without = area(sizing, table)
+    assert not {"mfs", "mfk", "rf"} & set(without.groups)
+    assert not {"por_mfs", "por_mfk"} & set(without.parts)
+    assert without.drawn < found.drawn - found.parts["por_mfs"] - found.parts["por_mfk"]
+
+    older = area(read_sizing(OLDER), table)
+    assert not {"mfs", "mfk", "rf"} & set(older.groups)
 
 
 def test_each_part_s_area_is_its_drawn_cell_s(sizing, table, tmp_path):
@@ -244,7 +270,14 @@ x{{ prefix }}{{ unit + 1 }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ ki
      "a device outside the drawing macros"),
     ('{{ draw("ma", nfet, gain.length, 1) }}\n', "an output other than a drawing macro"),
     ('{{ fets("ma", nfet, "a", "b", "vss", gain.length, 1) }}\n', "called with other arguments"),
-    ('{% if gain.length %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% endif %}\n',
+    ('{% if gain.length %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% endif %}\n', None),
+    ('{% if gain.length %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% else %}x{% endif %}\n',
+     "a statement outside the macros"),
+    ('{% if gain.length > 1 %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% endif %}\n',
+     "the if on line 7 reads its size in a form the area step cannot read"),
+    ('{% if gain.length %}{% if gain.caps %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}'
+     '{% endif %}{% endif %}\n', "a statement inside an if"),
+    ('{% for unit in range(2) %}{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}{% endfor %}\n',
      "a statement outside the macros"),
     ('{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 1) }}\n'
      '{{ fets("ma", pfet, "a", "b", "vdd", "vdd", gain.length, 1) }}\n', "ma more than once"),
@@ -257,6 +290,19 @@ def test_template_that_the_area_step_cannot_count_fails(tmp_path, body, says):
         return
     with pytest.raises(EquationError, match=says):
         template_groups(path)
+
+
+def test_a_group_inside_an_if_is_drawn_only_while_its_test_reads_above_zero(tmp_path):
+    path = tmp_path / "stand.spice.j2"
+    path.write_text(TEMPLATE + '{% if supply.resistors %}\n'
+                    '{{ fets("ma", nfet, "a", "b", "vss", "vss", gain.length, 2) }}\n{% endif %}\n.ends\n')
+    (_, _, _, count), = template_groups(path)
+    assert count({"supply": {"resistors": 1}}) == 2
+    assert count({"supply": {"resistors": 0}}) == 0
+    with pytest.raises(EquationError, match="the if around ma: 0.5 is not a whole number"):
+        count({"supply": {"resistors": 0.5}})
+    with pytest.raises(EquationError, match=r"the sizing has no \[supply\], which the if on line 7 reads"):
+        count({})
 
 
 def test_missing_template_fails(sizing, table):

@@ -124,11 +124,41 @@ def test_a_long_dip_to_0v_reads_as_the_ramp_bench_does(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss odewear:miss:dip_reset: a block that was "
-                   "released stays released through a dip to 0.8 V")
 def test_the_block_resets_after_a_dip_to_0v8(tmp_path):
     cells = (ROOT / "cells/por.spice").read_text()
     bench = (ROOT / "benches/dips.sp").read_text()
     found = dips.simulate(Kit(), CORNERS["ss_m40"], cells, bench, tmp_path / "dip", dips.Case("0.8", "200u", "10u"),
                           dips.limits(LIMITS))
     assert found.found is not None and found.reason is None, found.reason
+
+
+@pytest.mark.parametrize("flag, met", [(0.8, False), (0.8001, True), (1.9999, True), (2.0, False)])
+def test_a_flag_just_past_a_bound_misses(flag, met):
+    bounds = dips.flag_bounds(ROOT / "benches/glitch.sp")
+    assert bounds == (0.8, 2.0)
+    assert (dips.judge_flag({"flag_v": flag, "flag_ratio": 0.02}, bounds) is None) == met
+
+
+def test_the_flag_nearest_a_bound_comes_first_in_both_orders():
+    bounds = (0.8, 2.0)
+    near, far = {"flag_v": 1.9, "flag_ratio": 0.02}, {"flag_v": 1.4, "flag_ratio": 0.02}
+    for found in ([near, far], [far, near]):
+        ordered = sorted(found, key=lambda item: dips.flag_margin(item, bounds))
+        assert ordered == [near, far]
+    assert dips.flag_margin(None, bounds) < dips.flag_margin({"flag_v": 0.5, "flag_ratio": 0.0}, bounds)
+
+
+def test_a_flag_run_without_its_figure_fails(monkeypatch, tmp_path):
+    def fake(kit, corner, cells, bench, folder, parameters):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text("flag_v = 1.5\n")
+
+    monkeypatch.setattr(dips, "run", fake)
+    rows = dips.flags(ROOT / "cells/por.spice", ["tt_27"], tmp_path, 1, LIMITS)
+    assert rows[0][1] is None and "flag_ratio" in rows[0][2]
+
+
+@pytest.mark.slow
+def test_the_flag_rises_between_the_dips_and_the_glitch_at_the_cold_corners(tmp_path):
+    rows = dips.flags(ROOT / "cells/por.spice", ["ss_m40", "fs_m40"], tmp_path, 2, LIMITS)
+    assert all(reason is None for _, _, reason in rows), rows

@@ -27,7 +27,7 @@ def expected_rows(sizing):
     pullup = [output["pullup"]] if output["pullup"] else []
 
     # part: counts in the content column, then the sizing column
-    return {
+    rows = {
         "ladder": ([], f"{units[0]}, {units[1]}, {units[2]} and {units[3]} units, {megohms:.1f} MOhm, "
                        f"switch of {switch['units']} unit at L = {size(switch['length'])}"),
         "NMOS cell": ([ncell["units"], ncell["units"] * ncell["ratio"], mirror["units"]],
@@ -42,6 +42,13 @@ def expected_rows(sizing):
         "output": ([output["hold_pfets"], output["nfets"], output["pfets"], output["hold_caps"]] + pullup,
                    f"{hold}, caps L = {size(output['cap_length'])}"),
     }
+
+    # a sizing before the low-supply reset has no row of it
+    supply = sizing.get("supply", {})
+    if supply.get("resistors"):
+        rows["low-supply reset"] = ([supply["resistors"], supply["tap"]],
+                                    f"sense L = {size(supply['length'])}, kill L = {size(supply['kill_length'])}")
+    return rows
 
 
 def table_rows(doc):
@@ -91,6 +98,8 @@ def test_the_design_table_gives_the_committed_sizing(sizing):
     ("25, 1, 2 and 31 units", "25, 1, 3 and 31 units", "ladder: sizing reads"),
     ("   * - gain\n", "   * - gain stage\n", "gain: no row"),
     ("     - sizing\n", "     - size\n", "Design has no table"),
+    ("ladder 4 units above tap_p", "ladder 5 units above tap_p", "low-supply reset: content counts [16, 5]"),
+    ("sense L = 2 um", "sense L = 1 um", "low-supply reset: sizing reads"),
 ])
 def test_a_changed_doc_is_caught_naming_the_row(sizing, tmp_path, old, new, problem):
     doc = DOC.read_text()

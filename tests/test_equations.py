@@ -81,9 +81,82 @@ def test_every_instance_of_the_template_is_in_the_equations(sizing):
         else:
             counted[prefix] = counted.get(prefix, 0) + 1
     groups = equations.devices(sizing)
-    expected = {name: units for name, (_, _, units) in groups.items()}
+    expected = {name: units for name, (_, _, units) in groups.items() if units}
     expected |= {name: sizing[section][key] for name, (section, key) in equations.CHAINS.items() if sizing[section][key]}
     assert counted == expected
+
+
+def test_without_the_chain_the_template_draws_no_sense_or_kill_device(sizing):
+    plain = dict(sizing, supply=dict(sizing["supply"], resistors=0))
+    netlist = render(plain, "sizing/por.toml")
+    assert "flag" not in netlist and "xmfs" not in netlist and "xmfk" not in netlist
+    assert equations.devices(plain)["mfs"][2] == equations.devices(plain)["mfk"][2] == 0
+
+
+# the low-supply reset
+
+
+def supplied(sizing, resistors):
+    """The sizing with another count of the flag's chain, or with no [supply] at all for None."""
+    changed = {key: dict(value) if isinstance(value, dict) else value for key, value in sizing.items()}
+    if resistors is None:
+        del changed["supply"]
+    else:
+        changed["supply"]["resistors"] = resistors
+    return changed
+
+
+@pytest.fixture(scope="module")
+def rested(sizing, tables, kit):
+    """The supply current at rest and the hold at tt_27 and ss_m40, by corner and by count of the flag's chain."""
+    found = {}
+    for name in ("tt_27", "ss_m40"):
+        for resistors in (None, 0, sizing["supply"]["resistors"]):
+            block = equations.block_at(supplied(sizing, resistors), tables, CORNERS[name], kit)
+            found[name, resistors] = (*block.quiescent(), block.hold())
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_m40"])
+def test_without_the_chain_the_supply_part_is_zero_and_nothing_moves(rested, corner):
+    parts, nodes, hold = rested[corner, 0]
+    assert parts["supply"] == 0.0
+    assert (parts, nodes, hold) == rested[corner, None]
+    assert "flag" not in nodes and "flag" not in hold
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_m40"])
+def test_the_chain_moves_only_the_supply_part_and_the_slow_node(sizing, rested, corner):
+    assert sizing["supply"]["resistors"] > 0
+    parts, nodes, hold = rested[corner, sizing["supply"]["resistors"]]
+    plain, plain_nodes, plain_hold = rested[corner, 0]
+    assert {key: value for key, value in parts.items() if key not in ("supply", "output")} == \
+        {key: value for key, value in plain.items() if key not in ("supply", "output")}
+    # the kill device's leakage at rest and its current at 1 V both come from the slow node
+    assert parts["output"] == pytest.approx(plain["output"], abs=1e-10)
+    assert 0 < nodes["flag"] < 0.05
+    assert hold["flag"] > 0.99 and hold["slow"] <= plain_hold["slow"]
+    assert hold["gate"] >= plain_hold["gate"] and hold["rst_n"] == pytest.approx(plain_hold["rst_n"], abs=1e-6)
+
+
+@pytest.mark.parametrize("corner, sheet", [("tt_27", 2000.0), ("ss_27", 2300.0), ("ff_125", 1700.0)])
+def test_supply_part_matches_the_hand_calculation(sizing, tables, kit, corner, sheet):
+    """The chain of 15 units carries nearly the whole supply, since the sense device holds the flag within a few
+    tens of millivolts of vss."""
+    block = equations.block_at(supplied(sizing, 15), tables, CORNERS[corner], kit)
+    body, heads = hand_unit(CORNERS[corner].temp, sheet)
+    parts, nodes = block.quiescent()
+    assert parts["supply"] == pytest.approx(3.3 / (15 * (body + heads)), rel=0.03)
+    assert parts["supply"] == pytest.approx((3.3 - nodes["flag"]) / (15 * (body + heads)), rel=0.01)
+
+
+def test_the_sense_device_reads_its_own_node_of_the_ladder(sizing, tables, kit):
+    """A gate further up the top section turns the sense device on harder, so the flag sits lower."""
+    block = equations.block_at(sizing, tables, CORNERS["tt_27"], kit)
+    ladder = block.taps(3.3, True)
+    low = block.flag(ladder)[0]
+    higher = dict(sizing, supply=dict(sizing["supply"], tap=sizing["supply"]["tap"] + 8))
+    assert equations.block_at(higher, tables, CORNERS["tt_27"], kit).flag(ladder)[0] < low
 
 
 # the kit's expressions

@@ -157,6 +157,68 @@ def test_rows_of_two_sizings_solve_as_each_alone(engine, sizing, alone, order):
             assert together[place][name].idd_ua == pytest.approx(alone[index][name].idd_ua, abs=1e-9)
 
 
+# the low-supply reset
+
+
+def supplied(sizing, resistors, tap=None):
+    changed = {key: dict(value) if isinstance(value, dict) else value for key, value in sizing.items()}
+    changed["supply"]["resistors"] = resistors
+    if tap is not None:
+        changed["supply"]["tap"] = tap
+    return changed
+
+
+SUPPLY_CORNERS = ["tt_27", "ss_m40", "ff_125"]
+
+
+@pytest.fixture(scope="module")
+def unequal(engine, sizing):
+    """Chains of 15 units and of 8 on a lower tap, each solved in rows of its own."""
+    sizings = [supplied(sizing, 15), supplied(sizing, 8, 2)]
+    return sizings, [fast.evaluate(engine, [one], SUPPLY_CORNERS, sigma=False, timing=False)[0] for one in sizings]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_chains_solve_together_as_each_alone(engine, budgets, unequal, order):
+    sizings, alone = unequal
+    together = fast.evaluate(engine, [sizings[index] for index in order], SUPPLY_CORNERS, sigma=False, timing=False)
+    for place, index in enumerate(order):
+        for name in SUPPLY_CORNERS:
+            found, expected = together[place][name], alone[index][name]
+            assert not found.failures
+            assert found.parts_ua["supply"] == pytest.approx(expected.parts_ua["supply"], abs=1e-9)
+            assert found.idd_ua == pytest.approx(expected.idd_ua, abs=1e-9)
+        assert together[place]["ss_m40"].hold == pytest.approx(alone[index]["ss_m40"].hold, abs=1e-9)
+    # the shorter chain draws more, and the search's supply-current row takes the worst corner of each
+    assert alone[1]["tt_27"].parts_ua["supply"] > 1.7 * alone[0]["tt_27"].parts_ua["supply"]
+    for place, index in enumerate(order):
+        figures = together[place]
+        worst = max(max(item.idd_ua, item.idd_restored_ua) for item in figures.values())
+        assert worst == max(figures["ff_125"].idd_ua, figures["ff_125"].idd_restored_ua)
+        row = search.violations(figures, sizings[index], budgets, 0.01)["quiescent"]
+        assert row == pytest.approx((worst - budgets.quiescent_ua) / budgets.quiescent_ua, rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def budgets(engine):
+    return search.read_budgets(LIMITS, engine.stimuli())
+
+
+def test_without_the_chain_the_figures_are_those_of_a_sizing_without_the_section(engine, sizing):
+    bare = {key: value for key, value in supplied(sizing, 0).items() if key != "supply"}
+    absent, plain, chained = fast.evaluate(engine, [bare, supplied(sizing, 0), sizing], ["tt_27", "fs_m40"],
+                                           sigma=False, timing=False)
+    for name in ("tt_27", "fs_m40"):
+        assert plain[name].parts_ua["supply"] == 0.0
+        assert plain[name].parts_ua == absent[name].parts_ua
+        assert (plain[name].fall_v, plain[name].rise_v) == (absent[name].fall_v, absent[name].rise_v)
+        assert chained[name].idd_ua - plain[name].idd_ua == pytest.approx(chained[name].parts_ua["supply"], abs=1e-4)
+        assert (chained[name].fall_v, chained[name].rise_v) == (plain[name].fall_v, plain[name].rise_v)
+    assert {key: value for key, value in plain["fs_m40"].hold.items() if key != "flag"} == \
+        {key: value for key, value in absent["fs_m40"].hold.items() if key != "flag"}
+    assert math.isnan(plain["fs_m40"].hold["flag"]) and chained["fs_m40"].hold["flag"] > 0.99
+
+
 def test_a_larger_bottom_section_lowers_the_trip(engine, sizing):
     plain, changed = fast.evaluate(engine, [sizing, other_sizing(sizing)], ["tt_27"], sigma=False, hold=False)
     assert changed["tt_27"].fall_v < plain["tt_27"].fall_v - 0.03

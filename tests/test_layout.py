@@ -9,11 +9,12 @@ from odewear.layout.cells import common_centroid, pair, write_layout
 from odewear.layout.check import check_layout, report_rings
 from odewear.layout.draw import DBU, new_layout
 from odewear.layout.mos import mos
+from odewear.layout.parts import draw_part
 from odewear.layout.resistor import resistor
 from odewear.layout.ring import ring
 from odewear.layout.rules import rule
 from odewear.layout.technology import KitError, layer
-from odewear.netlist import render
+from odewear.netlist import parts, render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -544,6 +545,18 @@ def test_pmos_unit_in_a_well_ring_passes_and_fails_without_its_well(tmp_path):
     cut(guard.cell, ["nwell.drawing"], guard.cell.bbox().enlarged(10, 10))
     assert ring_faults(layout, tmp_path) == [
         "guard ring without its implant: its tap is not all under psdm, nor all under nsdm and nwell"]
+
+
+@pytest.mark.parametrize("name", ["por_mfs", "por_mfk"])
+def test_the_low_supply_reset_s_parts_are_checked_by_name_and_fail_without_their_ring(tmp_path, name):
+    sizing = read_sizing(ROOT / "sizing" / "por.toml")
+    part, = (part for part in parts(sizing) if part.name == name)
+    drawn = draw_part(sizing, part)
+    drawn.layout.write(str(tmp_path / "changed.gds"))
+    assert check_layout(tmp_path / "changed.gds") == {name: (1, [])}
+
+    ring_of(drawn.layout).clear()
+    assert ring_faults(drawn.layout, tmp_path, name) == ["no guard ring: the cell holds no tap"]
 
 
 def test_missing_garbled_and_cut_short_layouts_fail(tmp_path):

@@ -11,11 +11,13 @@ from odewear.layout.row import group
 from odewear.layout.rules import rule
 from odewear.layout.technology import layer
 from odewear.model.area import template_groups
-from odewear.netlist import TEMPLATES, parts, render_array, render_part
+from odewear.netlist import TEMPLATES, Part, parts, render_array, render_part
 from odewear.sizing import read_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "por.toml"
+# a sizing from before the low-supply reset
+OLDER = ROOT / "tests" / "cases" / "por_trial794.toml"
 KIT = "sky130A"
 
 
@@ -116,7 +118,9 @@ def test_ports_are_labelled_on_metal(style, ports):
 
 # the block's parts
 
-def test_the_parts_hold_every_transistor_group_of_the_template(sizing):
+@pytest.mark.parametrize("path", [SIZING, OLDER], ids=["committed", "older"])
+def test_the_parts_hold_every_transistor_group_of_the_template(path):
+    sizing = read_sizing(path)
     drawn = {}
     for part in parts(sizing):
         kind = part.device
@@ -127,8 +131,18 @@ def test_the_parts_hold_every_transistor_group_of_the_template(sizing):
         else:
             drawn[part.name.removeprefix("por_")] = (kind, part.length, part.units)
     template = {prefix: (kind, length(sizing), count(sizing))
-                for prefix, kind, length, count in template_groups(TEMPLATES / "por.spice.j2") if kind != "resistor"}
+                for prefix, kind, length, count in template_groups(TEMPLATES / "por.spice.j2")
+                if kind != "resistor" and count(sizing)}
     assert drawn == template
+
+
+def test_the_low_supply_reset_s_parts_are_drawn_only_with_its_resistors(sizing):
+    found = {part.name: part for part in parts(sizing)}
+    assert found["por_mfs"] == Part("por_mfs", "nfet", "parallel", sizing["supply"]["length"], 1)
+    assert found["por_mfk"] == Part("por_mfk", "nfet", "parallel", sizing["supply"]["kill_length"], 1)
+    older = [part.name for part in parts(read_sizing(OLDER))]
+    assert older == [name for name in found if name not in ("por_mfs", "por_mfk")]
+    assert len(older) == 18
 
 
 def test_each_part_s_schematic_holds_its_units(sizing):

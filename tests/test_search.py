@@ -71,6 +71,24 @@ def test_garbled_space_fails(text, message, tmp_path, monkeypatch):
         search.read_space(path)
 
 
+@pytest.mark.parametrize("part, key, bounds", [("counts", "resistors", "[10, 20]"), ("counts", "tap", "[2, 6]"),
+                                               ("lengths", "kill_length", "[0.5, 1]")])
+def test_the_supply_section_is_never_sampled(tmp_path, monkeypatch, part, key, bounds):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "space.toml"
+    path.write_text(f"base = 'sizing/por_first.toml'\nseed = 1\ntrials = 4\nbatch = 2\n[{part}.supply]\n{key} = {bounds}\n")
+    with pytest.raises(search.SearchError, match=f"{part}.supply.{key} is not sampled"):
+        search.read_space(path)
+
+
+def test_each_candidate_carries_the_base_supply_section_whole(space):
+    assert space.base["supply"]["resistors"] > 0
+    values = {("ladder", "top"): 40, ("output", "length"): 1.0, ("mirror", "units"): 3}
+    sizing = search.sizing_of(space, values)
+    assert sizing["supply"] == space.base["supply"] and sizing["supply"] is not space.base["supply"]
+    assert list(sizing) == list(space.base)
+
+
 def test_space_outside_the_base_sizing_fails(space):
     narrowed = copy.deepcopy(space)
     narrowed.counts["ncell", "units"] = (5, 6)

@@ -194,9 +194,9 @@ def test_counts_just_inside_the_range_are_drawn():
 
 def test_ring_check_finds_threshold_cells_by_name():
     for name in ("pair", "nmos_pair_w2_l10_u2", "ladder", "ncell", "pcell", "por_ncell", "por_pcell",
-                 "ncell_w2_l8_u2_r10"):
+                 "ncell_w2_l8_u2_r10", "por_mfs", "por_mfk"):
         assert STRUCTURE.search(name), name
-    for name in ("ncells", "myncell", "pcellx", "por", "nmos_w2_l8_f1"):
+    for name in ("ncells", "myncell", "pcellx", "por", "nmos_w2_l8_f1", "por_mf", "por_mfsx"):
         assert not STRUCTURE.search(name), name
 
 

@@ -106,6 +106,23 @@ def test_ramp_by_hand():
     assert float(rst) == pytest.approx(settled + (0.5 - settled) * math.exp(-0.5 / settled), rel=1e-3)
 
 
+def test_slow_node_on_the_ramp_by_hand():
+    # 10 fF of the hold inverter's gate couples 3.3 nA at 0.33 V/us, against a kill device of 1 uA/V above 0.7 V
+    devices = Devices(fets={"mfk": lambda gate, drain: 1e-6 * drain * (gate > 0.7)})
+    found = timing.ramp_slow(devices, np.array([1.0, 0.5]), 0.33e6, 10e-15, 100e-15)
+    assert found == pytest.approx([3.3e-9 / 1e-6, 0.5 * 0.1], rel=1e-6)
+    assert float(timing.ramp_slow(Devices(), 1.0, 0.33e6, 10e-15, 100e-15)) == pytest.approx(0.1, rel=1e-12)
+
+
+def test_a_kill_device_lets_the_hold_inverter_lift_the_gate_further():
+    # the hold inverter's pmos conducts 1 uA per volt of its gate drive times its drain voltage
+    pmos = {"mo1p": lambda gate, drain: 1e-6 * gate * drain}
+    plain = timing.ramp_hold(Devices(fets=pmos), parts(), OXIDE, 3.3, 10e-6, 2e-12)[0]
+    killed = timing.ramp_hold(Devices(fets={**pmos, "mfk": lambda gate, drain: 1e-5 * drain}), parts(), OXIDE, 3.3,
+                              10e-6, 2e-12)[0]
+    assert float(plain) < float(killed) < 1.0
+
+
 def test_sink_by_hand():
     devices = Devices(fets={"mo2n": lambda gate, drain: 1e-5 * drain, "mo2p": lambda gate, drain: 1e-6 * gate * drain})
     assert float(timing.sink(devices, 1.0, 1.0, 0.3)) == pytest.approx(3e-6)
@@ -266,6 +283,32 @@ def test_sizing_of_candidate_arrays_is_read():
     sizing["output"]["hold_caps"] = np.array([16, 40])
     timing.check_sizing(sizing)
     assert timing.loads(sizing, OXIDE)["hold"] == pytest.approx([3e-15 * 132, 3e-15 * 322])
+
+
+def test_the_kill_device_adds_nothing_to_the_slow_or_gain_node():
+    """The loads count gates alone on both nodes, the slow stacks' drains left out, so the kill device, whose drain
+    is on the slow node and whose gate is on the flag, is left out with them."""
+    sizing = parts()
+    plain = timing.loads(sizing, OXIDE)
+    sizing["supply"] = {"resistors": 15, "tap": 4, "length": 2.0, "kill_length": 0.5}
+    assert timing.loads(sizing, OXIDE) == plain
+
+
+def test_the_flag_stays_low_at_the_benches_low_supply():
+    """The timing equations leave out the kill device's current, which holds only while the sense device keeps the
+    flag low at the dip's and the brownout's supply, with rst_n still high."""
+    from odewear.model import fast
+
+    if not all((TABLES / f"{name}.npz").is_file() for name in CORNERS):
+        pytest.fail(f"the device tables of the fifteen corners are not in {TABLES}: run make tables")
+    engine = fast.Engine(TABLES, LIMITS, benches=BENCHES)
+    sizing = equations.read_sizing(SIZING)
+    rows = fast.Rows(engine, [fast.Row(sizing, engine.corners[name]) for name in CORNERS])
+    for supply in {engine.stimuli().dip_supply, engine.stimuli().brownout_supply}:
+        flag, _ = rows.flag(rows.taps(np.full(rows.count, supply), True))
+        kill = rows.fet("mfk", flag, np.full(rows.count, supply))
+        assert not rows.failed.any()
+        assert flag.max() < 0.1 and kill.max() < 5e-9, dict(zip(CORNERS, zip(flag, kill)))
 
 
 def benches(folder, glitch=".param low=2.0 edge=10n dip=100n", ramp=".param rise=10u\nch rst vdd 1p",

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from ..netlist import ARRAY, ARRAY_PORTS as PORTS, CHAIN_ENDS as ENDS
+from ..netlist import ARRAY, CHAIN_ENDS as ENDS, CHAIN_TAPS, SUPPLY, array_ports, check_taps
 from .cells import via
 from .draw import DBU, Sketch, new_layout
 from .order import interleave
@@ -24,13 +24,14 @@ RING_CLEARANCE = {"poly": rule_nm("poly.9"), "urpm": rule_nm("poly.9"), "psdm": 
 OTHER = {"top": "bottom", "bottom": "top"}
 
 
-def check(counts, length):
+def check(counts, taps):
     unknown = sorted(set(counts) - set(ENDS))
     if unknown:
         raise ValueError(f"no resistor chain {', '.join(unknown)} in the block")
-    missing = sorted(set(ENDS) - set(counts))
+    missing = sorted(set(ENDS) - set(counts) - set(SUPPLY))
     if missing:
         raise ValueError(f"the array needs every chain, and {', '.join(missing)} has no count")
+    check_taps(counts, taps)
 
 
 def channels(counts):
@@ -42,7 +43,7 @@ def channels(counts):
     while changed:
         changed = False
         for chain, (first, last) in ENDS.items():
-            if chain in starts:
+            if chain in starts or chain not in counts:
                 continue
             even = counts[chain] % 2 == 0
             if first in found:
@@ -59,24 +60,28 @@ def channels(counts):
                     found[net].add(side)
                     changed = True
             changed = True
-    for chain in ENDS:
+    for chain in counts:
         if chain not in starts:
             raise ValueError(f"chain {chain} joins no net of the rest")
     return found, starts
 
 
-def pins(order, counts):
+def pins(order, counts, taps=None):
     """Each net's pins as (position, side): every chain's units linked in order of position, alternately at the
-    top and the bottom heads, its ends on its nets."""
+    top and the bottom heads, its ends on its nets. A tapped link takes the tap's name."""
     _, starts = channels(counts)
+    named = {(CHAIN_TAPS[name][0], units): name for name, units in (taps or {}).items()}
     found = {}
     for chain, (first, last) in ENDS.items():
+        if chain not in counts:
+            continue
         places = [position for position, name in enumerate(order) if name == chain]
         side = starts[chain]
         found.setdefault(first, []).append((places[0], side))
         for number, (one, other) in enumerate(zip(places, places[1:])):
             side = OTHER[side]
-            found.setdefault(f"{chain}.{number + 1}", []).extend([(one, side), (other, side)])
+            net = named.get((chain, number + 1), f"{chain}.{number + 1}")
+            found.setdefault(net, []).extend([(one, side), (other, side)])
         found.setdefault(last, []).append((places[-1], OTHER[side]))
     return found
 
@@ -96,12 +101,14 @@ def tracks(intervals):
     return found
 
 
-
-def resistor_array(counts, length=20.0, *, order=None, name=ARRAY, layout=None, kit=DEFAULT_KIT):
+def resistor_array(counts, length=20.0, *, taps=None, order=None, name=ARRAY, layout=None, kit=DEFAULT_KIT):
     """Every resistor unit of the block in one row of bodies at PITCH, interleaved so that each chain's centroid lies
-    at the centre, a dummy body at each end tied to the ring, series links on met2 tracks above and below the heads,
-    inside a p+ ring. Ports on met2: the chains' end nets; the ring is vss."""
-    check(counts, length)
+    at the centre as near as whole positions allow, a dummy body at each end tied to the ring, series links on met2
+    tracks above and below the heads, inside a p+ ring. Ports on met2: the chains' end nets and the taps, {name: units
+    from its chain's first end}; the ring is vss."""
+    taps = dict(taps or {})
+    check(counts, taps)
+    port_nets = array_ports(counts, taps)
     order = list(order or interleave(counts))
     layers(kit)
     layout = layout or new_layout()
@@ -120,7 +127,7 @@ def resistor_array(counts, length=20.0, *, order=None, name=ARRAY, layout=None, 
         sketch.box(layer_name, units[layer_name.split(".")[0]])
 
     # nets, with vss reaching the left dummy's lower head
-    found = pins(order, counts)
+    found = pins(order, counts, taps)
     nets = {net: [(position + 1, side) for position, side in where] for net, where in found.items()}
     nets["vss"].append((0, "bottom"))
     extension = rule_nm("via.1a") // 2 + rule_nm("m2.5")
@@ -136,7 +143,7 @@ def resistor_array(counts, length=20.0, *, order=None, name=ARRAY, layout=None, 
             y = edge + sign * (rule_nm("m1.2") + TRACK // 2 + numbers[net] * TRACK_PITCH)
             left, right = intervals[net]
             track = sketch.box("met2.drawing", db.Box(left, y - TRACK // 2, right, y + TRACK // 2))
-            if net in PORTS:
+            if net in port_nets:
                 ports.setdefault(net, track)
             for position in places:
                 head = heads[side][position]
@@ -155,7 +162,7 @@ def resistor_array(counts, length=20.0, *, order=None, name=ARRAY, layout=None, 
         for head in (heads["top"][number], heads["bottom"][number]):
             sketch.box("met1.drawing", db.Box(min(side, head.left), head.bottom, max(side, head.right), head.top))
 
-    for net in PORTS:
+    for net in port_nets:
         if net not in ports:
             raise ValueError(f"the array holds no pin of {net}")
         sketch.label("met2.label", net, ports[net].center())

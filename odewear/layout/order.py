@@ -113,6 +113,19 @@ def centroid_offsets(order):
     return {chain: sum(places) / len(places) - centre for chain, places in positions(order).items()}
 
 
+def least_offset(units, total):
+    """The least offset from the centre, in positions, that whole positions allow the centroid of a chain of units in
+    a row of total. In a row of an even total every position lies an odd number of half positions from the centre, so
+    a chain of odd units stays half a position over its units away."""
+    return units * (total - 1) % 2 / (2 * units)
+
+
+def off_centre(order):
+    """{chain: centroid offset in positions} of every chain farther from the centre than whole positions allow."""
+    least = {chain: least_offset(len(places), len(order)) for chain, places in positions(order).items()}
+    return {chain: offset for chain, offset in centroid_offsets(order).items() if abs(offset) > least[chain] + 1e-9}
+
+
 def ratio_error(order, ratio, gradient, pitch=1.0):
     """Relative error of a ratio of summed chains when a unit at position p reads 1 + gradient * pitch * p."""
     placed = positions(order)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..netlist import ARRAY, Part, chain_counts, parts
+from ..netlist import ARRAY, Part, chain_counts, chain_taps, parts
 from .array import resistor_array
 from ..sizing import read_sizing
 from .draw import new_layout
@@ -41,7 +41,8 @@ def write_part_layouts(sizing_path, folder):
     kit = sizing.get("kit", DEFAULT_KIT)
     found = {part.name: write(draw_part(sizing, part, kit=kit), Path(folder) / f"{part.name}.gds")
              for part in parts(sizing)}
-    array = resistor_array(chain_counts(sizing), sizing["resistor"]["length"], layout=new_layout(), kit=kit)
+    array = resistor_array(chain_counts(sizing), sizing["resistor"]["length"], taps=chain_taps(sizing),
+                           layout=new_layout(), kit=kit)
     found[ARRAY] = write(array, Path(folder) / f"{ARRAY}.gds")
     return found
 
@@ -55,9 +56,9 @@ def drawn_area(device, style, width, length, units, ratio=0, kit=DEFAULT_KIT):
 
 
 @functools.lru_cache(maxsize=4096)
-def array_area(counts, length, kit=DEFAULT_KIT):
-    """The bounding-box area in um2 of the resistor array of these chain counts, ring included."""
-    array = resistor_array(dict(counts), length, kit=kit)
+def array_area(counts, length, taps=(), kit=DEFAULT_KIT):
+    """The bounding-box area in um2 of the resistor array of these chain counts and taps, ring included."""
+    array = resistor_array(dict(counts), length, taps=dict(taps), kit=kit)
     return array.cell.dbbox().area()
 
 
@@ -65,5 +66,6 @@ def part_areas(sizing, kit=DEFAULT_KIT):
     """{part name: drawn area in um2} of every part of a por sizing, the resistor array last."""
     found = {part.name: drawn_area(part.device, part.style, float(sizing[part.device]["width"]), part.length,
                                    part.units, part.ratio, kit) for part in parts(sizing)}
-    found[ARRAY] = array_area(tuple(chain_counts(sizing).items()), float(sizing["resistor"]["length"]), kit)
+    found[ARRAY] = array_area(tuple(chain_counts(sizing).items()), float(sizing["resistor"]["length"]),
+                              tuple(chain_taps(sizing).items()), kit)
     return found

@@ -12,7 +12,7 @@ from .ladder import EquationError
 # The parts are drawn whole, rings included. The routing channels between them cost more, which is known only once
 # the top generator draws the block.
 
-# the parts that hold two of the template's groups
+# the parts that hold two or more of the template's groups
 SHARED = {"ncell": ("mna", "mnb"), "pcell": ("mpa", "mpb"), ARRAY: tuple(CHAIN_COUNTS)}
 
 # the template's drawing macros and what they draw
@@ -86,6 +86,31 @@ def length_of(value, where):
     return float(value)
 
 
+def statements(body, path):
+    """(node, condition) of every macro and output of a template, an output inside an if taking that if's test as a
+    function of the sizing, and None outside."""
+    for node in body:
+        if isinstance(node, (nodes.Macro, nodes.Output)):
+            yield node, None
+            continue
+        if not isinstance(node, nodes.If) or node.elif_ or node.else_:
+            raise EquationError(f"{path} line {node.lineno}: a statement outside the macros, which the area step "
+                                "cannot count")
+        test = value_of(node.test, f"the if on line {node.lineno}")
+        for inner, condition in statements(node.body, path):
+            if not isinstance(inner, nodes.Output) or condition is not None:
+                raise EquationError(f"{path} line {inner.lineno}: a statement inside an if, which the area step "
+                                    "cannot count")
+            yield inner, test
+
+
+def drawn_when(condition, count, prefix):
+    """The count of a group, none while the condition reads zero."""
+    if condition is None:
+        return count
+    return lambda sizing: count(sizing) if count_of(condition(sizing), f"the if around {prefix}") else 0
+
+
 @functools.lru_cache(maxsize=8)
 def template_groups(path):
     """(prefix, kind, length, count) of every group that a template draws, the last two as functions of a sizing."""
@@ -97,13 +122,10 @@ def template_groups(path):
         raise EquationError(f"{path} cannot be read: {error}") from None
 
     parameters, groups = {}, []
-    for node in tree.body:
+    for node, condition in statements(tree.body, path):
         if isinstance(node, nodes.Macro):
             parameters[node.name] = [argument.name for argument in node.args]
             continue
-        if not isinstance(node, nodes.Output):
-            raise EquationError(f"{path} line {node.lineno}: a statement outside the macros, which the area step "
-                                "cannot count")
         for child in node.nodes:
             if isinstance(child, nodes.TemplateData):
                 for line in child.data.splitlines():
@@ -130,7 +152,7 @@ def template_groups(path):
                 kind, length = arguments["kind"].name, value_of(arguments["length"], prefix)
             else:
                 kind, length = "resistor", entry("resistor", "length", prefix)
-            groups.append((prefix, kind, length, value_of(arguments["count"], prefix)))
+            groups.append((prefix, kind, length, drawn_when(condition, value_of(arguments["count"], prefix), prefix)))
     prefixes = [group[0] for group in groups]
     repeated = sorted({prefix for prefix in prefixes if prefixes.count(prefix) > 1})
     if repeated:
@@ -150,6 +172,14 @@ def unit_of(sizing, kind, prefix):
     return found["model"], length_of(found["width"], f"[{kind}] width")
 
 
+def members(name, groups):
+    """The template's groups that a drawn part holds. The array holds those of its chains that the sizing draws."""
+    held = SHARED.get(name, SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),)))
+    if name == ARRAY:
+        return tuple(prefix for prefix in held if prefix in groups)
+    return held
+
+
 def area(sizing, footprints=None):
     """Every group that the template draws for this sizing, by prefix, the area of each drawn part, and the block's
     estimate. A part that holds two groups gives each its share of the part by units."""
@@ -163,7 +193,10 @@ def area(sizing, footprints=None):
         if model != footprints.models[kind]:
             raise EquationError(f"{prefix}: the sizing's [{kind}] is {model}, but the generators draw "
                                 f"{footprints.models[kind]}")
-        units, length = count_of(count(sizing), prefix), length_of(length(sizing), prefix)
+        units = count_of(count(sizing), prefix)
+        if not units:
+            continue
+        length = length_of(length(sizing), prefix)
         if not any(key[0] == kind and key[1] == width for key in footprints.areas):
             raise EquationError(f"{prefix}: no {kind} footprint of width {width} um in the unit list")
         if kind == "resistor" and not any(key[0] == kind and key[2] == length for key in footprints.areas):
@@ -175,9 +208,9 @@ def area(sizing, footprints=None):
     except (ValueError, FootprintError) as error:
         raise EquationError(str(error)) from None
     for name, part_area in drawn.items():
-        members = SHARED.get(name, SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),)))
-        total = sum(found[prefix][2] for prefix in members)
-        for prefix in members:
+        held = members(name, found)
+        total = sum(found[prefix][2] for prefix in held)
+        for prefix in held:
             kind, length, units, _ = found[prefix]
             found[prefix] = (kind, length, units, part_area * units / total)
     missing = sorted(prefix for prefix, entry in found.items() if entry[3] is None)
@@ -189,7 +222,7 @@ def area(sizing, footprints=None):
 def report(found):
     lines = [f"{'part':14s} {'units':>5s} {'area um2':>9s}"]
     for name, part_area in found.parts.items():
-        members = SHARED.get(name, SHARED.get(name.removeprefix("por_"), (name.removeprefix("por_"),)))
-        lines.append(f"{name:14s} {sum(found.groups[prefix].units for prefix in members):5d} {part_area:9.1f}")
+        lines.append(f"{name:14s} {sum(found.groups[prefix].units for prefix in members(name, found.groups)):5d} "
+                     f"{part_area:9.1f}")
     lines.append(f"parts {found.drawn:.1f} um2 drawn, rings included, before routing")
     return "\n".join(lines)

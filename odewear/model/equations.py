@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq, root
 
 from ..kit import Kit, read_corners
-from ..sizing import read_sizing
+from ..sizing import OPTIONAL, read_sizing
 from ..tables import TableError, Tables
 from .ladder import EquationError, Expressions, corner_parameters, local_values, read_unit, subcircuit, taps
 from .ladder import chain as series
@@ -30,6 +30,9 @@ def devices(sizing):
     """Each transistor group of the template: kind, length and units in parallel (or in series for the stacks)."""
     cells, mirror = (sizing["ncell"], sizing["pcell"]), sizing["mirror"]["length"]
     mirrored = sizing["mirror"].get("units", 1)
+    # the template draws the sense and kill devices only with the flag's chain, so without it they have no units
+    supply = sizing.get("supply", {})
+    flagged = 1 if supply.get("resistors", 0) else 0
     return {
         "mh": ("nfet", sizing["switch"]["length"], sizing["switch"]["units"]),
         "mna": ("nfet", cells[0]["length"], cells[0]["units"]),
@@ -45,13 +48,15 @@ def devices(sizing):
         "mo1p": ("pfet", sizing["output"]["length"], sizing["output"]["hold_pfets"]),
         "mo2n": ("nfet", sizing["output"]["length"], sizing["output"]["nfets"]),
         "mo2p": ("pfet", sizing["output"]["length"], sizing["output"]["pfets"]),
+        "mfs": ("nfet", supply.get("length", OPTIONAL["supply", "length"]), flagged),
+        "mfk": ("nfet", supply.get("kill_length", OPTIONAL["supply", "kill_length"]), flagged),
     }
 
 
 STACKS = ("msn", "msp")
 CHAINS = {"rl": ("ladder", "bottom"), "ro": ("ladder", "offset"), "rg": ("ladder", "group"), "rt": ("ladder", "top"),
           "rnd": ("ncell", "degeneration"), "rnc": ("ncell", "common"), "rpd": ("pcell", "degeneration"),
-          "rpc": ("pcell", "common"), "rh": ("output", "pullup")}
+          "rpc": ("pcell", "common"), "rh": ("output", "pullup"), "rf": ("supply", "resistors")}
 # the groups and chains whose mismatch moves the trip
 TRIP = ("mh", "mna", "mnb", "mpl", "mpm", "mpa", "mpb", "mnl", "mnm", "mgn", "mgp", "rl", "ro", "rg", "rt", "rnd", "rnc",
         "rpd", "rpc")
@@ -127,15 +132,17 @@ class Block:
             raise EquationError(f"{name} at {self.corner.name} cannot carry {current:g} A as a diode within the tables")
         return brentq(error, 1e-3, top, xtol=1e-9)
 
-    def inverter(self, low, high, vin, vdd, pullup=None):
+    def inverter(self, low, high, vin, vdd, pullup=None, kill=None):
         """Output of an inverter from its nmos and pmos groups, where their currents are equal, and that current.
 
-        pullup names a chain from vdd to the output, whose current adds to the pmos group's.
+        pullup names a chain from vdd to the output, whose current adds to the pmos group's. kill is the gate of the
+        kill device, whose current adds to the nmos group's, or None where the block has none.
         """
         def sink(vout):
+            extra = self.fet("mfk", kill, vout) if kill is not None else 0.0
             if low in STACKS:
-                return self.stack(low, vin, vout)
-            return self.fet(low, vin, vout)
+                return self.stack(low, vin, vout) + extra
+            return self.fet(low, vin, vout) + extra
 
         def source(vout):
             extra = self.chain(pullup, vdd, vout) if pullup and self.count(pullup) else 0.0
@@ -172,7 +179,7 @@ class Block:
 
     def count(self, name):
         section, key = CHAINS[name]
-        return self.sizing[section][key]
+        return self.sizing.get(section, {}).get(key, 0)
 
     def chain(self, name, first, last):
         # one step of the fixed point: a cell's chain spans a few hundred millivolts, over which the substrate
@@ -186,6 +193,24 @@ class Block:
         switch = (lambda low, high: self.fet("mh", vdd - low, high - low, low)) if closed else None
         scales = {key: 1 + self.shifts.get(name, 0.0) for name, (section, key) in CHAINS.items() if section == "ladder"}
         return taps(self.unit, self.sizing["ladder"], vdd, switch, self.restored, scales)
+
+    # low-supply reset
+
+    def flag(self, ladder):
+        """The flag and the current of its chain from vdd, where that current equals the sense device's, with the
+        sense device's gate `tap` units above tap_p on the ladder's top section; None and zero without the chain."""
+        if not self.count("rf"):
+            return None, 0.0
+        vdd = ladder.vdd
+        top = series(self.unit, self.count("rt"), ladder.tap_p, vdd, self.restored, 1 + self.shifts.get("rt", 0.0))[1]
+        gate = float(top[self.sizing["supply"]["tap"]])
+
+        # The chain spans the whole supply, so it takes the ladder's three steps of the fixed point.
+        def flowing(flag):
+            return series(self.unit, self.count("rf"), vdd, flag, self.restored, 1 + self.shifts.get("rf", 0.0), 3)[0]
+
+        flag = brentq(lambda flag: flowing(flag) - self.fet("mfs", gate, flag), 0.0, vdd, xtol=1e-9)
+        return flag, flowing(flag)
 
     # threshold cells
 
@@ -328,14 +353,16 @@ class Block:
         ladder = self.taps(vdd, True)
         cmp = self.settle(ladder)
         ncell, pcell = self.cell("n", ladder.tap_n, vdd, cmp), self.cell("p", vdd - ladder.tap_p, vdd, cmp)
+        flag, flag_current = self.flag(ladder)
         gain, gain_current = self.inverter("mgn", "mgp", cmp, vdd)
-        slow, slow_current = self.inverter("msn", "msp", gain, vdd)
+        slow, slow_current = self.inverter("msn", "msp", gain, vdd, kill=flag)
         hold, hold_current = self.inverter("mo1n", "mo1p", slow, vdd, "rh")
         rst, rst_current = self.inverter("mo2n", "mo2p", hold, vdd)
         parts = {"ladder": ladder.current, "ncell": ncell.single + self.fet("mpm", ncell.diode, vdd - cmp),
                  "pcell": pcell.single + pcell.ratio, "gain": gain_current,
-                 "output": slow_current + hold_current + rst_current}
-        return parts, {"cmp": cmp, "gain": gain, "slow": slow, "hold": hold, "rst_n": rst}
+                 "output": slow_current + hold_current + rst_current, "supply": flag_current}
+        nodes = {"cmp": cmp, "gain": gain, "slow": slow, "hold": hold, "rst_n": rst}
+        return parts, nodes | ({"flag": flag} if flag is not None else {})
 
     def threshold(self, name, vds=THRESHOLD_VDS):
         """Threshold of a group by the largest-slope extrapolation of its current at a small drain voltage."""
@@ -349,13 +376,15 @@ class Block:
         """The hold device's gate drive at a low supply, with rst_n low and so the switch open, against its threshold."""
         ladder = self.taps(vdd, False)
         cmp = self.settle(ladder)
+        flag = self.flag(ladder)[0]
         gain = self.inverter("mgn", "mgp", cmp, vdd)[0]
-        slow = self.inverter("msn", "msp", gain, vdd)[0]
+        slow = self.inverter("msn", "msp", gain, vdd, kill=flag)[0]
         hold = self.inverter("mo1n", "mo1p", slow, vdd, "rh")[0]
         rst = self.inverter("mo2n", "mo2p", hold, vdd)[0]
         threshold = self.threshold("mo2n")
-        return {"vdd": vdd, "cmp": cmp, "gain": gain, "slow": slow, "gate": hold, "threshold": threshold,
-                "margin": hold - threshold, "rst_n": rst}
+        found = {"vdd": vdd, "cmp": cmp, "gain": gain, "slow": slow, "gate": hold, "threshold": threshold,
+                 "margin": hold - threshold, "rst_n": rst}
+        return found | ({"flag": flag} if flag is not None else {})
 
 
 # mismatch from the kit

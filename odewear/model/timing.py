@@ -26,6 +26,10 @@ UNITS = {"us": 1e-6, "ns": 1e-9, "V": 1.0}
 NODES = 4
 EDGE_STEPS = 100
 RAMP_STEPS = 30
+# Where the kill device holds the slow node at vss, the hold gate crosses the hold device's threshold in the ramp's
+# last steps and the hold device empties rst_n within a fraction of a step, past which one trapezoidal step
+# overshoots to vss. Four steps of rst_n to each of the gate's read within 1 % of ten times as many of both.
+RST_STEPS = 4
 BISECTIONS = 32
 # below half the hold supply no device of the output stage conducts at any corner, so rst_n follows vdd there
 RAMP_START = 0.5
@@ -505,12 +509,13 @@ def ramp_hold(devices, sizing, oxides, supply, rise, load, end=HOLD_SUPPLY, star
 
     The gate follows vdd through the hold capacitors, against the hold device's own gate to vss, and the hold
     inverter's pmos pulls it up. The slow node on that pmos's gate follows vdd through the same gate, since the gain
-    node sits midway between the rails at this supply and drives neither stack. The hold capacitors and the hold
+    node sits midway between the rails at this supply and drives neither stack, until the kill device sinks what
+    that gate couples (ramp_slow). The hold capacitors and the hold
     device's gate take their capacitance at bias, and each step balances the gate's charge. Near zero bias both
     are about half the oxide's, so the gate's lag rests on both. The drain overlaps of the hold device and of the
     hold inverter count to vss, where rst_n ends and near which the slow node stays. rst_n follows vdd through the
     load until the hold device sinks what the load couples. Both nodes take trapezoidal steps, each solved by
-    bisection.
+    bisection, rst_n RST_STEPS of its own to each of the gate's.
     """
     capacitance = loads(sizing, oxides)
     units = capacitors(sizing, oxides, gates)
@@ -525,8 +530,7 @@ def ramp_hold(devices, sizing, oxides, supply, rise, load, end=HOLD_SUPPLY, star
     def grounded(gate):
         return count * ground.at(gate)[1] + drains * gate
 
-    def lift(vdd, hold):
-        slow = vdd * coupling / node
+    def lift(vdd, hold, slow):
         return devices.fet("mo1p", vdd - slow, vdd - hold) - devices.fet("mo1n", slow, hold)
 
     rate = supply / rise
@@ -534,16 +538,37 @@ def ramp_hold(devices, sizing, oxides, supply, rise, load, end=HOLD_SUPPLY, star
     first = start + 0 * step
     gate = bisect(lambda hold: grounded(hold) - coupled(first - hold), 0 * first, first)
     rst = first
+    slow = ramp_slow(devices, first, rate, coupling, node)
     for number in range(1, steps + 1):
         before, vdd = start + (number - 1) * step, start + number * step
-        held, previous = gate, rst
-        pulled, stored = lift(before, held), grounded(held) - coupled(before - held)
+        held, previous, lagging = gate, rst, slow
+        slow = ramp_slow(devices, vdd, rate, coupling, node)
+        pulled, stored = lift(before, held, lagging), grounded(held) - coupled(before - held)
         gate = bisect(lambda hold: grounded(hold) - coupled(vdd - hold) - stored
-                      - step / rate * (lift(vdd, hold) + pulled) / 2, 0 * vdd, vdd)
-        sunk = sink(devices, before, held, previous)
-        rst = bisect(lambda output: load * (output - previous - step)
-                     + step / rate * (sink(devices, vdd, gate, output) + sunk) / 2, 0 * vdd, vdd)
+                      - step / rate * (lift(vdd, hold, slow) + pulled) / 2, 0 * vdd, vdd)
+
+        # rst_n in shorter steps, vdd and the gate linear between the gate's steps
+        short = step / RST_STEPS
+        for part in range(1, RST_STEPS + 1):
+            previous = rst
+            sunk = sink(devices, before + (part - 1) * short, held + (gate - held) * (part - 1) / RST_STEPS, previous)
+            supply_at, gate_at = before + part * short, held + (gate - held) * part / RST_STEPS
+            rst = bisect(lambda output: load * (output - previous - short)
+                         + short / rate * (sink(devices, supply_at, gate_at, output) + sunk) / 2, 0 * vdd, vdd)
     return gate, rst
+
+
+def ramp_slow(devices, vdd, rate, coupling, node):
+    """The slow node on the ramp: where the kill device sinks what the hold inverter's gate couples from vdd, or the
+    coupled share of vdd where the kill device cannot sink that much.
+
+    The flag is taken at vdd, since the sense device's gate on the ladder stays below its threshold up to the hold
+    supply and the flag's chain charges the kill device's gate within a few tens of nanoseconds. At 125 C the sense
+    device already conducts at 1 V and holds the flag up to 170 mV lower (sf_125), which moves the slow node by
+    under 0.2 mV. The node settles within a few tenths of a microsecond, so it is taken at rest at each step.
+    """
+    vdd, rate, coupling, node = batch(vdd, rate, coupling, node)
+    return bisect(lambda slow: devices.fet("mfk", vdd, slow) - coupling * rate, 0 * vdd, vdd * coupling / node)
 
 
 def sink(devices, vdd, gate, rst):

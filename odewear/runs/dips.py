@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import Kit, KitError, read_corners
+from ..model.ladder import EquationError
+from ..model.timing import deck_parameters
 from ..spice.bench import run
 from ..spice.log import SpiceError, figures
 
@@ -126,6 +128,58 @@ def dips(netlist, names, folder, workers, limits_path="signoff/por.limits.toml",
     return worst_first(results, bounds)
 
 
+def flag_bounds(glitch="benches/glitch.sp"):
+    """The flag must rise below the glitch's low supply, where the brown-out path alone may act, and above the
+    highest low level of the dips, which it must catch."""
+    return max(float(case.low) for case in CASES), deck_parameters(glitch)["low"]
+
+
+def judge_flag(found, bounds):
+    lowest, highest = bounds
+    if not lowest < found["flag_v"] < highest:
+        return f"flag_v {found['flag_v']:.3f} V outside {lowest:g} V to {highest:g} V"
+    return None
+
+
+def flag_margin(found, bounds):
+    """Distance of flag_v to the nearer bound in volts, negative outside; a corner with no figures comes first."""
+    if found is None:
+        return -math.inf
+    return min(found["flag_v"] - bounds[0], bounds[1] - found["flag_v"])
+
+
+def flags(netlist, names, folder, workers, limits_path="signoff/por.limits.toml", bench="benches/flag.sp",
+          glitch="benches/glitch.sp"):
+    """(corner, figures, reason) of the flag bench at each corner, the nearest to a bound first."""
+    bounds = flag_bounds(glitch)
+    known = {corner.name: corner for corner in read_corners(limits_path)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise DipsError(f"{limits_path} has no corner {', '.join(unknown)}")
+    cells, text, kit = Path(netlist).read_text(), Path(bench).read_text(), Kit()
+
+    def work(name):
+        try:
+            run(kit, known[name], cells, text, Path(folder) / f"{name}-flag", {"glitch": bounds[1]})
+            found = figures((Path(folder) / f"{name}-flag" / "run.log").read_text(), ("flag_v", "flag_ratio"))
+        except (SpiceError, KitError, OSError) as error:
+            return name, None, str(error)
+        return name, found, judge_flag(found, bounds)
+
+    with ThreadPoolExecutor(workers) as pool:
+        rows = list(pool.map(work, names))
+    return sorted(rows, key=lambda row: flag_margin(row[1], bounds))
+
+
+def flag_table(rows):
+    lines = [f"{'corner':8s} {'flag_v':>7s} {'flag_ratio':>10s}  result"]
+    for name, found, reason in rows:
+        shown = f"{found['flag_v']:7.3f} {found['flag_ratio']:10.3f}" if found else f"{'-':>7s} {'-':>10s}"
+        lines.append(f"{name:8s} {shown}  {reason or 'met'}")
+    lines.append(f"{sum(reason is None for _, _, reason in rows)} of {len(rows)} corners met")
+    return "\n".join(lines)
+
+
 def table(results):
     lines = [f"{'corner':8s} {'low':>5s} {'dwell':>6s} {'ramp':>5s} {'glitch_v':>9s} {'release_v':>9s}  result"]
     for result in results:
@@ -142,17 +196,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="odewear dips",
                                      description="the dip bench's cases, each held to the ramp rows of its return")
     parser.add_argument("--netlist", default="cells/por.spice")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="a comma list of corners")
+    parser.add_argument("--corners", help="a comma list of corners, by default tt_27, ss_m40, fs_m40 and ff_125 for "
+                        "the dips and every corner of the limits for the flag")
     parser.add_argument("--limits", default="signoff/por.limits.toml")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--folder", default="build/dips", help="each run in a folder CORNER-CASE under it")
+    parser.add_argument("--flag", action="store_true", help="run the flag bench instead of the dips")
     arguments = parser.parse_args(argv)
-    names = [name.strip() for name in arguments.corners.split(",") if name.strip()]
-    if arguments.workers < 1 or not names:
+    names = [name.strip() for name in (arguments.corners or "").split(",") if name.strip()]
+    if arguments.workers < 1 or (arguments.corners is not None and not names):
         parser.error("--workers takes 1 or more, --corners one corner or more")
     try:
+        if not names:
+            names = [corner.name for corner in read_corners(arguments.limits)] if arguments.flag else list(CORNERS)
+        if arguments.flag:
+            rows = flags(arguments.netlist, names, arguments.folder, arguments.workers, arguments.limits)
+            print(flag_table(rows))
+            return 0 if all(reason is None for _, _, reason in rows) else 1
         results = dips(arguments.netlist, names, arguments.folder, arguments.workers, arguments.limits)
-    except (DipsError, KitError, SpiceError, OSError, tomllib.TOMLDecodeError) as error:
+    except (DipsError, KitError, SpiceError, EquationError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"odewear dips: {error}", file=sys.stderr)
         return 1
     print(table(results))

@@ -61,6 +61,11 @@ def read_list(path=LIST):
         except SizingError as error:
             raise ProofError(f"sizing {entry['name']}: {error}") from None
         found.append((entry["name"], entry["path"], sizing))
+
+    # The low-supply reset takes no part in the trips, and its tap names a node, which no parameter can sweep, so
+    # every sizing of the proof takes the first one's.
+    for _, _, sizing in found[1:]:
+        sizing["supply"] = dict(found[0][2]["supply"])
     return found
 
 

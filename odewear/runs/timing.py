@@ -50,16 +50,18 @@ def dip_deck(header, netlist, stimuli, switching, begin=1e-6):
     """A brown-out whose low supply lasts as long as the detection limit, from the released state; the slow node's
     delay from the gain node's rise through vdd / 2 to its own fall through `switching`, and from the gain node's
     rise through 0.9 vdd, where it has nearly switched."""
+    # The gain node is read as a share of vdd, since its difference from vdd / 2 starts 1.65 V below vss, which the
+    # runner's rail check takes for a node outside the rails.
     low_at, end = begin + stimuli.brownout_edge, begin + stimuli.brownout_edge + stimuli.detect
     return "\n".join([
         "* slow node delay on a brown-out", header.rstrip(), netlist.rstrip(),
         f"vsup vdd 0 pwl(0 {stimuli.supply:g} {begin:g} {stimuli.supply:g} {low_at:g} {stimuli.dip_supply:g} "
         f"{end:g} {stimuli.dip_supply:g})",
         "xq vdd 0 rst por", f"cl rst 0 {stimuli.load:g}", RELEASED.format(vdd=stimuli.supply),
-        "bhalf gain_half 0 v=v(xq.gain)-v(vdd)/2", "bnine gain_nine 0 v=v(xq.gain)-0.9*v(vdd)",
+        "bgain gain_ratio 0 v=v(xq.gain)/v(vdd)",
         f".tran 10n {end:g} 0 10n", ".control", "run",
-        f"meas tran switched when v(gain_half)=0 rise=1 from={low_at:g}",
-        f"meas tran settled when v(gain_nine)=0 rise=1 from={low_at:g}",
+        f"meas tran switched when v(gain_ratio)=0.5 rise=1 from={low_at:g}",
+        f"meas tran settled when v(gain_ratio)=0.9 rise=1 from={low_at:g}",
         f"meas tran crossed when v(xq.slow)={switching:.6f} fall=1 from={low_at:g}",
         "meas tran highest max v(xq.slow) from=switched to=crossed",
         "let delay_ns = 1e9 * (crossed - switched)", "let from_gain_high_ns = 1e9 * (crossed - settled)",

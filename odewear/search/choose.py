@@ -40,6 +40,8 @@ COMMENTS = {
     "ncell": "threshold cells: units in parallel against ratio times as many, degeneration and common resistors in units",
     "mirror": "each cell's mirror: units in parallel on each side",
     "filter": "the slow node: series units in the weak inverter, and gate capacitors on its output",
+    "supply": "low-supply reset: resistor units from vdd to the flag, the ladder node of the sense device's gate in "
+              "units above tap_p, and the lengths of the sense device and of the kill device on the slow node",
 }
 
 
@@ -96,6 +98,9 @@ def simulated_trips(sizings, engine, corners, workers, folder):
              if figures.nodes}
     swept = {(section, key): None for section, key in LENGTH_KEYS}
     swept.update({(section, key): max(sizing[section][key] for sizing in sizings) for section, key in COUNT_KEYS})
+    fixed = unswept(sizings, swept)
+    if fixed:
+        raise ChooseError(f"the candidates differ in {', '.join(fixed)}, which the swept netlist takes from the first")
     netlist = render(sizings[0], "odewear choose", swept)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "por_swept.spice").write_text(netlist)
@@ -113,6 +118,24 @@ COUNT_KEYS = (("ladder", "bottom"), ("ladder", "offset"), ("ladder", "group"), (
 LENGTH_KEYS = (("switch", "length"), ("ncell", "length"), ("pcell", "length"), ("mirror", "length"),
                ("gain", "length"), ("gain", "cap_length"), ("logic", "length"), ("filter", "length"),
                ("filter", "cap_length"), ("output", "length"), ("output", "cap_length"))
+
+
+def unswept(sizings, swept):
+    """The values outside the swept parameters, as section.key, in which the sizings differ.
+
+    The swept netlist renders the first sizing with the swept values left to parameters, so every other value,
+    [supply] whole among them, must be the same in all. The search draws none of [supply], so its candidates carry
+    the base's.
+    """
+    def flat(sizing):
+        return {(section, key): value for section, entry in sizing.items()
+                for key, value in (entry.items() if isinstance(entry, dict) else [(None, entry)])}
+
+    values = [flat(sizing) for sizing in sizings]
+    names = dict.fromkeys(name for found in values for name in found)
+    return [section if key is None else f"{section}.{key}" for section, key in names
+            if (section, key) not in swept and any(found.get((section, key), ...) != values[0].get((section, key), ...)
+                                                  for found in values[1:])]
 
 
 def trip_misses(trips, failures, index, corners, bounds):

@@ -110,6 +110,10 @@ def read_space(path=SPACE):
                 ranges[part][section, key] = tuple(bounds)
     if ("ladder", "offset") in ranges["counts"]:
         raise SearchError(f"{path}: counts.ladder.offset is set by centring the trips, and is not sampled")
+    # odewear choose sweeps the candidates in one netlist that takes [supply] from the first of them
+    drawn = [f"{part}.supply.{key}" for part in ranges for section, key in ranges[part] if section == "supply"]
+    if drawn:
+        raise SearchError(f"{path}: {', '.join(drawn)} is not sampled, since every candidate carries the base's [supply]")
     return Space(path, base, content["base"], content["seed"], content["trials"], content["batch"], ranges["counts"],
                  ranges["lengths"])
 
@@ -177,7 +181,8 @@ def centre(budgets):
 
 
 def sizing_of(space, values):
-    """The base sizing with the sampled counts and lengths; the ladder's offset is set by centred()."""
+    """The base sizing, its [supply] whole, with the sampled counts and lengths; the ladder's offset is set by
+    centred()."""
     sizing = copy.deepcopy(space.base)
     for (section, key), value in values.items():
         sizing[section][key] = value

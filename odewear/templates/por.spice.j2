@@ -91,4 +91,13 @@ x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kind.model }} w={{
 {{ fets("mch", pfet, "vdd", "hold", "vdd", "vdd", output.cap_length, output.hold_caps) }}
 {{ fets("mo2n", nfet, "rst_n", "hold", "vss", "vss", output.length, output.nfets) }}
 {{ fets("mo2p", pfet, "rst_n", "hold", "vdd", "vdd", output.length, output.pfets) }}
+{% if supply.resistors %}
+
+* low-supply reset
+* Once vdd falls below 1.2 V to 1.8 V, as the corner sets it, the sense device lets go of the flag, which its resistors
+* bring to vdd, and the kill device empties the slow node. The block then resets whatever charge its nodes held.
+{{ chain("rf", "vdd", "flag", supply.resistors, "vss") }}
+{{ fets("mfs", nfet, "flag", "rt" ~ supply.tap, "vss", "vss", supply.length, 1) }}
+{{ fets("mfk", nfet, "slow", "flag", "vss", "vss", supply.kill_length, 1) }}
+{% endif %}
 .ends

@@ -2,9 +2,9 @@
 x{{ name }} {{ near }} {{ far }} vss {{ resistor.model }} w={{ resistor.width }} l={{ resistor.length }}
 {% endmacro %}
 .subckt por_resistors {{ ports | join(" ") }}
-{% for chain, (first, last) in ends.items() %}
-{% for number in range(1, counts[chain] + 1) %}
-{{ unit(chain ~ number, first if number == 1 else chain ~ "_" ~ (number - 1), last if number == counts[chain] else chain ~ "_" ~ number) -}}
+{% for chain, nodes in chains.items() %}
+{% for number in range(1, nodes | length) %}
+{{ unit(chain ~ number, nodes[number - 1], nodes[number]) -}}
 {% endfor %}
 {% endfor %}
 * a dummy body at each end of the array, tied to vss

@@ -38,8 +38,10 @@ class DeviceRows:
                                           for row, group in zip(self.rows, groups)])
             self.units[name] = np.array([float(group[name][2]) for group in groups])
             self.shifts[name] = np.array([float(row.shifts.get(name, 0.0)) for row in self.rows])
-        self.chains = {name: np.array([sizing[section][key] for sizing in sizings], dtype=int)
+        self.chains = {name: np.array([sizing.get(section, {}).get(key, 0) for sizing in sizings], dtype=int)
                        for name, (section, key) in CHAINS.items()}
+        # the ladder node of the sense device's gate, in units above tap_p
+        self.sense = np.array([sizing.get("supply", {}).get("tap", 1) for sizing in sizings], dtype=int)
         self.scales = {name: np.array([1.0 + row.shifts.get(name, 0.0) for row in self.rows]) for name in CHAINS}
         self.places = {}
         for name, count in self.chains.items():
@@ -75,6 +77,7 @@ class DeviceRows:
         for name in ("tables", "units", "shifts", "chains", "scales"):
             setattr(part, name, {key: value[chosen] for key, value in getattr(self, name).items()})
         part.places = {key: tuple(item[chosen] for item in value) for key, value in self.places.items()}
+        part.sense = self.sense[chosen]
         part.terms = {key: value[chosen] for key, value in self.terms.items()}
         part.outside = np.zeros(part.count, bool)
         part.failed = self.failed[chosen].copy()

@@ -47,7 +47,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make hand` | the chosen block's hand estimate of the falling trip at every corner |
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
-| `make dips` | the dip bench `benches/dips.sp` on `cells/por.spice` at tt_27, ss_m40, fs_m40 and ff_125, with dips to 0.8 V and 0 V held 2 us, 200 us and 1 ms and a return in 10 us, and one to 0.8 V held 200 us with a return in 10 ms, each case held to the ramp rows of its return and the worst printed first |
+| `make dips` | the dip bench `benches/dips.sp` on `cells/por.spice` at tt_27, ss_m40, fs_m40 and ff_125, with dips to 0.8 V and 0 V held 2 us, 200 us and 1 ms and a return in 10 us, and one to 0.8 V held 200 us with a return in 10 ms, each case held to the ramp rows of its return and the worst printed first, and with `--flag` the flag bench `benches/flag.sp` at the fifteen corners, whose flag must rise between the dips' 0.8 V and the glitch's 2.0 V |
 | `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
 | `odewear parts sizing/por.toml --schematics cells --layouts build/gds` | the schematic and the layout of every transistor group of `por`, which `make build` writes |
 | `make route` | the router's time and wire length on its test cells and on a case of the size of `por` |
@@ -157,7 +157,7 @@ The mean of the 500 is 2.6873 V, and the rising trip's sigma is 25.6 mV.
 
 Every transistor group of `por` is drawn by the project's own generators as a cell of its own inside its guard ring: the groups by `odewear/layout/row.py` and the two threshold cells by `odewear/layout/threshold.py`. Every resistor unit is drawn in one array by `odewear/layout/array.py`. `odewear parts sizing/por.toml` writes each part's schematic into `cells/` and its layout into `build/gds/`, and `make build` runs it. Every part is a cell of `signoff/por.toml`, judged by drc, lvs and pex.
 
-A candidate's area is the sum of its parts' drawn areas, rings included. Routing between the parts is not in the figure yet. The top generator will measure it. The table is `odewear area sizing/por.toml` on the committed sizing, trial 779.
+A candidate's area is the sum of its parts' drawn areas, rings included. Routing between the parts is not in the figure yet. The top generator will measure it. The table is `odewear area sizing/por.toml` on the committed sizing, trial 779 with the low-supply reset.
 
 | part | groups | drawn as | units | area um2 |
 |---|---|---|---|---|
@@ -169,8 +169,8 @@ A candidate's area is the sum of its parts' drawn areas, rings included. Routing
 | `por_mnl` | mnl, the PMOS cell's mirror | parallel | 1 | 90.9 |
 | `por_mnm` | mnm, the PMOS cell's mirror | parallel | 1 | 90.9 |
 | `por_mcc` | mcc, the gain stage's capacitors | capacitor | 2 | 127.6 |
-| `por_mgn` | mgn, the gain inverter | parallel | 1 | 12.3 |
-| `por_mgp` | mgp, the gain inverter | parallel | 1 | 15.0 |
+| `por_mgn` | mgn, the gain inverter | parallel | 1 | 14.3 |
+| `por_mgp` | mgp, the gain inverter | parallel | 1 | 17.3 |
 | `por_msn` | msn, the slow node's NMOS stack | series | 6 | 339.7 |
 | `por_msp` | msp, the slow node's PMOS stack | series | 6 | 351.4 |
 | `por_mcs` | mcs, the slow node's capacitors | capacitor | 7 | 313.9 |
@@ -179,10 +179,12 @@ A candidate's area is the sum of its parts' drawn areas, rings included. Routing
 | `por_mch` | mch, the hold capacitors | capacitor | 26 | 843.2 |
 | `por_mo2n` | mo2n, the hold device | parallel | 18 | 67.5 |
 | `por_mo2p` | mo2p, the output stage | parallel | 1 | 15.0 |
-| `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd and rpc, and two dummies | array | 107 | 2098.5 |
-| sum | | | | 6473.0 |
+| `por_mfs` | mfs, the low-supply reset's sense device | parallel | 1 | 18.3 |
+| `por_mfk` | mfk, the low-supply reset's kill device | parallel | 1 | 12.3 |
+| `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd, rpc and rf, and two dummies | array | 123 | 2481.1 |
+| sum | | | | 6890.3 |
 
-The transistor parts take 4374 um2, against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17), which the area command of b1e5c15 printed for the same sizing. The array takes 2098 um2 for 107 units, 19.6 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6473 um2 before routing, against the estimate of 5400 um2 before the parts were drawn. The search that chose trial 779 ran on that earlier estimate and was not run again.
+The transistor parts take 4409 um2 and the array 2481 um2 for 123 units, 20.2 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6890 um2 before routing. Trial 779 as chosen, before the low-supply reset, took 6473 um2, against the estimate of 5400 um2 before the parts were drawn, and its transistor parts 4374 um2 against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17), which the area command of b1e5c15 printed. The search that chose trial 779 ran on that earlier estimate and was not run again.
 
 The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side, both from `worst_error` of `odewear/layout/order.py` on the committed counts at the array's pitch. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
 
@@ -241,7 +243,7 @@ These are not installed by the project and must be on the machine.
 | `layout/` | the layout generators of units, rows, threshold cells, the resistor array and the parts, the router, the guard ring check and the footprints of drawn units |
 | `model/` | the hand equations of the ladder and the cells, their fast solver, and the timing and area equations |
 | `search/` | the least-area search and the choice of its best candidates in ngspice |
-| `runs/` | the trip proof, the mismatch samples, the bench comparison, the threshold study, the reference and timing comparisons, slope and restored, and the figures and checks on signoff's runs |
+| `runs/` | the trip proof, the mismatch samples, the bench comparison, the threshold study, the reference and timing comparisons, slope and restored, the dips and the flag, and the figures and checks on signoff's runs |
 | `cli.py` | the command line `odewear` |
 
 A folder `aging/` for the ageing flow will sit between `layout/` and `model/`. Each step imports only from the steps before it, an import-linter contract in `pyproject.toml` that `tests/test_layers.py` runs.
