@@ -43,7 +43,7 @@ The netlist is written from ``sizing/por.toml`` by ``odewear/templates/por.spice
      - L = 10 um, 3 units against 18, 7 and 17 resistor units
    * - gain
      - inverter on the summing node cmp, with 2 gate capacitors that hold cmp low while vdd ramps
-     - L = 1 um, caps L = 15 um
+     - L = 1 um, caps L = 10 um
    * - slow node
      - inverter of 6 NMOS and 6 PMOS units in series, loaded by 7 gate capacitors
      - L = 15 um, caps L = 10 um
@@ -73,7 +73,7 @@ The NMOS cell sees tap_n and the PMOS cell sees vdd less tap_p. Below the trip b
 
 so the hysteresis is V_fall s / (a + d + b), 94 mV for 2 of 57 units, a ratio of identical units at every corner. At the sf and fs corners the kit moves the NMOS threshold by about 50 mV and the PMOS threshold by about 80 mV in the opposite sense. The two cells then disagree, and the summed current crosses zero at a weighted mean of their two trips, which cancels most of the skew. At ss and ff both thresholds move the same way, and the trip moves by about 48 mV, which sets most of the corner spread.
 
-Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds. Below it the slow node discharges the same way. In the run named in Low-supply reset, below, the brown-out bench reads 4.63 us (ff_125) to 12.79 us (ss_m40) from vdd's fall through 2.85 V to rst_n's fall, and 3.99 us to 5.86 us from vdd's rise through 2.55 V to rst_n's rise. A supply dip of 300 ns moves the slow node by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
+Above the trip cmp rises, the gain inverter falls, and the weak inverter charges the slow node over a few microseconds. Below it the slow node discharges the same way. In the run named in Low-supply reset, below, the brown-out bench reads 3.75 us (ff_125) to 9.32 us (ss_m40) from vdd's fall through 2.85 V to rst_n's fall, and 3.44 us (ff_m40) to 5.07 us (ss_125) from vdd's rise through 2.55 V to rst_n's rise. A supply dip of 300 ns moves the slow node by a fraction of its swing and does not reach the output stage. The output stage turns the slow node into rst_n, and rst_n closes the hysteresis switch.
 
 Power-up
 --------
@@ -102,9 +102,9 @@ A block that has run holds its state in its nodes' charge, and below about 1 V n
      - 0.013
      - lowest level, above the dips' 0.8 V
 
-The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committed with this note, at the fifteen corners. The flag bench brings vdd down from 3.3 V to 0.5 V in 2 ms and reads vdd where the flag rises through half of it. The sense unit is 2 um long. Its gate sits on a ladder node of about 2 MOhm, and a longer gate lags that node behind vdd on a fast fall, which at ss_m40 would let the flag rise only once the hold inverter had too little drive left. The gain stage is 1 um long, against 0.5 um in trial 779 as chosen, whose supply current was 3.98 uA at fs_125 (Search with the mismatch spread). With the flag's current and the longer gain stage it is at most 2.86 uA, at ff_125, in ``signoff sim signoff/por.toml trip iq glitch brownout ramp_10us ramp_10ms --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note. That run met every row of those benches at the fifteen corners.
+The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committed with this note, at the fifteen corners. The flag bench brings vdd down from 3.3 V to 0.5 V in 2 ms and reads vdd where the flag rises through half of it. The sense unit is 2 um long. Its gate sits on a ladder node of about 2 MOhm, and a longer gate lags that node behind vdd on a fast fall, which at ss_m40 would let the flag rise only once the hold inverter had too little drive left. The gain stage is 1 um long and its two capacitors on cmp 10 um, against 0.5 um and 15 um in trial 779 as chosen, whose supply current was 3.98 uA at fs_125 (Search with the mismatch spread). With the longer gain stage and capacitors of 15 um the falling trip at ff_125 moved by 2.4 mV between the trip bench's sweep and one half as fast, past the 2 mV of ``make slope``, in the clean-clone CI run of 24375ce. With capacitors of 10 um ``make slope`` moves either trip by 0.5 mV or less at tt_27, ss_m40 and ff_125. With one capacitor of 15 um ``odewear dips`` read the block at fs_m40 releasing on the return from a dip to 0 V for 200 us, resetting and releasing a second time (glitch_v 3.17 V), so the dips at fs_m40 hold the capacitance on cmp from below. With the flag's current and the longer gain stage it is at most 2.86 uA, at ff_125, in ``signoff sim signoff/por.toml trip iq glitch brownout ramp_10us ramp_10ms --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note. That run met every row of those benches at the fifteen corners.
 
-``make dips`` holds the block to the ramp rows after a dip. The block comes up and is released, vdd falls in 1 us to 0.8 V or 0 V, stays there 2 us, 200 us or 1 ms, and comes back at the 10 us ramp's rate, and once at the 10 ms ramp's rate after 0.8 V for 200 us. rst_n has no load, 2 pF to vss or 2 pF to vdd, and glitch_v and release_v are read from the return's passage through vdd = 1.0 V. On ``cells/por.spice`` as committed with this note every one of the 28 cases at tt_27, ss_m40, fs_m40 and ff_125 met both rows. rst_n stays at or below 0.180 V (tt_27, 0.8 V for 1 ms), and every return at the 10 us rate releases at 3.3 V, after vdd has arrived. The returns at the 10 ms rate release at 2.742 V (ff_125) to 2.860 V (ss_m40), as the ramp_10ms bench does.
+``make dips`` holds the block to the ramp rows after a dip. The block comes up and is released, vdd falls in 1 us to 0.8 V or 0 V, stays there 2 us, 200 us or 1 ms, and comes back at the 10 us ramp's rate, and once at the 10 ms ramp's rate after 0.8 V for 200 us. rst_n has no load, 2 pF to vss or 2 pF to vdd, and glitch_v and release_v are read from the return's passage through vdd = 1.0 V. On ``cells/por.spice`` as committed with this note every one of the 28 cases at tt_27, ss_m40, fs_m40 and ff_125 met both rows. rst_n stays at or below 0.171 V (tt_27, 0.8 V for 200 us and the return at the 10 ms rate), and every return at the 10 us rate releases at 3.3 V, after vdd has arrived. The returns at the 10 ms rate release at 2.740 V (ff_125) to 2.857 V (ss_m40), as the ramp_10ms bench does.
 
 Threshold study
 ---------------
@@ -621,4 +621,4 @@ The delay misses the factor, on the safe side for the dip. At ff_m40 the gain no
 
 ``odewear timing sizing/por.toml`` on the committed sizing gives, over the fifteen corners, the least delay at ff_m40 (391 ns), the largest at ss_125 (762 ns), the least hold margin at sf_125 (a peak of 0.274 V against a threshold of 0.589 V) and the highest rst_n at 1.0 V at fs_m40 (0.097 V). It also prints the peak with the slow node at the low supply when vdd returns, the most that a dip shorter than the detection can give, which exceeds the hold device's threshold at tt_125, ff_125 and fs_125. No bench holds that figure. The release direction (brownout_release) and the extracted netlist were not run.
 
-The ramp equation takes the hold capacitors and the hold device's gate at their capacitance at bias, and the slow node where the kill device sinks what the hold inverter's gate couples from vdd. The detection adds the comparator's slew (Search with the mismatch spread). ``odewear timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note reads rst_n at vdd = 1.0 V as 1.5 mV against 1.8 mV in the bench at ss_m40 and 96.7 mV against 115.2 mV at fs_m40, the detection as 12.7 us against 12.8 us at ss_m40, and the slow node's delay as 391 ns against 692 ns at ff_m40, still the listed miss.
+The ramp equation takes the hold capacitors and the hold device's gate at their capacitance at bias, and the slow node where the kill device sinks what the hold inverter's gate couples from vdd. The detection adds the comparator's slew (Search with the mismatch spread). ``odewear timing sizing/por.toml --compare`` on ``cells/por.spice`` as committed with this note reads rst_n at vdd = 1.0 V as 1.5 mV against 1.8 mV in the bench at ss_m40 and 96.7 mV against 115.2 mV at fs_m40, the detection as 9.3 us against 9.3 us at ss_m40, and the slow node's delay as 391 ns against 653 ns at ff_m40, still the listed miss.
