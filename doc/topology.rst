@@ -83,7 +83,7 @@ Below the flag's level (Low-supply reset, below) the flag follows vdd through it
 Low-supply reset
 ----------------
 
-A block that has run holds its state in its nodes' charge, and below about 1 V neither the threshold cells nor the slow node's stacks can move a node. The low-supply reset sets the block in reset whenever vdd falls below its working range. A sense NMOS unit with its gate on the ladder, 4 units above tap_p, holds the flag near vss against 16 resistor units from vdd, which draw about 1.4 uA at 3.3 V. Below a level of 1.2 V to 1.8 V, as the corner sets it, the sense unit lets go, the flag rises to vdd, and the kill unit empties the slow node. The hold inverter's PMOS units then bring the hold gate up to vdd while vdd still gives them the drive, and the hold capacitors carry the gate down with vdd from there, so the hold device holds rst_n low through the dip and on the return, whatever the nodes held before. On the return the flag follows vdd and keeps the slow node at vss until vdd passes the same level, by which time the cells hold cmp low.
+A block that has run holds its state in its nodes' charge, and below about 1 V neither the threshold cells nor the slow node's stacks can move a node. The low-supply reset sets the block in reset whenever vdd falls below its working range. A sense NMOS unit with its gate on the ladder, 4 units above tap_p, holds the flag near vss against 16 resistor units from vdd, which draw about 1.4 uA at 3.3 V by hand, 3.3 V over 16 units of 147 kOhm. Below a level of 1.2 V to 1.8 V, as the corner sets it, the sense unit lets go, the flag rises to vdd, and the kill unit empties the slow node. The hold inverter's PMOS units then bring the hold gate up to vdd while vdd still gives them the drive, and the hold capacitors carry the gate down with vdd from there, so the hold device holds rst_n low through the dip and on the return, whatever the nodes held before. On the return the flag follows vdd and keeps the slow node at vss until vdd passes the same level, by which time the cells hold cmp low.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ A block that has run holds its state in its nodes' charge, and below about 1 V n
      - 0.013
      - lowest level, above the dips' 0.8 V
 
-The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committed with this note, at the fifteen corners. The flag bench brings vdd down from 3.3 V to 0.5 V in 2 ms and reads vdd where the flag rises through half of it. The sense unit is 2 um long. Its gate sits on a ladder node of about 2 MOhm, and a longer gate lags that node behind vdd on a fast fall, which at ss_m40 would let the flag rise only once the hold inverter had too little drive left. The gain stage is 1 um long and its two capacitors on cmp 10 um, against 0.5 um and 15 um in trial 779 as chosen, whose supply current was 3.98 uA at fs_125 (Search with the mismatch spread). With the longer gain stage and capacitors of 15 um the falling trip at ff_125 moved by 2.4 mV between the trip bench's sweep and one half as fast, past the 2 mV of ``make slope``, in the clean-clone CI run of 24375ce. With capacitors of 10 um ``make slope`` moves either trip by 0.5 mV or less at tt_27, ss_m40 and ff_125. With one capacitor of 15 um ``odewear dips`` read the block at fs_m40 releasing on the return from a dip to 0 V for 200 us, resetting and releasing a second time (glitch_v 3.17 V), so the dips at fs_m40 hold the capacitance on cmp from below. With the flag's current and the longer gain stage it is at most 2.86 uA, at ff_125, in ``signoff sim signoff/por.toml trip iq glitch brownout ramp_10us ramp_10ms --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note. That run met every row of those benches at the fifteen corners.
+The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committed with this note, at the fifteen corners. The flag bench brings vdd down from 3.3 V to 0.5 V in 2 ms and reads vdd where the flag rises through half of it. The sense unit is 2 um long. Its gate sits on a ladder node of about 2 MOhm by hand, the two parts of the 57 units in parallel, and a longer gate lags that node behind vdd on a fast fall, which at ss_m40 would let the flag rise only once the hold inverter had too little drive left. The gain stage is 1 um long and its two capacitors on cmp 10 um, against 0.5 um and 15 um in trial 779 as chosen, whose supply current was 3.98 uA at fs_125 (Search with the mismatch spread). With the longer gain stage and capacitors of 15 um the falling trip at ff_125 moved by 2.4 mV between the trip bench's sweep and one half as fast, past the 2 mV of ``make slope``, in the clean-clone CI run of 24375ce. With capacitors of 10 um ``make slope`` moves either trip by 0.5 mV or less at tt_27, ss_m40 and ff_125. With one capacitor of 15 um ``odewear dips`` read the block at fs_m40 releasing on the return from a dip to 0 V for 200 us, resetting and releasing a second time (glitch_v 3.17 V), so the dips at fs_m40 hold the capacitance on cmp from below. With the flag's current and the longer gain stage it is at most 2.86 uA, at ff_125, in ``signoff sim signoff/por.toml trip iq glitch brownout ramp_10us ramp_10ms --schematic --samples 0 -j 2`` on ``cells/por.spice`` as committed with this note. That run met every row of those benches at the fifteen corners.
 
 ``make dips`` holds the block to the ramp rows after a dip. The block comes up and is released, vdd falls in 1 us to 0.8 V or 0 V, stays there 2 us, 200 us or 1 ms, and comes back at the 10 us ramp's rate, and once at the 10 ms ramp's rate after 0.8 V for 200 us. rst_n has no load, 2 pF to vss or 2 pF to vdd, and glitch_v and release_v are read from the return's passage through vdd = 1.0 V. On ``cells/por.spice`` as committed with this note every one of the 28 cases at tt_27, ss_m40, fs_m40 and ff_125 met both rows. rst_n stays at or below 0.171 V (tt_27, 0.8 V for 200 us and the return at the 10 ms rate), and every return at the 10 us rate releases at 3.3 V, after vdd has arrived. The returns at the 10 ms rate release at 2.740 V (ff_125) to 2.857 V (ss_m40), as the ramp_10ms bench does.
 

@@ -64,12 +64,21 @@ def limits(path):
     return bounds
 
 
-def read(log):
+def read(log, names=FIGURES):
     """The figures of one run's log, each printed as a finite number."""
     log = Path(log)
     if not log.is_file():
         raise SpiceError(f"no log {log}")
-    return figures(log.read_text(), FIGURES)
+    return figures(log.read_text(), names)
+
+
+def known_corners(names, limits_path):
+    """The corners of the limits file by these names, in their order; an unknown name fails."""
+    known = {corner.name: corner for corner in read_corners(limits_path)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise DipsError(f"{limits_path} has no corner {', '.join(unknown)}")
+    return [known[name] for name in names]
 
 
 def judge(found, bounds):
@@ -110,10 +119,7 @@ def simulate(kit, corner, cells, bench, folder, case, bounds):
 
 def dips(netlist, names, folder, workers, limits_path="signoff/por.limits.toml", bench="benches/dips.sp"):
     bounds = limits(limits_path)
-    known = {corner.name: corner for corner in read_corners(limits_path)}
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise DipsError(f"{limits_path} has no corner {', '.join(unknown)}")
+    corners = known_corners(names, limits_path)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DipsError(f"no netlist {netlist}")
@@ -124,7 +130,7 @@ def dips(netlist, names, folder, workers, limits_path="signoff/por.limits.toml",
         return simulate(kit, corner, cells, text, Path(folder) / f"{corner.name}-{case.name()}", case, bounds)
 
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(work, [(known[name], case) for name in names for case in CASES]))
+        results = list(pool.map(work, [(corner, case) for corner in corners for case in CASES]))
     return worst_first(results, bounds)
 
 
@@ -152,22 +158,20 @@ def flags(netlist, names, folder, workers, limits_path="signoff/por.limits.toml"
           glitch="benches/glitch.sp"):
     """(corner, figures, reason) of the flag bench at each corner, the nearest to a bound first."""
     bounds = flag_bounds(glitch)
-    known = {corner.name: corner for corner in read_corners(limits_path)}
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise DipsError(f"{limits_path} has no corner {', '.join(unknown)}")
+    corners = known_corners(names, limits_path)
     cells, text, kit = Path(netlist).read_text(), Path(bench).read_text(), Kit()
 
-    def work(name):
+    def work(corner):
+        place = Path(folder) / f"{corner.name}-flag"
         try:
-            run(kit, known[name], cells, text, Path(folder) / f"{name}-flag", {"glitch": bounds[1]})
-            found = figures((Path(folder) / f"{name}-flag" / "run.log").read_text(), ("flag_v", "flag_ratio"))
+            run(kit, corner, cells, text, place, {"glitch": bounds[1]})
+            found = read(place / "run.log", ("flag_v", "flag_ratio"))
         except (SpiceError, KitError, OSError) as error:
-            return name, None, str(error)
-        return name, found, judge_flag(found, bounds)
+            return corner.name, None, str(error)
+        return corner.name, found, judge_flag(found, bounds)
 
     with ThreadPoolExecutor(workers) as pool:
-        rows = list(pool.map(work, names))
+        rows = list(pool.map(work, corners))
     return sorted(rows, key=lambda row: flag_margin(row[1], bounds))
 
 
