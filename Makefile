@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 NETLISTS := pair por
 LAYOUTS := pair
 
-.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope study hand dips
+.PHONY: all setup packages netlists layouts build signoff figures test clean restored slope study hand dips dips-extracted
 
 all: build signoff
 
@@ -57,6 +57,11 @@ slope: $(VENV)/done
 # the dip bench's seven cases at tt_27, ss_m40, fs_m40 and ff_125
 dips: $(VENV)/done
 	$(ODEWEAR) dips --workers $(JOBS)
+
+# the short dips at the four -40 C corners and the long ones at fs_m40, on the drawn parts as signoff extracts them
+dips-extracted: layouts
+	signoff extract signoff/por.toml
+	$(ODEWEAR) dips --extracted build/extracted --workers $(JOBS)
 
 # threshold study of the candidate topologies, and the chosen block's hand estimate
 study: $(VENV)/done

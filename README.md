@@ -48,6 +48,7 @@ The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty
 | `make restored` | the trip bench at -40 C and 125 C with the resistor's temperature coefficient restored |
 | `make slope` | the trip bench at half the sweep slope, which must move neither trip by more than 2 mV |
 | `make dips` | the dip bench `benches/dips.sp` on `cells/por.spice` at tt_27, ss_m40, fs_m40 and ff_125, with dips to 0.8 V and 0 V held 2 us, 200 us and 1 ms and a return in 10 us, and one to 0.8 V held 200 us with a return in 10 ms, each case held to the ramp rows of its return and the worst printed first, and with `--flag` the flag bench `benches/flag.sp` at the fifteen corners, whose flag must rise between the dips' 0.8 V and the glitch's 2.0 V |
+| `make dips-extracted` | the drawn parts as `signoff extract` extracts them, wired as `cells/por.spice` wires their devices, in the dip bench at fs_m40, ss_m40, sf_m40 and tt_m40 with dips to 0 V and 0.8 V held 2 us, and at fs_m40 also to 0 V held 200 us and 1 ms, each with a return in 10 us |
 | `make figures` | the project's own figures from the last sign-off run: `low_to_2v55` of the ramp benches, and every run of every bench, corner and sample read for a node of its initial transient solution, or a resistor node of the threshold cells during the run, more than 1 V outside the rails |
 | `odewear parts sizing/por.toml --schematics cells --layouts build/gds` | the schematic and the layout of every transistor group of `por`, which `make build` writes |
 | `make route` | the router's time and wire length on its test cells and on a case of the size of `por` |
