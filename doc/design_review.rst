@@ -232,3 +232,8 @@ The plan was revised after trial 779. The package is split into one folder a ste
      - major
      - A low-supply reset empties the slow node.
      - ``make dips``, ``tests/test_dips.py``.
+   * - extracted dip
+     - On the drawn parts a 1 us fall left the slow node charged at -40 C, and the block released at vdd = 1.0 V.
+     - major
+     - The flag's units stand side by side in the array.
+     - ``make dips-extracted``.

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from odewear.layout.array import PITCH, resistor_array
+from odewear.layout.array import PITCH, SIDE_BY_SIDE, arrange, resistor_array
 from odewear.layout.check import check_layout
 from odewear.layout.draw import DBU, new_layout
 from odewear.layout.order import interleave, least_offset, ratio_error, worst_error
@@ -167,14 +167,32 @@ def test_the_schematic_names_the_tapped_node_sense(sizing):
     assert units[f"xrf{sizing['supply']['resistors']}"][1] == "flag"
 
 
-def test_every_chain_s_centroid_lies_at_the_centre_of_the_array(drawn, counts, taps):
+def test_every_ratio_chain_s_centroid_lies_at_the_centre_of_the_interleaved_bodies(drawn, counts, taps):
     _, layout = drawn
     found, _ = drawn_chains(layout, array_ports(counts, taps))
-    xs = [x for centres in found.values() for x in centres]
+    xs = [x for chain, centres in found.items() if chain not in (*SIDE_BY_SIDE, "dummy") for x in centres]
     centre = (min(xs) + max(xs)) / 2
-    assert sum(counts.values()) % 2 == 1
+    assert sum(units for chain, units in counts.items() if chain not in SIDE_BY_SIDE) % 2 == 1
     for chain, centres in found.items():
-        assert sum(centres) / len(centres) == pytest.approx(centre, abs=1e-6), chain
+        if chain not in (*SIDE_BY_SIDE, "dummy"):
+            assert sum(centres) / len(centres) == pytest.approx(centre, abs=1e-6), chain
+
+
+def test_the_flag_s_units_stand_side_by_side_after_the_interleaved_ones(drawn, counts, taps):
+    _, layout = drawn
+    found, _ = drawn_chains(layout, array_ports(counts, taps))
+    flag = sorted(found["rf"])
+    steps = {round(second - first, 3) for first, second in zip(flag, flag[1:])}
+    assert steps == {round(PITCH * DBU, 3)}
+    others = [x for chain, centres in found.items() if chain not in ("rf", "dummy") for x in centres]
+    assert min(flag) > max(others) and max(flag) < max(found["dummy"])
+
+
+def test_the_order_is_the_interleaved_one_without_the_low_supply_reset(counts, older):
+    assert arrange(older) == interleave(older)
+    assert arrange(counts)[:-counts["rf"]] == interleave({chain: units for chain, units in counts.items()
+                                                          if chain != "rf"})
+    assert arrange(counts)[-counts["rf"]:] == ["rf"] * counts["rf"]
 
 
 def test_an_even_row_leaves_each_odd_chain_half_a_position_over_its_units_off_centre(counts):
@@ -231,7 +249,7 @@ def test_the_array_sits_in_a_closed_ring_and_a_body_moved_out_fails(drawn, tmp_p
 
 
 def test_the_drawn_order_cancels_a_gradient_that_a_segregated_one_shows(counts, older):
-    order = interleave(counts)
+    order = arrange(counts)
     segregated = [chain for chain, units in counts.items() for _ in range(units)]
     assert abs(worst_error(order, GRADIENT, PITCH * DBU)[1]) < 1e-9
     assert abs(worst_error(segregated, GRADIENT, PITCH * DBU)[1]) > 5e-4

@@ -23,6 +23,10 @@ RING_CLEARANCE = {"poly": rule_nm("poly.9"), "urpm": rule_nm("poly.9"), "psdm": 
 
 OTHER = {"top": "bottom", "bottom": "top"}
 
+# The flag's chain sets no ratio, so its units stand side by side after the interleaved ones. Interleaved, its links
+# crossed the other chains on met2, and the extracted coupling held the flag back on a 1 us fall.
+SIDE_BY_SIDE = ("rf",)
+
 
 def check(counts, taps):
     unknown = sorted(set(counts) - set(ENDS))
@@ -66,6 +70,12 @@ def channels(counts):
     return found, starts
 
 
+def arrange(counts):
+    """The array's order: the chains that set a ratio interleaved, then the units of each other chain side by side."""
+    matched = {chain: units for chain, units in counts.items() if chain not in SIDE_BY_SIDE}
+    return interleave(matched) + [chain for chain in SIDE_BY_SIDE if chain in counts for _ in range(counts[chain])]
+
+
 def pins(order, counts, taps=None):
     """Each net's pins as (position, side): every chain's units linked in order of position, alternately at the
     top and the bottom heads, its ends on its nets. A tapped link takes the tap's name."""
@@ -102,14 +112,14 @@ def tracks(intervals):
 
 
 def resistor_array(counts, length=20.0, *, taps=None, order=None, name=ARRAY, layout=None, kit=DEFAULT_KIT):
-    """Every resistor unit of the block in one row of bodies at PITCH, interleaved so that each chain's centroid lies
-    at the centre as near as whole positions allow, a dummy body at each end tied to the ring, series links on met2
-    tracks above and below the heads, inside a p+ ring. Ports on met2: the chains' end nets and the taps, {name: units
+    """Every resistor unit of the block in one row of bodies at PITCH, the chains that set a ratio interleaved so that
+    each one's centroid lies at their centre as near as whole positions allow and the flag's chain after them, a
+    dummy body at each end tied to the ring, series links on met2 tracks above and below the heads, inside a p+ ring. Ports on met2: the chains' end nets and the taps, {name: units
     from its chain's first end}; the ring is vss."""
     taps = dict(taps or {})
     check(counts, taps)
     port_nets = array_ports(counts, taps)
-    order = list(order or interleave(counts))
+    order = list(order or arrange(counts))
     layers(kit)
     layout = layout or new_layout()
     sketch = Sketch(kit)

@@ -17,7 +17,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 
 ## CI
 
-`.ci/run` installs what it uses, builds the tables, runs the README's test command, builds every netlist and layout from source, runs `signoff run signoff/por.toml` whole, then `make figures` and `make slope`, and prints each stage's time and `signoff/pending`. CI must end within 60 minutes on 2 cores, and the schematic's run is held to 25 minutes so that extraction can take the rest.
+`.ci/run` installs what it uses, builds the tables, runs the README's test command, builds every netlist and layout from source, runs `signoff run signoff/por.toml` whole, then `make figures`, `make slope` and `make dips-extracted`, and prints each stage's time and `signoff/pending`. CI must end within 60 minutes on 2 cores, and the schematic's run is held to 25 minutes so that extraction can take the rest.
 
 | stage | budget on 2 cores | clean clone pinned to 2 cores |
 |---|---|---|
@@ -182,12 +182,12 @@ A candidate's area is the sum of its parts' drawn areas, rings included. Routing
 | `por_mo2p` | mo2p, the output stage | parallel | 1 | 15.0 |
 | `por_mfs` | mfs, the low-supply reset's sense device | parallel | 1 | 18.3 |
 | `por_mfk` | mfk, the low-supply reset's kill device | parallel | 1 | 12.3 |
-| `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd, rpc and rf, and two dummies | array | 123 | 2481.1 |
-| sum | | | | 6854.0 |
+| `por_resistors` | every resistor unit: rl, ro, rg, rt, rnd, rnc, rpd, rpc and rf, and two dummies | array | 123 | 2394.0 |
+| sum | | | | 6766.8 |
 
-The transistor parts take 4373 um2 and the array 2481 um2 for 123 units, 20.2 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6854 um2 before routing. Trial 779 as chosen, before the low-supply reset, took 6473 um2, against the estimate of 5400 um2 before the parts were drawn, and its transistor parts 4374 um2 against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17), which the area command of b1e5c15 printed. The search that chose trial 779 ran on that earlier estimate and was not run again.
+The transistor parts take 4373 um2 and the array 2394 um2 for 123 units, 19.5 um2 a unit with its share of the dummies, the tracks and the ring, against 31.2 um2 for one unit drawn alone with its own marker (1.27 um by 24.56 um) and 13.6 um2 for the footprint that the estimate took before, times 1.17. The block's parts take 6767 um2 before routing. Trial 779 as chosen, before the low-supply reset, took 6473 um2, against the estimate of 5400 um2 before the parts were drawn, and its transistor parts 4374 um2 against 3155 um2 for the same groups' unit footprints in the estimate before (3691 um2 with its factor of 1.17), which the area command of b1e5c15 printed. The search that chose trial 779 ran on that earlier estimate and was not run again.
 
-The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. Each chain's units are placed so that its centroid lies at the array's centre, which `odewear/layout/order.py` does and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side, both from `worst_error` of `odewear/layout/order.py` on the committed counts at the array's pitch. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
+The array's bodies stand at a pitch of 0.56 um, the body's 0.35 um and the 0.21 um that both decks ask between poly: the kit's KLayout deck as poly.2 and Magic's rules as the distance between precision resistors. A run of signoff's drc at 0.55 um failed on both. The units of each chain that sets a ratio are placed so that its centroid lies at the centre of those chains' bodies, and the flag's 16 units stand side by side after them, which `odewear/layout/array.py` does with `odewear/layout/order.py` and `tests/test_array.py` reads back from the GDS. Under a gradient of 1 % per 100 um the worst ratio error of the drawn order is 2e-16, against 9.6e-4 (tap_n falling) with each chain's units side by side, both from `worst_error` of `odewear/layout/order.py` on the committed counts at the array's pitch. Signoff's lvs merges series resistors and does not compare bodies, so the same test counts each chain's bodies in the GDS against the sizing.
 
 ## Router
 
