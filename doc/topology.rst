@@ -106,7 +106,7 @@ The figures come from ``odewear dips --flag`` on ``cells/por.spice`` as committe
 
 ``make dips`` holds the block to the ramp rows after a dip. The block comes up and is released, vdd falls in 1 us to 0.8 V or 0 V, stays there 2 us, 200 us or 1 ms, and comes back at the 10 us ramp's rate, and once at the 10 ms ramp's rate after 0.8 V for 200 us. rst_n has no load, 2 pF to vss or 2 pF to vdd, and glitch_v and release_v are read from the return's passage through vdd = 1.0 V. On ``cells/por.spice`` as committed with this note every one of the 28 cases at tt_27, ss_m40, fs_m40 and ff_125 met both rows. rst_n stays at or below 0.171 V (tt_27, 0.8 V for 200 us and the return at the 10 ms rate), and every return at the 10 us rate releases at 3.3 V, after vdd has arrived. The returns at the 10 ms rate release at 2.740 V (ff_125) to 2.857 V (ss_m40), as the ramp_10ms bench does.
 
-``make dips-extracted`` runs the dips on the drawn parts. Each part is taken as ``signoff extract`` writes it, with capacitance only, and wired as ``cells/por.spice`` wires the part's devices. The falls to 0 V and 0.8 V held 2 us run at fs_m40, ss_m40, sf_m40 and tt_m40, and the falls to 0 V held 200 us and 1 ms at fs_m40, each with the return at the 10 us ramp's rate. On a 1 us fall the flag has about 100 ns to rise and empty the slow node before vdd no longer drives the hold inverter, and the flag's 16 units stand side by side at the array's end for this reason (Layout of the groups). On the layouts as committed with this note every one of the 10 cases met both rows, with rst_n at or below 0.155 V (fs_m40, 0 V for 1 ms), and so did the two falls held 2 us at each of the fifteen corners, 32 cases, in ``odewear dips --extracted build/extracted`` with every corner named in ``--corners``. The margin is small. With 10 fF added from the flag to vss in the composed netlist, ``odewear dips --netlist`` at fs_m40 and ss_m40 met all 14 cases, and with 20 fF the three falls to 0 V at ss_m40 released at vdd = 1.0 V, so the flag's wiring in the block's layout must stay under about 10 fF.
+``make dips-extracted`` runs the dips on the drawn parts. Each part is taken as ``signoff extract`` writes it, with capacitance only, and wired as ``cells/por.spice`` wires the part's devices. The falls to 0 V and 0.8 V held 2 us run at fs_m40, ss_m40, sf_m40 and tt_m40, and the falls to 0 V held 200 us and 1 ms at fs_m40, each with the return at the 10 us ramp's rate. On a 1 us fall the flag must rise and empty the slow node in the little time left before vdd no longer drives the hold inverter, so the flag's 16 units stand side by side at the array's end, where they take little of the array's coupling (Layout of the groups). On the layouts as committed with this note every one of the 10 cases met both rows, with rst_n at or below 0.155 V (fs_m40, 0 V for 1 ms), and so did the two falls held 2 us at each of the fifteen corners, 32 cases, in ``odewear dips --extracted build/extracted`` with every corner named in ``--corners``. The margin is small. With 10 fF added from the flag to vss in the composed netlist, ``odewear dips --netlist`` at fs_m40 and ss_m40 met all 14 cases, and with 20 fF the three falls to 0 V at ss_m40 released at vdd = 1.0 V, so the flag's wiring in the block's layout must stay under about 10 fF.
 
 Threshold study
 ---------------
