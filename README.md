@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/por.toml` means sig
 | figures and slope | 2 min | 45 s |
 | whole run | 25 min | 1283 s, 21.4 min |
 
-A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. A clean clone of ee20125 took 1700 s, 28.3 min, the same way with no other long run: setup 26 s, tables 188 s, tests 315 s, proof 129 s, build 2 s, signoff 998 s and figures 41 s. Both are over the 25 minutes, a listed miss. A clean clone of 3a651d2, the package regrouped by step, took 1856 s, 30.9 min, the same way while another signoff run and ngspice runs loaded four other cores: setup 27 s, tables 185 s, tests 328 s, proof 147 s, build 1 s, signoff 1110 s and figures 58 s, and signoff's figures of the schematic were those of a run of b1e5c15 to the last digit. One of 958036f, with the 18 drawn parts signed off as cells, took 2025 s, 33.8 min, under the same load: setup 31 s, tables 244 s, tests 411 s, proof 137 s, build 2 s, signoff 1150 s, of which drc, lvs and pex took 25 s, 10 s and 10 s for the 19 drawn cells, and figures 50 s. One of e7e84f5, with the resistor array, took 1731 s, 28.9 min, and one of bc637b3, with the router's two test cells, 1663 s, 27.7 min, pinned to 2 cores while one other clean-clone run used two more: setup 28 s, tables 192 s, tests 306 s, proof 114 s, build 2 s, signoff 976 s, of which drc, lvs and pex took 20 s, 18 s and 18 s for the 22 drawn cells, and figures 45 s. One of 97ba082, with the low-supply reset, took 1851 s, 30.9 min, pinned to 2 cores while the other cores were nearly idle: setup 23 s, tables 173 s, tests 468 s, proof 123 s, build 3 s, signoff 1016 s, of which drc, lvs and pex took 24 s, 19 s and 19 s for the 24 drawn cells and the faults 197 s, and figures 45 s.
+A clean clone of 352ba6e, with the trip proof and the halved-input fault added, took 1790 s, 29.8 min, pinned to 2 cores while `make mc` ran on three others: setup 32 s, tables 227 s, tests 358 s, proof 150 s, build 3 s, signoff 972 s and figures 48 s. A clean clone of ee20125 took 1700 s, 28.3 min, the same way with no other long run: setup 26 s, tables 188 s, tests 315 s, proof 129 s, build 2 s, signoff 998 s and figures 41 s. Both are over the 25 minutes, a listed miss. A clean clone of 3a651d2, the package regrouped by step, took 1856 s, 30.9 min, the same way while another signoff run and ngspice runs loaded four other cores: setup 27 s, tables 185 s, tests 328 s, proof 147 s, build 1 s, signoff 1110 s and figures 58 s, and signoff's figures of the schematic were those of a run of b1e5c15 to the last digit. One of 958036f, with the 18 drawn parts signed off as cells, took 2025 s, 33.8 min, under the same load: setup 31 s, tables 244 s, tests 411 s, proof 137 s, build 2 s, signoff 1150 s, of which drc, lvs and pex took 25 s, 10 s and 10 s for the 19 drawn cells, and figures 50 s. One of e7e84f5, with the resistor array, took 1731 s, 28.9 min, and one of bc637b3, with the router's two test cells, 1663 s, 27.7 min, pinned to 2 cores while one other clean-clone run used two more: setup 28 s, tables 192 s, tests 306 s, proof 114 s, build 2 s, signoff 976 s, of which drc, lvs and pex took 20 s, 18 s and 18 s for the 22 drawn cells, and figures 45 s. One of 97ba082, with the low-supply reset, took 1851 s, 30.9 min, pinned to 2 cores while the other cores were nearly idle: setup 23 s, tables 173 s, tests 468 s, proof 123 s, build 3 s, signoff 1016 s, of which drc, lvs and pex took 24 s, 19 s and 19 s for the 24 drawn cells and the faults 197 s, and figures 45 s. One of 437c361, with the dips on the drawn parts, took 2665 s, 44.4 min, pinned to 2 cores while ngspice runs of the project loaded up to five other cores during its tests: setup 33 s, tables 202 s, tests 551 s, proof 142 s, build 3 s, signoff 1253 s, of which drc, lvs and pex took 31 s, 30 s and 30 s for the 24 drawn cells and the faults 216 s, figures 48 s and `make dips-extracted` 433 s.
 
 The times are of one run of `.ci/run` on a clean clone of 5635366, with an empty HOME and `CI=true`, pinned to 2 cores of an 8-core machine with `taskset` while the other cores were nearly idle. The whole run meets its 25 minutes, but signoff took 741 s against 720 s, a listed miss. A run of f438fda, the same but for the documents, took 1469 s, with 250 s of setup and tables and 826 s of signoff, while short jobs ran on the other cores, and one of c3a26db took 1241 s, with 691 s of signoff. Trial 779, the sizing that the search now chooses, takes longer to simulate than trial 794 in every bench. Summed over signoff's run folders, the benches took 573 s (trip, 55 runs), 302 s (brownout), 224 s (glitch), 140 s (ramp_10us), 111 s (ramp_10ms) and 110 s (iq) of a core, against 541 s, 248 s, 179 s, 124 s, 98 s and 87 s for trial 794 in the same kind of run of 3a58752, which took 1259 s in all. Before either, a run of 71348af took 3913 s (tables 429 s, tests 1196 s, the specification's benches 2126 s), on a machine that other runs loaded. About 6 s of a brownout, glitch or iq run at tt_27 is the power-up, most of it round the release. How each bench bounds its step is in the design notes, Time steps.
 
