@@ -23,8 +23,9 @@ RING_CLEARANCE = {"poly": rule_nm("poly.9"), "urpm": rule_nm("poly.9"), "psdm": 
 
 OTHER = {"top": "bottom", "bottom": "top"}
 
-# The flag's chain sets no ratio, so its units stand side by side after the interleaved ones. Interleaved, its links
-# crossed the other chains on met2, and the extracted coupling held the flag back on a 1 us fall.
+# The flag's chain sets no ratio, so its units stand side by side after the interleaved ones, where short links keep
+# its nodes clear of the other chains' tracks. On a 1 us fall the flag must rise while vdd still drives the hold
+# inverter, which the array's coupling on its nodes would delay.
 SIDE_BY_SIDE = ("rf",)
 
 
@@ -114,8 +115,8 @@ def tracks(intervals):
 def resistor_array(counts, length=20.0, *, taps=None, order=None, name=ARRAY, layout=None, kit=DEFAULT_KIT):
     """Every resistor unit of the block in one row of bodies at PITCH, the chains that set a ratio interleaved so that
     each one's centroid lies at their centre as near as whole positions allow and the flag's chain after them, a
-    dummy body at each end tied to the ring, series links on met2 tracks above and below the heads, inside a p+ ring. Ports on met2: the chains' end nets and the taps, {name: units
-    from its chain's first end}; the ring is vss."""
+    dummy body at each end tied to the ring, series links on met2 tracks above and below the heads, inside a p+ ring.
+    Ports on met2: the chains' end nets and the taps, {name: units from its chain's first end}; the ring is vss."""
     taps = dict(taps or {})
     check(counts, taps)
     port_nets = array_ports(counts, taps)
