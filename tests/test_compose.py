@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from odewear.kit import Kit, read_corners
-from odewear.netlist import compose
+from odewear.layout.parts import compose
 from odewear.sizing import read_sizing
 from odewear.spice.bench import run
 from odewear.spice.log import figures
@@ -42,7 +42,7 @@ def test_the_parts_netlists_come_first():
     (("xmsn3 msn2 gain msn3", "xmsn3 msn2 gain msn9"), "not one series stack"),
     (("xmo1p2 hold slow vdd", "xmo1p2 hold slow vss"), "not all in parallel"),
     (("xmcs1 vss slow vss", "xmcs1 slow slow vss"), "not all one capacitor"),
-    (("xmgn1 gain cmp vss", "xmzz1 gain cmp vss"), "no device of a part"),
+    (("xmgn1 gain cmp vss", "xmzz1 gain cmp vss"), "xmzz1 of the block.s netlist is no device of a part"),
     (("xrf16 rf15 flag", "* xrf16 rf15 flag"), "has 122 resistors"),
 ])
 def test_a_block_that_the_parts_cannot_wire_is_refused(change, says):

@@ -9,7 +9,7 @@ from pathlib import Path
 from ..kit import Kit, KitError, read_corners
 from ..model.ladder import EquationError
 from ..model.timing import deck_parameters
-from ..netlist import compose
+from ..layout.parts import compose
 from ..sizing import SizingError, read_sizing
 from ..spice.bench import run
 from ..spice.log import SpiceError, figures

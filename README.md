@@ -241,10 +241,10 @@ These are not installed by the project and must be on the machine.
 | `spice/` | the one ngspice runner, for batch sessions and single runs, with the rail check inside it, the log reader, the composition of decks from benches, corners and restored resistors, the bench runs and the windowed trip sweep |
 | `tables.py` | device tables of the unit devices at every corner |
 | `netlist.py` | schematics from sizings and the templates |
-| `layout/` | the layout generators of units, rows, threshold cells, the resistor array and the parts, the router, the guard ring check and the footprints of drawn units |
+| `layout/` | the layout generators of units, rows, threshold cells, the resistor array and the parts, the block wired from its parts' netlists, the router, the guard ring check and the footprints of drawn units |
 | `model/` | the hand equations of the ladder and the cells, their fast solver, and the timing and area equations |
 | `search/` | the least-area search and the choice of its best candidates in ngspice |
-| `runs/` | the trip proof, the mismatch samples, the bench comparison, the threshold study, the reference and timing comparisons, slope and restored, the dips and the flag, and the figures and checks on signoff's runs |
+| `runs/` | the trip proof, the mismatch samples, the bench comparison, the threshold study, the reference and timing comparisons, slope and restored, the dips on the schematic and on the drawn parts and the flag, and the figures and checks on signoff's runs |
 | `cli.py` | the command line `odewear` |
 
 A folder `aging/` for the ageing flow will sit between `layout/` and `model/`. Each step imports only from the steps before it, an import-linter contract in `pyproject.toml` that `tests/test_layers.py` runs.
